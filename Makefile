@@ -1,0 +1,49 @@
+# Frill: cells, views and sign-off. `make` builds, `make test` builds, tests and signs off.
+
+PYTHON ?= python3
+CELLS := frill_inv_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4
+SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all layout views update test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: layout views
+
+layout: $(GDS)
+
+views: $(LEF) $(VERILOG)
+
+build/gds/%.gds: cells/%.py cells/%.cdl $(SOURCES)
+	$(PYTHON) -m frill.layout build/gds $*
+
+build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef) &: $(GDS) $(CELLS:%=cells/%.cdl)
+	$(PYTHON) -m frill.views.lef build/lef $(GDS)
+
+build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES)
+	$(PYTHON) -m frill.views.verilog build/verilog $*
+
+# copy the rebuilt views over the committed ones
+update: views
+	cp $(LEF) lef/
+	cp $(VERILOG) verilog/
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/frill.toml
+
+test: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	start=$$(date +%s); signoff run signoff/frill.toml; signed=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	test $$status -eq 0 && test $$signed -eq 0
+
+clean:
+	rm -rf build

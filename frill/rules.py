@@ -1,0 +1,131 @@
+"""The cell template of rules/template.toml and the kit's own rule values."""
+
+import json
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "rules" / "template.toml"
+
+REQUIRED = {
+    "kit": ["name", "layer_properties", "rule_table", "technology_lef", "dbu", "grid"],
+    "row": ["height", "site", "site_width"],
+    "metal1": ["pitch", "tracks", "rail_width"],
+    "metal2": ["pitch", "offset"],
+    "access": ["landing_along", "landing_across", "outer_tracks"],
+    "wells": ["nwell_bottom", "nwell_top", "psd_bottom", "psd_top"],
+    "edges": ["activ", "gatpoly", "metal1", "pactiv", "pgate"],
+    "taps": ["cell", "pitch_sites", "implant_inset"],
+}
+
+
+class RuleTableError(Exception):
+    pass
+
+
+def expand(text):
+    """A path with $PDK_ROOT and other variables filled in; an unset variable is an error."""
+    missing = [name for name in ("PDK_ROOT",) if f"${name}" in text and not os.environ.get(name)]
+    if missing:
+        raise RuleTableError(f"{text}: {missing[0]} is not set")
+    return Path(os.path.expandvars(text))
+
+
+@dataclass
+class Template:
+    path: Path
+    data: dict
+    kit_rules: dict
+
+    def __getitem__(self, key):
+        return self.data[key]
+
+    def rule(self, name):
+        """A kit rule value in um, by its name in the kit's table (M1.b or M1_b)."""
+        key = name.replace(".", "_")
+        if key not in self.kit_rules:
+            raise RuleTableError(f"{self.data['kit']['rule_table']}: the kit has no rule {name}")
+        return float(self.kit_rules[key])
+
+    @property
+    def dbu(self):
+        return self.data["kit"]["dbu"]
+
+    def dbu_of(self, um):
+        """um to database units, which must land on the manufacturing grid."""
+        units = round(um / self.dbu)
+        grid = round(self.data["kit"]["grid"] / self.dbu)
+        if abs(units * self.dbu - um) > 1e-9 or units % grid:
+            raise RuleTableError(f"{self.path}: {um} um is off the {self.data['kit']['grid']} um grid")
+        return units
+
+    def on_grid(self, um, up=True):
+        """um rounded up (or down) to the manufacturing grid."""
+        grid = round(self.data["kit"]["grid"] / self.dbu)
+        units = um / self.dbu
+        steps = -(-units // grid) if up else units // grid
+        return round(steps * grid * self.dbu, 6)
+
+    @property
+    def height(self):
+        return self.data["row"]["height"]
+
+    @property
+    def site_width(self):
+        return self.data["row"]["site_width"]
+
+    def track_y(self, k):
+        tracks = self.data["metal1"]["tracks"]
+        if not 0 <= k < tracks:
+            raise RuleTableError(f"{self.path}: Metal1 track {k} is outside 0 to {tracks - 1}")
+        return round(self.data["metal1"]["pitch"] * k, 6)
+
+    def column_x(self, j):
+        return round(self.data["metal2"]["offset"] + self.data["metal2"]["pitch"] * j, 6)
+
+
+def _check(path, data):
+    for table, keys in REQUIRED.items():
+        if not isinstance(data.get(table), dict):
+            raise RuleTableError(f"{path}: table [{table}] is missing")
+        for key in keys:
+            if key not in data[table]:
+                raise RuleTableError(f"{path}: [{table}] has no {key}")
+    for table in ("row", "metal1", "metal2", "access", "wells", "edges", "taps"):
+        for key, value in data[table].items():
+            if isinstance(value, bool) or not isinstance(value, (int, float, str, list)):
+                raise RuleTableError(f"{path}: [{table}] {key} is not a number")
+            if key not in ("site", "cell", "outer_tracks") and not isinstance(value, (int, float)):
+                raise RuleTableError(f"{path}: [{table}] {key} = {value!r} is not a number")
+            if isinstance(value, (int, float)) and value <= 0 and key != "offset":
+                raise RuleTableError(f"{path}: [{table}] {key} = {value} must be positive")
+    height = data["row"]["height"]
+    pitch = data["metal1"]["pitch"]
+    if abs(pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:
+        raise RuleTableError(f"{path}: the row height {height} is not {data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
+    if abs(data["metal2"]["pitch"] - data["row"]["site_width"]) > 1e-9:
+        raise RuleTableError(f"{path}: the site width is not the Metal2 pitch")
+
+
+def load(path=None):
+    path = Path(path or os.environ.get("FRILL_TEMPLATE") or DEFAULT)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleTableError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    if not text.strip():
+        raise RuleTableError(f"{path}: the rule table is empty")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RuleTableError(f"{path}: not a TOML rule table ({error})") from None
+    _check(path, data)
+
+    table = expand(data["kit"]["rule_table"])
+    try:
+        kit_rules = json.loads(table.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RuleTableError(f"{table}: cannot read the kit's rule values ({error})") from None
+    return Template(path, data, kit_rules)
