@@ -8,12 +8,19 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layout views update test pytest signoff clean
+.PHONY: all layout extract views update test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: layout views
+all: layout extract views
 
 layout: $(GDS)
+
+# Magic through signoff: the netlists that characterisation will simulate
+extract: build/extracted/stamp
+
+build/extracted/stamp: $(GDS) $(LEF) $(CELLS:%=cells/%.cdl) signoff/frill.toml
+	signoff extract signoff/frill.toml $(CELLS)
+	touch $@
 
 views: $(LEF) $(VERILOG)
 

@@ -9,15 +9,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "rules" / "template.toml"
 
+# every key of the table, with its type
+LENGTH, COUNT, TEXT, TRACKS = "length", "count", "text", "tracks"
 REQUIRED = {
-    "kit": ["name", "layer_properties", "rule_table", "technology_lef", "dbu", "grid"],
-    "row": ["height", "site", "site_width"],
-    "metal1": ["pitch", "tracks", "rail_width"],
-    "metal2": ["pitch", "offset"],
-    "access": ["landing_along", "landing_across", "outer_tracks"],
-    "wells": ["nwell_bottom", "nwell_top", "psd_bottom", "psd_top"],
-    "edges": ["activ", "gatpoly", "metal1", "pactiv", "pgate"],
-    "taps": ["cell", "pitch_sites", "implant_inset"],
+    "kit": {"name": TEXT, "layer_properties": TEXT, "rule_table": TEXT, "technology_lef": TEXT,
+            "dbu": LENGTH, "grid": LENGTH},
+    "row": {"height": LENGTH, "site": TEXT, "site_width": LENGTH},
+    "metal1": {"pitch": LENGTH, "tracks": COUNT, "rail_width": LENGTH},
+    "metal2": {"pitch": LENGTH, "offset": LENGTH},
+    "access": {"landing_along": LENGTH, "landing_across": LENGTH, "outer_tracks": TRACKS},
+    "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "psd_bottom": LENGTH, "psd_top": LENGTH},
+    "edges": {"activ": LENGTH, "gatpoly": LENGTH, "metal1": LENGTH, "pactiv": LENGTH, "pgate": LENGTH},
+    "taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH},
 }
 
 
@@ -90,17 +93,19 @@ def _check(path, data):
     for table, keys in REQUIRED.items():
         if not isinstance(data.get(table), dict):
             raise RuleTableError(f"{path}: table [{table}] is missing")
-        for key in keys:
+        for key, kind in keys.items():
             if key not in data[table]:
                 raise RuleTableError(f"{path}: [{table}] has no {key}")
-    for table in ("row", "metal1", "metal2", "access", "wells", "edges", "taps"):
-        for key, value in data[table].items():
-            if isinstance(value, bool) or not isinstance(value, (int, float, str, list)):
-                raise RuleTableError(f"{path}: [{table}] {key} is not a number")
-            if key not in ("site", "cell", "outer_tracks") and not isinstance(value, (int, float)):
-                raise RuleTableError(f"{path}: [{table}] {key} = {value!r} is not a number")
-            if isinstance(value, (int, float)) and value <= 0 and key != "offset":
-                raise RuleTableError(f"{path}: [{table}] {key} = {value} must be positive")
+            value = data[table][key]
+            fits = {
+                LENGTH: isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0,
+                COUNT: isinstance(value, int) and not isinstance(value, bool) and value > 0,
+                TEXT: isinstance(value, str) and value.strip() != "",
+                TRACKS: isinstance(value, list) and all(isinstance(item, int) and not isinstance(item, bool)
+                                                        for item in value),
+            }[kind]
+            if not fits:
+                raise RuleTableError(f"{path}: [{table}] {key} = {value!r} is not a {kind}")
     height = data["row"]["height"]
     pitch = data["metal1"]["pitch"]
     if abs(pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:

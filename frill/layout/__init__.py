@@ -137,6 +137,9 @@ class CellDrawing:
         if missing or extra:
             raise LayoutError(f"{self.name}: pins {missing or extra} differ from the schematic's ports")
         self.top.flatten(-1, True)
+        left = [cell.name for cell in self.layout.each_cell() if cell.cell_index() != self.top.cell_index()]
+        if left:
+            raise LayoutError(f"{self.name}: cells {left} are left beside the top cell")
         return self.layout
 
 

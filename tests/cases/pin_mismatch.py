@@ -1,0 +1,5 @@
+# pin_mismatch: rails only
+
+
+def draw(cell):
+    cell.frame(sites=1)

@@ -1,0 +1,9 @@
+# r1_probe_yx: as r1_probe, with the Via1_YX landing (metal ends across the track)
+
+ALONG = "y"
+
+
+def draw(cell):
+    cell.frame(sites=2)
+    for track in cell.template["access"]["outer_tracks"]:
+        cell.cuts("Via1", "Metal1", x=cell.template.column_x(0), y=cell.template.track_y(track), along=ALONG)

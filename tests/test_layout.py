@@ -1,0 +1,98 @@
+import klayout.db as db
+import pytest
+
+from conftest import CASES, edited_template
+from frill import layout, pcells, rules, tech
+from frill.layout import cdl
+
+LIBRARY = ["frill_inv_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4"]
+
+
+def region(built, template, name):
+    index = built.find_layer(*tech.layer(template, name))
+    return db.Region(built.top_cell().begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_cell_is_flat_on_the_site_grid(template, name):
+    built = layout.build(name, template)
+    assert [cell.name for cell in built.each_cell()] == [name]
+    outline = region(built, template, "prBoundary.boundary").bbox()
+    assert outline.height() == template.dbu_of(template.height)
+    assert outline.width() % template.dbu_of(template.site_width) == 0
+
+
+def test_inverter_reads_its_sizes_from_the_schematic(template):
+    built = layout.build("frill_inv_1", template)
+    gates = region(built, template, "GatPoly") & region(built, template, "Activ")
+    widths = sorted(polygon.bbox().width() * built.dbu for polygon in gates.merged().each())
+    assert widths == pytest.approx([0.36] * 3 + [0.39] * 2)
+    schematic = cdl.read(layout.CELLS / "frill_inv_1.cdl")
+    assert schematic.device("MN0").w == pytest.approx(0.78)
+    assert schematic.device("MP0").w == pytest.approx(1.08)
+
+
+def test_layer_the_kit_lacks_fails(template):
+    with pytest.raises(tech.LayerError, match="Metal9"):
+        layout.build("bad_layer", template, CASES)
+
+
+def test_pins_must_match_the_schematic(template):
+    with pytest.raises(layout.LayoutError, match="differ from the schematic"):
+        layout.build("pin_mismatch", template, CASES)
+
+
+def test_missing_cell_script_fails(template):
+    with pytest.raises(cdl.SchematicError, match="cannot read the schematic"):
+        layout.build("no_such_cell", template, CASES)
+
+
+def test_off_grid_placement_fails(template):
+    drawing = layout.CellDrawing("probe", template, cdl.Subcircuit("probe", []))
+    with pytest.raises(rules.RuleTableError, match="off the 0.005 um grid"):
+        drawing.box("Metal1", 0.1, 0.1, 0.302, 0.3)
+
+
+def test_stack_geometry_keeps_the_kit_rules(template):
+    stack = pcells.mos_stack(template, 0.74, 0.13, 2, "c-c")
+    um = lambda units: units * template.dbu
+    gates = stack.gates
+    assert um(gates[1].left - gates[0].right) == pytest.approx(template.rule("Gat.b"))
+    first = stack.cuts[0][0]
+    assert um(gates[0].left - first.right) == pytest.approx(template.rule("Cnt.f"))
+    assert um(first.left - stack.activ.left) == pytest.approx(template.rule("Cnt.c"))
+    assert um(gates[0].top - stack.activ.top) == pytest.approx(template.rule("Gat.c"))
+    with pytest.raises(ValueError, match="does not describe 3 diffusions"):
+        pcells.mos_stack(template, 0.74, 0.13, 2, "cc")
+    with pytest.raises(ValueError, match="under the kit's least width"):
+        pcells.mos_stack(template, 0.14, 0.13, 1)
+
+
+def test_strap_makes_up_the_end_cap(template):
+    stack = pcells.mos_stack(template, 0.39, 0.13, 2, strap="top")
+    um = lambda units: units * template.dbu
+    assert um(stack.strap.bottom - stack.activ.top) == pytest.approx(template.rule("Gat.d"))
+    assert um(stack.strap.top - stack.activ.top) >= template.rule("Gat.c")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n m=2\n.ENDS\n", "repeat the device"),
+    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos l=130n\n.ENDS\n", "has no w or l"),
+    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS nokit_nmos w=1u l=130n\n.ENDS\n", "is not a MOS device"),
+    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1q l=130n\n.ENDS\n", "cannot read the length"),
+    (".SUBCKT c A Y VDD VSS\nR1 Y A 1k\n.ENDS\n", "cannot read R1"),
+    ("* nothing\n", "no .SUBCKT"),
+    ("", "no .SUBCKT"),
+])
+def test_bad_schematic_fails(tmp_path, text, message):
+    path = tmp_path / "c.cdl"
+    path.write_text(text)
+    with pytest.raises(cdl.SchematicError, match=message):
+        cdl.read(path)
+
+
+def test_schematic_units(tmp_path):
+    path = tmp_path / "c.cdl"
+    path.write_text(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos\n+ w=780n l=0.13u ng=2\n.ENDS\n")
+    device = cdl.read(path).device("MN0")
+    assert (device.w, device.l, device.fingers, device.finger_width) == (0.78, 0.13, 2, 0.39)

@@ -1,0 +1,84 @@
+import os
+
+import pytest
+
+from conftest import edited_template
+from frill import rules, tech
+
+
+def test_template_holds_the_r1_rail(template):
+    assert template["metal1"]["rail_width"] == 0.26
+    assert template.height == pytest.approx(11 * 0.42)
+    assert template.track_y(10) == pytest.approx(4.20)
+    assert template.column_x(1) == pytest.approx(0.72)
+
+
+def test_kit_rules_come_from_the_kit(template):
+    assert template.rule("M1.b") == 0.18
+    assert template.rule("V1.c1") == 0.05
+    with pytest.raises(rules.RuleTableError, match="no rule M1.zz"):
+        template.rule("M1.zz")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the rule table"),
+    ("", "the rule table is empty"),
+    ("[row\nheight = 4.62", "not a TOML rule table"),
+    ("[row]\nheight = 4.62\n", "table \\[kit\\] is missing"),
+])
+def test_bad_rule_table_names_the_file(tmp_path, text, message):
+    path = tmp_path / "template.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(rules.RuleTableError, match=message) as caught:
+        rules.load(path)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rail_width = 0.26", "rail_width = \"wide\"", "rail_width = 'wide' is not a length"),
+    ("rail_width = 0.26", "rail_width = -0.26", "is not a length"),
+    ("tracks = 12", "tracks = 11", "is not 10 Metal1 pitches"),
+    ("site_width = 0.48", "site_width = 0.46", "site width is not the Metal2 pitch"),
+    ("pitch_sites = 60", "pitch_sites = 60.5", "pitch_sites = 60.5 is not a count"),
+])
+def test_bad_value_names_the_file(tmp_path, old, new, message):
+    path = edited_template(tmp_path, old, new)
+    with pytest.raises(rules.RuleTableError, match=message) as caught:
+        rules.load(path)
+    assert str(path) in str(caught.value)
+
+
+def test_grid(template):
+    assert template.dbu_of(0.105) == 105
+    with pytest.raises(rules.RuleTableError, match="off the 0.005 um grid"):
+        template.dbu_of(0.1051)
+    with pytest.raises(rules.RuleTableError, match="off the 0.005 um grid"):
+        template.dbu_of(0.107)
+    assert template.on_grid(0.3103) == pytest.approx(0.315)
+    assert template.on_grid(0.3103, up=False) == pytest.approx(0.31)
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = edited_template(tmp_path, "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc",
+                           "$PDK_ROOT/nokit/libs.tech/klayout/tech/drc")
+    with pytest.raises(rules.RuleTableError, match="nokit"):
+        rules.load(path)
+    path = edited_template(tmp_path, "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
+                           "$PDK_ROOT/nokit/libs.tech/klayout/tech/nokit.lyp")
+    with pytest.raises(rules.RuleTableError, match="nokit"):
+        tech.layer(rules.load(path), "Metal1")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(rules.RuleTableError, match="PDK_ROOT is not set"):
+        rules.load()
+
+
+def test_layers_by_kit_name(template):
+    assert tech.layer(template, "Metal1") == (8, 0)
+    assert tech.layer(template, "Metal1.pin") == (8, 2)
+    assert tech.layer(template, "prBoundary.boundary") == (189, 4)
+    with pytest.raises(tech.LayerError, match="has no layer Metal9.drawing"):
+        tech.layer(template, "Metal9")

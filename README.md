@@ -1,0 +1,60 @@
+# Frill
+
+Frill is a set of KLayout QA decks for cell libraries built from dual-rail pass-transistor logic, and a small IHP SG13G2 library that proves them. The library gives every deck rule real cells to pass and real faults to catch, and it places the pass-transistor families beside the kit's static CMOS cells on the same silicon.
+
+Cells are drawn by Python scripts on our own klayout.db PCells, from a rule table (`rules/template.toml`) and a hand-written CDL schematic per cell. The layout script reads its transistor sizes from the schematic, so the two cannot drift apart. LEF and Verilog views are generated from the layout and the cell script and committed.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off of every cell and view (required) |
+| IHP SG13G2 kit under `$PDK_ROOT` | layers, rule values, device models, DRC and LVS |
+| KLayout 0.30, Magic, netgen | layout, extraction and LVS, through `signoff` |
+| ngspice 45 | simulation, through `signoff` |
+| Icarus Verilog | tests of the Verilog models |
+| Python 3.11 with `requirements.txt` | the generators and tests |
+
+`signoff` is our sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists what is not met or not built yet, with its reason. No release is cut while that list holds a row.
+
+## Use
+
+On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Python venv in `build/venv`) and then runs `make test`. After that:
+
+    make          # layout, extraction and views of every cell, into build/
+    make test     # the same, then pytest and signoff run signoff/frill.toml
+    make update   # copy the rebuilt LEF and Verilog over the committed ones
+
+Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=build/venv/bin/python`). `signoff run` holds the committed views in `lef/` and `verilog/` equal to the rebuilt ones.
+
+## Template
+
+Rows are 4.62 um high, two Metal1 tracks taller than the kit's 3.78 um row, so that dual-rail cells can keep each true and complement pin pair on neighbouring tracks. The site `FrillSite` is 0.48 um wide, one Metal2 pitch. Rails are Metal1, 0.26 um wide, so a 0.21 um Via1 landing on track 1 or 10 keeps 0.185 um from the rail (M1.b is 0.18 um). Every number of the template is in `rules/template.toml`, and kit rule values are read from the kit's own DRC table.
+
+Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block places a column of taps every 60 sites. Tap cells carry no pSD beside or above a PMOS, so every PMOS keeps pSD.c and pSD.i from the side edges and from the VDD edge, inside its own cell's pSD.
+
+## Cells
+
+| Cell | Function | Size (um) | Area (um2) |
+|---|---|---|---|
+| `frill_inv_1` | Y = !A | 0.96 by 4.62 | 4.4352 |
+| `frill_tap_1` | substrate and NWell ties | 0.96 by 4.62 | 4.4352 |
+| `frill_fill_1`, `frill_fill_2`, `frill_fill_4` | filler | 0.48, 0.96, 1.92 by 4.62 | 2.2176, 4.4352, 8.8704 |
+
+The areas are the `CELL.area_um2` figures of `signoff run signoff/frill.toml` (build/signoff/frill/report.json), and `tests/test_readme.py` holds this table to the committed LEF sizes.
+
+The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% smaller in spite of the taller row, because its gates are turned to run along x and both devices fold into the height: the NMOS has two 0.39 um fingers and the PMOS three 0.36 um fingers (0.74 um and 1.12 um in the kit's cell).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `rules/template.toml` | the rule table |
+| `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
+| `frill/` | `pcells.py`, `layout/` (builder), `views/` (LEF and Verilog writers) |
+| `lef/`, `verilog/` | committed generated views |
+| `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
+| `doc/design_review.rst` | faults found in the plan, and the test or run that covers each |
+| `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
+
+The plan's own open rows in `signoff/pending` are keyed `todo:NAME`, not `frill:todo:NAME`, because `signoff` reads any row under the configuration's name as one of its checks.
