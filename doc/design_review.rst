@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cells were drawn, and once more after its changes. Each finding below has its failing case, its severity, the fix that is now in the design and the test or run that covers it. A finding whose part is not built yet says so and keeps a row in ``signoff/pending``.
+The plan was reviewed twice before the first cells were drawn, and its changes were reviewed once more. Each finding below has its failing case, its severity, the fix that is now in the design and the test or run that covers it. A finding whose part is not built yet says so and keeps a row in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - A Via1 landing on a pin on track 1 or 10 (0.21 um high, Via1_XX) keeps only 0.175 um from a 0.28 um rail, against M1.b of 0.18 um. A 0.29 um landing (Via1_YX) keeps 0.135 um.
      - high
      - Rails are 0.26 um wide (``rules/template.toml``), which leaves 0.185 um. Outer-track pins take the 0.21 um landing, and the block flow keeps the router to it there.
-     - ``tests/test_r1.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.135 um for Via1_YX. The template deck and the routed block are not built yet (``todo:deck_template``, ``frill:routed``).
+     - ``tests/test_r1.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. The template deck and the routed block are not built yet (``todo:deck_template``, ``frill:routed``).
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
@@ -80,3 +80,91 @@ These cases were found by reading the plan and the specification. Their parts ar
      - medium
      - Each library profile in ``rules/template.toml`` lists every cell's dual-rail pins (``[profile.frill] dual_rail``). Both decks will read it and fail a cell with no entry or a listed pin without its complement.
      - The list holds the five cells now drawn. The decks that read it are not built yet (``todo:deck_template``, ``todo:deck_pairing``).
+
+Review of the changes
+---------------------
+
+The fixes of the second review, and two changes that the first drawn cells forced, were given to a reviewer who had no part in them, with the requirements and nothing of the project's code. The changes were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 60 35
+
+   * - ID
+     - Change
+     - Where
+   * - C1
+     - Activ and GatPoly keep half their spacing rule from all four cell edges (S3).
+     - ``[edges]`` of ``rules/template.toml``
+   * - C2
+     - A PMOS keeps pSD.c (diffusion) and pSD.i (gate) from the side edges and the VDD edge, because a tap cell has no pSD beside or above it. The first inverter failed pSD.c in the kit's DRC next to a tap.
+     - ``[edges]`` ``pactiv`` and ``pgate``
+   * - C3
+     - Each library profile lists every cell's dual-rail pins (S5).
+     - ``[profile.frill]``
+   * - C4, C5
+     - The restoration deck judges outputs as PMOS gates (S1) and judges a net in every legal vector that drives it high (S2).
+     - ``todo:deck_restoration``
+   * - C6
+     - Cell models give X for a non-complementary input pair, and the block test checks every tree (S4).
+     - ``todo:parity9_function``
+   * - C7
+     - The plan's own pending rows are keyed ``todo:NAME``, because ``signoff`` reads a row under the configuration's name as one of its checks.
+     - ``signoff/pending``
+   * - C8
+     - ``frill_inv_1`` is two sites wide with its gates turned to run along x.
+     - ``cells/frill_inv_1.py``
+
+The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ran the circuit cases in ngspice 45 at tt, 1.20 V, 25 C, and the Verilog case in Icarus. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - C2 ignores NW.c. With NWell stopping at the side edges, the inverter's PMOS is 0.30 um from its own NWell edge where no cell abuts it (a row end, or the cell alone), against NW.c of 0.31 um. The kit's DRC flagged both edges. ``signoff`` checks a cell between taps, so it did not see this.
+     - high
+     - NWell overhangs each side edge by ``nwell_overhang`` (0.13 um), so a PMOS drawn ``pactiv`` (0.18 um) inside the cell keeps NW.c exactly. The overhang merges with the neighbour's NWell.
+     - ``test_pmos_keeps_nw_c_at_a_row_end`` in ``tests/test_layout.py`` measures 0.31 um with the overhang and 0.305 um one grid step under it, and ``test_inverter_pmos_keeps_nw_c`` measures 0.43 um in ``frill_inv_1``. The routed block's DRC will see real row ends (``frill:routed``).
+   * - D2
+     - The deck looks only for weak highs. A DPL node held low only through a PMOS pass device settled at 0.158 V in DC and drew 1.27 uA through its load inverter 5 ns after the edge, as much as a weak high.
+     - medium
+     - The dual rule: a net driven low that VSS or a low input does not reach through NMOS alone is flagged where it gates an NMOS or is an output. The ngspice check measures both devices of the load inverter, and a planted DPL fault with one NMOS removed covers it.
+     - Not built yet (``todo:deck_restoration``).
+   * - D3
+     - A DPL node with its two PMOS pass inputs swapped is joined to B and BB in every legal vector, so it is never driven high and never judged. In ngspice it sat at 0.615 V with 3.7 uA between the inputs.
+     - medium
+     - A net that the switch-level evaluation finds driven to both levels in a legal vector is a contention finding of its own.
+     - Not built yet (``todo:deck_restoration``).
+   * - D4
+     - A model written as ``if (A == AB) ... else ...`` takes the else branch when AB is open (z), so an unconnected complement input gives correct parity in the 512-vector test.
+     - medium
+     - A pair is good only when ``(A ^ AB) === 1'b1``; every other state drives X. One generator writes every dual-rail model, and a test leaves one rail open.
+     - Not built yet (``todo:parity9_function``).
+   * - D5
+     - If a cell's entry leaves X out, X and XB count as single-rail and the planted faults on XB pass their decks. The pairs are also stated in ``legal`` of the sign-off configuration and in the models.
+     - medium
+     - A pin that is not listed while its cell also has its complement's name is a finding. ``legal`` and the models are held equal to the list.
+     - Not built yet (``todo:deck_pairing``, ``todo:deck_template``).
+   * - D6
+     - A fixed "add B" suffix cannot describe a library named in the kit's way (A_N, RESET_B).
+     - low
+     - The list holds explicit [true, complement] pairs, and a profile may state that it has no dual-rail cells.
+     - The format of ``[profile.frill]``. The decks that read it are not built yet.
+   * - D7
+     - Read over every net, C5 flags the first-level node of each DCVSPG and CPL tree, which is NMOS-only by design.
+     - low
+     - The rule covers only the deck's candidates: PMOS gates and output pins.
+     - Not built yet (``todo:deck_restoration``).
+   * - D8
+     - The kit draws its ties across the rails over the full cell width, so C1 flags every kit cell twice.
+     - low
+     - A profile may accept Activ that crosses a top or bottom edge over the full cell width (an abutted tie).
+     - Not built yet (``todo:deck_kit_profile``).
+
+No fault was found in C1 at its limit (the kit's DRC passed flipped rows with Activ 0.105 um and GatPoly 0.09 um from the edge, and failed one grid step inside), in C4 on the bare NMOS output of S1 (48 times its clamped DC current), or in C7.

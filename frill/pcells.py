@@ -176,7 +176,9 @@ def rail_frame(template, sites, psd=True):
     shapes.outline = shapes.add("prBoundary.boundary", db.Box(0, 0, width, height))
     shapes.vss = shapes.add("Metal1", db.Box(0, -rail // 2, width, rail // 2))
     shapes.vdd = shapes.add("Metal1", db.Box(0, height - rail // 2, width, height + rail // 2))
-    shapes.add("NWell", db.Box(0, template.dbu_of(wells["nwell_bottom"]), width, template.dbu_of(wells["nwell_top"])))
+    overhang = template.dbu_of(wells["nwell_overhang"])
+    shapes.add("NWell", db.Box(-overhang, template.dbu_of(wells["nwell_bottom"]),
+                               width + overhang, template.dbu_of(wells["nwell_top"])))
     if psd:
         shapes.add("pSD", db.Box(0, template.dbu_of(wells["psd_bottom"]), width, template.dbu_of(wells["psd_top"])))
     return shapes
@@ -255,12 +257,15 @@ class FrillLibrary(db.Library):
         self.register(LIBRARY)
 
 
-_registered = {}
+_current = {}
 
 
 def register(template):
-    """Registers the library once per template, and returns it."""
-    key = str(template.path)
-    if key not in _registered:
-        _registered[key] = FrillLibrary(template)
-    return _registered[key]
+    """Makes this template's PCells the ones that the library name stands for.
+
+    KLayout keeps one library per name, so a build with another template re-registers it.
+    """
+    if _current.get("template") is not template:
+        _current["library"] = FrillLibrary(template)
+        _current["template"] = template
+    return _current["library"]

@@ -18,7 +18,8 @@ REQUIRED = {
     "metal1": {"pitch": LENGTH, "tracks": COUNT, "rail_width": LENGTH},
     "metal2": {"pitch": LENGTH, "offset": LENGTH},
     "access": {"landing_along": LENGTH, "landing_across": LENGTH, "outer_tracks": TRACKS},
-    "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "psd_bottom": LENGTH, "psd_top": LENGTH},
+    "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "nwell_overhang": LENGTH, "psd_bottom": LENGTH,
+              "psd_top": LENGTH},
     "edges": {"activ": LENGTH, "gatpoly": LENGTH, "metal1": LENGTH, "pactiv": LENGTH, "pgate": LENGTH},
     "taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH},
 }

@@ -96,3 +96,38 @@ def test_schematic_units(tmp_path):
     path.write_text(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos\n+ w=780n l=0.13u ng=2\n.ENDS\n")
     device = cdl.read(path).device("MN0")
     assert (device.w, device.l, device.fingers, device.finger_width) == (0.78, 0.13, 2, 0.39)
+
+
+def pmos_nwell_space(built, template):
+    """Least NWell enclosure of P+ Activ over the cell alone, in um (as at a row end)."""
+    um = lambda units: units * built.dbu
+    nwell = region(built, template, "NWell")
+    pactiv = region(built, template, "Activ") & region(built, template, "pSD") & nwell
+    assert not pactiv.is_empty()
+    pairs = list(nwell.enclosing_check(pactiv, template.dbu_of(1.0)).each())
+    return min(um(pair.distance()) for pair in pairs)
+
+
+@pytest.mark.parametrize("overhang, clear", [("0.13", True), ("0.125", False)])
+def test_pmos_keeps_nw_c_at_a_row_end(tmp_path, overhang, clear):
+    # D1 of the design review: the cell's own NWell must enclose its PMOS where no neighbour is
+    template = rules.load(edited_template(tmp_path, "nwell_overhang = 0.13", f"nwell_overhang = {overhang}"))
+    built = layout.build("pmos_at_edge", template, CASES)
+    space = pmos_nwell_space(built, template)
+    assert space == pytest.approx(template["edges"]["pactiv"] + float(overhang))
+    assert (space >= template.rule("NW.c") - 1e-9) is clear
+
+
+def test_inverter_pmos_keeps_nw_c(template):
+    built = layout.build("frill_inv_1", template)
+    assert pmos_nwell_space(built, template) == pytest.approx(0.43)
+
+
+def test_each_template_draws_with_its_own_pcells(tmp_path, template):
+    # KLayout keeps one library per name: a build after another template's must not reuse its PCells
+    wide = rules.load(edited_template(tmp_path, "rail_width = 0.26", "rail_width = 0.28"))
+    rails = []
+    for each in (wide, template, wide):
+        built = layout.build("frill_fill_1", each)
+        rails.append(region(built, each, "Metal1").merged().bbox().height() * built.dbu)
+    assert rails == pytest.approx([4.62 + 0.28, 4.62 + 0.26, 4.62 + 0.28])

@@ -36,5 +36,5 @@ def test_landing_against_wider_rails(tmp_path, rail, space, clear):
 
 def test_yx_landing_is_too_close(template):
     spaces = rail_space("r1_probe_yx", template)
-    assert spaces == [0.135, 0.135]
+    assert spaces == [0.145, 0.145]
     assert min(spaces) < template.rule("M1.b")

@@ -31,7 +31,7 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
 
 Rows are 4.62 um high, two Metal1 tracks taller than the kit's 3.78 um row, so that dual-rail cells can keep each true and complement pin pair on neighbouring tracks. The site `FrillSite` is 0.48 um wide, one Metal2 pitch. Rails are Metal1, 0.26 um wide, so a 0.21 um Via1 landing on track 1 or 10 keeps 0.185 um from the rail (M1.b is 0.18 um). Every number of the template is in `rules/template.toml`, and kit rule values are read from the kit's own DRC table.
 
-Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block places a column of taps every 60 sites. Tap cells carry no pSD beside or above a PMOS, so every PMOS keeps pSD.c and pSD.i from the side edges and from the VDD edge, inside its own cell's pSD.
+Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block places a column of taps every 60 sites. Tap cells carry no pSD beside or above a PMOS, so every PMOS keeps pSD.c and pSD.i from the side edges and from the VDD edge, inside its own cell's pSD. NWell overhangs each side edge by 0.13 um and merges with the neighbour's, so a PMOS at a row end still keeps NW.c from its own NWell edge. Activ and GatPoly keep half their spacing rule from all four edges, because rows are flipped about the shared rails.
 
 ## Cells
 
