@@ -1,14 +1,14 @@
 # Frill: cells, views and sign-off. `make` builds, `make test` builds, tests and signs off.
 
 PYTHON ?= python3
-CELLS := frill_inv_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4
+CELLS := frill_inv_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layout extract views update test pytest signoff clean
+.PHONY: all layout extract views update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
 all: layout extract views
@@ -37,6 +37,10 @@ build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES)
 update: views
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+
+# the sizing sweep of frill_xor3_dcvspgb_1 (not run by CI; doc/sizing.md is its committed result)
+sizing:
+	$(PYTHON) -m sizing --jobs $$(nproc)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

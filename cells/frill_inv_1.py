@@ -14,7 +14,7 @@ def draw(cell):
 
     cell.frame(sites=2)
     nmos = cell.stack("MN0", x=edges["pgate"], y=edges["activ"], turned=True, strap="bottom", align="lhl")
-    pmos = cell.stack("MP0", x=edges["pgate"], top=template.height - edges["pactiv"], turned=True,
+    pmos = cell.stack("MP0", x=edges["pgate"], top=template.pactiv_top, turned=True,
                       strap="bottom", align="hlhl")
 
     # contact rows

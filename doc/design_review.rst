@@ -39,7 +39,7 @@ First review
      - In the block the complement input of a first-level XOR3 arrives about 65 ps after the true one, and static timing follows the true rail alone.
      - medium
      - Complement input pins get their own arcs, the block's buffer and inverter are matched within a stated skew, and the fixed-driver bench runs with the complement late.
-     - Not built yet (``todo:fixed_driver``, ``frill:arcs``).
+     - The sizing study runs the chosen XOR3 with every complement 65 ps late, and ``doc/sizing.md`` gives its delay and energy beside the matched case (the delay grows by the whole skew). The arcs, the matched block drivers and a signed-off fixed-driver bench are not built yet (``frill:arcs``, ``todo:fixed_driver``).
 
 Second review
 -------------
@@ -168,3 +168,28 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - Not built yet (``todo:deck_kit_profile``).
 
 No fault was found in C1 at its limit (the kit's DRC passed flipped rows with Activ 0.105 um and GatPoly 0.09 um from the edge, and failed one grid step inside), in C4 on the bare NMOS output of S1 (48 times its clamped DC current), or in C7.
+
+Found by the drawn checks
+-------------------------
+
+Two faults of the template were found by the kit's DRC as ``signoff`` runs it, after the reviews. Each is fixed in ``rules/template.toml`` and has a test one grid step either side of its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A cell beside a tap has no pSD beyond its own side edge, so a PMOS drawn Activ's half spacing from that edge fails pSD.c, and its gate pSD.i. The first inverter failed pSD.c this way.
+     - high
+     - A PMOS keeps pSD.c (diffusion) and pSD.i (gate) from the side edges and from the top of its own pSD (``pactiv`` and ``pgate`` in ``[edges]``).
+     - The ``drc`` and ``abutment`` items of ``signoff run`` for every cell drawn.
+   * - F2
+     - With taps staggered by one tap width between two rows, one row's pSD ends at the VDD edge exactly where the other row's pSD begins, and the two regions touch at a corner (pSD.a and pSD.b). ``signoff``'s abutment check placed ``frill_fill_1``, ``frill_fill_4`` and ``frill_tap_1`` this way once the library held six cells.
+     - high
+     - pSD stops 0.155 um (half of pSD.b) under the VDD edge (``psd_top``), so the pSD of two rows never meets.
+     - ``test_psd_of_staggered_taps`` in ``tests/test_template.py`` places the staggered rows with the library's own cells and finds no pSD fault at 4.465 um and one at 4.47 um, and the ``abutment`` item of ``signoff run``.

@@ -47,19 +47,25 @@ def _row_of_cuts(length, cut, space, enclosure, grid):
 
 # MOS stack
 
-def mos_stack(template, w, l, fingers, contacts=None, strap="none", align=None):
+def mos_stack(template, w, l, fingers, contacts=None, strap="none", align=None, extra=None):
     """Gates run along y, fingers follow along x; the Activ starts at x = 0 and y = 0.
 
     contacts has one letter per diffusion, 'c' for a contacted one and '-' for a shared one
     between series gates. align places a column of contacts that has room to spare at its
     low end ('l'), its high end ('h') or its centre ('c'). strap joins the gate ends with a
     poly bar above or below, kept Gat.d from the Activ and wide enough to make up Gat.c.
+    extra widens each diffusion by (before, after) um around its contact, so that a contact can
+    line up with a routing track or leave room for a wire beside it.
     """
     rule = lambda name: template.dbu_of(template.rule(name))
     grid = _grid(template)
     width, length = template.dbu_of(w), template.dbu_of(l)
     contacts = contacts or "c" * (fingers + 1)
     align = align or "c" * (fingers + 1)
+    extra = [(template.dbu_of(before), template.dbu_of(after)) if before or after else (0, 0)
+             for before, after in (extra or [(0, 0)] * (fingers + 1))]
+    if len(extra) != fingers + 1 or any(value < 0 for pair in extra for value in pair):
+        raise ValueError(f"extra {extra} is not one (before, after) pair per diffusion")
     if len(contacts) != fingers + 1 or set(contacts) - set("c-"):
         raise ValueError(f"contacts {contacts!r} does not describe {fingers + 1} diffusions")
     if len(align) != fingers + 1 or set(align) - set("clh"):
@@ -77,7 +83,7 @@ def mos_stack(template, w, l, fingers, contacts=None, strap="none", align=None):
     for index, kind in enumerate(contacts):
         outer = index in (0, fingers)
         if kind == "c":
-            left = x + (enclosure if index == 0 else to_gate)
+            left = x + (enclosure if index == 0 else to_gate) + extra[index][0]
             cuts = _row_of_cuts(width, cut, cut_space, enclosure, grid)
             if not cuts:
                 raise ValueError(f"a {w} um wide channel has no room for a contact")
@@ -88,9 +94,9 @@ def mos_stack(template, w, l, fingers, contacts=None, strap="none", align=None):
                 shapes.add("Cont", box)
             shapes.diffusions.append(db.Box(left, 0, left + cut, width))
             shapes.cuts.append(column)
-            x = left + cut + (enclosure if index == fingers else to_gate)
+            x = left + cut + (enclosure if index == fingers else to_gate) + extra[index][1]
         else:
-            step = extension if outer else poly_space
+            step = (extension if outer else poly_space) + sum(extra[index])
             shapes.diffusions.append(db.Box(x, 0, x + step, width))
             shapes.cuts.append([])
             x += step
@@ -209,13 +215,17 @@ class MosStack(_Frill):
         self.param("contacts", self.TypeString, "Contacted diffusions (c or -)", default="")
         self.param("strap", self.TypeString, "Gate strap (none, top, bottom)", default="none")
         self.param("align", self.TypeString, "Contact columns placed low, high or centred (l, h, c)", default="")
+        self.param("extra", self.TypeString, "Extra width per diffusion (before/after um, comma separated)",
+                   default="")
 
     def display_text_impl(self):
         return f"MosStack(w={self.w}, l={self.l}, fingers={self.fingers}, {self.contacts or 'all'})"
 
     def shapes(self):
+        extra = [tuple(float(part) for part in pair.split("/")) for pair in self.extra.split(",")] \
+            if self.extra else None
         return mos_stack(self.template, self.w, self.l, self.fingers, self.contacts or None, self.strap,
-                         self.align or None)
+                         self.align or None, extra)
 
 
 class CutArray(_Frill):

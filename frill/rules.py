@@ -80,6 +80,16 @@ class Template:
     def site_width(self):
         return self.data["row"]["site_width"]
 
+    @property
+    def pactiv_top(self):
+        """Highest top of a PMOS diffusion (pSD.c under the pSD's top edge)."""
+        return round(self.data["wells"]["psd_top"] - self.data["edges"]["pactiv"], 6)
+
+    @property
+    def pgate_top(self):
+        """Highest top of a PMOS gate over its diffusion (pSD.i under the pSD's top edge)."""
+        return round(self.data["wells"]["psd_top"] - self.data["edges"]["pgate"], 6)
+
     def track_y(self, k):
         tracks = self.data["metal1"]["tracks"]
         if not 0 <= k < tracks:
@@ -135,3 +145,26 @@ def load(path=None):
     except (OSError, ValueError, KeyError) as error:
         raise RuleTableError(f"{table}: cannot read the kit's rule values ({error})") from None
     return Template(path, data, kit_rules)
+
+
+def dual_rail(template, cell, profile="frill"):
+    """The [true, complement] pin pairs of a cell in a library profile; a cell with no entry is an error."""
+    table = template.data.get("profile", {}).get(profile)
+    if not isinstance(table, dict) or not isinstance(table.get("dual_rail"), dict):
+        raise RuleTableError(f"{template.path}: [profile.{profile}] has no dual_rail table")
+    pairs = table["dual_rail"].get(cell)
+    if pairs is None:
+        raise RuleTableError(f"{template.path}: [profile.{profile}] dual_rail has no entry for {cell}")
+    if not isinstance(pairs, list) or not all(
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(pin, str) and pin for pin in pair)
+            for pair in pairs):
+        raise RuleTableError(f"{template.path}: dual_rail of {cell} is not a list of [true, complement] pairs")
+    pins = [pin for pair in pairs for pin in pair]
+    if len(set(pins)) != len(pins):
+        raise RuleTableError(f"{template.path}: dual_rail of {cell} names a pin twice")
+    return [tuple(pair) for pair in pairs]
+
+
+def legal(pairs, inputs):
+    """signoff's legal expression: every input pair complementary."""
+    return " & ".join(f"({true} ^ {complement})" for true, complement in pairs if true in inputs)

@@ -119,8 +119,9 @@ def test_pmos_keeps_nw_c_at_a_row_end(tmp_path, overhang, clear):
 
 
 def test_inverter_pmos_keeps_nw_c(template):
+    # tightest at the NWell's lower edge now, not at the sides (0.30 + 0.13)
     built = layout.build("frill_inv_1", template)
-    assert pmos_nwell_space(built, template) == pytest.approx(0.43)
+    assert pmos_nwell_space(built, template) == pytest.approx(0.355)
 
 
 def test_each_template_draws_with_its_own_pcells(tmp_path, template):

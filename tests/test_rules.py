@@ -82,3 +82,32 @@ def test_layers_by_kit_name(template):
     assert tech.layer(template, "prBoundary.boundary") == (189, 4)
     with pytest.raises(tech.LayerError, match="has no layer Metal9.drawing"):
         tech.layer(template, "Metal9")
+
+
+def test_dual_rail_pairs(template):
+    assert rules.dual_rail(template, "frill_inv_1") == []
+    assert rules.dual_rail(template, "frill_xor3_dcvspgb_1")[0] == ("A", "AB")
+    with pytest.raises(rules.RuleTableError, match="no entry for nokit_cell"):
+        rules.dual_rail(template, "nokit_cell")
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('frill_inv_1 = [["A"]]', "not a list of \\[true, complement\\] pairs"),
+    ('frill_inv_1 = "A AB"', "not a list of \\[true, complement\\] pairs"),
+    ('frill_inv_1 = [["A", "AB"], ["A", "Y"]]', "names a pin twice"),
+])
+def test_bad_dual_rail_entry_fails(tmp_path, entry, message):
+    path = edited_template(tmp_path, "frill_inv_1 = []", entry)
+    with pytest.raises(rules.RuleTableError, match=message):
+        rules.dual_rail(rules.load(path), "frill_inv_1")
+
+
+def test_legal_pairs_follow_the_list(template):
+    # the sign-off configuration's legal expression is the rule table's, not a second copy
+    import tomllib
+    config = tomllib.loads((rules.ROOT / "signoff" / "frill.toml").read_text())
+    stated = {cell["name"]: cell["legal"] for cell in config.get("cell", []) if "legal" in cell}
+    for name in config["library"]["cells"]:
+        inputs = {"A", "AB", "B", "BB", "C", "CB"}
+        expected = rules.legal(rules.dual_rail(template, name), inputs)
+        assert stated.get(name, "") == expected, name

@@ -131,3 +131,37 @@ endmodule
                    check=True)
     out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
     assert "DONE" in out and "FAIL" not in out
+
+
+def simulate(tmp_path, models, bench):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not installed"
+    files = []
+    for name in models:
+        files.append(tmp_path / f"{name}.v")
+        files[-1].write_text(verilog.model(name))
+    (tmp_path / "bench.v").write_text(bench)
+    subprocess.run([iverilog, "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"), *map(str, files)], check=True)
+    return subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+
+
+def test_xor3_model_gives_x_for_a_bad_pair(tmp_path):
+    # legal vectors give parity; an equal or open pair gives X on both outputs (design review D4)
+    out = simulate(tmp_path, ["frill_xor3_dcvspgb_1"], """module bench;
+  reg A, AB, B, BB, C, CB; wire X, XB; integer v;
+  frill_xor3_dcvspgb_1 dut (.X(X), .XB(XB), .A(A), .AB(AB), .B(B), .BB(BB), .C(C), .CB(CB));
+  initial begin
+    for (v = 0; v < 8; v = v + 1) begin
+      {A, B, C} = v; AB = ~A; BB = ~B; CB = ~C; #1
+      $display("legal %0d %b %b", v, X, XB);
+    end
+    A = 1; AB = 1; B = 0; BB = 1; C = 0; CB = 1; #1 $display("equal %b %b", X, XB);
+    AB = 1'bz; A = 0; #1 $display("open %b %b", X, XB);
+  end
+endmodule
+""")
+    lines = out.splitlines()
+    for v in range(8):
+        parity = bin(v).count("1") % 2
+        assert f"legal {v} {parity} {1 - parity}" in lines
+    assert "equal x x" in lines and "open x x" in lines

@@ -64,7 +64,7 @@ class CellDrawing:
         self.pin("VDD", placed.vdd)
         return placed
 
-    def stack(self, devices, x, y=None, top=None, turned=False, contacts="", strap="none", align=""):
+    def stack(self, devices, x, y=None, top=None, turned=False, contacts="", strap="none", align="", extra=None):
         """A MOS stack of schematic devices, one finger each (or one device with ng fingers).
 
         The lower left corner of its Activ goes to (x, y), or its upper left corner to (x, top).
@@ -77,10 +77,10 @@ class CellDrawing:
                for device in found):
             raise LayoutError(f"{self.name}: {', '.join(d.name for d in found)} differ in model or size")
         fingers = sum(device.fingers for device in found)
-        params = {"w": first.finger_width, "l": first.l, "fingers": fingers,
-                  "contacts": contacts, "strap": strap, "align": align}
+        params = {"w": first.finger_width, "l": first.l, "fingers": fingers, "contacts": contacts,
+                  "strap": strap, "align": align, "extra": ",".join(f"{before}/{after}" for before, after in extra or [])}
         shapes = pcells.mos_stack(self.template, first.finger_width, first.l, fingers,
-                                  contacts or None, strap, align or None)
+                                  contacts or None, strap, align or None, extra)
         orientation = db.Trans.M45 if turned else db.Trans.R0
         activ = shapes.activ.transformed(db.Trans(orientation, 0, 0))
         if (y is None) == (top is None):
@@ -95,15 +95,18 @@ class CellDrawing:
         params = {"cut": cut, "below": below, "columns": columns, "rows": rows, "along": along}
         return self._place("CutArray", params, shapes, db.Trans(self.um(x), self.um(y)))
 
-    def landing(self, column, track):
+    def landing(self, column, track, grow=True):
         """The Via1_XX landing of a pin's access point, grown to the least Metal1 area.
 
         It grows across the track, except on an outer track, where only 0.21 um clears the rail.
+        A landing that joins other metal of its net need not grow.
         """
         access, template = self.template["access"], self.template
         along, across = access["landing_along"], access["landing_across"]
         least = template.rule("M1.d")
-        if track in access["outer_tracks"]:
+        if not grow:
+            pass
+        elif track in access["outer_tracks"]:
             along = max(along, 2 * template.on_grid(least / across / 2))
         else:
             across = max(across, 2 * template.on_grid(least / along / 2))

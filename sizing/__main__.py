@@ -1,0 +1,66 @@
+import argparse
+import os
+import shlex
+import sys
+import time
+from datetime import datetime
+from pathlib import Path
+
+from sizing import bench, study
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing",
+                                     description=f"size {bench.CELL} on the fixed-driver bench")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(),
+                        help="ngspice runs at once (default: one per core)")
+    parser.add_argument("--out", default="doc/sizing.md", help="report to write")
+    parser.add_argument("--build", default="build/sizing", help="folder for the run folders")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    command = shlex.join(["python3", "-m", "sizing"] + (sys.argv[1:] if argv is None else list(argv)))
+
+    try:
+        kit_name, corners = bench.corners()
+        kit = bench.kit(kit_name, corners)
+        cell = bench.Cell()
+        version = study.ngspice_version()
+        sizes = study.sizes()
+        started, began = datetime.now(), time.monotonic()
+
+        # sweep
+        runs = [bench.Run(size, corner, load) for size in sizes for corner in corners for load in study.LOADS]
+        step = max(len(runs) // 20, 1)
+
+        def progress(done, total):
+            if done % step == 0 or done == total:
+                print(f"sizing: {done} of {total} runs", file=sys.stderr, flush=True)
+
+        results = study.sweep(runs, cell, kit, args.build, args.jobs, progress)
+        entries = study.collect(results, cell)
+        tt = study.typical(corners)
+        chosen, fastest = study.choose(entries, tt.name)
+
+        # R5: complement rails late
+        late_runs = [bench.Run(chosen.size, corner, load, study.SKEW) for corner in corners for load in study.LOADS]
+        late = {(run.corner.name, run.load): result
+                for run, result in study.sweep(late_runs, cell, kit, args.build, args.jobs).items()}
+        seconds = time.monotonic() - began
+    except bench.StudyError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    text = study.report({
+        "command": command, "date": started.strftime("%Y-%m-%d %H:%M"), "corners": corners, "chosen": chosen,
+        "fastest": fastest, "typical": tt, "cell": cell, "entries": entries, "late": late, "runs": len(runs),
+        "build": Path(args.build).as_posix(), "version": version, "kit": kit_name, "seconds": seconds,
+        "jobs": args.jobs})
+    Path(args.out).write_text(text)
+    print(f"sizing: chose {chosen.size.label} ({chosen.area:.2f} um of channel) from {len(entries)} sizes "
+          f"in {seconds / 60:.1f} min, wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,7 +31,9 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
 
 Rows are 4.62 um high, two Metal1 tracks taller than the kit's 3.78 um row, so that dual-rail cells can keep each true and complement pin pair on neighbouring tracks. The site `FrillSite` is 0.48 um wide, one Metal2 pitch. Rails are Metal1, 0.26 um wide, so a 0.21 um Via1 landing on track 1 or 10 keeps 0.185 um from the rail (M1.b is 0.18 um). Every number of the template is in `rules/template.toml`, and kit rule values are read from the kit's own DRC table.
 
-Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block places a column of taps every 60 sites. Tap cells carry no pSD beside or above a PMOS, so every PMOS keeps pSD.c and pSD.i from the side edges and from the VDD edge, inside its own cell's pSD. NWell overhangs each side edge by 0.13 um and merges with the neighbour's, so a PMOS at a row end still keeps NW.c from its own NWell edge. Activ and GatPoly keep half their spacing rule from all four edges, because rows are flipped about the shared rails.
+Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block places a column of taps every 60 sites. Tap cells carry no pSD beside a PMOS, so every PMOS keeps pSD.c and pSD.i inside its own cell's pSD. That pSD stops 0.155 um (half of pSD.b) under the VDD edge, because with taps staggered between rows one row's pSD can end exactly where the other's begins, and two regions meeting at a corner break pSD.a. NWell overhangs each side edge by 0.13 um and merges with the neighbour's, so a PMOS at a row end still keeps NW.c from its own NWell edge. Activ and GatPoly keep half their spacing rule from all four edges, because rows are flipped about the shared rails.
+
+Dual-rail pins are listed as true and complement pairs in `[profile.frill.dual_rail]` of the rule table. The Verilog models and the `legal` pairs of the sign-off configuration come from that list, and a model drives its outputs to X unless every input pair is exactly 0 and 1.
 
 ## Cells
 
@@ -40,10 +42,13 @@ Cells are tapless. `frill_tap_1` ties the substrate and the NWell, and the block
 | `frill_inv_1` | Y = !A | 0.96 by 4.62 | 4.4352 |
 | `frill_tap_1` | substrate and NWell ties | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_1`, `frill_fill_2`, `frill_fill_4` | filler | 0.48, 0.96, 1.92 by 4.62 | 2.2176, 4.4352, 8.8704 |
+| `frill_xor3_dcvspgb_1` | X = A ^ B ^ C, XB = !X | 5.28 by 4.62 | 24.3936 |
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/frill.toml` (build/signoff/frill/report.json), and `tests/test_readme.py` holds this table to the committed LEF sizes.
 
 The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% smaller in spite of the taller row, because its gates are turned to run along x and both devices fold into the height: the NMOS has two 0.39 um fingers and the PMOS three 0.36 um fingers (0.74 um and 1.12 um in the kit's cell).
+
+`frill_xor3_dcvspgb_1` is the DCVSPG XOR3 with output inverters of the IBM comparison (Section 2). Its widths come from the sizing study in `doc/sizing.md` (`make sizing`, not run by CI). Its eight pass devices form one row whose diffusions are all shared, B and BB are joined in Metal1 below the row and A and AB by poly above it, the output inverters' NMOS sit in the bottom corners and every PMOS in a band under the VDD rail. The kit needs two `sg13g2_xor2_1` for the same function, 2 times 3.84 um by 3.78 um (29.03 um2), so the Frill cell is 16% smaller. The pins of C and AB share a Metal2 column, as do CB and A, so a router reaches one of each pair from below and the other from above.
 
 ## Layout of the repository
 
