@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
+from frill import spice
 from sizing import __main__ as command
 from sizing import bench, study
 from sizing.bench import EDGES, PERIOD, RAMP, Arc, Result, Run, Settle, Size, StudyError
@@ -26,7 +27,7 @@ def fake_kit(tmp_path, sections=("mos_tt", "mos_ss"), models=True):
     shutil.copy(real.init, ngspice / ".spiceinit")
     if models:
         text = "".join(f".LIB {section}\n.ENDL {section}\n" for section in sections)
-        (ngspice / "models" / bench.MODELS).write_text(text)
+        (ngspice / "models" / spice.MODELS).write_text(text)
     return tmp_path / "pdk"
 
 
