@@ -1,28 +1,22 @@
 # Frill: cells, views and sign-off. `make` builds, `make test` builds, tests and signs off.
 
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CELLS := frill_inv_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+# the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
+TYPICAL := lib/frill_tt_1p20V_25C.lib
 
-.PHONY: all layout extract views update test pytest signoff sizing clean
+.PHONY: all layout extract char views doc update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: layout extract views
+all: layout extract char views doc
 
 layout: $(GDS)
-
-# Magic through signoff: the netlists that characterisation will simulate
-extract: build/extracted/stamp
-
-build/extracted/stamp: $(GDS) $(LEF) $(CELLS:%=cells/%.cdl) signoff/frill.toml
-	signoff extract signoff/frill.toml $(CELLS)
-	touch $@
-
-views: $(LEF) $(VERILOG)
 
 build/gds/%.gds: cells/%.py cells/%.cdl $(SOURCES)
 	$(PYTHON) -m frill.layout build/gds $*
@@ -30,17 +24,42 @@ build/gds/%.gds: cells/%.py cells/%.cdl $(SOURCES)
 build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef) &: $(GDS) $(CELLS:%=cells/%.cdl)
 	$(PYTHON) -m frill.views.lef build/lef $(GDS)
 
-build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES)
-	$(PYTHON) -m frill.views.verilog build/verilog $*
+# Magic through signoff: the netlists that characterisation simulates
+extract: build/extracted/stamp
+
+build/extracted/stamp: $(GDS) $(LEF) $(CELLS:%=cells/%.cdl) signoff/frill.toml
+	signoff extract signoff/frill.toml $(CELLS)
+	touch $@
+
+char: build/lib/stamp
+
+build/lib/stamp: build/extracted/stamp $(LEF) $(SOURCES)
+	$(PYTHON) -m frill.char build/lib $(CELLS) --jobs $(JOBS)
+	touch $@
+
+views: $(LEF) $(VERILOG)
+
+build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES) $(TYPICAL)
+	$(PYTHON) -m frill.views.verilog build/verilog $* --liberty $(TYPICAL)
+
+doc: build/doc/datasheet.md
+
+build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES)
+	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
 # copy the rebuilt views over the committed ones
-update: views
+update: layout char
 	cp $(LEF) lef/
+	cp build/lib/frill_*.lib lib/
+	$(MAKE) --no-print-directory views doc
 	cp $(VERILOG) verilog/
+	mkdir -p doc/img
+	cp build/doc/datasheet.md doc/
+	cp build/doc/img/*.png doc/img/
 
 # the sizing sweep of frill_xor3_dcvspgb_1 (not run by CI; doc/sizing.md is its committed result)
 sizing:
-	$(PYTHON) -m sizing --jobs $$(nproc)
+	$(PYTHON) -m sizing --jobs $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

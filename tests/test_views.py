@@ -98,16 +98,25 @@ def test_inverter_model_text():
     assert "module frill_inv_1 (Y, A);" in text and "assign Y = ~A;" in text
 
 
+@pytest.mark.parametrize("function, expected", [
+    ("!(A & B)", "~(A & B)"),
+    ("A ^ B & C", "((A ^ B) & C)"),   # Liberty ranks ^ above &, Verilog the other way
+    ("A & B ^ C", "(A & (B ^ C))"),
+    ("A | B & !C", "(A | (B & ~C))"),
+])
+def test_function_translation(function, expected):
+    assert verilog.expression(function, ["A", "B", "C"], "c") == expected
+
+
 @pytest.mark.parametrize("function, message", [
-    ("!(A & B", None),
+    ("!(A & B", "unbalanced parentheses"),
+    ("A &", "ends or breaks where a pin is expected"),
+    ("A B", "cannot read"),
     ("!A + B", "cannot read '\\+'"),
     ("!C", "reads C, which is no input"),
     ("", "an empty function"),
 ])
-def test_function_translation(function, message):
-    if message is None:
-        assert verilog.expression(function, ["A", "B"], "c") == "~(A & B"
-        return
+def test_bad_function_fails(function, message):
     with pytest.raises(lef.AbstractError, match=message):
         verilog.expression(function, ["A", "B"], "c")
 

@@ -1,0 +1,381 @@
+"""Characterisation on the netlists that `signoff extract` writes.
+
+One transient per input group, table point and corner walks the group through both edges in
+every state of the other inputs (Gray order, one side group changing at a time), with every
+output loaded alike. A dual-rail pair is one group: its rails switch together, and both get
+arcs. Delays and slews are the worst over side states, internal energy their mean.
+"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from frill import logic, rules, spice
+from frill.layout import CELLS, _load_script, cdl
+from frill.views.lef import directions
+
+ROOT = rules.ROOT
+EXTRACTED = ROOT / "build" / "extracted"
+
+# table axes: input slew (20% to 80%, ns) and output load (pF)
+SLEWS = (0.02, 0.06, 0.16, 0.40, 1.00)
+LOADS = (0.001, 0.004, 0.012, 0.030, 0.075)
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+
+# each event's window: both ramps, then time to settle that grows with the load
+SETTLE_NS = 1.5
+SETTLE_NS_PER_PF = 60.0
+SETTLED = 0.02  # of VDD, at the end of a window
+MAX_STEP_NS = 0.005
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict = field(default_factory=dict)   # output -> Liberty text
+    trees: dict = field(default_factory=dict)
+    pairs: list = field(default_factory=list)        # input [true, complement] pairs
+    area: float = 0.0
+    kind: str = "CORE"
+
+    @property
+    def logic(self):
+        return bool(self.outputs)
+
+    @property
+    def groups(self):
+        """Inputs that switch together: a dual-rail pair, or one single-rail pin."""
+        paired = {pin for pair in self.pairs for pin in pair}
+        found = [tuple(pair) for pair in self.pairs]
+        found += [(pin,) for pin in self.inputs if pin not in paired]
+        return sorted(found, key=lambda group: self.inputs.index(group[0]))
+
+    def values(self, bits):
+        """Pin values for one bit per group (the true rail's value)."""
+        values = {}
+        for group, bit in zip(self.groups, bits):
+            values[group[0]] = bit
+            if len(group) == 2:
+                values[group[1]] = 1 - bit
+        return values
+
+    def evaluate(self, values):
+        return {output: logic.evaluate(self.trees[output], values) for output in self.outputs}
+
+    def states(self):
+        count = len(self.groups)
+        return [self.values([state >> bit & 1 for bit in range(count)]) for state in range(2 ** count)]
+
+
+def area_of(name, lef_folder):
+    path = Path(lef_folder) / f"{name}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharError(f"{path}: no LEF, so the area of {name} is unknown") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4:
+            return round(float(words[1]) * float(words[3]), 6)
+    raise CharError(f"{path}: no SIZE line")
+
+
+def describe(name, template, lef_folder, folder=CELLS):
+    folder = Path(folder)
+    try:
+        schematic = cdl.read(folder / f"{name}.cdl", name)
+        pins = directions(folder / f"{name}.cdl")
+    except Exception as error:
+        raise CharError(str(error)) from None
+    signals = [port for port in schematic.ports if port not in ("VDD", "VSS")]
+    script = _load_script(folder / f"{name}.py")
+    cell = Cell(name, schematic.ports, [pin for pin in signals if pins[pin] == "INPUT"],
+                [pin for pin in signals if pins[pin] == "OUTPUT"], area=area_of(name, lef_folder),
+                kind=getattr(script, "LEF_CLASS", "CORE"))
+    functions = getattr(script, "FUNCTION", {})
+    if sorted(functions) != sorted(cell.outputs):
+        raise CharError(f"{name}: FUNCTION covers {sorted(functions)}, the outputs are {sorted(cell.outputs)}")
+    for output, text in functions.items():
+        try:
+            cell.trees[output] = logic.parse(text, cell.inputs, f"{name} {output}")
+        except logic.ExpressionError as error:
+            raise CharError(str(error)) from None
+        cell.functions[output] = text
+    try:
+        pairs = rules.dual_rail(template, name)
+    except rules.RuleTableError as error:
+        raise CharError(str(error)) from None
+    cell.pairs = [list(pair) for pair in pairs if pair[0] in cell.inputs]
+    return cell
+
+
+def netlist(name, folder=EXTRACTED):
+    path = Path(folder) / f"{name}.spice"
+    if not path.is_file():
+        raise CharError(f"{path}: no extracted netlist; run signoff extract first")
+    return path
+
+
+# transients
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    corner: spice.Corner
+    group: tuple
+    slew: float   # ns
+    load: float   # pF
+
+    @property
+    def name(self):
+        return (f"{self.cell}_{self.corner.name}_{''.join(self.group)}"
+                f"_s{round(self.slew * 1000):04d}_l{round(self.load * 1e4):04d}")
+
+    @property
+    def ramp(self):
+        """A straight rail-to-rail ramp whose 20% to 80% time is the slew."""
+        return self.slew / (UPPER - LOWER)
+
+    @property
+    def window(self):
+        return 2 * self.ramp + SETTLE_NS + SETTLE_NS_PER_PF * self.load
+
+
+@dataclass(frozen=True)
+class Event:
+    start: float       # ns
+    before: tuple      # bits per group
+    after: tuple
+    measured: bool     # an edge of the point's own group
+
+
+def gray(number):
+    return number ^ number >> 1
+
+
+def events(cell, point):
+    """Side states in Gray order; in each, the group rises and falls."""
+    groups = cell.groups
+    own = groups.index(point.group)
+    sides = [index for index in range(len(groups)) if index != own]
+    found, state, start = [], [0] * len(groups), point.window
+    for number in range(2 ** len(sides)):
+        code = gray(number)
+        wanted = [code >> bit & 1 for bit in range(len(sides))]
+        for index, bit in zip(sides, wanted):
+            if state[index] != bit:
+                after = list(state)
+                after[index] = bit
+                found.append(Event(start, tuple(state), tuple(after), False))
+                state, start = after, start + point.window
+        for bit in (1, 0):
+            after = list(state)
+            after[own] = bit
+            found.append(Event(start, tuple(state), tuple(after), True))
+            state, start = after, start + point.window
+    return found
+
+
+def node(pin):
+    return pin.lower()
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
+
+
+def deck(cell, point, netlist_path, models):
+    vdd, ramp = point.corner.vdd, point.ramp
+    found = events(cell, point)
+    lines = [f"* frill characterisation {point.name}", f".lib {models} mos_{point.corner.process}",
+             f".temp {point.corner.temp:g}", f".include {netlist_path}", "", f"vdd vdd 0 {vdd:g}"]
+    for pin in cell.inputs:
+        level = lambda bits: vdd * cell.values(bits)[pin]
+        points = [(0, level(found[0].before))]
+        for event in found:
+            if level(event.before) != level(event.after):
+                points += [(event.start, level(event.before)), (event.start + ramp, level(event.after))]
+        lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(points)}")
+    mapping = {port: node(port) for port in cell.inputs + cell.outputs}
+    mapping.update(VDD="vdd", VSS="0")
+    lines.append(f"xdut {' '.join(mapping[port] for port in cell.ports)} {cell.name}")
+    for output in cell.outputs:
+        lines.append(f"c{node(output)} {node(output)} 0 {point.load:g}p")
+    stop = found[-1].start + point.window
+    step = min(MAX_STEP_NS, ramp / 10)
+    lines += [".control", "set num_threads=1", f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(vectors(cell))}", ".endc", ".end", ""]
+    return "\n".join(lines), stop * 1e-9
+
+
+def vectors(cell):
+    return ([f"v({node(pin)})" for pin in cell.inputs + cell.outputs] + ["i(vdd)"]
+            + [f"i(v{node(pin)})" for pin in cell.inputs])
+
+
+@dataclass
+class Edge:
+    event: Event
+    delays: dict       # output -> s, for outputs that switch
+    slews: dict
+    rising: dict       # output -> True for a rising output
+    energy: float      # J of internal energy for the whole event
+    charges: dict      # input pin -> C (magnitude)
+
+
+def measure(cell, point, waves):
+    vdd = point.corner.vdd
+    edges = []
+    for event in events(cell, point):
+        start, stop = event.start * 1e-9, (event.start + point.window) * 1e-9
+        before, after = cell.evaluate(cell.values(event.before)), cell.evaluate(cell.values(event.after))
+        for output in cell.outputs:
+            level = waves.at(f"v({node(output)})", stop)
+            if abs(level - vdd * after[output]) > SETTLED * vdd:
+                raise CharError(f"run {point.name}: {output} ends at {level:.3f} V, not settled at "
+                                f"{event.start + point.window:.3f} ns")
+        if not event.measured:
+            continue
+        lead = point.group[0]
+        rising_input = cell.values(event.after)[lead] == 1
+        launch = waves.crossing(f"v({node(lead)})", MIDDLE * vdd, start, start + point.ramp * 1e-9 + 1e-12,
+                                rising_input)
+        if launch is None:
+            raise CharError(f"run {point.name}: input {lead} never crosses {MIDDLE * vdd:g} V at {event.start:.3f} ns")
+        delays, slews, rising = {}, {}, {}
+        for output in cell.outputs:
+            if before[output] == after[output]:
+                continue
+            up = after[output] == 1
+            marks = [waves.crossing(f"v({node(output)})", share * vdd, launch - point.ramp * 1e-9, stop, up)
+                     for share in (LOWER, MIDDLE, UPPER)]
+            if None in marks:
+                raise CharError(f"run {point.name}: {output} does not cross its thresholds after {lead} at "
+                                f"{event.start:.3f} ns")
+            delays[output], slews[output], rising[output] = marks[1] - launch, abs(marks[2] - marks[0]), up
+        window = stop - start
+        drawn = -vdd * waves.integral("i(vdd)", start, stop)
+        settled = -vdd * waves.integral("i(vdd)", stop - 0.2 * window, stop) / (0.2 * window)
+        energy = drawn - settled * window - len(delays) * point.load * 1e-12 * vdd ** 2 / 2
+        charges = {pin: abs(waves.integral(f"i(v{node(pin)})", start, stop)) for pin in point.group}
+        edges.append(Edge(event, delays, slews, rising, energy, charges))
+    return edges
+
+
+def simulate(cell, point, kit, build, netlist_folder=EXTRACTED):
+    text, stop = deck(cell, point, netlist(cell.name, netlist_folder), kit.ngspice / "models" / spice.MODELS)
+    folder = spice.run(point.name, Path(build) / point.name, text, kit)
+    try:
+        waves = spice.read_waves(point.name, folder / "waves.txt", vectors(cell), stop)
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
+    return measure(cell, point, waves)
+
+
+# tables
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: str
+    tables: dict      # kind -> [[value per load] per slew]; kinds cell_rise, rise_transition, ...
+
+
+def sense_of(edges, pin, output, cell):
+    """positive_unate, negative_unate or non_unate, from the edges where the output switched."""
+    seen = set()
+    for edge in edges:
+        if output in edge.rising:
+            pin_rises = cell.values(edge.event.after)[pin] == 1
+            seen.add(pin_rises == edge.rising[output])
+    if not seen:
+        raise CharError(f"{cell.name}: {output} never switches when {pin} does")
+    return {True: "positive_unate", False: "negative_unate"}[seen.pop()] if len(seen) == 1 else "non_unate"
+
+
+def tabulate(cell, group, results):
+    """Arcs from each pin of a group, from {(slew, load): edges}."""
+    arcs = []
+    first = results[SLEWS[0], LOADS[0]]
+    for pin in group:
+        for output in cell.outputs:
+            tables = {kind: [[0.0] * len(LOADS) for _ in SLEWS] for kind in
+                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+            for row, slew in enumerate(SLEWS):
+                for column, load in enumerate(LOADS):
+                    edges = results[slew, load]
+                    for up, word in ((True, "rise"), (False, "fall")):
+                        chosen = [edge for edge in edges if edge.rising.get(output) is up]
+                        if not chosen:
+                            raise CharError(f"{cell.name}: {output} never {word}s when {pin} switches")
+                        tables[f"cell_{word}"][row][column] = max(edge.delays[output] for edge in chosen) * 1e9
+                        tables[f"{word}_transition"][row][column] = max(edge.slews[output] for edge in chosen) * 1e9
+                        # the event's energy is shared by the outputs that switched in it
+                        tables[f"{word}_power"][row][column] = sum(
+                            edge.energy / len(edge.rising) for edge in chosen) / len(chosen) * 1e12
+            arcs.append(Arc(output, pin, sense_of(first, pin, output, cell), tables))
+    return arcs
+
+
+def capacitance(group, results, vdd):
+    """Charge over swing of each pin, the mean over the edges at the fastest slew and lightest load."""
+    edges = results[SLEWS[0], LOADS[0]]
+    return {pin: sum(edge.charges[pin] for edge in edges) / len(edges) / vdd * 1e12 for pin in group}
+
+
+# leakage
+
+def when(cell, values):
+    return "&".join(pin if values[pin] else f"!{pin}" for pin in cell.inputs)
+
+
+def leakage_deck(cell, corner, netlist_path, models):
+    lines = [f"* frill leakage {cell.name} {corner.name}", f".lib {models} mos_{corner.process}",
+             f".temp {corner.temp:g}", f".include {netlist_path}", ""]
+    prints = []
+    for index, values in enumerate(cell.states()):
+        lines.append(f"vdd_{index} vdd_{index} 0 {corner.vdd:g}")
+        mapping = {"VDD": f"vdd_{index}", "VSS": "0"}
+        for pin in cell.inputs:
+            mapping[pin] = f"{node(pin)}_{index}"
+            lines.append(f"v{node(pin)}_{index} {node(pin)}_{index} 0 {corner.vdd * values[pin]:g}")
+        for output in cell.outputs:
+            mapping[output] = f"{node(output)}_{index}"
+        lines.append(f"x{index} {' '.join(mapping[port] for port in cell.ports)} {cell.name}")
+        sources = [f"vdd_{index}"] + [f"v{node(pin)}_{index}" for pin in cell.inputs]
+        prints.append(" ".join(f"i({source})" for source in sources))
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print {text}" for text in prints]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage(cell, corner, kit, build, netlist_folder=EXTRACTED):
+    """{when: pW}, all sources' DC power in each legal state."""
+    name = f"{cell.name}_{corner.name}_leakage"
+    text = leakage_deck(cell, corner, netlist(cell.name, netlist_folder), kit.ngspice / "models" / spice.MODELS)
+    folder = spice.run(name, Path(build) / name, text, kit)
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    currents = {}
+    for source, value in re.findall(r"^i\((\S+)\)\s*=\s*(\S+)", log, re.M):
+        try:
+            currents[source] = float(value)
+        except ValueError:
+            raise CharError(f"run {name}: cannot read the current of {source} ({value})") from None
+    found = {}
+    for index, values in enumerate(cell.states()):
+        sources = {f"vdd_{index}": corner.vdd} | {f"v{node(pin)}_{index}": corner.vdd * values[pin] for pin in cell.inputs}
+        missing = [source for source in sources if source not in currents]
+        if missing:
+            raise CharError(f"run {name}: no operating point current for {missing[0]}, see {folder}/ngspice.log")
+        watts = -sum(volts * currents[source] for source, volts in sources.items())
+        found[when(cell, values)] = watts * 1e12
+    return found

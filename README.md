@@ -2,7 +2,7 @@
 
 Frill is a set of KLayout QA decks for cell libraries built from dual-rail pass-transistor logic, and a small IHP SG13G2 library that proves them. The library gives every deck rule real cells to pass and real faults to catch, and it places the pass-transistor families beside the kit's static CMOS cells on the same silicon.
 
-Cells are drawn by Python scripts on our own klayout.db PCells, from a rule table (`rules/template.toml`) and a hand-written CDL schematic per cell. The layout script reads its transistor sizes from the schematic, so the two cannot drift apart. LEF and Verilog views are generated from the layout and the cell script and committed.
+Cells are drawn by Python scripts on our own klayout.db PCells, from a rule table (`rules/template.toml`) and a hand-written CDL schematic per cell. The layout script reads its transistor sizes from the schematic, so the two cannot drift apart. LEF is generated from the layout, Liberty from ngspice runs on the netlists that `signoff extract` writes, and Verilog and the datasheet (`doc/datasheet.md`) from the cell script and the committed Liberty. All of them are committed, and `signoff run` holds them equal to the rebuilt ones.
 
 ## Requirements
 
@@ -21,11 +21,16 @@ Cells are drawn by Python scripts on our own klayout.db PCells, from a rule tabl
 
 On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Python venv in `build/venv`) and then runs `make test`. After that:
 
-    make          # layout, extraction and views of every cell, into build/
+    make          # layout, extraction, characterisation and views of every cell, into build/
     make test     # the same, then pytest and signoff run signoff/frill.toml
-    make update   # copy the rebuilt LEF and Verilog over the committed ones
+    make update   # copy the rebuilt LEF, Liberty, Verilog and datasheet over the committed ones
+    make sizing   # the XOR3 sizing sweep behind doc/sizing.md (not run by CI)
 
-Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=build/venv/bin/python`). `signoff run` holds the committed views in `lef/` and `verilog/` equal to the rebuilt ones.
+Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=build/venv/bin/python`) and `JOBS` to the number of ngspice runs at once (the core count by default).
+
+## Characterisation
+
+`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing, leakage is given for every legal input state, and internal energy excludes the load's CV2. Every run is single-threaded in its own folder under `build/char/`.
 
 ## Template
 
@@ -56,10 +61,11 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 |---|---|
 | `rules/template.toml` | the rule table |
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
-| `frill/` | `pcells.py`, `layout/` (builder), `views/` (LEF and Verilog writers) |
-| `lef/`, `verilog/` | committed generated views |
+| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
+| `sizing/` | the XOR3 sizing study |
+| `lef/`, `lib/`, `verilog/` | committed generated views |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
-| `doc/design_review.rst` | faults found in the plan, and the test or run that covers each |
+| `doc/` | `datasheet.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
 
 The plan's own open rows in `signoff/pending` are keyed `todo:NAME`, not `frill:todo:NAME`, because `signoff` reads any row under the configuration's name as one of its checks.
