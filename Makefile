@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-CELLS := frill_inv_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
+CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)

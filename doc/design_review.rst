@@ -39,7 +39,7 @@ First review
      - In the block the complement input of a first-level XOR3 arrives about 65 ps after the true one, and static timing follows the true rail alone.
      - medium
      - Complement input pins get their own arcs, the block's buffer and inverter are matched within a stated skew, and the fixed-driver bench runs with the complement late.
-     - The sizing study runs the chosen XOR3 with every complement 65 ps late, and ``doc/sizing.md`` gives its delay and energy beside the matched case (the delay grows by the whole skew). The arcs, the matched block drivers and a signed-off fixed-driver bench are not built yet (``frill:arcs``, ``todo:fixed_driver``).
+     - Complement input pins have their own arcs in ``lib/``, held by the ``arcs`` check. The block drives each pair with ``frill_buf_1`` and ``frill_inv_1``, two stages of the same size against one, so the true rail is the late one: ``doc/datasheet.md`` gives 13 to 24 ps at tt and 34 to 47 ps at ss from the Liberty of ``python -m frill.char``. The sizing study ran the XOR3 with every complement 65 ps late, and ``doc/sizing.md`` gives its delay and energy beside the matched case. A run with the true rail late by the measured skew, and a signed-off fixed-driver bench, are not built yet (``todo:fixed_driver``).
 
 Second review
 -------------
@@ -74,7 +74,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - With A and AB swapped on one XOR3 of the parity block, LVS still matches the wrong netlist, the vote hides the inverted tree, and a logic simulation on true-rail functions shows correct parity.
      - medium
      - Cell models give X when an input pair is not complementary, and the block test checks all 512 inputs at each tree's outputs, the vote and the disagreement flag.
-     - Not built yet (``todo:parity9_function``).
+     - ``tests/test_block.py`` simulates ``parity9`` in Icarus over all 512 inputs and checks each DCVSPGB tree's X and XB and both outputs. On a scratch copy of the netlist, A and AB swapped on one XOR3 made every vector fail, and AB taken from another input gave X in 256 vectors. The other trees, the vote and the flag are not built yet (``todo:parity9_vote``).
    * - S5
      - Without a list of dual-rail pins, a misnamed complement (AN for AB) makes A look single-rail, and every pairing rule skips it.
      - medium
@@ -145,7 +145,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - A model written as ``if (A == AB) ... else ...`` takes the else branch when AB is open (z), so an unconnected complement input gives correct parity in the 512-vector test.
      - medium
      - A pair is good only when ``(A ^ AB) === 1'b1``; every other state drives X. One generator writes every dual-rail model, and a test leaves one rail open.
-     - Not built yet (``todo:parity9_function``).
+     - ``test_xor3_model_gives_x_for_a_bad_pair`` in ``tests/test_views.py`` drives an equal pair and an open (z) rail and reads X on both outputs.
    * - D5
      - If a cell's entry leaves X out, X and XB count as single-rail and the planted faults on XB pass their decks. The pairs are also stated in ``legal`` of the sign-off configuration and in the models.
      - medium

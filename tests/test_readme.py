@@ -32,7 +32,7 @@ def readme_rows():
 
 def test_readme_cells_match_the_lef():
     rows = readme_rows()
-    assert set(rows) == {"frill_inv_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4",
+    assert set(rows) == {"frill_inv_1", "frill_buf_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4",
                          "frill_xor3_dcvspgb_1"}
     for name, (width, height, area) in rows.items():
         assert lef_size(ROOT / "lef" / f"{name}.lef", name) == (width, height)

@@ -33,6 +33,16 @@ def figures(library, cell):
     return caps, leak, arcs
 
 
+def skew(library):
+    """(true rail late when the input rises, when it falls) in ps: frill_buf_1 against frill_inv_1."""
+    def delay(cell, pin, kind):
+        timing = library.find("cell", cell).find("pin", pin).all("timing")[0]
+        return middle(timing.all(kind)[0]) * 1e3
+    rising = delay("frill_buf_1", "X", "cell_rise") - delay("frill_inv_1", "Y", "cell_fall")
+    falling = delay("frill_buf_1", "X", "cell_fall") - delay("frill_inv_1", "Y", "cell_rise")
+    return rising, falling
+
+
 def picture(name, gds, out):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -66,6 +76,16 @@ def datasheet(names, libraries, lef_folder):
                     if line.split()[:1] == ["SIZE"])
         function = ", ".join(f"{output} = {cell.functions[output]}" for output in cell.outputs) or "no logic"
         lines.append(f"| `{cell.name}` | {function} | {size[1]} by {size[3]} | {cell.area:g} |")
+    names = [cell.name for cell in cells]
+    if "frill_buf_1" in names and "frill_inv_1" in names:
+        lines += ["", "## Input pairs", "",
+                  "A dual-rail input of the parity block is driven by `frill_buf_1` on its true rail and `frill_inv_1` "
+                  "on its complement rail, so the true rail arrives later by the buffer's first stage. The skew below is "
+                  "the buffer's delay less the inverter's, at the middle table point, for the same input edge.", "",
+                  "| Corner | Input rising (ps) | Input falling (ps) |", "| --- | --- | --- |"]
+        for corner, library in libraries.items():
+            rising, falling = skew(library)
+            lines.append(f"| {corner} | {rising:.1f} | {falling:.1f} |")
     for cell in cells:
         lines += ["", f"## {cell.name}", "", f"![{cell.name}](img/{cell.name}.png)", ""]
         if not cell.logic:

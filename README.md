@@ -45,6 +45,7 @@ Dual-rail pins are listed as true and complement pairs in `[profile.frill.dual_r
 | Cell | Function | Size (um) | Area (um2) |
 |---|---|---|---|
 | `frill_inv_1` | Y = !A | 0.96 by 4.62 | 4.4352 |
+| `frill_buf_1` | X = A | 1.92 by 4.62 | 8.8704 |
 | `frill_tap_1` | substrate and NWell ties | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_1`, `frill_fill_2`, `frill_fill_4` | filler | 0.48, 0.96, 1.92 by 4.62 | 2.2176, 4.4352, 8.8704 |
 | `frill_xor3_dcvspgb_1` | X = A ^ B ^ C, XB = !X | 5.28 by 4.62 | 24.3936 |
@@ -52,6 +53,8 @@ Dual-rail pins are listed as true and complement pairs in `[profile.frill.dual_r
 The areas are the `CELL.area_um2` figures of `signoff run signoff/frill.toml` (build/signoff/frill/report.json), and `tests/test_readme.py` holds this table to the committed LEF sizes.
 
 The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% smaller in spite of the taller row, because its gates are turned to run along x and both devices fold into the height: the NMOS has two 0.39 um fingers and the PMOS three 0.36 um fingers (0.74 um and 1.12 um in the kit's cell).
+
+`frill_buf_1` is two `frill_inv_1` stages side by side, like the kit's `sg13g2_buf_1` (1.92 um by 3.78 um). In the parity block it drives the true rail of each input while `frill_inv_1` drives the complement rail, and `doc/datasheet.md` gives the skew between the two.
 
 `frill_xor3_dcvspgb_1` is the DCVSPG XOR3 with output inverters of the IBM comparison (Section 2). Its widths come from the sizing study in `doc/sizing.md` (`make sizing`, not run by CI). Its eight pass devices form one row whose diffusions are all shared, B and BB are joined in Metal1 below the row and A and AB by poly above it, the output inverters' NMOS sit in the bottom corners and every PMOS in a band under the VDD rail. The kit needs two `sg13g2_xor2_1` for the same function, 2 times 3.84 um by 3.78 um (29.03 um2), so the Frill cell is 16% smaller. The pins of C and AB share a Metal2 column, as do CB and A, so a router reaches one of each pair from below and the other from above.
 

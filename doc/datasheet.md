@@ -6,11 +6,21 @@ Every figure below is read from the committed Liberty files, which `python -m fr
 | Cell | Function | Size (um) | Area (um2) |
 | --- | --- | --- | --- |
 | `frill_inv_1` | Y = !A | 0.96 by 4.62 | 4.4352 |
+| `frill_buf_1` | X = A | 1.92 by 4.62 | 8.8704 |
 | `frill_tap_1` | no logic | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_1` | no logic | 0.48 by 4.62 | 2.2176 |
 | `frill_fill_2` | no logic | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_4` | no logic | 1.92 by 4.62 | 8.8704 |
 | `frill_xor3_dcvspgb_1` | X = A ^ B ^ C, XB = !(A ^ B ^ C) | 5.28 by 4.62 | 24.3936 |
+
+## Input pairs
+
+A dual-rail input of the parity block is driven by `frill_buf_1` on its true rail and `frill_inv_1` on its complement rail, so the true rail arrives later by the buffer's first stage. The skew below is the buffer's delay less the inverter's, at the middle table point, for the same input edge.
+
+| Corner | Input rising (ps) | Input falling (ps) |
+| --- | --- | --- |
+| tt_1p20V_25C | 24.0 | 13.0 |
+| ss_1p08V_125C | 46.8 | 34.0 |
 
 ## frill_inv_1
 
@@ -25,6 +35,20 @@ Every figure below is read from the committed Liberty files, which `python -m fr
 | A to Y | 112.2 | 100.9 | 1.69 | 144.2 | 132.2 | 1.38 |
 
 Leakage, the mean of every legal input state: 55.1 pW at tt_1p20V_25C, 261.4 pW at ss_1p08V_125C.
+
+## frill_buf_1
+
+![frill_buf_1](img/frill_buf_1.png)
+
+| Pin | Capacitance tt_1p20V_25C (fF) | Capacitance ss_1p08V_125C (fF) |
+| --- | --- | --- |
+| A | 3.53 | 3.41 |
+
+| Arc | Rise tt_1p20V_25C (ps) | Fall tt_1p20V_25C (ps) | Energy tt_1p20V_25C (fJ) | Rise ss_1p08V_125C (ps) | Fall ss_1p08V_125C (ps) | Energy ss_1p08V_125C (fJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to X | 125.0 | 125.3 | 6.20 | 178.9 | 178.1 | 4.94 |
+
+Leakage, the mean of every legal input state: 110.2 pW at tt_1p20V_25C, 522.9 pW at ss_1p08V_125C.
 
 ## frill_tap_1
 
