@@ -11,10 +11,10 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib
 
-.PHONY: all layout extract char views doc update test pytest signoff sizing clean
+.PHONY: all layout extract char views doc block update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: layout extract char views doc
+all: layout extract char views doc block
 
 layout: $(GDS)
 
@@ -47,6 +47,25 @@ doc: build/doc/datasheet.md
 build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
+# parity9, placed and routed in OpenROAD and streamed by KLayout, each in a run folder of its own
+BLOCK_FLOW := $(wildcard block/parity9/*.tcl)
+CELL_LEF := lef/frill_site.lef $(CELLS:%=lef/%.lef)
+
+block: build/block/parity9.gds
+
+build/block/template.tcl: block/parity9/template.py rules/template.toml frill/rules.py
+	$(PYTHON) block/parity9/template.py $@
+
+build/block/parity9.odb build/block/parity9.def &: build/block/template.tcl $(BLOCK_FLOW) block/parity9/parity9.v $(CELL_LEF) $(TYPICAL)
+	rm -rf build/block/flow && mkdir -p build/block/flow
+	cd build/block/flow && openroad -no_init -no_splash -exit -log openroad.log $(CURDIR)/block/parity9/flow.tcl > /dev/null || { tail -20 openroad.log; exit 1; }
+	grep '^stage' build/block/flow/openroad.log
+
+build/block/parity9.gds: build/block/parity9.def block/parity9/stream.py $(GDS) $(CELL_LEF)
+	rm -rf build/block/stream && mkdir -p build/block/stream
+	$(PYTHON) block/parity9/stream.py $< $@ --gds $(GDS) --lef $(CELL_LEF) > build/block/stream/stream.log 2>&1 || { cat build/block/stream/stream.log; exit 1; }
+	cat build/block/stream/stream.log
+
 # copy the rebuilt views over the committed ones
 update: layout char
 	cp $(LEF) lef/
@@ -72,7 +91,6 @@ test: all
 	echo "stage pytest: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	start=$$(date +%s); signoff run signoff/frill.toml; signed=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
-	echo "--- signoff/pending"; cat signoff/pending; \
 	test $$status -eq 0 && test $$signed -eq 0
 
 clean:

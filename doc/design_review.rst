@@ -19,7 +19,7 @@ First review
      - A Via1 landing on a pin on track 1 or 10 (0.21 um high, Via1_XX) keeps only 0.175 um from a 0.28 um rail, against M1.b of 0.18 um. A 0.29 um landing (Via1_YX) keeps 0.135 um.
      - high
      - Rails are 0.26 um wide (``rules/template.toml``), which leaves 0.185 um. Outer-track pins take the 0.21 um landing, and the block flow keeps the router to it there.
-     - ``tests/test_r1.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. The template deck and the routed block are not built yet (``todo:deck_template``, ``frill:routed``).
+     - ``tests/test_r1.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``block/parity9/access.tcl`` fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
@@ -69,7 +69,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - A gate end cap 0.05 um from the VSS edge meets the template's side-edge rules, and a flipped row below can put its own cap 0.05 um from the same edge, 0.10 um apart against Gat.b of 0.18 um.
      - medium
      - ``[edges]`` of the rule table applies to all four edges. The cell scripts place Activ and GatPoly by it, and the abutment check of ``signoff`` places every cell above and below itself.
-     - The ``abutment`` item of ``signoff run`` for the five cells now drawn. The template deck's cases each side of the limit are not built yet (``todo:deck_template``).
+     - The ``abutment`` item of ``signoff run`` for every cell now drawn. The template deck's cases each side of the limit are not built yet (``todo:deck_template``).
    * - S4
      - With A and AB swapped on one XOR3 of the parity block, LVS still matches the wrong netlist, the vote hides the inverted tree, and a logic simulation on true-rail functions shows correct parity.
      - medium
@@ -79,7 +79,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - Without a list of dual-rail pins, a misnamed complement (AN for AB) makes A look single-rail, and every pairing rule skips it.
      - medium
      - Each library profile in ``rules/template.toml`` lists every cell's dual-rail pins (``[profile.frill] dual_rail``). Both decks will read it and fail a cell with no entry or a listed pin without its complement.
-     - The list holds the five cells now drawn. The decks that read it are not built yet (``todo:deck_template``, ``todo:deck_pairing``).
+     - The list holds every cell now drawn. The decks that read it are not built yet (``todo:deck_template``, ``todo:deck_pairing``).
 
 Review of the changes
 ---------------------
@@ -107,7 +107,7 @@ The fixes of the second review, and two changes that the first drawn cells force
      - ``todo:deck_restoration``
    * - C6
      - Cell models give X for a non-complementary input pair, and the block test checks every tree (S4).
-     - ``todo:parity9_function``
+     - ``todo:parity9_vote``
    * - C7
      - The plan's own pending rows are keyed ``todo:NAME``, because ``signoff`` reads a row under the configuration's name as one of its checks.
      - ``signoff/pending``

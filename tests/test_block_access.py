@@ -1,0 +1,60 @@
+# The flow's own check that every Via1 on an outer Metal1 track has the 0.21 um landing (R1)
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from frill import rules
+
+ROOT = rules.ROOT
+BLOCK = ROOT / "build" / "block"
+TEMPLATE = rules.load()
+HEIGHT = TEMPLATE.dbu_of(TEMPLATE.height)
+OUTER = tuple(TEMPLATE.dbu_of(TEMPLATE.track_y(track)) for track in TEMPLATE["access"]["outer_tracks"])
+SCRIPT = """source {build}/template.tcl
+read_lef $template(technology_lef)
+foreach lef [lsort [glob {root}/lef/frill_*.lef]] {{ read_lef $lef }}
+read_def {define}
+source {root}/block/parity9/access.tcl
+"""
+
+
+def run_access(tmp_path, define):
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not installed"
+    for needed in (BLOCK / "template.tcl", BLOCK / "parity9.def"):
+        assert needed.is_file(), f"{needed} is missing: run make block first"
+    script = tmp_path / "access.tcl"
+    script.write_text(SCRIPT.format(build=BLOCK, root=ROOT, define=define))
+    done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def outer_vias(text):
+    rows = [int(match) for match in re.findall(r"^ROW \S+ \S+ \d+ (\d+) ", text, re.M)]
+    assert rows, "the DEF has no rows"
+    vias = []
+    for match in re.finditer(r"\( (\d+) (\d+) \) (Via1_\w+)", text):
+        if (int(match[2]) - min(rows)) % HEIGHT in OUTER:
+            vias.append(match)
+    return vias
+
+
+def test_routed_block_passes(tmp_path):
+    code, log = run_access(tmp_path, BLOCK / "parity9.def")
+    assert code == 0, log
+    checked = int(re.search(r"access: (\d+) Via1 on outer Metal1 tracks", log)[1])
+    assert checked == len(outer_vias((BLOCK / "parity9.def").read_text())) > 0
+
+
+def test_tall_landing_on_an_outer_track_fails(tmp_path):
+    text = (BLOCK / "parity9.def").read_text()
+    first = outer_vias(text)[0]
+    planted = tmp_path / "planted.def"
+    planted.write_text(text[:first.start(3)] + "Via1_YX" + text[first.end(3):])
+    code, log = run_access(tmp_path, planted)
+    assert code != 0
+    assert "Via1 with a tall landing on an outer track" in log and "Via1_YX" in log

@@ -12,7 +12,8 @@ Cells are drawn by Python scripts on our own klayout.db PCells, from a rule tabl
 | IHP SG13G2 kit under `$PDK_ROOT` | layers, rule values, device models, DRC and LVS |
 | KLayout 0.30, Magic, netgen | layout, extraction and LVS, through `signoff` |
 | ngspice 45 | simulation, through `signoff` |
-| Icarus Verilog | tests of the Verilog models |
+| Icarus Verilog | tests of the Verilog models and the block |
+| OpenROAD | placement and routing of the test block |
 | Python 3.11 with `requirements.txt` | the generators and tests |
 
 `signoff` is our sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists what is not met or not built yet, with its reason. No release is cut while that list holds a row.
@@ -58,6 +59,10 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 
 `frill_xor3_dcvspgb_1` is the DCVSPG XOR3 with output inverters of the IBM comparison (Section 2). Its widths come from the sizing study in `doc/sizing.md` (`make sizing`, not run by CI). Its eight pass devices form one row whose diffusions are all shared, B and BB are joined in Metal1 below the row and A and AB by poly above it, the output inverters' NMOS sit in the bottom corners and every PMOS in a band under the VDD rail. The kit needs two `sg13g2_xor2_1` for the same function, 2 times 3.84 um by 3.78 um (29.03 um2), so the Frill cell is 16% smaller. The pins of C and AB share a Metal2 column, as do CB and A, so a router reaches one of each pair from below and the other from above.
 
+## Test block
+
+`block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The router has no per-pin via choice, so `access.tcl` fails the flow if a Via1 on an outer track has any landing but the 0.21 um one. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -66,6 +71,7 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
 | `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
 | `sizing/` | the XOR3 sizing study |
+| `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
 | `doc/` | `datasheet.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
