@@ -24,7 +24,7 @@ First review
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
      - X and XB are loaded alike and measured in one transient, and one transient per input group, table point and corner walks every side state and both edges. A maximum step of 5 ps (or a tenth of the input ramp) is kept, because the tables hold signoff's 5% or 2 ps with it.
-     - ``make JOBS=2 char`` on 2026-12-22 (2 workers on an 8-core machine) took 281 s for both corners, 4.7 minutes against the 20-minute share on 2 cores, with 0.444 s of a worker for each edge of the extracted XOR3 and 0.265 s for the inverter. Each CI run prints the same figures. The ``arcs`` check of ``signoff run`` holds the tables to its own simulations.
+     - ``make JOBS=2 char`` on 2026-12-22 (2 workers on an 8-core machine) took 281 s for both corners, 4.7 minutes against the 20-minute share on 2 cores, with 0.444 s of a worker for each edge of the extracted XOR3 and 0.265 s for the inverter. A whole ``.ci/run`` pinned to 2 cores (``taskset -c 0,1``) on the same day, after ``frill_buf_1`` was added, took 362 s for characterisation (0.544 s of a worker per XOR3 edge) and about 8 minutes in all. Each CI run prints the same figures. The ``arcs`` check of ``signoff run`` holds the tables to its own simulations.
    * - R3
      - The no-keeper XOR3 draws about 2 nA in DC against a few hundred pA of whole-cell leakage, a ratio inside the undecided band.
      - high
