@@ -47,6 +47,11 @@ class Group:
             raise LibertyError(f"{self.kind}: its values are not {len(first)} by {len(second)}")
         return first, second, rows
 
+    def middle(self):
+        """The value of a table group at the middle index of both axes."""
+        first, second, rows = self.table()
+        return rows[len(first) // 2][len(second) // 2]
+
 
 def tokens(text, path):
     position, found = 0, []

@@ -200,8 +200,8 @@ def test_specify_is_the_middle_of_the_typical_tables():
     text = verilog.model("frill_inv_1", typical=typical)
     rise, fall = map(float, re.search(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);", text).groups())
     timing = typical.find("cell", "frill_inv_1").find("pin", "Y").all("timing")[0]
-    assert rise == pytest.approx(datasheet.middle(timing.all("cell_rise")[0]), abs=5e-4)
-    assert fall == pytest.approx(datasheet.middle(timing.all("cell_fall")[0]), abs=5e-4)
+    assert rise == pytest.approx(timing.all("cell_rise")[0].middle(), abs=5e-4)
+    assert fall == pytest.approx(timing.all("cell_fall")[0].middle(), abs=5e-4)
 
 
 def test_datasheet_figures_are_the_liberty_figures():

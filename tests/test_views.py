@@ -4,7 +4,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from frill import layout, tech
+from frill import layout, logic, tech
 from frill.views import lef, verilog
 
 
@@ -105,7 +105,7 @@ def test_inverter_model_text():
     ("A | B & !C", "(A | (B & ~C))"),
 ])
 def test_function_translation(function, expected):
-    assert verilog.expression(function, ["A", "B", "C"], "c") == expected
+    assert logic.verilog(logic.parse(function, ["A", "B", "C"], "c")) == expected
 
 
 @pytest.mark.parametrize("function, message", [
@@ -117,8 +117,8 @@ def test_function_translation(function, expected):
     ("", "an empty function"),
 ])
 def test_bad_function_fails(function, message):
-    with pytest.raises(lef.AbstractError, match=message):
-        verilog.expression(function, ["A", "B"], "c")
+    with pytest.raises(logic.ExpressionError, match=message):
+        logic.parse(function, ["A", "B"], "c")
 
 
 def test_inverter_model_simulates(tmp_path):

@@ -7,12 +7,11 @@ arcs. Delays and slews are the worst over side states, internal energy their mea
 """
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from frill import logic, rules, spice
-from frill.layout import CELLS, _load_script, cdl
-from frill.views.lef import directions
+from frill import cells, rules, spice
+from frill.layout import CELLS
 
 ROOT = rules.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -33,47 +32,6 @@ class CharError(Exception):
     pass
 
 
-@dataclass
-class Cell:
-    name: str
-    ports: list
-    inputs: list
-    outputs: list
-    functions: dict = field(default_factory=dict)   # output -> Liberty text
-    trees: dict = field(default_factory=dict)
-    pairs: list = field(default_factory=list)        # input [true, complement] pairs
-    area: float = 0.0
-    kind: str = "CORE"
-
-    @property
-    def logic(self):
-        return bool(self.outputs)
-
-    @property
-    def groups(self):
-        """Inputs that switch together: a dual-rail pair, or one single-rail pin."""
-        paired = {pin for pair in self.pairs for pin in pair}
-        found = [tuple(pair) for pair in self.pairs]
-        found += [(pin,) for pin in self.inputs if pin not in paired]
-        return sorted(found, key=lambda group: self.inputs.index(group[0]))
-
-    def values(self, bits):
-        """Pin values for one bit per group (the true rail's value)."""
-        values = {}
-        for group, bit in zip(self.groups, bits):
-            values[group[0]] = bit
-            if len(group) == 2:
-                values[group[1]] = 1 - bit
-        return values
-
-    def evaluate(self, values):
-        return {output: logic.evaluate(self.trees[output], values) for output in self.outputs}
-
-    def states(self):
-        count = len(self.groups)
-        return [self.values([state >> bit & 1 for bit in range(count)]) for state in range(2 ** count)]
-
-
 def area_of(name, lef_folder):
     path = Path(lef_folder) / f"{name}.lef"
     try:
@@ -88,31 +46,12 @@ def area_of(name, lef_folder):
 
 
 def describe(name, template, lef_folder, folder=CELLS):
-    folder = Path(folder)
+    """The cell as frill.cells reads it, with its area from the LEF."""
     try:
-        schematic = cdl.read(folder / f"{name}.cdl", name)
-        pins = directions(folder / f"{name}.cdl")
-    except Exception as error:
+        cell = cells.read(name, template, folder)
+    except cells.CellError as error:
         raise CharError(str(error)) from None
-    signals = [port for port in schematic.ports if port not in ("VDD", "VSS")]
-    script = _load_script(folder / f"{name}.py")
-    cell = Cell(name, schematic.ports, [pin for pin in signals if pins[pin] == "INPUT"],
-                [pin for pin in signals if pins[pin] == "OUTPUT"], area=area_of(name, lef_folder),
-                kind=getattr(script, "LEF_CLASS", "CORE"))
-    functions = getattr(script, "FUNCTION", {})
-    if sorted(functions) != sorted(cell.outputs):
-        raise CharError(f"{name}: FUNCTION covers {sorted(functions)}, the outputs are {sorted(cell.outputs)}")
-    for output, text in functions.items():
-        try:
-            cell.trees[output] = logic.parse(text, cell.inputs, f"{name} {output}")
-        except logic.ExpressionError as error:
-            raise CharError(str(error)) from None
-        cell.functions[output] = text
-    try:
-        pairs = rules.dual_rail(template, name)
-    except rules.RuleTableError as error:
-        raise CharError(str(error)) from None
-    cell.pairs = [list(pair) for pair in pairs if pair[0] in cell.inputs]
+    cell.area = area_of(name, lef_folder)
     return cell
 
 

@@ -104,11 +104,9 @@ class CellDrawing:
         access, template = self.template["access"], self.template
         along, across = access["landing_along"], access["landing_across"]
         least = template.rule("M1.d")
-        if not grow:
-            pass
-        elif track in access["outer_tracks"]:
+        if grow and track in access["outer_tracks"]:
             along = max(along, 2 * template.on_grid(least / across / 2))
-        else:
+        elif grow:
             across = max(across, 2 * template.on_grid(least / along / 2))
         x, y = template.column_x(column), template.track_y(track)
         return db.DBox(x - along / 2, y - across / 2, x + along / 2, y + across / 2)

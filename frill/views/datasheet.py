@@ -11,11 +11,6 @@ ROOT = rules.ROOT
 SOURCE = "python -m frill.views.datasheet"
 
 
-def middle(table):
-    first, second, rows = table.table()
-    return rows[len(first) // 2][len(second) // 2]
-
-
 def figures(library, cell):
     """Pin capacitance (fF), leakage (pW), and per arc: delay rise/fall (ps), energy per transition (fJ)."""
     group = library.find("cell", cell.name)
@@ -24,11 +19,11 @@ def figures(library, cell):
     arcs = {}
     for output in cell.outputs:
         pin = group.find("pin", output)
-        energy = {power.attributes["related_pin"]: (middle(power.all("rise_power")[0]) + middle(power.all("fall_power")[0]))
+        energy = {power.attributes["related_pin"]: (power.all("rise_power")[0].middle() + power.all("fall_power")[0].middle())
                   / 2 * 1e3 for power in pin.all("internal_power")}
         for timing in pin.all("timing"):
             related = timing.attributes["related_pin"]
-            arcs[related, output] = (middle(timing.all("cell_rise")[0]) * 1e3, middle(timing.all("cell_fall")[0]) * 1e3,
+            arcs[related, output] = (timing.all("cell_rise")[0].middle() * 1e3, timing.all("cell_fall")[0].middle() * 1e3,
                                      energy.get(related, float("nan")))
     return caps, leak, arcs
 
@@ -37,7 +32,7 @@ def skew(library):
     """(true rail late when the input rises, when it falls) in ps: frill_buf_1 against frill_inv_1."""
     def delay(cell, pin, kind):
         timing = library.find("cell", cell).find("pin", pin).all("timing")[0]
-        return middle(timing.all(kind)[0]) * 1e3
+        return timing.all(kind)[0].middle() * 1e3
     rising = delay("frill_buf_1", "X", "cell_rise") - delay("frill_inv_1", "Y", "cell_fall")
     falling = delay("frill_buf_1", "X", "cell_fall") - delay("frill_inv_1", "Y", "cell_rise")
     return rising, falling

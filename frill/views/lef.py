@@ -36,7 +36,13 @@ def directions(schematic_path):
     """Pin directions from the CDL *.PININFO line."""
     for line in Path(schematic_path).read_text().splitlines():
         if line.upper().startswith("*.PININFO"):
-            return {word.split(":")[0]: DIRECTIONS[word.split(":")[1].upper()] for word in line.split()[1:]}
+            found = {}
+            for word in line.split()[1:]:
+                pin, _, kind = word.partition(":")
+                if not pin or kind.upper() not in DIRECTIONS:
+                    raise AbstractError(f"{schematic_path}: *.PININFO entry {word!r} is not PIN:I, PIN:O or PIN:B")
+                found[pin] = DIRECTIONS[kind.upper()]
+            return found
     raise AbstractError(f"{schematic_path}: no *.PININFO line with the pin directions")
 
 
