@@ -19,7 +19,7 @@ First review
      - A Via1 landing on a pin on track 1 or 10 (0.21 um high, Via1_XX) keeps only 0.175 um from a 0.28 um rail, against M1.b of 0.18 um. A 0.29 um landing (Via1_YX) keeps 0.135 um.
      - high
      - Rails are 0.26 um wide (``rules/template.toml``), which leaves 0.185 um. Outer-track pins take the 0.21 um landing, and the block flow keeps the router to it there.
-     - ``tests/test_r1.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``block/parity9/access.tcl`` fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
+     - ``tests/test_outer_track_landing.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``block/parity9/access.tcl`` fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high

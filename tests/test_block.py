@@ -28,8 +28,12 @@ def test_parity_over_every_input(tmp_path):
     assert iverilog, "iverilog is not installed, so the block cannot be simulated"
     (tmp_path / "bench.v").write_text(BENCH)
     models = sorted((ROOT / "verilog").glob("frill_*.v"))
-    subprocess.run([iverilog, "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"),
-                    str(ROOT / "block" / "parity9" / "parity9.v"), *map(str, models)], check=True)
+    compiled = subprocess.run([iverilog, "-Wall", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"),
+                               str(ROOT / "block" / "parity9" / "parity9.v"), *map(str, models)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    # a module without its own timescale inherits the bench's, and Icarus warns
+    assert "warning" not in compiled.stderr, compiled.stderr
     lines = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout.split("\n")
     found = {int(line.split()[0]): line.split()[1:] for line in lines if line.strip()}
     assert sorted(found) == list(range(512))

@@ -2,6 +2,8 @@
 // into a first-level DCVSPGB XOR3 as a pair, by frill_buf_1 on the true rail and frill_inv_1 on
 // the complement rail, and a fourth XOR3 combines the three. Buffers drive both outputs.
 
+`timescale 1ns/1ps
+
 module parity9 (d0, d1, d2, d3, d4, d5, d6, d7, d8, parity, parity_b);
   input d0, d1, d2, d3, d4, d5, d6, d7, d8;
   output parity, parity_b;

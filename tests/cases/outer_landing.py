@@ -1,6 +1,6 @@
-# r1_probe_yx: as r1_probe, with the Via1_YX landing (metal ends across the track)
+# outer_landing: a Via1_XX landing (metal ends along the track) on Metal1 tracks 1 and 10 under Metal2 column 0
 
-ALONG = "y"
+ALONG = "x"
 
 
 def draw(cell):

@@ -1,6 +1,6 @@
-# r1_probe: a Via1_XX landing (metal ends along the track) on Metal1 tracks 1 and 10 under Metal2 column 0
+# outer_landing_yx: as outer_landing, with the Via1_YX landing (metal ends across the track)
 
-ALONG = "x"
+ALONG = "y"
 
 
 def draw(cell):

@@ -1,4 +1,4 @@
-# R1: a Via1 landing on track 1 or 10 against the rail, measured on the drawn probe cell
+# A Via1 landing on track 1 or 10 against the rail, measured on a drawn probe cell
 
 import klayout.db as db
 import pytest
@@ -18,7 +18,7 @@ def rail_space(name, template):
 
 
 def test_landing_clears_the_026_rail(template):
-    spaces = rail_space("r1_probe", template)
+    spaces = rail_space("outer_landing", template)
     assert spaces == [0.185, 0.185]
     assert min(spaces) >= template.rule("M1.b")
 
@@ -29,12 +29,12 @@ def test_landing_clears_the_026_rail(template):
 ])
 def test_landing_against_wider_rails(tmp_path, rail, space, clear):
     template = rules.load(edited_template(tmp_path, "rail_width = 0.26", f"rail_width = {rail}"))
-    spaces = rail_space("r1_probe", template)
+    spaces = rail_space("outer_landing", template)
     assert spaces == [space, space]
     assert (min(spaces) >= template.rule("M1.b")) is clear
 
 
 def test_yx_landing_is_too_close(template):
-    spaces = rail_space("r1_probe_yx", template)
+    spaces = rail_space("outer_landing_yx", template)
     assert spaces == [0.145, 0.145]
     assert min(spaces) < template.rule("M1.b")
