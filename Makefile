@@ -6,7 +6,9 @@ CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fil
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef)
+# frill.lef is the library; the single-cell files carry the same macros for frill.char and the datasheet
+LEF := build/lef/frill.lef $(CELLS:%=build/lef/%.lef)
+FLOW := build/flow/make_tracks.tcl build/flow/check_outer_via1.tcl
 VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib
@@ -21,8 +23,12 @@ layout: $(GDS)
 build/gds/%.gds: cells/%.py cells/%.cdl $(SOURCES)
 	$(PYTHON) -m frill.layout build/gds $*
 
-build/lef/frill_site.lef $(CELLS:%=build/lef/%.lef) &: $(GDS) $(CELLS:%=cells/%.cdl)
+$(LEF) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CELLS:%=cells/%.py) $(SOURCES)
 	$(PYTHON) -m frill.views.lef build/lef $(GDS)
+
+# routing tracks and the outer-track Via1 check, for any OpenROAD flow
+$(FLOW) &: $(SOURCES)
+	$(PYTHON) -m frill.views.flow build/flow
 
 # Magic through signoff: the netlists that characterisation simulates
 extract: build/extracted/stamp
@@ -37,7 +43,7 @@ build/lib/stamp: build/extracted/stamp $(LEF) $(SOURCES)
 	$(PYTHON) -m frill.char build/lib $(CELLS) --jobs $(JOBS)
 	touch $@
 
-views: $(LEF) $(VERILOG)
+views: $(LEF) $(VERILOG) $(FLOW)
 
 build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES) $(TYPICAL)
 	$(PYTHON) -m frill.views.verilog build/verilog $* --liberty $(TYPICAL)
@@ -48,27 +54,29 @@ build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
 # parity9, placed and routed in OpenROAD and streamed by KLayout, each in a run folder of its own
-BLOCK_FLOW := $(wildcard block/parity9/*.tcl)
-CELL_LEF := lef/frill_site.lef $(CELLS:%=lef/%.lef)
+BLOCK_FLOW := $(wildcard block/parity9/*.tcl) flow/make_tracks.tcl flow/check_outer_via1.tcl
+LIBRARY_LEF := lef/frill.lef
 
 block: build/block/parity9.gds
 
 build/block/template.tcl: block/parity9/template.py rules/template.toml frill/rules.py
 	$(PYTHON) block/parity9/template.py $@
 
-build/block/parity9.odb build/block/parity9.def &: build/block/template.tcl $(BLOCK_FLOW) block/parity9/parity9.v $(CELL_LEF) $(TYPICAL)
+build/block/parity9.odb build/block/parity9.def &: build/block/template.tcl $(BLOCK_FLOW) block/parity9/parity9.v $(LIBRARY_LEF) $(TYPICAL)
 	rm -rf build/block/flow && mkdir -p build/block/flow
 	cd build/block/flow && openroad -no_init -no_splash -exit -log openroad.log $(CURDIR)/block/parity9/flow.tcl > /dev/null || { tail -20 openroad.log; exit 1; }
-	grep '^stage' build/block/flow/openroad.log
+	grep -E '^(stage |outer Via1:|antenna:)' build/block/flow/openroad.log
 
-build/block/parity9.gds: build/block/parity9.def block/parity9/stream.py $(GDS) $(CELL_LEF)
+build/block/parity9.gds: build/block/parity9.def block/parity9/stream.py $(GDS) $(LIBRARY_LEF)
 	rm -rf build/block/stream && mkdir -p build/block/stream
-	$(PYTHON) block/parity9/stream.py $< $@ --gds $(GDS) --lef $(CELL_LEF) > build/block/stream/stream.log 2>&1 || { cat build/block/stream/stream.log; exit 1; }
+	$(PYTHON) block/parity9/stream.py $< $@ --gds $(GDS) --lef $(LIBRARY_LEF) > build/block/stream/stream.log 2>&1 || { cat build/block/stream/stream.log; exit 1; }
 	cat build/block/stream/stream.log
 
 # copy the rebuilt views over the committed ones
-update: layout char
+update: layout char $(FLOW)
 	cp $(LEF) lef/
+	mkdir -p flow
+	cp $(FLOW) flow/
 	cp build/lib/frill_*.lib lib/
 	$(MAKE) --no-print-directory views doc
 	cp $(VERILOG) verilog/

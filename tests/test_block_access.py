@@ -1,4 +1,4 @@
-# The flow's own check that every Via1 on an outer Metal1 track has the 0.21 um landing (R1)
+# The library's check that every Via1 on an outer Metal1 track has the 0.21 um landing (R1), on parity9
 
 import re
 import shutil
@@ -13,21 +13,20 @@ BLOCK = ROOT / "build" / "block"
 TEMPLATE = rules.load()
 HEIGHT = TEMPLATE.dbu_of(TEMPLATE.height)
 OUTER = tuple(TEMPLATE.dbu_of(TEMPLATE.track_y(track)) for track in TEMPLATE["access"]["outer_tracks"])
-SCRIPT = """source {build}/template.tcl
-read_lef $template(technology_lef)
-foreach lef [lsort [glob {root}/lef/frill_*.lef]] {{ read_lef $lef }}
+SCRIPT = """read_lef {technology}
+read_lef {root}/lef/frill.lef
 read_def {define}
-source {root}/block/parity9/access.tcl
+source {root}/flow/check_outer_via1.tcl
 """
 
 
 def run_access(tmp_path, define):
     openroad = shutil.which("openroad")
     assert openroad, "openroad is not installed"
-    for needed in (BLOCK / "template.tcl", BLOCK / "parity9.def"):
-        assert needed.is_file(), f"{needed} is missing: run make block first"
+    assert (BLOCK / "parity9.def").is_file(), "the routed block is missing: run make block first"
     script = tmp_path / "access.tcl"
-    script.write_text(SCRIPT.format(build=BLOCK, root=ROOT, define=define))
+    script.write_text(SCRIPT.format(technology=rules.expand(TEMPLATE["kit"]["technology_lef"]), root=ROOT,
+                                    define=define))
     done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
                           capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
@@ -46,7 +45,7 @@ def outer_vias(text):
 def test_routed_block_passes(tmp_path):
     code, log = run_access(tmp_path, BLOCK / "parity9.def")
     assert code == 0, log
-    checked = int(re.search(r"access: (\d+) Via1 on outer Metal1 tracks", log)[1])
+    checked = int(re.search(r"outer Via1: (\d+) Via1 on outer Metal1 tracks", log)[1])
     assert checked == len(outer_vias((BLOCK / "parity9.def").read_text())) > 0
 
 
@@ -58,3 +57,11 @@ def test_tall_landing_on_an_outer_track_fails(tmp_path):
     code, log = run_access(tmp_path, planted)
     assert code != 0
     assert "Via1 with a tall landing on an outer track" in log and "Via1_YX" in log
+
+
+def test_block_without_template_rows_fails(tmp_path):
+    text = (BLOCK / "parity9.def").read_text()
+    planted = tmp_path / "rowless.def"
+    planted.write_text(re.sub(r"^ROW .*\n", "", text, flags=re.M))
+    code, log = run_access(tmp_path, planted)
+    assert code != 0 and "the block has no FrillSite rows" in log

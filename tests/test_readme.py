@@ -17,8 +17,11 @@ def lef_size(path, macro):
 
 
 def readme_rows():
+    """The cell table, the one whose header is Cell, Function, Size and Area."""
     rows = {}
-    for line in (ROOT / "README.md").read_text().splitlines():
+    text = (ROOT / "README.md").read_text()
+    table = text[text.index("| Cell | Function | Size (um) | Area (um2) |"):].split("\n\n")[0]
+    for line in table.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) == 4 and cells[0].startswith("`frill_"):
             names = re.findall(r"`(frill_\w+)`", cells[0])
@@ -35,7 +38,7 @@ def test_readme_cells_match_the_lef():
     assert set(rows) == {"frill_inv_1", "frill_buf_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4",
                          "frill_xor3_dcvspgb_1"}
     for name, (width, height, area) in rows.items():
-        assert lef_size(ROOT / "lef" / f"{name}.lef", name) == (width, height)
+        assert lef_size(ROOT / "lef" / "frill.lef", name) == (width, height)
         assert area == pytest.approx(width * height, abs=1e-4)
 
 

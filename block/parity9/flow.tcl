@@ -12,16 +12,26 @@ set cores [exec nproc]
 set_thread_count $cores
 set times {}
 
-proc stage {name} {
+# the tracks and the outer-track Via1 check are the library's, in flow/
+proc stage {name {script ""}} {
   global here times
+  if {$script eq ""} {
+    set script $here/$name.tcl
+  }
   set start [clock milliseconds]
-  uplevel #0 [list source $here/$name.tcl]
+  uplevel #0 [list source $script]
   lappend times $name [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
-foreach name {read floorplan make_tracks tapcell pdn pins place fill route access write} {
+stage read
+stage floorplan
+stage make_tracks $root/flow/make_tracks.tcl
+foreach name {tapcell pdn pins place fill route} {
   stage $name
 }
+stage access $root/flow/check_outer_via1.tcl
+stage antenna
+stage write
 
 set total 0
 foreach {name seconds} $times {

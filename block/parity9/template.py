@@ -14,22 +14,15 @@ def number(value):
 
 
 def variables(template):
-    row, metal1, metal2 = template["row"], template["metal1"], template["metal2"]
-    access, taps = template["access"], template["taps"]
-    outer = [template.track_y(track) for track in access["outer_tracks"]]
+    row, metal1, metal2, taps = template["row"], template["metal1"], template["metal2"], template["taps"]
     return {
         "technology_lef": str(rules.expand(template["kit"]["technology_lef"])),
         "site": row["site"],
         "site_width": number(row["site_width"]),
         "row_height": number(row["height"]),
-        "metal1_pitch": number(metal1["pitch"]),
-        "metal1_offset": number(template.track_y(0)),
         "metal2_pitch": number(metal2["pitch"]),
         "metal2_offset": number(template.column_x(0)),
         "rail_width": number(metal1["rail_width"]),
-        "outer_track_y": " ".join(number(y) for y in outer),
-        "landing_across": number(access["landing_across"]),
-        "landing_along": number(access["landing_along"]),
         "tap_cell": taps["cell"],
         "tap_pitch": number(taps["pitch_sites"] * row["site_width"]),
     }

@@ -24,7 +24,7 @@ On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Py
 
     make          # layout, extraction, characterisation and views of every cell, into build/
     make test     # the same, then pytest and signoff run signoff/frill.toml
-    make update   # copy the rebuilt LEF, Liberty, Verilog and datasheet over the committed ones
+    make update   # copy the rebuilt LEF, flow files, Liberty, Verilog and datasheet over the committed ones
     make sizing   # the XOR3 sizing sweep behind doc/sizing.md (not run by CI)
 
 Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=build/venv/bin/python`) and `JOBS` to the number of ngspice runs at once (the core count by default).
@@ -32,6 +32,29 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
 ## Characterisation
 
 `python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing, leakage is given for every legal input state, and internal energy excludes the load's CV2. Every run is single-threaded in its own folder under `build/char/`.
+
+## Views
+
+`lef/frill.lef` is the library LEF. Like the kit's `sg13g2_stdcell.lef` it holds the site `FrillSite` and then every macro, so a flow reads the kit's technology LEF and this one file, in that order:
+
+    read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    read_lef lef/frill.lef
+
+`python -m frill.views.lef` writes it from the cell GDS. Pins are the `Metal1.pin` shapes under their labels, the rest of Metal1 is OBS, and pin directions come from the `*.PININFO` line of the schematic. The same macros are also written one cell to a file (`lef/CELL.lef`), because characterisation and the datasheet read each cell's size there. Those files use the site without defining it, so a flow should read `lef/frill.lef` instead. `signoff` reads only `lef/frill.lef`.
+
+Every signal pin carries the antenna data that OpenROAD's `check_antennas` needs, written as the kit's LEF writes it. `ANTENNAGATEAREA` (under `ANTENNAMODEL OXIDE1`) is the gate area, GatPoly over Activ, on the pin's net, and `ANTENNADIFFAREA` is the diffusion, Activ outside GatPoly, on that net. The net is traced in the cell's own layout through Metal1, Cont, GatPoly and diffusion, never through a channel, and a figure is written only where it is not zero. The pass inputs C and CB of the XOR3 reach diffusion and no gate. The figures below are those of the committed `lef/frill.lef`, and `tests/test_lef.py` compares the inverter's with a hand calculation from the schematic's fingers and the drawn drains, and the XOR3's gate areas with its schematic.
+
+| Cell | Pins | Gate area (um2) | Diffusion area (um2) |
+|---|---|---|---|
+| `frill_inv_1`, `frill_buf_1` | A | 0.2418 | |
+| `frill_inv_1`, `frill_buf_1` | Y, X | | 0.4074 |
+| `frill_xor3_dcvspgb_1` | A, AB, B, BB | 0.104 | |
+| `frill_xor3_dcvspgb_1` | C, CB | | 0.152 |
+| `frill_xor3_dcvspgb_1` | X, XB | | 0.255 |
+
+The template's routing numbers are in `flow/`, for any OpenROAD flow that places these cells. `flow/make_tracks.tcl` puts Metal1 and Metal2 on the template's tracks and the layers above on the pitch and offset of the technology LEF, and is sourced after `initialize_floorplan` in place of a platform's own file. `flow/check_outer_via1.tcl` is sourced after detailed routing. It fails the flow if a Via1 on an outer Metal1 track of a `FrillSite` row has any landing but the 0.21 um one of `Via1_XX`, because the router has no per-pin via choice and the tall landing breaks M1.b to the rail. `python -m frill.views.flow` writes both from the rule table.
+
+The first line of every generated LEF and flow file names its generator and a digest of its sources, which are each cell's script and schematic, the rule table and the `frill` modules that the generator imported (`frill.provenance.digest`). A commit hash would not do, because committing the view changes it. `make update` copies the rebuilt `lef/` and `flow/` files over the committed ones, and `signoff run` holds the two equal.
 
 ## Template
 
@@ -61,7 +84,7 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 
 ## Test block
 
-`block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The router has no per-pin via choice, so `access.tcl` fails the flow if a Via1 on an outer track has any landing but the 0.21 um one. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs. In a `.ci/run` pinned to 2 cores on 2026-12-22, OpenROAD took 4.8 s and the whole `make block` 6 s, against a budget of 4 minutes.
+`block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The flow reads the technology LEF and then `lef/frill.lef`, and takes its tracks and its outer-track Via1 check from `flow/`. After routing, `antenna.tcl` runs `check_antennas` and fails the flow on any violation. It also fails unless every net that reaches a gate pin was judged, because a LEF without antenna data would otherwise pass with nothing judged. In the `make all` run of this change, on 2 cores, the log gave `antenna: 27 of 37 signal nets reach a gate pin, check_antennas judged 27 and found 0 violations`. The ten nets left out meet only diffusion. Eight of them reach the C and CB inputs of an XOR3 and two are the block's outputs. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs. In a `.ci/run` pinned to 2 cores on 2026-12-22, OpenROAD took 4.8 s and the whole `make block` 6 s, against a budget of 4 minutes.
 
 ## Layout of the repository
 
@@ -69,10 +92,11 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 |---|---|
 | `rules/template.toml` | the rule table |
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
-| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
+| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, antenna, flow, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
 | `sizing/` | the XOR3 sizing study |
 | `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
+| `flow/` | committed generated Tcl for OpenROAD flows: tracks and the outer-track Via1 check |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
 | `doc/` | `datasheet.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
