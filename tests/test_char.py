@@ -1,13 +1,18 @@
 # Characterisation: events, measurement on made-up waveforms, tables, failures and the views read from Liberty
 
 import math
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
 from conftest import CASES
-from frill import char, liberty, rules, spice
+from frill import char, liberty, provenance, rules, spice
 from frill.char import Edge, Event, Point
+from frill.char import __main__ as command
+from frill.char import liberty as char_liberty
 from frill.views import datasheet, verilog
 
 TEMPLATE = rules.load()
@@ -95,9 +100,54 @@ def test_measured_delay_slew_and_energy(inverter):
     for edge in edges:
         assert edge.delays["Y"] == pytest.approx(50e-12, abs=1e-14)
         assert edge.slews["Y"] == pytest.approx(30e-12, abs=1e-14)
-        # 0.1 mA for 1 ns from 1.2 V, less half of C V^2 of the switching output
-        assert edge.energy == pytest.approx(1.2e-13 - 0.004e-12 * TT.vdd ** 2 / 2, rel=1e-3)
+        # 0.1 mA for 1 ns from 1.2 V, less C V^2 where Y rises, in fJ because approx allows 1e-12 absolute
+        load = 0.004 * TT.vdd ** 2 * 1e3 if edge.rising["Y"] else 0.0
+        assert edge.energy * 1e15 == pytest.approx(120 - load, rel=1e-3)
     assert {edge.rising["Y"] for edge in edges} == {True, False}
+
+
+def cell_waves(cell, point, internal, delay=50e-12, slew=30e-12):
+    """Outputs follow the function, and in the event numbered n VDD gives internal(n) of charge for 1 ns
+    plus C V for every output that rises."""
+    vdd, ramp, load = TT.vdd, point.ramp * 1e-9, point.load * 1e-12
+    found = char.events(cell, point)
+    first = cell.values(found[0].before)
+    levels = {pin: [(0, vdd * first[pin])] for pin in cell.inputs}
+    levels |= {output: [(0, vdd * value)] for output, value in cell.evaluate(first).items()}
+    current = [(0, 0.0)]
+    for number, event in enumerate(found):
+        start = event.start * 1e-9
+        before, after = cell.values(event.before), cell.values(event.after)
+        for pin in cell.inputs:
+            if before[pin] != after[pin]:
+                levels[pin] += [(start, vdd * before[pin]), (start + ramp, vdd * after[pin])]
+        old, new = cell.evaluate(before), cell.evaluate(after)
+        middle, full = start + ramp / 2 + delay, slew / (char.UPPER - char.LOWER)
+        for output in cell.outputs:
+            if old[output] != new[output]:
+                levels[output] += [(middle - full / 2, vdd * old[output]), (middle + full / 2, vdd * new[output])]
+        charge = internal(number) + sum(new[output] > old[output] for output in cell.outputs) * load * vdd
+        current += [(start, 0.0), (start + 1e-12, -charge / 1e-9), (start + 1e-9, -charge / 1e-9),
+                    (start + 1e-9 + 1e-12, 0.0)]
+    stop = (found[-1].start + point.window) * 1e-9
+    columns = {f"v({char.node(name)})": points + [(stop, points[-1][1])] for name, points in levels.items()}
+    columns["i(vdd)"] = current + [(stop, 0.0)]
+    columns |= {f"i(v{char.node(pin)})": [(0, 0.0), (stop, 0.0)] for pin in cell.inputs}
+    return Waves(columns)
+
+
+@pytest.mark.parametrize("name, group", [("frill_inv_1", ("A",)), ("frill_xor3_dcvspgb_1", ("C", "CB"))])
+def test_load_charge_comes_off_the_rising_output(name, group):
+    cell = char.describe(name, TEMPLATE, LEF)
+    point = Point(name, TT, group, 0.06, 0.004)
+    internal = lambda number: (number + 1) * 1e-15
+    edges = char.measure(cell, point, cell_waves(cell, point, internal))
+    numbers = {event.start: number for number, event in enumerate(char.events(cell, point))}
+    for edge in edges:
+        assert edge.energy * 1e15 == pytest.approx(internal(numbers[edge.event.start]) * TT.vdd * 1e15, rel=1e-3)
+    # every output rises in some measured edges and falls in others, so X and XB come in both orders
+    for output in cell.outputs:
+        assert {edge.rising[output] for edge in edges} == {True, False}
 
 
 @pytest.mark.parametrize("error, settled", [(0.019, True), (0.021, False)])
@@ -133,6 +183,32 @@ def test_tables_take_the_worst_delay_and_slew_and_the_mean_energy(inverter, orde
     assert arc.tables["cell_fall"][0][0] == pytest.approx(0.090)
 
 
+def c_edges(xor3, c_rising, c_falling, cb_rising, cb_falling):
+    """One edge of C each way in every side state, with the given charges in coulomb."""
+    found = []
+    for side in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        for bit in (1, 0):
+            charges = {"C": c_rising, "CB": cb_falling} if bit else {"C": c_falling, "CB": cb_rising}
+            found.append(Edge(Event(0, side + (1 - bit,), side + (bit,), True), {}, {}, {}, 0.0, charges))
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_by_edge(xor3, order):
+    grid = {(char.SLEWS[0], char.LOADS[0]): c_edges(xor3, 4.8e-15, 9.6e-15, 3.6e-15, 7.2e-15)[::order]}
+    found = char.capacitance(xor3, ("C", "CB"), grid, 1.2)
+    assert (found["C"].rise, found["C"].fall) == (pytest.approx(0.004), pytest.approx(0.008))
+    assert (found["CB"].rise, found["CB"].fall) == (pytest.approx(0.003), pytest.approx(0.006))
+    assert found["C"].mean == pytest.approx(0.006)
+    assert found["CB"].mean == pytest.approx(0.0045)
+
+
+def test_pin_capacitance_needs_both_edges(xor3):
+    rising = [edge for edge in c_edges(xor3, 1e-15, 2e-15, 1e-15, 2e-15) if edge.event.after[2] == 1]
+    with pytest.raises(char.CharError, match="no falling edge of C"):
+        char.capacitance(xor3, ("C", "CB"), {(char.SLEWS[0], char.LOADS[0]): rising}, 1.2)
+
+
 def test_sense_of_a_pair(xor3):
     # X = A ^ B ^ C is non-unate in A and in AB
     def made(before, after, x_rises):
@@ -157,8 +233,6 @@ def test_garbled_and_missing_output_fail(xor3, tmp_path):
 
 
 def test_failed_run_writes_no_liberty(tmp_path, monkeypatch):
-    from frill.char import __main__ as command
-
     def broken(*args, **kwargs):
         raise char.CharError("run made up: ngspice failed")
     monkeypatch.setattr(command, "simulate", broken)
@@ -207,7 +281,142 @@ def test_specify_is_the_middle_of_the_typical_tables():
 def test_datasheet_figures_are_the_liberty_figures():
     text = (rules.ROOT / "doc" / "datasheet.md").read_text()
     typical = liberty.read(TYPICAL)
-    cap = typical.find("cell", "frill_inv_1").find("pin", "A").number("capacitance") * 1e3
-    section = text[text.index("## frill_inv_1"):text.index("## frill_tap_1")]
-    assert f"| A | {cap:.2f} |" in section
+    pin = typical.find("cell", "frill_xor3_dcvspgb_1").find("pin", "C")
+    rise, fall = (pin.number(f"{edge}_capacitance") * 1e3 for edge in ("rise", "fall"))
+    section = text[text.index("## frill_xor3_dcvspgb_1"):]
+    assert f"| C | {rise:.2f} | {fall:.2f} |" in section
     assert all(math.isfinite(float(value)) for value in re.findall(r"\| ([0-9.]+) \|", section))
+
+
+LIBRARIES = sorted((rules.ROOT / "lib").glob("frill_*.lib"))
+
+
+# a listed miss, todo:inv_fall_power in signoff/pending
+NEGATIVE = ("frill_inv_1", "Y", "A", "fall_power")
+
+
+def negative_tables(path):
+    """{(cell, output, related pin, kind): negative values} of one Liberty file."""
+    found = {}
+    for cell in liberty.read(path).all("cell"):
+        for pin in cell.all("pin"):
+            for power in pin.all("internal_power"):
+                for kind in ("rise_power", "fall_power"):
+                    _, _, rows = power.all(kind)[0].table()
+                    values = [value for row in rows for value in row if value < 0]
+                    if values:
+                        found[cell.args[0], pin.args[0], power.attributes["related_pin"], kind] = values
+    return found
+
+
+def test_every_corner_has_a_library():
+    assert [path.stem for path in LIBRARIES] == sorted(f"frill_{corner.name}" for corner in CORNERS)
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_internal_energy_is_never_negative(path):
+    assert set(negative_tables(path)) <= {NEGATIVE}
+
+
+@pytest.mark.xfail(strict=True, reason="todo:inv_fall_power: a rising A pushes charge into VDD through the PMOS gate")
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_inverter_fall_energy_is_never_negative(path):
+    assert NEGATIVE not in negative_tables(path)
+
+
+def test_negative_energy_is_found(tmp_path):
+    text = TYPICAL.read_text()
+    start = text.index("cell (frill_xor3_dcvspgb_1)")
+    start = text.index("rise_power", start)
+    start = text.index('"', text.index("values", start)) + 1
+    path = tmp_path / "negative.lib"
+    path.write_text(text[:start] + "-" + text[start:])
+    assert ("frill_xor3_dcvspgb_1", "X", "A", "rise_power") in negative_tables(path)
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_pin_capacitance_is_the_mean_of_both_edges(path):
+    for cell in liberty.read(path).all("cell"):
+        for pin in cell.all("pin"):
+            if pin.attributes.get("direction") == "input":
+                mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
+                assert pin.number("capacitance") == pytest.approx(mean, rel=1e-5)
+
+
+# Liberty header
+
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+
+
+def first_comment(text):
+    assert text.startswith("/*")
+    return text[:text.index("*/") + 2]
+
+
+def test_header_names_its_sources():
+    source = char_liberty.Provenance("python -m frill.char", "ngspice-45", MODELS, "0123456789abcdef")
+    for corner in CORNERS:
+        comment = first_comment("\n".join(char_liberty.header("frill_x", corner, source)))
+        assert "python -m frill.char" in comment and "ngspice-45" in comment
+        assert f"{MODELS}, section mos_{corner.process}." in comment
+        assert "Source digest 0123456789abcdef." in comment
+
+
+def generator_digest(names):
+    """The digest as python -m frill.char takes it, in a process of its own."""
+    script = ("import sys\n"
+              "from frill import rules, spice\n"
+              "from frill.char import describe\n"
+              "from frill.char.__main__ import stamp\n"
+              "names = sys.argv[1:]\n"
+              "template = rules.load()\n"
+              "for name in names:\n"
+              "    describe(name, template, rules.ROOT / 'lef')\n"
+              "print(stamp(spice.corners()[0], names).digest)\n")
+    done = subprocess.run([sys.executable, "-c", script, *names], cwd=rules.ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(rules.ROOT)))
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+def test_committed_liberty_names_its_sources():
+    found = set()
+    for corner in CORNERS:
+        text = (rules.ROOT / "lib" / f"frill_{corner.name}.lib").read_text()
+        comment = first_comment(text)
+        assert f"Generated by {command.GENERATOR}; do not edit." in comment
+        assert f"Simulated by {provenance.ngspice_version()} on {MODELS}, section mos_{corner.process}." in comment
+        digest = re.search(r"Source digest ([0-9a-f]{16})\. \*/$", comment)
+        assert digest
+        found.add(digest[1])
+    names = [cell.args[0] for cell in liberty.read(TYPICAL).all("cell")]
+    assert found == {generator_digest(names)}
+
+
+def test_digest_follows_every_input(tmp_path, monkeypatch):
+    monkeypatch.setattr(provenance, "ROOT", tmp_path)
+    module = tmp_path / "frill" / "char.py"
+    inputs = [tmp_path / "cells" / "frill_x.cdl", tmp_path / "rules" / "template.toml"]
+    for path in [module] + inputs:
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(f"{path.name}\n")
+    monkeypatch.setattr(provenance, "loaded", lambda: {module})
+    first = provenance.digest(inputs)
+    assert re.fullmatch(r"[0-9a-f]{16}", first)
+    assert provenance.digest(inputs[::-1]) == first
+    for path in [module] + inputs:
+        path.write_text(f"{path.name} changed\n")
+        assert provenance.digest(inputs) != first
+        path.write_text(f"{path.name}\n")
+    assert provenance.digest(inputs) == first
+    assert provenance.digest(inputs[:1]) != first
+
+
+def test_digest_of_a_missing_or_outside_input_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(provenance, "loaded", lambda: set())
+    with pytest.raises(provenance.ProvenanceError, match="cannot read a source"):
+        provenance.digest([rules.ROOT / "cells" / "frill_missing.cdl"])
+    outside = tmp_path / "template.toml"
+    outside.write_text("")
+    with pytest.raises(provenance.ProvenanceError, match="outside the repository"):
+        provenance.digest([outside])

@@ -202,7 +202,10 @@ def measure(cell, point, waves):
         window = stop - start
         drawn = -vdd * waves.integral("i(vdd)", start, stop)
         settled = -vdd * waves.integral("i(vdd)", stop - 0.2 * window, stop) / (0.2 * window)
-        energy = drawn - settled * window - len(delays) * point.load * 1e-12 * vdd ** 2 / 2
+        # take C V^2 off for each rising output, which VDD charges, and nothing for a falling one,
+        # whose load empties into VSS
+        charged = sum(rising.values()) * point.load * 1e-12 * vdd ** 2
+        energy = drawn - settled * window - charged
         charges = {pin: abs(waves.integral(f"i(v{node(pin)})", start, stop)) for pin in point.group}
         edges.append(Edge(event, delays, slews, rising, energy, charges))
     return edges
@@ -264,10 +267,25 @@ def tabulate(cell, group, results):
     return arcs
 
 
-def capacitance(group, results, vdd):
-    """Charge over swing of each pin, the mean over the edges at the fastest slew and lightest load."""
+@dataclass(frozen=True)
+class PinCapacitance:
+    mean: float   # pF, over every edge
+    rise: float   # pF, over the pin's own rising edges
+    fall: float
+
+
+def capacitance(cell, group, results, vdd):
+    """Charge over swing of each pin of a group at the fastest slew and lightest load."""
     edges = results[SLEWS[0], LOADS[0]]
-    return {pin: sum(edge.charges[pin] for edge in edges) / len(edges) / vdd * 1e12 for pin in group}
+    found = {}
+    for pin in group:
+        rising = [edge.charges[pin] for edge in edges if cell.values(edge.event.after)[pin] == 1]
+        falling = [edge.charges[pin] for edge in edges if cell.values(edge.event.after)[pin] == 0]
+        if not rising or not falling:
+            raise CharError(f"{cell.name}: no {'rising' if not rising else 'falling'} edge of {pin} to measure")
+        picofarads = lambda charges: sum(charges) / len(charges) / vdd * 1e12
+        found[pin] = PinCapacitance(picofarads(rising + falling), picofarads(rising), picofarads(falling))
+    return found
 
 
 # leakage

@@ -7,10 +7,23 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from frill import rules, spice
+from frill import provenance, rules, spice
 from frill.char import LOADS, SLEWS, CharError, Point, capacitance, describe, leakage, liberty, simulate, tabulate
+from frill.layout import CELLS
 
 LIBRARY = "frill"
+GENERATOR = "python -m frill.char from the netlists of signoff extract"
+
+
+def sources(names):
+    """The files that the Liberty is made from, besides the frill modules."""
+    template = Path(os.environ.get("FRILL_TEMPLATE") or rules.DEFAULT)
+    return [CELLS / f"{name}.{suffix}" for name in names for suffix in ("py", "cdl")] + [template, spice.LIMITS]
+
+
+def stamp(kit_name, names):
+    models = f"$PDK_ROOT/{kit_name}/libs.tech/ngspice/models/{spice.MODELS}"
+    return liberty.Provenance(GENERATOR, provenance.ngspice_version(), models, provenance.digest(sources(names)))
 
 
 def main(argv):
@@ -28,6 +41,9 @@ def main(argv):
     kit = spice.kit(kit_name, corners)
     cells = [describe(name, template, options.lef) for name in options.cells]
     logic = [cell for cell in cells if cell.logic]
+
+    # after describe(), which has imported the cell scripts and every frill module they use
+    source = stamp(kit_name, options.cells)
 
     points = [Point(cell.name, corner, group, slew, load) for corner in corners for cell in logic
               for group in cell.groups for slew in SLEWS for load in LOADS]
@@ -60,14 +76,14 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         name = f"{LIBRARY}_{corner.name}"
-        lines = liberty.header(name, corner, "python -m frill.char from the netlists of signoff extract")
+        lines = liberty.header(name, corner, source)
         for cell in cells:
             arcs, caps = [], {}
             for group in cell.groups if cell.logic else []:
                 grid = {(point.slew, point.load): edges_found for point, edges_found in results.items()
                         if (point.cell, point.corner, point.group) == (cell.name, corner, group)}
                 arcs += tabulate(cell, group, grid)
-                caps |= capacitance(group, grid, corner.vdd)
+                caps |= capacitance(cell, group, grid, corner.vdd)
             lines += liberty.cell_text(cell, arcs, caps, leaked.get((cell.name, corner.name), {}))
         lines += ["}", ""]
         (out / f"{name}.lib").write_text("\n".join(lines))
@@ -81,6 +97,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (CharError, spice.SpiceError, rules.RuleTableError) as error:
+    except (CharError, spice.SpiceError, rules.RuleTableError, provenance.ProvenanceError) as error:
         print(f"frill.char: {error}", file=sys.stderr)
         sys.exit(1)

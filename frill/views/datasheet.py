@@ -12,9 +12,10 @@ SOURCE = "python -m frill.views.datasheet"
 
 
 def figures(library, cell):
-    """Pin capacitance (fF), leakage (pW), and per arc: delay rise/fall (ps), energy per transition (fJ)."""
+    """Pin capacitance rise/fall (fF), leakage (pW), and per arc: delay rise/fall (ps), energy per transition (fJ)."""
     group = library.find("cell", cell.name)
-    caps = {pin: group.find("pin", pin).number("capacitance") * 1e3 for pin in cell.inputs}
+    caps = {pin: tuple(group.find("pin", pin).number(f"{edge}_capacitance") * 1e3 for edge in ("rise", "fall"))
+            for pin in cell.inputs}
     leak = group.number("cell_leakage_power")
     arcs = {}
     for output in cell.outputs:
@@ -62,8 +63,11 @@ def datasheet(names, libraries, lef_folder):
              "ngspice runs on the netlists of `signoff extract`, and every area from the committed LEF. Delays and "
              f"energies are at the middle table point, an input slew of {SLEWS[len(SLEWS) // 2] * 1e3:g} ps (20% to 80%) "
              f"and a load of {LOADS[len(LOADS) // 2] * 1e3:g} fF on every output. Energy is the internal energy of a "
-             "transition, the mean of the rising and the falling table, with the load's own CV2 taken out. Where two "
-             "outputs switch together (X and XB), each carries half of it. "
+             "transition, the mean of the rising and the falling table. The rising table has the load's whole CV2 "
+             "taken out, because VDD charges the load on that edge, and the falling table has nothing taken out, "
+             "because the load then empties into VSS. Where two outputs switch together (X and XB), each carries half "
+             "of the event's energy. Pin capacitance is charge over swing on the pin's own rising and falling edges, "
+             "at the fastest slew and the lightest load, and the Liberty `capacitance` is the mean of the two. "
              "The pictures are drawn from the cell GDS by KLayout.", "",
              "| Cell | Function | Size (um) | Area (um2) |", "| --- | --- | --- | --- |"]
     for cell in cells:
@@ -87,10 +91,11 @@ def datasheet(names, libraries, lef_folder):
             lines.append("A cell with no logic: it has an area and no arc, capacitance or leakage figure.")
             continue
         found = {corner: figures(library, cell) for corner, library in libraries.items()}
-        lines += ["| Pin | " + " | ".join(f"Capacitance {corner} (fF)" for corner in corners) + " |",
-                  "| --- |" + " --- |" * len(corners)]
+        lines += ["| Pin | " + " | ".join(f"Rising {corner} (fF) | Falling {corner} (fF)" for corner in corners) + " |",
+                  "| --- |" + " --- | --- |" * len(corners)]
         for pin in cell.inputs:
-            lines.append(f"| {pin} | " + " | ".join(f"{found[corner][0][pin]:.2f}" for corner in corners) + " |")
+            lines.append(f"| {pin} | " + " | ".join(f"{found[corner][0][pin][0]:.2f} | {found[corner][0][pin][1]:.2f}"
+                                                   for corner in corners) + " |")
         lines += ["", "| Arc | " + " | ".join(f"Rise {corner} (ps) | Fall {corner} (ps) | Energy {corner} (fJ)"
                                               for corner in corners) + " |",
                   "| --- |" + " --- | --- | --- |" * len(corners)]

@@ -1,0 +1,114 @@
+# Committed Liberty figures against ngspice decks of our own: supply charge and pin charge
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from frill import liberty, rules, spice
+
+ROOT = rules.ROOT
+KIT, CORNERS = spice.corners()
+TT = next(corner for corner in CORNERS if corner.process == "tt")
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def ports(name):
+    path = EXTRACTED / f"{name}.spice"
+    assert path.is_file(), f"{path}: no extracted netlist; run make first"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"{path}: no .subckt {name}")
+
+
+def measured(folder, name, deck):
+    """Run deck in batch mode and return its .meas results."""
+    kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
+    folder.mkdir()
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    return found, log
+
+
+def header(title, corner, name):
+    models = f"{os.environ['PDK_ROOT']}/{KIT}/libs.tech/ngspice/models/{spice.MODELS}"
+    return [f"* {title}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
+            f".include {EXTRACTED / f'{name}.spice'}", f"vdd vdd 0 {corner.vdd:g}"]
+
+
+def table(library, cell, output, kind, row, column):
+    power = library.find("cell", cell).find("pin", output).all("internal_power")[0]
+    return power.all(kind)[0].table()[2][row][column]
+
+
+def test_inverter_energy_against_supply_charge(tmp_path):
+    # the middle table point: 160 ps 20% to 80% slew, 12 fF
+    slew, load, vdd = 0.16, 12e-15, TT.vdd
+    ramp = slew / 0.6
+    connect = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    lines = header("frill_inv_1 supply charge of one edge each way", TT, "frill_inv_1")
+    lines += [f"va a 0 pwl(0 0 1n 0 {1 + ramp:g}n {vdd:g} 5n {vdd:g} {5 + ramp:g}n 0)",
+              f"xdut {' '.join(connect[port] for port in ports('frill_inv_1'))} frill_inv_1",
+              f"cy y 0 {load:g}",
+              ".control", "set num_threads=1", "tran 1p 9n 0 2p",
+              "meas tran falling integ i(vdd) from=1n to=5n",
+              "meas tran falling_still integ i(vdd) from=4n to=5n",
+              "meas tran rising integ i(vdd) from=5n to=9n",
+              "meas tran rising_still integ i(vdd) from=8n to=9n",
+              ".endc", ".end", ""]
+    found, log = measured(tmp_path / "inverter", "inverter", "\n".join(lines))
+    for key in ("falling", "falling_still", "rising", "rising_still"):
+        assert key in found, f"no .meas result {key}\n{log[-2000:]}"
+
+    # A rises and Y falls, then A falls and Y rises; leakage is the last nanosecond's charge, four times
+    fall = -vdd * (found["falling"] - 4 * found["falling_still"])
+    rise = -vdd * (found["rising"] - 4 * found["rising_still"]) - load * vdd ** 2
+    library = liberty.read(ROOT / "lib" / f"frill_{TT.name}.lib")
+    assert table(library, "frill_inv_1", "Y", "rise_power", 2, 2) * 1e3 == pytest.approx(rise * 1e15, rel=0.03)
+    assert table(library, "frill_inv_1", "Y", "fall_power", 2, 2) * 1e3 == pytest.approx(fall * 1e15, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_xor3_c_capacitance_by_edge(tmp_path, corner):
+    # compared in fF, since approx allows 1e-12 absolute
+    # one instance per state of A and B, C rising at 1 ns and falling at 4 ns at the fastest slew and 1 fF
+    vdd, ramp = corner.vdd, 0.02 / 0.6
+    order = ports("frill_xor3_dcvspgb_1")
+    lines = header(f"frill_xor3_dcvspgb_1 charge of C at {corner.name}", corner, "frill_xor3_dcvspgb_1")
+    rising_c = f"pwl(0 0 1n 0 {1 + ramp:g}n {vdd:g} 4n {vdd:g} {4 + ramp:g}n 0)"
+    falling_c = f"pwl(0 {vdd:g} 1n {vdd:g} {1 + ramp:g}n 0 4n 0 {4 + ramp:g}n {vdd:g})"
+    measures = []
+    for state in range(4):
+        a, b = state & 1, state >> 1
+        levels = {"a": a, "ab": 1 - a, "b": b, "bb": 1 - b}
+        lines += [f"v{pin}{state} {pin}{state} 0 {vdd * level:g}" for pin, level in levels.items()]
+        lines += [f"vc{state} c{state} 0 {rising_c}", f"vcb{state} cb{state} 0 {falling_c}",
+                  f"cx{state} x{state} 0 1f", f"cxb{state} xb{state} 0 1f"]
+        connect = {"VDD": "vdd", "VSS": "0"} | {port: f"{port.lower()}{state}" for port in order
+                                                 if port not in ("VDD", "VSS")}
+        lines.append(f"x{state} {' '.join(connect[port] for port in order)} frill_xor3_dcvspgb_1")
+        measures += [f"meas tran rise{state} integ i(vc{state}) from=1n to=4n",
+                     f"meas tran fall{state} integ i(vc{state}) from=4n to=7n"]
+    lines += [".control", "set num_threads=1", "tran 1p 7n 0 2p", *measures, ".endc", ".end", ""]
+    found, log = measured(tmp_path / "xor3", "xor3", "\n".join(lines))
+    missing = [f"{edge}{state}" for edge in ("rise", "fall") for state in range(4) if f"{edge}{state}" not in found]
+    assert not missing, f"no .meas result {missing}\n{log[-2000:]}"
+
+    # charge over swing, the mean over the four states. frill.char walks the states in turn, and after that
+    # history a rising C draws up to 3% less than from an operating point (4.06 against 4.18 fF with A high at
+    # tt), so we allow 5%, which still tells the rising edge (about 4.4 fF) from the falling one (about 8.9 fF).
+    rise = sum(abs(found[f"rise{state}"]) for state in range(4)) / 4 / vdd
+    fall = sum(abs(found[f"fall{state}"]) for state in range(4)) / 4 / vdd
+    pin = liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib").find("cell", "frill_xor3_dcvspgb_1").find("pin", "C")
+    assert pin.number("rise_capacitance") * 1e3 == pytest.approx(rise * 1e15, rel=0.05)
+    assert pin.number("fall_capacitance") * 1e3 == pytest.approx(fall * 1e15, rel=0.05)
