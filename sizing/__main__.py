@@ -42,8 +42,10 @@ def main(argv=None):
         tt = study.typical(corners)
         chosen, fastest = study.choose(entries, tt.name)
 
-        # R5: complement rails late
-        late_runs = [bench.Run(chosen.size, corner, load, study.SKEW) for corner in corners for load in study.LOADS]
+        # R5: true rails late by the skew of the block's input pairs
+        skews = study.true_rail_late(corners)
+        late_runs = [bench.Run(chosen.size, corner, load, skews[corner.name]) for corner in corners
+                     for load in study.LOADS]
         late = {(run.corner.name, run.load): result
                 for run, result in study.sweep(late_runs, cell, kit, args.build, args.jobs).items()}
         seconds = time.monotonic() - began
@@ -53,7 +55,8 @@ def main(argv=None):
 
     text = study.report({
         "command": command, "date": started.strftime("%Y-%m-%d %H:%M"), "corners": corners, "chosen": chosen,
-        "fastest": fastest, "typical": tt, "cell": cell, "entries": entries, "late": late, "runs": len(runs),
+        "fastest": fastest, "typical": tt, "cell": cell, "entries": entries, "late": late, "skews": skews,
+        "runs": len(runs),
         "build": Path(args.build).as_posix(), "version": version, "kit": kit_name, "seconds": seconds,
         "jobs": args.jobs})
     Path(args.out).write_text(text)

@@ -158,11 +158,11 @@ class Run:
     size: Size
     corner: Corner
     load: int
-    skew: int = 0
+    late: tuple = ()  # ps the true rail is late by when it rises and when it falls
 
     @property
     def name(self):
-        late = f"_late{self.skew}" if self.skew else ""
+        late = "_truelate" if self.late else ""
         return f"{self.size.label}_{self.corner.name}_{self.load}f{late}"
 
 
@@ -175,11 +175,13 @@ def sources(run):
     vdd, lines = run.corner.vdd, []
     for bit, name in enumerate(INPUTS):
         for complement in (False, True):
-            delay = run.skew if complement else 0
             levels = {state: vdd * ((state >> bit & 1) == complement) for state in range(8)}
             points = [(0, levels[0])]
             for edge in EDGES:
                 if edge.input == bit:
+                    delay = 0
+                    if run.late and not complement:
+                        delay = run.late[0] if edge.rising else run.late[1]
                     start = edge.start + delay
                     points += [(start, levels[edge.before]), (start + RAMP, levels[edge.after])]
             rail = name.lower() + ("b" if complement else "")
@@ -273,8 +275,9 @@ def measure(run, waves):
 
     for edge in EDGES:
         start, stop = edge.start * 1e-12, (edge.start + PERIOD) * 1e-12
-        source = f"v(in_{INPUTS[edge.input].lower()})"
-        launch = waves.crossing(source, half, start, start + RAMP * 1e-12, not edge.rising)
+        # delays count from the rail that is on time: the complement's driver input rises with the input
+        rail = INPUTS[edge.input].lower() + ("b" if run.late else "")
+        launch = waves.crossing(f"v(in_{rail})", half, start, start + RAMP * 1e-12, edge.rising == bool(run.late))
         energy = -vdd * waves.integral("i(vdd)", start, stop)
         where = f"{INPUTS[edge.input]} {'rising' if edge.rising else 'falling'} from {inputs_text(edge.before)}"
         if launch is None:

@@ -4,6 +4,11 @@ import subprocess
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from frill import liberty
+from frill.rules import ROOT
+from frill.views.datasheet import skew
 
 from sizing.bench import (BAND, BUFFER_RATIO, CELL, EDGES, GROUPS, PERIOD, RAMP, STEP, Run, Size, StudyError,
                           inputs_text, simulate, um)
@@ -21,7 +26,22 @@ LABELS = {"pass": "pass devices", "keeper": "keepers", "buffer_n": "buffer NMOS"
 
 LOADS = (10, 50)
 MARGIN = 0.10
-SKEW = 65  # ps, complement rail late in R5
+
+
+def true_rail_late(corners, folder=ROOT / "lib"):
+    """{corner: (ps late when the input rises, when it falls)} of the block's true rail, from the
+    committed Liberty as the datasheet gives it: frill_buf_1 against frill_inv_1."""
+    found = {}
+    for corner in corners:
+        path = Path(folder) / f"frill_{corner.name}.lib"
+        try:
+            rising, falling = skew(liberty.read(path))
+        except liberty.LibertyError as error:
+            raise StudyError(f"{path}: cannot read the skew of the input pair ({error})") from None
+        if rising <= 0 or falling <= 0:
+            raise StudyError(f"{path}: the true rail is not the late one ({rising:.1f} and {falling:.1f} ps)")
+        found[corner.name] = (round(rising, 1), round(falling, 1))
+    return found
 
 
 def steps(first, last, count):
@@ -201,16 +221,19 @@ def report(study):
               f"Each figure comes from its own run folder under `{study['build']}/`, named by size, corner and load "
               f"(`{example}` for the first row).",
               "",
-              f"## Complement inputs late by {SKEW} ps (R5)",
+              "## True inputs late by the buffer's skew (R5)",
               "",
-              f"An unmatched inverter on the complement rail of a parity block input was estimated to put that rail "
-              f"about {SKEW} ps after the true rail. The chosen size was run again with every complement ramp "
-              f"{SKEW} ps late, and its delay is still measured from the ramp of the true rail. Until the late rail "
-              "arrives, both pass devices of each pair conduct, so the true and complement nets they pass are "
-              "shorted together.",
+              "In the parity block each input pair is driven by `frill_buf_1` on the true rail and `frill_inv_1` on "
+              "the complement rail, so the true rail arrives later by the skew that `doc/datasheet.md` gives at each "
+              "corner (read here from the committed Liberty at its middle table point). The chosen size was run "
+              "again with the ramp into each true rail's driver late by that skew, the rising or the falling figure "
+              "by the edge of the true rail, and its delay is measured from the ramp of the complement rail, which "
+              "is on time. Until the late rail arrives, both pass devices of each pair conduct, so the true and "
+              "complement nets they pass are shorted together.",
               ""]
     late_rows = []
     for corner in corners:
+        rising, falling = study["skews"][corner.name]
         for load in LOADS:
             matched, skewed = chosen.results[corner.name, load], late[corner.name, load]
             if skewed.legal:
@@ -218,12 +241,12 @@ def report(study):
                            f"{(skewed.energy / matched.energy - 1) * 100:+.1f}%"]
             else:
                 figures = [f"illegal ({settle_text(skewed)})", "-", "-", "-"]
-            late_rows.append([corner.name, str(load), ps(matched.delay()), figures[0], figures[1],
-                              fj(matched.energy), figures[2], figures[3]])
-    lines += [table(["Corner", "Load (fF)", "Delay matched (ps)", "Delay late (ps)", "Added (ps)",
-                     "Energy matched (fJ)", "Energy late (fJ)", "Added"], late_rows),
+            late_rows.append([corner.name, str(load), f"{rising:.1f}/{falling:.1f}", ps(matched.delay()), figures[0],
+                              figures[1], fj(matched.energy), figures[2], figures[3]])
+    lines += [table(["Corner", "Load (fF)", "Skew rising/falling (ps)", "Delay matched (ps)", "Delay late (ps)",
+                     "Added (ps)", "Energy matched (fJ)", "Energy late (fJ)", "Added"], late_rows),
               "",
-              f"These runs are the folders ending in `_late{SKEW}`.",
+              "These runs are the folders ending in `_truelate`.",
               "",
               "## Sweep",
               ""]
@@ -272,7 +295,7 @@ def report(study):
               "",
               f"This file was written by `{study['command']}` from the repository root on {study['date']}, with "
               f"{study['version']} and the `{study['kit']}` models under `$PDK_ROOT`. The {study['runs']} sweep runs "
-              f"and {len(late)} late-complement runs took {study['seconds'] / 60:.1f} minutes on {study['jobs']} "
+              f"and {len(late)} late-true-rail runs took {study['seconds'] / 60:.1f} minutes on {study['jobs']} "
               f"workers, each ngspice single-threaded in its own folder under `{study['build']}/`.",
               ""]
     return "\n".join(lines) + "\n"

@@ -336,3 +336,50 @@ def test_schematic_holds_the_chosen_size():
     for group, names in groups.items():
         for name in names:
             assert round(schematic.device(name).w * 1000) == wanted[group], name
+
+
+# R5: the true rail late by the skew of the block's input pairs
+
+def ramp_starts(text, rail):
+    """Start times (ps) of each ramp of a PWL source in the deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"vin_{rail} "))
+    points = [(float(time), float(volts)) for time, volts in re.findall(r"([-0-9.e]+)p ([-0-9.e]+)", line)]
+    return [start for (start, before), (_, after) in zip(points, points[1:]) if before != after]
+
+
+@pytest.mark.parametrize("late", [(13.5, 24.0), (24.0, 13.5)])
+def test_true_rail_late_by_its_own_edge(late):
+    size = Size(400, 300, 300)
+    text = bench.sources(Run(size, TT, 10, late))
+    on_time = bench.sources(Run(size, TT, 10))
+    for bit, name in enumerate(bench.INPUTS):
+        edges = [edge for edge in EDGES if edge.input == bit]
+        expected = [edge.start + (late[0] if edge.rising else late[1]) for edge in edges]
+        assert ramp_starts(text, name.lower()) == pytest.approx(expected)
+        assert ramp_starts(text, name.lower() + "b") == ramp_starts(on_time, name.lower() + "b")
+
+
+def test_skew_comes_from_the_committed_liberty():
+    from frill import liberty
+    from frill.views.datasheet import skew
+    found = study.true_rail_late(CORNERS)
+    for corner in CORNERS:
+        rising, falling = skew(liberty.read(bench.ROOT / "lib" / f"frill_{corner.name}.lib"))
+        assert found[corner.name] == (round(rising, 1), round(falling, 1))
+        assert all(value > 0 for value in found[corner.name])
+
+
+def test_missing_and_garbled_liberty_stop_the_skew(tmp_path):
+    with pytest.raises(StudyError, match="cannot read the skew"):
+        study.true_rail_late(CORNERS, tmp_path)
+    for corner in CORNERS:
+        (tmp_path / f"frill_{corner.name}.lib").write_text("library (frill) { cell (frill_inv_1) {\n")
+    with pytest.raises(StudyError, match="cannot read the skew"):
+        study.true_rail_late(CORNERS, tmp_path)
+
+
+@pytest.mark.parametrize("figures", [(-5.0, 20.0), (20.0, -5.0)])
+def test_true_rail_early_stops_the_skew(monkeypatch, figures):
+    monkeypatch.setattr(study, "skew", lambda library: figures)
+    with pytest.raises(StudyError, match="not the late one"):
+        study.true_rail_late(CORNERS)
