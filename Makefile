@@ -44,7 +44,16 @@ build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES) $(TYPICAL)
 
 doc: build/doc/datasheet.md
 
-build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES)
+# the pass-input bench through signoff, for the datasheet; a missed row exits 1 too, so every figure is checked after
+BENCH_VALUES := build/bench/pass_inputs.csv
+
+$(BENCH_VALUES): benches/pass_inputs.sp benches/pass_inputs.py build/extracted/stamp signoff/frill.toml
+	mkdir -p build/bench
+	signoff sim signoff/frill.toml pass_inputs -j $(JOBS) --out build/bench/sim > build/bench/sim.log 2>&1 || test $$? -eq 1 || { tail -20 build/bench/sim.log; exit 1; }
+	$(PYTHON) -m benches.pass_inputs --check build/bench/sim/spec/values.csv || { tail -20 build/bench/sim.log; exit 1; }
+	cp build/bench/sim/spec/values.csv $@
+
+build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES) $(BENCH_VALUES)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
 # parity9, placed and routed in OpenROAD and streamed by KLayout, each in a run folder of its own

@@ -4,11 +4,15 @@ import os
 import sys
 from pathlib import Path
 
+from benches import pass_inputs as bench
 from frill import liberty, rules, spice
 from frill.char import LOADS, SLEWS, CharError, describe
 
 ROOT = rules.ROOT
 SOURCE = "python -m frill.views.datasheet"
+XOR3 = "frill_xor3_dcvspgb_1"
+BENCH_VALUES = ROOT / "build" / "bench" / "pass_inputs.csv"
+BENCH_RUN = f"signoff sim signoff/frill.toml {bench.BENCH}"
 
 
 def figures(library, cell):
@@ -38,6 +42,65 @@ def skew(library):
     return rising, falling
 
 
+def pass_inputs(values, corners):
+    """The section on C and CB of the XOR3, from {(figure, corner): value} of the bench pass_inputs."""
+    drivers = {"xor": f"another `{XOR3}`", "buf": "`frill_buf_1` on C and `frill_inv_1` on CB"}
+    arcs = list(bench.arcs())
+
+    def spread(driver, unit):
+        numbers = [values[f"{driver}_{pin}_{output}_{edge}_{unit}", corner]
+                   for pin, output, edge in arcs for corner in corners]
+        return min(numbers), max(numbers)
+
+    def bounce(driver):
+        return max(values[f"{driver}_{rail}_bounce_pct", corner] for rail in bench.RAILS for corner in corners)
+
+    meets = [driver for driver in drivers
+             if spread(driver, "pct")[1] <= bench.CHANGE_LIMIT and bounce(driver) <= bench.BOUNCE_LIMIT]
+    verdict = ("Both drivers below meet this." if len(meets) == len(drivers) else
+               f"Only the drive by {drivers[meets[0]]} meets this." if meets else "No cell of the library meets this.")
+    lines = ["", "## Pass inputs", "",
+             f"C and CB of `{XOR3}` feed its pass tree, so they carry the current that moves the internal nodes, and "
+             "the cell that drives them sets how fast A and B get through. The Liberty and static timing take C and "
+             "CB from ideal sources. A real driver adds delay to every A and B arc that neither of them holds, "
+             f"because the net that drives C does not switch. An arc may move by at most {bench.CHANGE_LIMIT}% of its "
+             "ideal delay, the tolerance to which signoff holds the Liberty arcs to ngspice, and a static C or CB "
+             f"must stay within {bench.BOUNCE_LIMIT}% of its rail, which signoff's logic check calls settled.", "",
+             verdict]
+    for driver, words in drivers.items():
+        low, high = spread(driver, "pct")
+        lines[-1] += (f" Driven by {words}, the A and B arcs move by {low:.1f}% to {high:.1f}% and the static rail "
+                      f"bounces by up to {bounce(driver):.1f}% of VDD.")
+    if len(meets) < len(drivers):
+        lines[-1] += (" When a block is timed, the added delay below must be budgeted on the A and B arcs of every "
+                      "XOR3 whose C and CB come from a cell.")
+    lines += ["",
+              f"The figures come from `{BENCH_RUN}`, which `make doc` runs on the extracted netlists at both corners "
+              "(`benches/pass_inputs.sp`). Three copies of the cell see the same A, AB, B and BB ramps at the middle "
+              f"table point ({bench.SLEW * 1e3:g} ps, {bench.LOAD * 1e3:g} fF on X and XB), each with C low and with C "
+              "high. The first takes C and CB from ideal sources, the second from the X and XB of another "
+              f"`{XOR3}` (as at the root of `parity9`) and the third from `frill_buf_1` and `frill_inv_1`. In each "
+              "side state the added delay is the driven copy's delay less the ideal copy's. The tables give the "
+              "largest added delay over the side states, the largest change of either sign as a share of the ideal "
+              "delay, and the ideal delay of the slowest side state, which `tests/test_pass_inputs.py` holds within 2.5% "
+              "of the Liberty."]
+    for corner in corners:
+        lines += ["", f"| Arc at {corner} | Ideal (ps) | Added, XOR3 (ps) | Change, XOR3 (%) | Added, buffer (ps) "
+                      "| Change, buffer (%) |", "| --- | --- | --- | --- | --- | --- |"]
+        for pin, output, edge in arcs:
+            key = f"{pin}_{output}_{edge}"
+            cells_text = [f"{values[f'ideal_{key}_ps', corner]:.1f}"]
+            cells_text += [f"{values[f'{driver}_{key}_{unit}', corner]:.1f}" for driver in drivers for unit in ("ps", "pct")]
+            lines.append(f"| {pin.upper()} to {output.upper()} {edge} | " + " | ".join(cells_text) + " |")
+    lines += ["", "| Driver of C and CB | " + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
+                                                      for rail in bench.RAILS) + " |",
+              "| --- |" + " --- |" * (len(corners) * len(bench.RAILS))]
+    for driver, words in drivers.items():
+        lines.append(f"| {words[0].upper() + words[1:]} | " + " | ".join(
+            f"{values[f'{driver}_{rail}_bounce_pct', corner]:.1f}" for corner in corners for rail in bench.RAILS) + " |")
+    return lines
+
+
 def picture(name, gds, out):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -51,12 +114,12 @@ def picture(name, gds, out):
     view.save_image(str(out), 480, 480)
 
 
-def datasheet(names, libraries, lef_folder):
+def datasheet(names, libraries, lef_folder, bench_values=None):
     template = rules.load()
     cells = [describe(name, template, lef_folder) for name in names]
     corners = list(libraries)
     lines = [f"<!-- Generated by `{SOURCE}` from {', '.join(f'lib/frill_{corner}.lib' for corner in corners)} "
-             "and the LEF files; do not edit. -->",
+             "and the LEF files" + f", with the figures of `{BENCH_RUN}`" * (bench_values is not None) + "; do not edit. -->",
              "# Frill datasheet", "",
              "Every figure below is read from the committed Liberty files, which `python -m frill.char` wrote from "
              "ngspice runs on the netlists of `signoff extract`, and every area from the committed LEF. Delays and "
@@ -102,6 +165,8 @@ def datasheet(names, libraries, lef_folder):
             lines.append(f"| {key[0]} to {key[1]} | " + " | ".join(cells_text) + " |")
         lines += ["", "Leakage, the mean of every legal input state: " + ", ".join(
             f"{found[corner][1]:.1f} pW at {corner}" for corner in corners) + "."]
+    if bench_values is not None:
+        lines += pass_inputs(bench_values, corners)
     return "\n".join(lines) + "\n"
 
 
@@ -112,7 +177,8 @@ def main(argv):
     out = Path(argv[0])
     _, corners = spice.corners()
     libraries = {corner.name: liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib") for corner in corners}
-    text = datasheet(argv[1:], libraries, ROOT / "lef")
+    values = bench.read_values(BENCH_VALUES, list(libraries)) if XOR3 in argv[1:] else None
+    text = datasheet(argv[1:], libraries, ROOT / "lef", values)
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.md").write_text(text)
     for name in argv[1:]:
@@ -123,6 +189,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, OSError) as error:
+    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, bench.BenchError, OSError) as error:
         print(f"frill.views.datasheet: {error}", file=sys.stderr)
         sys.exit(1)

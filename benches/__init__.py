@@ -1,0 +1,1 @@
+"""Benches of our own that signoff runs as [[bench]] rows of signoff/frill.toml."""

@@ -2,7 +2,7 @@
 
 Frill is a set of KLayout QA decks for cell libraries built from dual-rail pass-transistor logic, and a small IHP SG13G2 library that proves them. The library gives every deck rule real cells to pass and real faults to catch, and it places the pass-transistor families beside the kit's static CMOS cells on the same silicon.
 
-Cells are drawn by Python scripts on our own klayout.db PCells, from a rule table (`rules/template.toml`) and a hand-written CDL schematic per cell. The layout script reads its transistor sizes from the schematic, so the two cannot drift apart. LEF is generated from the layout, Liberty from ngspice runs on the netlists that `signoff extract` writes, and Verilog and the datasheet (`doc/datasheet.md`) from the cell script and the committed Liberty. All of them are committed, and `signoff run` holds them equal to the rebuilt ones.
+Cells are drawn by Python scripts on our own klayout.db PCells, from a rule table (`rules/template.toml`) and a hand-written CDL schematic per cell. The layout script reads its transistor sizes from the schematic, so the two cannot drift apart. LEF is generated from the layout, Liberty from ngspice runs on the netlists that `signoff extract` writes, and Verilog and the datasheet (`doc/datasheet.md`) from the cell script and the committed Liberty, with the datasheet's pass-input figures from a run of our own bench. All of them are committed, and `signoff run` holds them equal to the rebuilt ones.
 
 ## Requirements
 
@@ -59,6 +59,12 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 
 `frill_xor3_dcvspgb_1` is the DCVSPG XOR3 with output inverters of the IBM comparison (Section 2). Its widths come from the sizing study in `doc/sizing.md` (`make sizing`, not run by CI). Its eight pass devices form one row whose diffusions are all shared, B and BB are joined in Metal1 below the row and A and AB by poly above it, the output inverters' NMOS sit in the bottom corners and every PMOS in a band under the VDD rail. The kit needs two `sg13g2_xor2_1` for the same function, 2 times 3.84 um by 3.78 um (29.03 um2), so the Frill cell is 16% smaller. The pins of C and AB share a Metal2 column, as do CB and A, so a router reaches one of each pair from below and the other from above.
 
+## Pass inputs
+
+C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so the cell that drives them supplies the current that moves the internal nodes. The Liberty and signoff's own re-simulation drive them from ideal sources, and static timing cannot see the difference, because the net on C does not switch. `benches/pass_inputs.sp` measures it. It is a `[[bench]]` of `signoff/frill.toml`, run by `signoff run` at both corners, with three copies of the cell on the same A, AB, B and BB ramps at the Liberty's middle table point (160 ps input slew, 12 fF on X and XB), each with C low and with C high. The first copy takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1`, as at the root of `parity9`, and the third from `frill_buf_1` and `frill_inv_1`. For every arc from A, AB, B and BB to X and XB, rising and falling, the deck prints the added delay in ps and as a share of the ideal delay, the worst over side states, and the bounce of the static C and CB rails.
+
+The `[[spec]]` rows hold the XOR3-driven copy to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. It misses both, so each of those rows is listed in `signoff/pending` with its figures. The buffer-driven rows are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
+
 ## Test block
 
 `block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The router has no per-pin via choice, so `access.tcl` fails the flow if a Via1 on an outer track has any landing but the 0.21 um one. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs. In a `.ci/run` pinned to 2 cores on 2026-12-22, OpenROAD took 4.8 s and the whole `make block` 6 s, against a budget of 4 minutes.
@@ -71,6 +77,7 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
 | `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
 | `sizing/` | the XOR3 sizing study |
+| `benches/` | our own `[[bench]]` decks for signoff and their generator |
 | `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
