@@ -170,8 +170,9 @@ def test_ideal_delay_and_energy():
     run = Run(Size(300, 150, 250), TT, 10)
     result = bench.measure(run, ideal_waves(run))
     # the ramp crosses half way 25 ps in, the output 110 ps in
-    assert result.delay() == pytest.approx(85e-12)
-    assert result.energy == pytest.approx(TT.vdd * 1e-5 * PERIOD * 1e-12)
+    # in ps and fJ, because approx allows 1e-12 absolute
+    assert result.delay() * 1e12 == pytest.approx(85, abs=0.01)
+    assert result.energy * 1e15 == pytest.approx(TT.vdd * 1e-5 * PERIOD * 1e3, rel=1e-3)
 
 
 # picking a worst and a least
@@ -193,7 +194,7 @@ def fake_entry(size, area, delay, error=0.0):
 
 @pytest.mark.parametrize("delays", [(100, 120), (120, 100)])
 def test_worst_delay_in_both_orders(delays):
-    assert fake_result(None, delays).delay() == pytest.approx(120e-12)
+    assert fake_result(None, delays).delay() * 1e12 == pytest.approx(120, abs=1e-6)
 
 
 @pytest.mark.parametrize("errors", [(0.05, 0.2), (0.2, 0.05)])
@@ -206,7 +207,7 @@ def test_worst_settle_in_both_orders(errors):
 def test_least_area_in_both_orders(reverse):
     entries = [fake_entry(Size(300, 150, 250), 5.0, 105), fake_entry(Size(400, 150, 250), 6.0, 100)]
     chosen, fastest = study.choose(entries[::-1] if reverse else entries, TT.name)
-    assert chosen.area == 5.0 and fastest == pytest.approx(100e-12)
+    assert chosen.area == 5.0 and fastest * 1e12 == pytest.approx(100, abs=1e-6)
 
 
 @pytest.mark.parametrize("delay, chosen_area", [(111, 9.0), (109, 5.0)])
@@ -310,9 +311,12 @@ def test_chosen_size_against_independent_deck(tmp_path):
                                      ("xb_rise", False, "XB")):
             found = arc(result, rising, output)
             assert found.rising == name.endswith("rise")
-            assert found.delay == pytest.approx(check[name], rel=tolerance["delay"]), f"{name} at {load} fF"
-        assert arc(result, True, "X").energy == pytest.approx(-TT.vdd * check["charge_rise"], rel=tolerance["energy"])
-        assert arc(result, False, "X").energy == pytest.approx(-TT.vdd * check["charge_fall"], rel=tolerance["energy"])
+            assert found.delay * 1e12 == pytest.approx(check[name] * 1e12, rel=tolerance["delay"]), \
+                f"{name} at {load} fF"
+        assert arc(result, True, "X").energy * 1e15 == pytest.approx(-TT.vdd * check["charge_rise"] * 1e15,
+                                                                     rel=tolerance["energy"])
+        assert arc(result, False, "X").energy * 1e15 == pytest.approx(-TT.vdd * check["charge_fall"] * 1e15,
+                                                                      rel=tolerance["energy"])
         swings.append(max(abs(check["x_rise"] - check["x_fall"]), abs(check["xb_rise"] - check["xb_fall"]))
                       / max(check["x_rise"], check["x_fall"], check["xb_rise"], check["xb_fall"]))
 
@@ -322,7 +326,7 @@ def test_chosen_size_against_independent_deck(tmp_path):
     # by hand: one of X and XB charges from the supply on every edge, so 40 fF more load costs 40 fF * VDD^2
     extra = (results[study.LOADS[1]].energy - results[study.LOADS[0]].energy)
     hand = (study.LOADS[1] - study.LOADS[0]) * 1e-15 * TT.vdd ** 2
-    assert extra == pytest.approx(hand, rel=0.03)
+    assert extra * 1e15 == pytest.approx(hand * 1e15, rel=0.03)
 
 
 def test_schematic_holds_the_chosen_size():
