@@ -11,10 +11,10 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib
 
-.PHONY: all layout extract char views doc block update test pytest signoff sizing clean
+.PHONY: all layout extract char views doc rc block update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: layout extract char views doc block
+all: layout extract char views doc rc block
 
 layout: $(GDS)
 
@@ -47,6 +47,12 @@ doc: build/doc/datasheet.md
 build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
+# wiring resistance from the layout, with the worst net simulated; stands in for rc:extraction of signoff/pending
+rc: build/doc/rc.md
+
+build/doc/rc.md: build/extracted/stamp $(GDS) $(LEF) $(SOURCES) signoff/pending
+	$(PYTHON) -m frill.rc build/doc $(CELLS) --jobs $(JOBS)
+
 # parity9, placed and routed in OpenROAD and streamed by KLayout, each in a run folder of its own
 BLOCK_FLOW := $(wildcard block/parity9/*.tcl)
 CELL_LEF := lef/frill_site.lef $(CELLS:%=lef/%.lef)
@@ -70,10 +76,10 @@ build/block/parity9.gds: build/block/parity9.def block/parity9/stream.py $(GDS) 
 update: layout char
 	cp $(LEF) lef/
 	cp build/lib/frill_*.lib lib/
-	$(MAKE) --no-print-directory views doc
+	$(MAKE) --no-print-directory views doc rc
 	cp $(VERILOG) verilog/
 	mkdir -p doc/img
-	cp build/doc/datasheet.md doc/
+	cp build/doc/datasheet.md build/doc/rc.md doc/
 	cp build/doc/img/*.png doc/img/
 
 # the sizing sweep of frill_xor3_dcvspgb_1 (not run by CI; doc/sizing.md is its committed result)

@@ -33,6 +33,12 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
 
 `python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing, leakage is given for every legal input state, and internal energy excludes the load's CV2. Every run is single-threaded in its own folder under `build/char/`.
 
+## Wiring resistance
+
+The extracted netlists carry Magic's wiring capacitance but no wiring resistance, because `signoff extract` with `parasitics = "rc"` fails on every tapless cell (`rc:extraction` in `signoff/pending`), so the library keeps `parasitics = "c"`. `python -m frill.rc`, which `make` runs as the target `rc`, stands in. KLayout joins each cell's GatPoly, Metal1 and diffusion through Cont, and every layout net is matched to its net of the extracted netlist. R is the net's GatPoly and Metal1 squares times the sheet resistance of the kit's typical interconnect file, plus every contact in series. Squares are counted rectangle by rectangle, long side over short side, which over-states any one path. C is the sum of the wiring capacitors on the net, without device capacitance.
+
+The signal net of greatest R*C is then cut in a copy of its cell's extracted netlist, with the resistor between the drivers (or an input pin) and the gates (or an output pin) and all of the net's wiring capacitance beyond it. Both netlists go through the characterisation's own transients at tt and the middle table point. The check fails if any arc gains more than 5% or 2 ps, the tolerance to which `signoff run` holds the Liberty, and such a miss would have to stand in `signoff/pending` as `rc:added_delay`. In the run that wrote the committed `doc/rc.md`, the worst net is qb of `frill_xor3_dcvspgb_1`, with 539.5 ohm and 1.687 fF (0.91 ps). It adds at most 2.33 ps (0.75%) to an arc, and the closest arc to its limit gains 2.07 ps against 12.36 ps. `tests/test_rc.py` compares the added delay with R times the far side's capacitance, the net's wiring plus the gates beyond it at the gate capacitance per um of `frill_inv_1`'s Liberty pin.
+
 ## Template
 
 Rows are 4.62 um high, two Metal1 tracks taller than the kit's 3.78 um row, so that dual-rail cells can keep each true and complement pin pair on neighbouring tracks. The site `FrillSite` is 0.48 um wide, one Metal2 pitch. Rails are Metal1, 0.26 um wide, so a 0.21 um Via1 landing on track 1 or 10 keeps 0.185 um from the rail (M1.b is 0.18 um). Every number of the template is in `rules/template.toml`, and kit rule values are read from the kit's own DRC table.
@@ -69,12 +75,12 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 |---|---|
 | `rules/template.toml` | the rule table |
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
-| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `spice.py`, `liberty.py`, `logic.py` |
+| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, Verilog and datasheet writers), `rc.py` (wiring resistance), `spice.py`, `liberty.py`, `logic.py` |
 | `sizing/` | the XOR3 sizing study |
 | `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
-| `doc/` | `datasheet.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
+| `doc/` | `datasheet.md`, `rc.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
 
 The plan's own open rows in `signoff/pending` are keyed `todo:NAME`, not `frill:todo:NAME`, because `signoff` reads any row under the configuration's name as one of its checks.
