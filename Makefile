@@ -6,8 +6,7 @@ CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fil
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
-# frill.lef is the library; the single-cell files carry the same macros for frill.char and the datasheet
-LEF := build/lef/frill.lef $(CELLS:%=build/lef/%.lef)
+LEF := build/lef/frill.lef
 FLOW := build/flow/make_tracks.tcl build/flow/check_outer_via1.tcl
 VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
@@ -39,7 +38,7 @@ build/extracted/stamp: $(GDS) $(LEF) $(CELLS:%=cells/%.cdl) signoff/frill.toml
 
 char: build/lib/stamp
 
-build/lib/stamp: build/extracted/stamp $(LEF) $(SOURCES)
+build/lib/stamp: build/extracted/stamp $(LEF) $(SOURCES) signoff/frill.limits.toml
 	$(PYTHON) -m frill.char build/lib $(CELLS) --jobs $(JOBS)
 	touch $@
 

@@ -119,10 +119,18 @@ def test_committed_library_holds_every_cell():
     text = (ROOT / "lef" / "frill.lef").read_text()
     assert re.findall(r"^MACRO (\S+)$", text, re.M) == sorted(CELL_NAMES)
     assert re.findall(r"^SITE (\S+)$", text, re.M) == ["FrillSite"]
-    for name in CELL_NAMES:
-        single = (ROOT / "lef" / f"{name}.lef").read_text()
-        body = single[single.index(f"MACRO {name}\n"):single.index(f"END {name}\n")]
-        assert body in text, name
+    assert sorted(path.name for path in (ROOT / "lef").iterdir()) == ["frill.lef"]
+
+
+def test_macro_size(tmp_path):
+    assert lef.size(ROOT / "lef" / "frill.lef", "frill_inv_1") == (0.96, 4.62)
+    with pytest.raises(lef.AbstractError, match="no macro frill_nand2_1"):
+        lef.size(ROOT / "lef" / "frill.lef", "frill_nand2_1")
+    with pytest.raises(lef.AbstractError, match="cannot read the LEF"):
+        lef.size(tmp_path / "frill.lef", "frill_inv_1")
+    (tmp_path / "frill.lef").write_text("MACRO frill_inv_1\n  SIZE 0.96 4.62 ;\nEND frill_inv_1\n")
+    with pytest.raises(lef.AbstractError, match="no single SIZE line"):
+        lef.size(tmp_path / "frill.lef", "frill_inv_1")
 
 
 def test_openroad_reads_the_library_lef_cleanly(tmp_path, template):

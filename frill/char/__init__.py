@@ -12,6 +12,7 @@ from pathlib import Path
 
 from frill import cells, rules, spice
 from frill.layout import CELLS
+from frill.views import lef
 
 ROOT = rules.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -33,16 +34,11 @@ class CharError(Exception):
 
 
 def area_of(name, lef_folder):
-    path = Path(lef_folder) / f"{name}.lef"
     try:
-        text = path.read_text()
-    except OSError:
-        raise CharError(f"{path}: no LEF, so the area of {name} is unknown") from None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4:
-            return round(float(words[1]) * float(words[3]), 6)
-    raise CharError(f"{path}: no SIZE line")
+        width, height = lef.size(Path(lef_folder) / lef.LIBRARY, name)
+    except lef.AbstractError as error:
+        raise CharError(f"{error}, so the area of {name} is unknown") from None
+    return round(width * height, 6)
 
 
 def describe(name, template, lef_folder, folder=CELLS):

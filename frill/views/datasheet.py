@@ -7,6 +7,7 @@ from pathlib import Path
 from benches import pass_inputs as bench
 from frill import liberty, rules, spice
 from frill.char import LOADS, SLEWS, CharError, describe
+from frill.views import lef
 
 ROOT = rules.ROOT
 SOURCE = "python -m frill.views.datasheet"
@@ -134,10 +135,9 @@ def datasheet(names, libraries, lef_folder, bench_values=None):
              "The pictures are drawn from the cell GDS by KLayout.", "",
              "| Cell | Function | Size (um) | Area (um2) |", "| --- | --- | --- | --- |"]
     for cell in cells:
-        size = next(line.split() for line in (Path(lef_folder) / f"{cell.name}.lef").read_text().splitlines()
-                    if line.split()[:1] == ["SIZE"])
+        width, height = lef.size(Path(lef_folder) / lef.LIBRARY, cell.name)
         function = ", ".join(f"{output} = {cell.functions[output]}" for output in cell.outputs) or "no logic"
-        lines.append(f"| `{cell.name}` | {function} | {size[1]} by {size[3]} | {cell.area:g} |")
+        lines.append(f"| `{cell.name}` | {function} | {lef.number(width)} by {lef.number(height)} | {cell.area:g} |")
     names = [cell.name for cell in cells]
     if "frill_buf_1" in names and "frill_inv_1" in names:
         lines += ["", "## Input pairs", "",
@@ -194,6 +194,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, bench.BenchError, OSError) as error:
+    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, bench.BenchError,
+            lef.AbstractError, OSError) as error:
         print(f"frill.views.datasheet: {error}", file=sys.stderr)
         sys.exit(1)

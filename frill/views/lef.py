@@ -1,6 +1,7 @@
 """LEF abstracts read from the cell GDS: pins from Metal1.pin and labels, the rest of Metal1 as OBS,
 antenna areas from the layout's own connectivity."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -77,17 +78,30 @@ def header(what, inputs):
     ])
 
 
-def single(name, body, template, folder=CELLS):
-    """A LEF of one cell, which leans on the site of the library LEF."""
-    return "\n".join([header(f"{name}.gds", sources([name], template, folder)), body, "", "END LIBRARY", ""])
-
-
 def library(bodies, template, folder=CELLS):
     """Site and every cell in one LEF, in the kit's order: header, SITE, each MACRO, END LIBRARY."""
     names = sorted(bodies)
     parts = [header("the cell layouts", sources(names, template, folder)), site(template)]
     parts += ["\n" + bodies[name] for name in names]
     return "\n".join(parts + ["", "END LIBRARY", ""])
+
+
+def size(path, name):
+    """(width, height) in um of one macro of a LEF file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AbstractError(f"{path}: cannot read the LEF ({error.strerror})") from None
+    found = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}\n", text, re.M | re.S)
+    if not found:
+        raise AbstractError(f"{path}: no macro {name}")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found[1], re.M)
+    try:
+        (width, height), = sizes
+        return float(width), float(height)
+    except ValueError:
+        raise AbstractError(f"{path}: macro {name} has no single SIZE line") from None
 
 
 def macro(gds, template, folder=CELLS):
@@ -180,12 +194,10 @@ def main(argv):
     out = Path(argv[0])
     bodies = {Path(gds).stem: macro(gds, template) for gds in argv[1:]}
 
-    # headers last, once every module that the digest covers has been imported
-    files = {LIBRARY: library(bodies, template)}
-    files.update({f"{name}.lef": single(name, body, template) for name, body in bodies.items()})
+    # the header last, once every module that the digest covers has been imported
+    text = library(bodies, template)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in files.items():
-        (out / name).write_text(text)
+    (out / LIBRARY).write_text(text)
     return 0
 
 

@@ -40,7 +40,7 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
     read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     read_lef lef/frill.lef
 
-`python -m frill.views.lef` writes it from the cell GDS. Pins are the `Metal1.pin` shapes under their labels, the rest of Metal1 is OBS, and pin directions come from the `*.PININFO` line of the schematic. The same macros are also written one cell to a file (`lef/CELL.lef`), because characterisation and the datasheet read each cell's size there. Those files use the site without defining it, so a flow should read `lef/frill.lef` instead. `signoff` reads only `lef/frill.lef`.
+`python -m frill.views.lef` writes it from the cell GDS. Pins are the `Metal1.pin` shapes under their labels, the rest of Metal1 is OBS, and pin directions come from the `*.PININFO` line of the schematic. Characterisation, the datasheet and `signoff` read their sizes and abstracts from this file too, so there is no LEF of one cell.
 
 Every signal pin carries the antenna data that OpenROAD's `check_antennas` needs, written as the kit's LEF writes it. `ANTENNAGATEAREA` (under `ANTENNAMODEL OXIDE1`) is the gate area, GatPoly over Activ, on the pin's net, and `ANTENNADIFFAREA` is the diffusion, Activ outside GatPoly, on that net. The net is traced in the cell's own layout through Metal1, Cont, GatPoly and diffusion, never through a channel, and a figure is written only where it is not zero. The pass inputs C and CB of the XOR3 reach diffusion and no gate. The figures below are those of the committed `lef/frill.lef`, and `tests/test_lef.py` compares the inverter's with a hand calculation from the schematic's fingers and the drawn drains, and the XOR3's gate areas with its schematic.
 
