@@ -19,7 +19,7 @@ First review
      - A Via1 landing on a pin on track 1 or 10 (0.21 um high, Via1_XX) keeps only 0.175 um from a 0.28 um rail, against M1.b of 0.18 um. A 0.29 um landing (Via1_YX) keeps 0.135 um.
      - high
      - Rails are 0.26 um wide (``rules/template.toml``), which leaves 0.185 um. Outer-track pins take the 0.21 um landing, and the block flow keeps the router to it there.
-     - ``tests/test_outer_track_landing.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``block/parity9/access.tcl`` fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
+     - ``tests/test_outer_track_landing.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``flow/check_outer_via1.tcl``, which ``python -m frill.views.flow`` writes from the rule table and the block flow sources, fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
@@ -39,7 +39,7 @@ First review
      - In the block the complement input of a first-level XOR3 arrives about 65 ps after the true one, and static timing follows the true rail alone.
      - medium
      - Complement input pins get their own arcs, the block's buffer and inverter are matched within a stated skew, and the fixed-driver bench runs with the complement late.
-     - Complement input pins have their own arcs in ``lib/``, held by the ``arcs`` check. The block drives each pair with ``frill_buf_1`` and ``frill_inv_1``, two stages of the same size against one, so the true rail is the late one: ``doc/datasheet.md`` gives 13 to 24 ps at tt and 34 to 47 ps at ss from the Liberty of ``python -m frill.char``. The sizing study ran the XOR3 with every complement 65 ps late, and ``doc/sizing.md`` gives its delay and energy beside the matched case. A run with the true rail late by the measured skew, and a signed-off fixed-driver bench, are not built yet (``todo:fixed_driver``).
+     - Complement input pins have their own arcs in ``lib/``, held by the ``arcs`` check. The block drives each pair with ``frill_buf_1`` and ``frill_inv_1``, two stages of the same size against one, so the true rail is the late one: ``doc/datasheet.md`` gives 13 to 24 ps at tt and 34 to 47 ps at ss from the Liberty of ``python -m frill.char``. The sizing study (``python3 -m sizing --jobs 3`` on 2026-12-22) ran the chosen XOR3 with each true rail late by that skew, read from the committed Liberty at its middle table point, and ``doc/sizing.md`` gives its delay and energy beside the matched case: 24.4 ps added at tt and 47.1 to 47.4 ps at ss, the skew itself, with 0.1% to 0.5% more energy. A signed-off fixed-driver bench is not built yet (``todo:fixed_driver``).
 
 Second review
 -------------
