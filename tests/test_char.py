@@ -136,6 +136,33 @@ def cell_waves(cell, point, internal, delay=50e-12, slew=30e-12):
     return Waves(columns)
 
 
+def test_charge_from_a_high_pass_input_is_counted():
+    # C or CB, whichever is high, gives 2 fC in each A edge on top of 1 nA held; the low one sinks charge
+    # at 0 V, which costs its driver no supply energy
+    cell = char.describe("frill_xor3_dcvspgb_1", TEMPLATE, LEF)
+    point = Point(cell.name, TT, ("A", "AB"), 0.06, 0.004)
+    internal = lambda number: 1e-15
+    waves = cell_waves(cell, point, internal)
+    found = char.events(cell, point)
+    stop = (found[-1].start + point.window) * 1e-9
+    given, held = 2e-15, 1e-9
+    for pin in ("C", "CB"):
+        current = [(0, 0.0)]
+        for event in found:
+            start, high = event.start * 1e-9, cell.values(event.before)[pin] == 1
+            pulse = -given / 1e-9 if high else given / 1e-9
+            leak = -held if high else 0.0
+            current += [(start, leak), (start + 1e-12, leak + pulse), (start + 1e-9, leak + pulse),
+                        (start + 1e-9 + 1e-12, leak)]
+        waves.columns[f"i(v{pin.lower()})"] = [Waves.value(current + [(stop, current[-1][1])], time)
+                                               for time in waves.time]
+    edges = char.measure(cell, point, waves)
+    assert edges
+    for edge in edges:
+        # in fJ because approx allows 1e-12 absolute
+        assert edge.energy * 1e15 == pytest.approx((1e-15 + given) * TT.vdd * 1e15, rel=1e-3)
+
+
 @pytest.mark.parametrize("name, group", [("frill_inv_1", ("A",)), ("frill_xor3_dcvspgb_1", ("C", "CB"))])
 def test_load_charge_comes_off_the_rising_output(name, group):
     cell = char.describe(name, TEMPLATE, LEF)

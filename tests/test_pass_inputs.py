@@ -61,11 +61,9 @@ def test_every_figure_has_its_row():
             assert row["max"] == bench.BOUNCE_LIMIT == 10 and row["unit"] == "%"
         else:
             assert row["max"] == bench.CHANGE_LIMIT == 5 and row["unit"] == "%"
-        # the XOR3 drive is the specification's case; the buffer drive is shown for users
-        if figure.startswith("xor_") and figure.endswith("_pct"):
+        # both real drives bind: the XOR3 at the root of parity9, the buffer pair at its first level
+        if figure.endswith("_pct"):
             assert not row.get("stretch", False)
-        if figure.startswith("buf_"):
-            assert row["stretch"]
 
 
 # measurements on stand-in cells of known delay

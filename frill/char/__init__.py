@@ -202,6 +202,16 @@ def measure(cell, point, waves):
         # whose load empties into VSS
         charged = sum(rising.values()) * point.load * 1e-12 * vdd ** 2
         energy = drawn - settled * window - charged
+
+        # A static input held high (C or CB of a pass tree) feeds the nodes that the edge moves, and its
+        # driver draws that charge from VDD although no arc of its own fires, so it is counted here.
+        for pin in cell.inputs:
+            if pin in point.group or not cell.values(event.before)[pin]:
+                continue
+            current = f"i(v{node(pin)})"
+            given = -vdd * waves.integral(current, start, stop)
+            held = -vdd * waves.integral(current, stop - 0.2 * window, stop) / (0.2 * window)
+            energy += given - held * window
         charges = {pin: abs(waves.integral(f"i(v{node(pin)})", start, stop)) for pin in point.group}
         edges.append(Edge(event, delays, slews, rising, energy, charges))
     return edges

@@ -131,7 +131,8 @@ def datasheet(names, libraries, lef_folder, bench_values=None):
              f"and a load of {LOADS[len(LOADS) // 2] * 1e3:g} fF on every output. Energy is the internal energy of a "
              "transition, the mean of the rising and the falling table. The rising table has the load's whole CV2 "
              "taken out, because VDD charges the load on that edge, and the falling table has nothing taken out, "
-             "because the load then empties into VSS. Where two outputs switch together (X and XB), each carries half "
+             "because the load then empties into VSS. A pass input held high (C or CB) adds the energy it gives "
+             "during an A or B edge, which its driver draws from VDD. Where two outputs switch together (X and XB), each carries half "
              "of the event's energy. Pin capacitance is charge over swing on the pin's own rising and falling edges, "
              "at the fastest slew and the lightest load, and the Liberty `capacitance` is the mean of the two. "
              "The pictures are drawn from the cell GDS by KLayout.", "",

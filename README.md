@@ -31,7 +31,7 @@ Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=b
 
 ## Characterisation
 
-`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is what the supply gives less leakage and less the load's CV2 on the edge where the output rises, because VDD charges the load on that edge and a falling load empties into VSS. Where X and XB switch together, each carries half of the event's energy. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
+`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is what the supply gives less leakage and less the load's CV2 on the edge where the output rises, because VDD charges the load on that edge and a falling load empties into VSS. A pass input held high (C or CB of the XOR3) feeds the nodes that an A or B edge moves, and its driver draws that charge from VDD while no arc of its own fires, so the energy it gives in the edge, less its own leakage, is added. Where X and XB switch together, each carries half of the event's energy. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
 
 ## Views
 
@@ -92,7 +92,7 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 
 C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so the cell that drives them supplies the current that moves the internal nodes. The Liberty and signoff's own re-simulation drive them from ideal sources, and static timing cannot see the difference, because the net on C does not switch. `benches/pass_inputs.sp` measures it. It is a `[[bench]]` of `signoff/frill.toml`, run by `signoff run` at both corners, with three copies of the cell on the same A, AB, B and BB ramps at the Liberty's middle table point (160 ps input slew, 12 fF on X and XB), each with C low and with C high. The first copy takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1`, as at the root of `parity9`, and the third from `frill_buf_1` and `frill_inv_1`. For every arc from A, AB, B and BB to X and XB, rising and falling, the deck prints the added delay in ps and as a share of the ideal delay, the worst over side states, and the bounce of the static C and CB rails.
 
-The `[[spec]]` rows hold the XOR3-driven copy to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. It misses both, so each of those rows is listed in `signoff/pending` with its figures. The buffer-driven rows are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
+The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. The XOR3-driven copy misses both, and the buffer-driven copy, which is how every first-level XOR3 of `parity9` is driven, misses the 5% on every arc, so each of those rows is listed in `signoff/pending` with its figures. The delays in ps are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
 
 ## Test block
 
