@@ -7,7 +7,7 @@ SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/frill.lef
-FLOW := build/flow/make_tracks.tcl build/flow/check_outer_via1.tcl
+FLOW := build/flow/make_tracks.tcl build/flow/check_outer_via1.tcl build/flow/tracks.info
 VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib

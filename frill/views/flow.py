@@ -1,5 +1,5 @@
-"""Tcl files for any OpenROAD flow that places Frill cells: the routing tracks of the template and the
-outer-track Via1 check, both written from rules/template.toml."""
+"""Files for any OpenROAD flow that places Frill cells: the routing tracks of the template (as Tcl and as a
+tracks.info table) and the outer-track Via1 check, all written from rules/template.toml."""
 
 import re
 import sys
@@ -8,6 +8,7 @@ from pathlib import Path
 from frill import provenance, rules
 
 TRACKS = "make_tracks.tcl"
+TRACKS_INFO = "tracks.info"
 OUTER_VIA1 = "check_outer_via1.tcl"
 
 
@@ -43,19 +44,51 @@ def routing_layers(path):
     return found
 
 
-def tracks(template, layers):
-    """make_tracks for every routing layer: Metal1 and Metal2 on the cell template, the rest as the
-    technology LEF gives them."""
+def layer_tracks(template, layers):
+    """(name, x offset, x pitch, y offset, y pitch) of every routing layer: Metal1 and Metal2 on the cell
+    template, the rest as the technology LEF gives them."""
     names = [name for name, _, _ in layers]
     if names[:2] != ["Metal1", "Metal2"]:
         raise FlowError(f"the technology LEF's lowest routing layers are {names[:2]}, not Metal1 and Metal2")
-    template_tracks = (f"-x_offset {number(template.column_x(0))} -x_pitch {number(template['metal2']['pitch'])} "
-                       f"-y_offset {number(template.track_y(0))} -y_pitch {number(template['metal1']['pitch'])}")
-    lines = [f"make_tracks {name} {template_tracks}" for name in names[:2]]
-    lines += [f"make_tracks {name} -x_offset {number(offset)} -x_pitch {number(pitch)} "
-              f"-y_offset {number(offset)} -y_pitch {number(pitch)}" for name, pitch, offset in layers[2:]]
+    own = (template.column_x(0), template["metal2"]["pitch"], template.track_y(0), template["metal1"]["pitch"])
+    return ([(name, *own) for name in names[:2]]
+            + [(name, offset, pitch, offset, pitch) for name, pitch, offset in layers[2:]])
+
+
+FROM_DIE = """\
+# make_tracks counts offsets from the die's lower-left corner, while rows sit on the absolute site grid,
+# so the template's offsets are moved by that corner
+namespace eval frill {}
+proc frill::from_die {offset pitch axis} {
+  set block [ord::get_db_block]
+  set dbu [$block getDbUnitsPerMicron]
+  set corner [expr {$axis eq "x" ? [[$block getDieArea] xMin] : [[$block getDieArea] yMin]}]
+  set step [expr {round($pitch * $dbu)}]
+  return [expr {((round($offset * $dbu) - $corner) % $step) / double($dbu)}]
+}
+
+"""
+
+
+def tracks(template, layers):
+    """make_tracks for every routing layer, the template's two taken from the die corner."""
+    found = layer_tracks(template, layers)
+    lines = [f"make_tracks {name} -x_offset [frill::from_die {number(x_offset)} {number(x_pitch)} x] "
+             f"-x_pitch {number(x_pitch)} -y_offset [frill::from_die {number(y_offset)} {number(y_pitch)} y] "
+             f"-y_pitch {number(y_pitch)}" for name, x_offset, x_pitch, y_offset, y_pitch in found[:2]]
+    lines += [f"make_tracks {name} -x_offset {number(x_offset)} -x_pitch {number(x_pitch)} "
+              f"-y_offset {number(y_offset)} -y_pitch {number(y_pitch)}"
+              for name, x_offset, x_pitch, y_offset, y_pitch in found[2:]]
     comment = "# Metal1 and Metal2 on the Frill template's tracks, the layers above on the technology LEF's"
-    return "\n".join([comment, *lines, ""])
+    return "\n".join([FROM_DIE + comment, *lines, ""])
+
+
+def tracks_info(template, layers):
+    """The same tracks as a table of layer, direction, offset and pitch, for a flow that reads tracks.info."""
+    lines = []
+    for name, x_offset, x_pitch, y_offset, y_pitch in layer_tracks(template, layers):
+        lines += [f"{name} X {number(x_offset)} {number(x_pitch)}", f"{name} Y {number(y_offset)} {number(y_pitch)}"]
+    return "\n".join(lines + [""])
 
 
 OUTER_VIA1_CHECK = """\
@@ -167,11 +200,13 @@ def main(argv):
         return 2
     template = rules.load()
     layers = routing_layers(rules.expand(template["kit"]["technology_lef"]))
-    files = {TRACKS: tracks(template, layers), OUTER_VIA1: outer_via1(template)}
+    files = {TRACKS: header(template) + tracks(template, layers), OUTER_VIA1: header(template) + outer_via1(template),
+             # its readers take every line as a track, so it carries no header
+             TRACKS_INFO: tracks_info(template, layers)}
     out = Path(argv[0])
     out.mkdir(parents=True, exist_ok=True)
     for name, text in files.items():
-        (out / name).write_text(header(template) + text)
+        (out / name).write_text(text)
     return 0
 
 

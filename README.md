@@ -52,7 +52,7 @@ Every signal pin carries the antenna data that OpenROAD's `check_antennas` needs
 | `frill_xor3_dcvspgb_1` | C, CB | | 0.152 |
 | `frill_xor3_dcvspgb_1` | X, XB | | 0.255 |
 
-The template's routing numbers are in `flow/`, for any OpenROAD flow that places these cells. `flow/make_tracks.tcl` puts Metal1 and Metal2 on the template's tracks and the layers above on the pitch and offset of the technology LEF, and is sourced after `initialize_floorplan` in place of a platform's own file. `flow/check_outer_via1.tcl` is sourced after detailed routing. It fails the flow if a Via1 on an outer Metal1 track of a `FrillSite` row has any landing but the 0.21 um one of `Via1_XX`, because the router has no per-pin via choice and the tall landing breaks M1.b to the rail. `python -m frill.views.flow` writes both from the rule table.
+The template's routing numbers are in `flow/`, for any OpenROAD flow that places these cells. `flow/make_tracks.tcl` puts Metal1 and Metal2 on the template's tracks and the layers above on the pitch and offset of the technology LEF, and is sourced after `initialize_floorplan` in place of a platform's own file. OpenROAD counts track offsets from the die's lower-left corner but places rows on the absolute site grid, so the file takes the template's offsets from that corner, and `tests/test_flow.py` places rows under dies that start at (0, 0), (0.21, 0.21) and (0.5, 0.13) um and finds every pin track on a Metal1 track. `flow/tracks.info` gives the same tracks as the table of layer, direction, offset and pitch that the kit's LibreLane platform reads (it has no header line, because that reader takes every line as a track, and it assumes a die that starts at the origin). A flow's Metal1 follow-pins must be as wide as the cell rails (0.26 um). The kit's LibreLane platform draws 0.44 um (`PDN_RAIL_WIDTH`), which would leave 0.095 um between the rail and a 0.21 um Via1 landing on track 1 or 10, against M1.b of 0.18 um. No LibreLane run was made. `flow/check_outer_via1.tcl` is sourced after detailed routing. It fails the flow if a Via1 on an outer Metal1 track of a `FrillSite` row has any landing but the 0.21 um one of `Via1_XX`, because the router has no per-pin via choice and the tall landing breaks M1.b to the rail. `python -m frill.views.flow` writes all three from the rule table.
 
 The first line of every generated LEF and flow file names its generator and a digest of its sources, which are each cell's script and schematic, the rule table and the `frill` modules that the generator imported (`frill.provenance.digest`). A commit hash would not do, because committing the view changes it. `make update` copies the rebuilt `lef/` and `flow/` files over the committed ones, and `signoff run` holds the two equal.
 
@@ -109,7 +109,7 @@ The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of sign
 | `benches/` | our own `[[bench]]` decks for signoff and their generator |
 | `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
-| `flow/` | committed generated Tcl for OpenROAD flows: tracks and the outer-track Via1 check |
+| `flow/` | committed generated files for OpenROAD flows: tracks (Tcl and tracks.info) and the outer-track Via1 check |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
 | `doc/` | `datasheet.md`, `rc.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
