@@ -193,3 +193,117 @@ Two faults of the template were found by the kit's DRC as ``signoff`` runs it, a
      - high
      - pSD stops 0.155 um (half of pSD.b) under the VDD edge (``psd_top``), so the pSD of two rows never meets.
      - ``test_psd_of_staggered_taps`` in ``tests/test_template.py`` places the staggered rows with the library's own cells and finds no pSD fault at 4.465 um and one at 4.47 um, and the ``abutment`` item of ``signoff run``.
+
+Review of the repairs after the first trials
+--------------------------------------------
+
+The repairs to pass-input drive, energy per edge, the library views and wiring resistance changed the plan. The changes were given to a reviewer who had no part in them, with the requirements and the plan and nothing of the project's code:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 60 35
+
+   * - ID
+     - Change
+     - Where
+   * - C9
+     - One library LEF holds the site and every macro, and characterisation and the datasheet read each cell's size from it. The per-cell LEF files and the site file go.
+     - ``lef/frill.lef``
+   * - C10
+     - Every signal pin carries ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` from the layout, and the block flow fails unless ``check_antennas`` judged every net that reaches a gate.
+     - ``frill/views/lef.py``, ``block/parity9/antenna.tcl``
+   * - C11
+     - The template's tracks and the outer-track Via1 check are generated flow files.
+     - ``flow/``
+   * - C12
+     - Generated views name their generator, the ngspice version and model file, and a digest of their sources.
+     - ``frill/provenance.py``
+   * - C13
+     - The load's CV2 comes off the edge on which VDD charges it, and X and XB share an event's energy.
+     - ``frill/char/``
+   * - C14
+     - C and CB get ``rise_capacitance`` and ``fall_capacitance`` by charge over swing.
+     - ``frill/char/``
+   * - C15
+     - A bench drives C and CB from ideal sources, from another XOR3 and from the buffer pair, with 5% and 10% specification rows.
+     - ``benches/pass_inputs.sp``
+   * - C16
+     - Wiring resistance is bounded from the layout while Magic's RC extraction fails on tapless cells.
+     - ``frill/rc.py``, ``rc:extraction``
+   * - C17
+     - The sizing study runs the true rail late by the datasheet's skew.
+     - ``sizing/``, ``doc/sizing.md``
+
+The reviewer ran ngspice 45 on a stand-in DCVSPGB XOR3 of its own with the kit's ``sg13g2_buf_1`` and ``sg13g2_inv_1`` as drivers, KLayout on kit cells and OpenROAD on small floorplans. Stand-in figures show a mechanism and its size, not the library's own numbers. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The buffer pair that drives every first-level XOR3 of ``parity9`` slowed the stand-in's A arcs by 12.6% at tt and 14.6% at ss, as much as an XOR3 driver, but C15 gave those rows no limit. The Liberty still times the A and B arcs from ideal pass inputs.
+     - high
+     - The buffer-driven rows bind at the same 5% and 10% as the XOR3-driven ones.
+     - ``signoff run`` (``spec``): the library's buffer-driven arcs move by 5.2% to 11.1% and miss, each listed as ``frill:spec:pass_buf_*``. Timing the Liberty arcs with a real driver, and comparing a routed path with ngspice, are not built (``todo:pass_input_liberty``).
+   * - E2
+     - The pass input that is high gave 1.73 to 2.23 fJ on each A edge of the stand-in, 15% to 19% of the event's internal energy, and no table counted it, because the C net does not toggle.
+     - medium
+     - A static high input's energy in the edge, less its own leakage, is added to the event before it is split between X and XB.
+     - ``test_charge_from_a_high_pass_input_is_counted`` in ``tests/test_char.py`` fails without it. In the ``make -j8 all`` run of 2026-12-22 the XOR3's A arcs rose from 5.23 to 6.24 fJ and its B arcs from 5.09 to 7.62 fJ at tt.
+   * - E3
+     - The kit's LibreLane platform reads a ``tracks.info`` table, not Tcl, and its 0.44 um follow-pins leave 0.095 um to a 0.21 um landing on track 1 or 10 (reasoned from the platform's configuration, no LibreLane run).
+     - medium
+     - ``flow/tracks.info`` is written beside the Tcl, and the README states the 0.26 um follow-pin.
+     - ``test_tracks_info_gives_both_directions`` in ``tests/test_flow.py`` and a ``[[rebuilt]]`` row. The outer-track check still judges only the Via1 landing, not a wider follow-pin, which the kit's DRC of the routed block would catch.
+   * - E4
+     - OpenROAD counts track offsets from the die corner but places rows on the absolute site grid. With the die at (0.21, 0.21) every pin was 0.21 um off its Metal1 track.
+     - medium
+     - ``make_tracks.tcl`` takes the template's offsets from the die corner.
+     - ``test_tracks_meet_the_rows_wherever_the_die_starts`` in ``tests/test_flow.py`` runs OpenROAD with the die at (0, 0), (0.21, 0.21) and (0.5, 0.13) um. The former file fails the last two.
+   * - E5
+     - Characterisation reads area from a LEF that is written after it, so a resized cell would need two builds (reasoned).
+     - medium
+     - No change. ``make`` writes ``build/lef/frill.lef`` from the GDS alone, before characterisation, which reads that file and not the committed one.
+     - The Makefile's prerequisites (``build/lib/stamp`` needs the built LEF) and each clean-clone ``.ci/run``.
+   * - E6
+     - A digest over the imported modules depends on what else the process imported, and the kit's model parameter files are not in it.
+     - medium
+     - No change. Each view is written by one generator process that ``make`` starts, so its imports are fixed. A change of the kit's models changes the Liberty figures, which the ``rebuilt`` item compares within 1%.
+     - Not covered by a test. Named as a weakness.
+   * - E7
+     - On the kit's tables the true rail's lag runs from +96 ps down to -51 ps over slew and load, so one table point is one sample, and at slow slews and heavy loads the complement is late.
+     - medium
+     - The fixed-driver bench is to be run over the skews of the routed block at both corners.
+     - Not built (``todo:fixed_driver``).
+   * - E8
+     - The resistance check cannot cut a pass-tree net, which touches no driver and no gate. It puts contacts in series (68 ohm against 4.25 ohm for four 17 ohm contacts) and counts a wide strap along its long side (3.33 squares against 0.30), and it ranks nets by wiring C alone.
+     - medium
+     - No change. The over-counts make R larger, so the delay that the check adds is an upper bound on the nets it cuts.
+     - Not covered. The pass-tree nets and the ranking stay weaknesses of ``python -m frill.rc``.
+   * - E9
+     - The 'tool:' row may be a property of the tapless layout, not a fault of the tool (reasoned).
+     - low
+     - The row stays. The same layouts pass ``lvs`` and ``pex`` of ``signoff run`` with ``parasitics = "c"``, with ``frill_tap_1`` as the library's tap, so only the RC path fails on them.
+     - ``rc:extraction`` in ``signoff/pending``.
+   * - E10
+     - The stand-in's C rise capacitance grew 19% from the fastest slew to 1.5 ns, so the fastest slew gives the least value.
+     - low
+     - No change. The Liberty keeps the fastest slew, where the ``arcs`` item of ``signoff run`` agreed within 0.1% on the inverter.
+     - Not covered. Named as a weakness.
+   * - E11
+     - The kit's inverter also draws -0.47 to -1.34 fJ on its falling edge, so a non-negative table per edge cannot be met while the sum stays right.
+     - low
+     - No change. The negative figures stay a listed miss, and no release is cut while it stands.
+     - ``todo:inv_fall_power`` and its strict xfail in ``tests/test_char.py``.
+   * - E12
+     - The router reached a track-1 pin with ``Via1_XY``, whose landing equals ``Via1_XX``'s, so a check by name would fail a legal via.
+     - low
+     - None needed: the check judges the landing shape.
+     - ``test_short_landing_of_another_name_passes`` in ``tests/test_block_access.py`` renames every outer via of ``parity9`` to ``Via1_XY``.
+
+The reviewer found no fault in C10 (its rule gave the kit's own antenna figures on six kit cells) or in the read order of C9.

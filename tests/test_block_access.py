@@ -59,6 +59,19 @@ def test_tall_landing_on_an_outer_track_fails(tmp_path):
     assert "Via1 with a tall landing on an outer track" in log and "Via1_YX" in log
 
 
+def test_short_landing_of_another_name_passes(tmp_path):
+    # Via1_XY has the Metal1 landing of Via1_XX, so the check must judge the shape, not the name
+    text = (BLOCK / "parity9.def").read_text()
+    vias = outer_vias(text)
+    planted = tmp_path / "planted.def"
+    for match in reversed(vias):
+        text = text[:match.start(3)] + "Via1_XY" + text[match.end(3):]
+    planted.write_text(text)
+    code, log = run_access(tmp_path, planted)
+    assert code == 0, log
+    assert f"outer Via1: {len(vias)} Via1 on outer Metal1 tracks, all with the 0.21 um landing" in log
+
+
 def test_block_without_template_rows_fails(tmp_path):
     text = (BLOCK / "parity9.def").read_text()
     planted = tmp_path / "rowless.def"
