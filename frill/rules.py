@@ -9,20 +9,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "rules" / "template.toml"
 
-# every key of the table, with its type
-LENGTH, COUNT, TEXT, TRACKS = "length", "count", "text", "tracks"
-REQUIRED = {
-    "kit": {"name": TEXT, "layer_properties": TEXT, "rule_table": TEXT, "technology_lef": TEXT,
-            "dbu": LENGTH, "grid": LENGTH},
+# every key of a profile, with its type; [kit] is shared by every profile of the file
+LENGTH, COUNT, TEXT, TRACKS, RULE, NAMES = "length", "count", "text", "tracks", "length or kit rule", "list of names"
+KIT = {"name": TEXT, "layer_properties": TEXT, "rule_table": TEXT, "technology_lef": TEXT, "dbu": LENGTH,
+       "grid": LENGTH}
+PROFILE = {
     "row": {"height": LENGTH, "site": TEXT, "site_width": LENGTH},
     "metal1": {"pitch": LENGTH, "tracks": COUNT, "rail_width": LENGTH},
     "metal2": {"pitch": LENGTH, "offset": LENGTH},
     "access": {"landing_along": LENGTH, "landing_across": LENGTH, "outer_tracks": TRACKS},
     "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "nwell_overhang": LENGTH, "psd_bottom": LENGTH,
               "psd_top": LENGTH},
-    "edges": {"activ": LENGTH, "gatpoly": LENGTH, "metal1": LENGTH, "pactiv": LENGTH, "pgate": LENGTH},
-    "taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH},
+    "edges": {"activ": LENGTH, "gatpoly": LENGTH, "metal1": LENGTH, "pactiv": LENGTH, "pgate": LENGTH,
+              "pactiv_nwell": RULE},
+    "layers": {"boundary": TEXT, "activ": TEXT, "gatpoly": TEXT, "metal1": TEXT, "pin": TEXT, "label": TEXT,
+               "psd": TEXT, "nwell": TEXT, "other": NAMES},
 }
+TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
+# the template that the library's own cells are drawn to
+REQUIRED = PROFILE | TAPS
 
 
 class RuleTableError(Exception):
@@ -42,6 +47,7 @@ class Template:
     path: Path
     data: dict
     kit_rules: dict
+    profile: str = "frill"
 
     def __getitem__(self, key):
         return self.data[key]
@@ -90,6 +96,11 @@ class Template:
         """Highest top of a PMOS gate over its diffusion (pSD.i under the pSD's top edge)."""
         return round(self.data["wells"]["psd_top"] - self.data["edges"]["pgate"], 6)
 
+    def length(self, table, key):
+        """A length of the profile, which may be given as the name of a kit rule."""
+        value = self.data[table][key]
+        return self.rule(value) if isinstance(value, str) else float(value)
+
     def track_y(self, k):
         tracks = self.data["metal1"]["tracks"]
         if not 0 <= k < tracks:
@@ -100,32 +111,40 @@ class Template:
         return round(self.data["metal2"]["offset"] + self.data["metal2"]["pitch"] * j, 6)
 
 
-def _check(path, data):
-    for table, keys in REQUIRED.items():
+def _fits(value, kind):
+    length = isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+    return {
+        LENGTH: length,
+        COUNT: isinstance(value, int) and not isinstance(value, bool) and value > 0,
+        TEXT: isinstance(value, str) and value.strip() != "",
+        TRACKS: isinstance(value, list) and all(isinstance(item, int) and not isinstance(item, bool)
+                                                for item in value),
+        RULE: length or (isinstance(value, str) and value.strip() != ""),
+        NAMES: isinstance(value, list) and all(isinstance(item, str) and item.strip() for item in value),
+    }[kind]
+
+
+def _check(path, data, profile, required):
+    for table, keys in ({"kit": KIT} | required).items():
+        where = "[kit]" if table == "kit" else f"[profile.{profile}.{table}]"
         if not isinstance(data.get(table), dict):
-            raise RuleTableError(f"{path}: table [{table}] is missing")
+            raise RuleTableError(f"{path}: table {where} is missing")
         for key, kind in keys.items():
             if key not in data[table]:
-                raise RuleTableError(f"{path}: [{table}] has no {key}")
-            value = data[table][key]
-            fits = {
-                LENGTH: isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0,
-                COUNT: isinstance(value, int) and not isinstance(value, bool) and value > 0,
-                TEXT: isinstance(value, str) and value.strip() != "",
-                TRACKS: isinstance(value, list) and all(isinstance(item, int) and not isinstance(item, bool)
-                                                        for item in value),
-            }[kind]
-            if not fits:
-                raise RuleTableError(f"{path}: [{table}] {key} = {value!r} is not a {kind}")
+                raise RuleTableError(f"{path}: {where} has no {key}")
+            if not _fits(data[table][key], kind):
+                raise RuleTableError(f"{path}: {where} {key} = {data[table][key]!r} is not a {kind}")
     height = data["row"]["height"]
     pitch = data["metal1"]["pitch"]
     if abs(pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:
-        raise RuleTableError(f"{path}: the row height {height} is not {data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
+        raise RuleTableError(f"{path}: [profile.{profile}] the row height {height} is not "
+                             f"{data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
     if abs(data["metal2"]["pitch"] - data["row"]["site_width"]) > 1e-9:
-        raise RuleTableError(f"{path}: the site width is not the Metal2 pitch")
+        raise RuleTableError(f"{path}: [profile.{profile}] the site width is not the Metal2 pitch")
 
 
-def load(path=None):
+def load(path=None, profile="frill", required=REQUIRED):
+    """The [kit] table and one library profile of a rule table, the profile's tables at the top."""
     path = Path(path or os.environ.get("FRILL_TEMPLATE") or DEFAULT)
     try:
         text = path.read_text()
@@ -137,14 +156,18 @@ def load(path=None):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RuleTableError(f"{path}: not a TOML rule table ({error})") from None
-    _check(path, data)
+    profiles = data.get("profile")
+    if not isinstance(profiles, dict) or not isinstance(profiles.get(profile), dict):
+        raise RuleTableError(f"{path}: the rule table has no profile {profile}")
+    data = {key: value for key, value in data.items() if key != "profile"} | profiles[profile] | {"profile": profiles}
+    _check(path, data, profile, required)
 
     table = expand(data["kit"]["rule_table"])
     try:
         kit_rules = json.loads(table.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
         raise RuleTableError(f"{table}: cannot read the kit's rule values ({error})") from None
-    return Template(path, data, kit_rules)
+    return Template(path, data, kit_rules, profile)
 
 
 def dual_rail(template, cell, profile="frill"):

@@ -24,7 +24,8 @@ def test_kit_rules_come_from_the_kit(template):
     (None, "cannot read the rule table"),
     ("", "the rule table is empty"),
     ("[row\nheight = 4.62", "not a TOML rule table"),
-    ("[row]\nheight = 4.62\n", "table \\[kit\\] is missing"),
+    ("[row]\nheight = 4.62\n", "has no profile frill"),
+    ("[profile.frill.row]\nheight = 4.62\n", "table \\[kit\\] is missing"),
 ])
 def test_bad_rule_table_names_the_file(tmp_path, text, message):
     path = tmp_path / "template.toml"
@@ -47,6 +48,20 @@ def test_bad_value_names_the_file(tmp_path, old, new, message):
     with pytest.raises(rules.RuleTableError, match=message) as caught:
         rules.load(path)
     assert str(path) in str(caught.value)
+
+
+def test_missing_profile_table_names_it(tmp_path):
+    path = edited_template(tmp_path, "[profile.frill.metal2]", "[profile.frill.metal9]")
+    with pytest.raises(rules.RuleTableError, match=r"table \[profile.frill.metal2\] is missing"):
+        rules.load(path)
+
+
+def test_profile_length_by_kit_rule(template, tmp_path):
+    assert template.length("edges", "pactiv_nwell") == template.rule("NW.c") == 0.31
+    assert template.length("edges", "pactiv") == 0.18
+    edited = rules.load(edited_template(tmp_path, 'pactiv_nwell = "NW.c"', 'pactiv_nwell = "NW.zz"'))
+    with pytest.raises(rules.RuleTableError, match="no rule NW.zz"):
+        edited.length("edges", "pactiv_nwell")
 
 
 def test_grid(template):
