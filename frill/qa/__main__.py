@@ -1,0 +1,47 @@
+"""python -m frill.qa DECK --profile NAME [--rules FILE] ... --report DIR
+
+Exit status 0 with no finding, 1 with findings, 2 when the deck cannot run."""
+
+import argparse
+import shlex
+import sys
+
+from frill import rules
+from frill.qa import QAError, inputs, report, template
+
+DECKS = {"template": template}
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="python -m frill.qa", description="QA decks for dual-rail libraries")
+    decks = main.add_subparsers(dest="deck", required=True)
+    deck = decks.add_parser("template", help="cell template conformance")
+    deck.add_argument("--profile", required=True)
+    deck.add_argument("--rules", default=str(rules.DEFAULT))
+    deck.add_argument("--gds", nargs="+", required=True)
+    deck.add_argument("--lef", nargs="+", default=[])
+    deck.add_argument("--report", required=True)
+    return main
+
+
+def main(argv):
+    try:
+        options = parser().parse_args(argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    command = "python -m frill.qa " + " ".join(shlex.quote(word) for word in argv)
+    module = DECKS[options.deck]
+    try:
+        profile = inputs.profile(options.rules, options.profile, module.REQUIRED)
+        cells, findings, notes = module.run(profile, options.gds, options.lef)
+    except QAError as error:
+        print(f"frill.qa {options.deck}: {error}", file=sys.stderr)
+        return 2
+    report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
+                 profile.data.get("reasons"))
+    print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} findings, report in {options.report}")
+    return 1 if findings else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
