@@ -12,10 +12,10 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib
 
-.PHONY: all layout extract char views doc rc block update test pytest signoff sizing clean
+.PHONY: all layout extract char views doc rc block qa qa-frill qa-kit qa-bench update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: layout extract char views doc rc block
+all: layout extract char views doc rc block qa
 
 layout: $(GDS)
 
@@ -86,6 +86,26 @@ build/block/parity9.gds: build/block/parity9.def block/parity9/stream.py $(GDS) 
 	$(PYTHON) block/parity9/stream.py $< $@ --gds $(GDS) --lef $(LIBRARY_LEF) > build/block/stream/stream.log 2>&1 || { cat build/block/stream/stream.log; exit 1; }
 	cat build/block/stream/stream.log
 
+# QA decks on our cells and the routed block, where a finding fails the target (the planted faults rely
+# on it), and on the kit's library, whose findings are reported
+KIT_LIBRARY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+QA_PAGES := build/doc/qa/frill.md build/doc/qa/sg13g2_stdcell.md
+
+qa: qa-frill qa-kit
+	$(PYTHON) -m frill.qa.doc build/doc/qa/frill.md "the Frill library" build/qa/frill
+	$(PYTHON) -m frill.qa.doc build/doc/qa/sg13g2_stdcell.md sg13g2_stdcell build/qa/sg13g2_stdcell
+
+qa-frill: $(GDS) $(LEF) build/block/parity9.gds
+	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) --report build/qa/frill
+
+qa-kit:
+	$(PYTHON) -m frill.qa template --profile sg13g2_stdcell --gds $(KIT_LIBRARY)/gds/sg13g2_stdcell.gds \
+	  --lef $(KIT_LIBRARY)/lef/sg13g2_stdcell.lef --report build/qa/sg13g2_stdcell || test $$? -eq 1
+
+# time of the decks on one core (a benchmark, not a test)
+qa-bench: $(GDS) $(LEF)
+	taskset -c 0 $(PYTHON) -m frill.qa.bench
+
 # copy the rebuilt views over the committed ones
 update: layout char $(FLOW)
 	cp $(LEF) lef/
@@ -96,6 +116,9 @@ update: layout char $(FLOW)
 	cp $(VERILOG) verilog/
 	mkdir -p doc/img
 	cp build/doc/datasheet.md build/doc/rc.md doc/
+	$(MAKE) --no-print-directory qa
+	mkdir -p doc/qa
+	cp $(QA_PAGES) doc/qa/
 	cp build/doc/img/*.png doc/img/
 
 # the sizing sweep of frill_xor3_dcvspgb_1 (not run by CI; doc/sizing.md is its committed result)

@@ -3,6 +3,7 @@
 Exit status 0 with no finding, 1 with findings, 2 when the deck cannot run."""
 
 import argparse
+import os
 import shlex
 import sys
 
@@ -24,12 +25,22 @@ def parser():
     return main
 
 
+def portable(word):
+    """A path as the report prints it: from the repository, or from $PDK_ROOT."""
+    kit = os.environ.get("PDK_ROOT")
+    if kit and word.startswith(kit.rstrip("/") + "/"):
+        return "$PDK_ROOT" + word[len(kit.rstrip("/")):]
+    root = f"{rules.ROOT}/"
+    word = word[len(root):] if word.startswith(root) else word
+    return shlex.quote(word)
+
+
 def main(argv):
     try:
         options = parser().parse_args(argv)
     except SystemExit as stop:
         return 2 if stop.code else 0
-    command = "python -m frill.qa " + " ".join(shlex.quote(word) for word in argv)
+    command = "python -m frill.qa " + " ".join(portable(word) for word in argv)
     module = DECKS[options.deck]
     try:
         profile = inputs.profile(options.rules, options.profile, module.REQUIRED)

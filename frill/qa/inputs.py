@@ -56,8 +56,17 @@ def read_gds(path, template):
     return layout
 
 
+class Macro(tuple):
+    """(width, height) in um, with the macro's signal pins by name."""
+
+    def __new__(cls, width, height, pins):
+        macro = super().__new__(cls, (width, height))
+        macro.pins = pins
+        return macro
+
+
 def read_lef(path):
-    """{macro: (width, height)} in um of one LEF file."""
+    """{macro: Macro} of one LEF file."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -74,9 +83,13 @@ def read_lef(path):
             raise QAError(f"{path}: macro {name} has no END {name}")
         body = text[match.end():match.end() + end.start()]
         sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+        pins = set()
+        for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+            if not re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", pin[2], re.M):
+                pins.add(pin[1])
         try:
             (width, height), = sizes
-            macros[name] = (float(width), float(height))
+            macros[name] = Macro(float(width), float(height), pins)
         except ValueError:
             raise QAError(f"{path}: macro {name} has no single readable SIZE") from None
     if not macros and not re.search(r"^\s*(SITE|LAYER|VIA)\s+\S+", text, re.M):

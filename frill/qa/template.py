@@ -182,10 +182,14 @@ def access(cell, shape):
     return best
 
 
-def pin_rules(cell):
+def pin_rules(cell, macros):
     found = []
     tracks = {}
     shapes = pins(cell)
+    if macros and cell.name in macros:
+        for name in sorted(macros[cell.name].pins - set(shapes)):
+            found.append(cell.finding("pin_access", cell.box.left, cell.box.bottom, None, 0,
+                                      f"pin {name} of the LEF has no label in the layout"))
     for name, shape in sorted(shapes.items()):
         if shape.is_empty():
             found.append(cell.finding("pin_access", cell.box.left, cell.box.bottom, None, 0,
@@ -400,7 +404,7 @@ def tap_pitch(layout, top, template):
 def check_cell(cell, macros):
     if cell.box is None:
         return [cell.finding("height", 0, 0, None, None, "the cell has no boundary shape, so nothing else was measured")]
-    return size(cell, macros) + rails(cell) + pin_rules(cell) + wells(cell) + clearances(cell) + pmos(cell)
+    return size(cell, macros) + rails(cell) + pin_rules(cell, macros) + wells(cell) + clearances(cell) + pmos(cell)
 
 
 def run(template, gds_files, lef_files):

@@ -29,6 +29,30 @@ On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Py
 
 Set `PYTHON` to a Python with the packages of `requirements.txt` (`make PYTHON=build/venv/bin/python`) and `JOBS` to the number of ngspice runs at once (the core count by default).
 
+## QA decks
+
+The decks are the product. Each one reads only a library's own files and one profile of a rule table, so it runs on any library drawn to a row template, ours or another:
+
+    python -m frill.qa template --profile NAME [--rules FILE] --gds FILE... [--lef FILE...] --report DIR
+
+`--rules` defaults to `rules/template.toml`. A profile is `[profile.NAME]` of that file. It gives the row, the Metal1 and Metal2 tracks, the Via1 landing, the well and implant heights, the edge clearances, the layers by the kit's names, the tap cell and every cell of the library with its dual-rail pin pairs. A profile length may name a kit rule (`pactiv_nwell = "NW.c"`), whose value is read from the kit's DRC table. `[profile.frill]` is the template that our cells are drawn to, and `[profile.sg13g2_stdcell]` describes the kit's own standard cells.
+
+Every top cell of every GDS is checked as a cell of the library, or, where it places cells of the library, as a block. The deck writes `DIR/template.lyrdb`, which opens in KLayout's marker browser, `DIR/template.json`, a list of findings with rule, cell, place in um, measured value and limit, and `DIR/template.md`. It exits with 0 when it finds nothing, 1 with findings and 2 when it cannot run. A missing, empty or garbled GDS, LEF or rule table, a cell that the profile does not list, or a GDS layer that the profile does not name stops it with a message naming the file, and no report is written.
+
+| Rule | Measured | Limit from the profile |
+|---|---|---|
+| `height`, `width` | the prBoundary box, and the LEF SIZE where a LEF is given | the row height, a whole number of sites, LEF equal to layout |
+| `rail_width`, `rail_centre` | the band where Metal1 covers the whole cell width, at the top (VDD) and bottom (VSS) edge | the rail width, centred on the edge |
+| `pin_access` | each signal pin: the best margin of a Via1 landing centred on a Metal2 and Metal1 track crossing inside the pin shape, the turned landing too except on the outer tracks (R1 of `doc/design_review.rst`) | not negative |
+| `pair_tracks` | the Metal1 tracks where each pin of a listed pair has a landing | two of them next to each other |
+| `nwell`, `psd` | the NWell and pSD edges, pSD of every cell but the tap | the template's heights, the NWell overhang and the full cell width |
+| `tap_implant` | pSD of the tap cell | the inset from every edge |
+| `edge_activ`, `edge_gatpoly`, `edge_metal1` | the nearest shape to each of the four edges, Metal1 off the rail bands (S3) | half the kit's spacing rule |
+| `pactiv_psd`, `pgate_psd`, `pactiv_nwell` | PMOS diffusion and gate inside the cell's own pSD and NWell (D1) | pSD.c, pSD.i and NW.c |
+| `tap_pitch` | in a placed block, the farthest point of each logic cell from a tap of its row | the tap pitch |
+
+`make qa` runs the deck on our cells and the routed `parity9`, where any finding fails the target, and on the kit's `sg13g2_stdcell` GDS and LEF, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the deck's time on both libraries on one core (`frill.qa.bench`, a benchmark and not a test).
+
 ## Characterisation
 
 `python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is what the supply gives less leakage and less the load's CV2 on the edge where the output rises, because VDD charges the load on that edge and a falling load empties into VSS. A pass input held high (C or CB of the XOR3) feeds the nodes that an A or B edge moves, and its driver draws that charge from VDD while no arc of its own fires, so the energy it gives in the edge, less its own leakage, is added. Where X and XB switch together, each carries half of the event's energy. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
@@ -104,14 +128,14 @@ The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of sign
 |---|---|
 | `rules/template.toml` | the rule table |
 | `cells/` | `CELL.py` layout scripts and `CELL.cdl` schematics |
-| `frill/` | `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, antenna, flow, Verilog and datasheet writers), `rc.py` (wiring resistance), `spice.py`, `liberty.py`, `logic.py`, `provenance.py` (source digests for view headers) |
+| `frill/` | `qa/` (the QA decks and their reports), `pcells.py`, `layout/` (builder), `char/` (characterisation), `views/` (LEF, antenna, flow, Verilog and datasheet writers), `rc.py` (wiring resistance), `spice.py`, `liberty.py`, `logic.py`, `provenance.py` (source digests for view headers) |
 | `sizing/` | the XOR3 sizing study |
 | `benches/` | our own `[[bench]]` decks for signoff and their generator |
 | `block/parity9/` | the test block: Verilog, OpenROAD flow and stream script |
 | `lef/`, `lib/`, `verilog/` | committed generated views |
 | `flow/` | committed generated files for OpenROAD flows: tracks (Tcl and tracks.info) and the outer-track Via1 check |
 | `signoff/` | `frill.toml`, the locked `frill.limits.toml`, `pending` |
-| `doc/` | `datasheet.md`, `rc.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
+| `doc/` | `qa/` (the QA reports of each library), `datasheet.md`, `rc.md`, `sizing.md`, `design_review.rst` (faults found in the plan, and the test or run that covers each) |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/`, `faults/` |
 
 The plan's own open rows in `signoff/pending` are keyed `todo:NAME`, not `frill:todo:NAME`, because `signoff` reads any row under the configuration's name as one of its checks.
