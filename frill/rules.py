@@ -10,21 +10,24 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "rules" / "template.toml"
 
 # every key of a profile, with its type; [kit] is shared by every profile of the file
-LENGTH, COUNT, TEXT, TRACKS, RULE, NAMES = "length", "count", "text", "tracks", "length or kit rule", "list of names"
+LENGTH, COUNT, TEXT, TRACKS, RULE, NAMES, OFFSET = ("length", "count", "text", "tracks", "length or kit rule",
+                                                 "list of names", "length or 0")
 KIT = {"name": TEXT, "layer_properties": TEXT, "rule_table": TEXT, "technology_lef": TEXT, "dbu": LENGTH,
        "grid": LENGTH}
 PROFILE = {
     "row": {"height": LENGTH, "site": TEXT, "site_width": LENGTH},
     "metal1": {"pitch": LENGTH, "tracks": COUNT, "rail_width": LENGTH},
-    "metal2": {"pitch": LENGTH, "offset": LENGTH},
+    "metal2": {"pitch": LENGTH, "offset": OFFSET},
     "access": {"landing_along": LENGTH, "landing_across": LENGTH, "outer_tracks": TRACKS},
-    "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "nwell_overhang": LENGTH, "psd_bottom": LENGTH,
+    "wells": {"nwell_bottom": LENGTH, "nwell_top": LENGTH, "nwell_overhang": OFFSET, "psd_bottom": LENGTH,
               "psd_top": LENGTH},
     "edges": {"activ": LENGTH, "gatpoly": LENGTH, "metal1": LENGTH, "pactiv": LENGTH, "pgate": LENGTH,
               "pactiv_nwell": RULE},
     "layers": {"boundary": TEXT, "activ": TEXT, "gatpoly": TEXT, "metal1": TEXT, "pin": TEXT, "label": TEXT,
                "psd": TEXT, "nwell": TEXT, "other": NAMES},
 }
+# keys a profile may leave out: pSD past the side edges, and the kit's ties across the rails (D8)
+OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false")]
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
 # the template that the library's own cells are drawn to
 REQUIRED = PROFILE | TAPS
@@ -121,6 +124,8 @@ def _fits(value, kind):
                                                 for item in value),
         RULE: length or (isinstance(value, str) and value.strip() != ""),
         NAMES: isinstance(value, list) and all(isinstance(item, str) and item.strip() for item in value),
+        OFFSET: length or (value == 0 and not isinstance(value, bool)),
+        "true or false": isinstance(value, bool),
     }[kind]
 
 
@@ -134,6 +139,9 @@ def _check(path, data, profile, required):
                 raise RuleTableError(f"{path}: {where} has no {key}")
             if not _fits(data[table][key], kind):
                 raise RuleTableError(f"{path}: {where} {key} = {data[table][key]!r} is not a {kind}")
+    for table, key, kind in OPTIONAL:
+        if key in data.get(table, {}) and not _fits(data[table][key], kind):
+            raise RuleTableError(f"{path}: [profile.{profile}.{table}] {key} = {data[table][key]!r} is not a {kind}")
     height = data["row"]["height"]
     pitch = data["metal1"]["pitch"]
     if abs(pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:

@@ -250,6 +250,20 @@ def edges_at(cell, rule, region, expected, what):
     return found
 
 
+def across_rails(cell, region):
+    """The shapes of a region that run over the whole cell width and out across the top or bottom
+    edge: the kit's ties and their implant, which a profile may accept (D8)."""
+    box, ties = cell.box, db.Region()
+    if not cell.template["edges"].get("activ_across_rails"):
+        return ties
+    for polygon in region.each():
+        bbox = polygon.bbox()
+        if bbox.left <= box.left and bbox.right >= box.right and (
+                bbox.bottom < box.bottom < bbox.top or bbox.bottom < box.top < bbox.top):
+            ties.insert(polygon)
+    return ties
+
+
 def wells(cell):
     template, box = cell.template, cell.box
     wells = template["wells"]
@@ -273,8 +287,10 @@ def wells(cell):
                                           f"the tap's pSD is {cell.um(gap)} um from the {side} edge",
                                           (bbox.left, bbox.bottom, bbox.right, bbox.top)))
     else:
-        found += edges_at(cell, "psd", psd, (box.left, box.bottom + cell.units(wells["psd_bottom"]),
-                                             box.right, box.bottom + cell.units(wells["psd_top"])), "pSD")
+        past = cell.units(wells.get("psd_overhang", 0))
+        found += edges_at(cell, "psd", psd - across_rails(cell, psd),
+                          (box.left - past, box.bottom + cell.units(wells["psd_bottom"]),
+                           box.right + past, box.bottom + cell.units(wells["psd_top"])), "pSD")
     return found
 
 
@@ -304,15 +320,7 @@ def clearances(cell):
     template, box = cell.template, cell.box
     edges = template["edges"]
     activ = cell.region("activ")
-    if edges.get("activ_across_rails"):
-        # the kit's ties run under the rails across the whole width and out over the edge
-        ties = db.Region()
-        for polygon in activ.each():
-            bbox = polygon.bbox()
-            if bbox.left <= box.left and bbox.right >= box.right and (
-                    bbox.bottom < box.bottom < bbox.top or bbox.bottom < box.top < bbox.top):
-                ties.insert(polygon)
-        activ -= ties
+    activ -= across_rails(cell, activ)
     metal = cell.region("metal1")
     for span in rail_bands(cell).values():
         if span:
@@ -345,10 +353,12 @@ def enclosure(cell, rule, outer, inner, limit, what, around):
 
 def pmos(cell):
     template = cell.template
-    psd, nwell = cell.region("psd"), cell.region("nwell")
-    diffusion = (cell.region("activ") & nwell).interacting(psd)
+    activ, psd, nwell = cell.region("activ"), cell.region("psd"), cell.region("nwell")
+    diffusion = (activ & psd).interacting(nwell)
     gates = cell.region("gatpoly") & diffusion
-    found = enclosure(cell, "pactiv_psd", psd, diffusion, cell.units(template.length("edges", "pactiv")),
+    # an N+ tie butted to the diffusion carries on where the pSD stops, so that edge needs no enclosure
+    butted = (activ - psd).interacting(diffusion)
+    found = enclosure(cell, "pactiv_psd", psd + butted, diffusion, cell.units(template.length("edges", "pactiv")),
                       "PMOS diffusion", "pSD")
     found += enclosure(cell, "pgate_psd", psd, gates, cell.units(template.length("edges", "pgate")),
                        "PMOS gate", "pSD")
