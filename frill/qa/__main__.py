@@ -50,7 +50,10 @@ def main(argv):
         return 2
     report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
                  profile.data.get("reasons"))
-    print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} findings, report in {options.report}")
+    for finding in sorted(findings, key=lambda finding: (finding.cell, finding.rule)):
+        print(f"{finding.cell}: {finding.rule}: {finding.text}")
+    print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} finding{'' if len(findings) == 1 else 's'}, "
+          f"report in {options.report}")
     return 1 if findings else 0
 
 
