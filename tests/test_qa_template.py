@@ -437,6 +437,13 @@ def test_rail_width_by_hand(tmp_path, table, profile):
     assert summary(found) == expect(("rail_width", 0.255, 0.26), ("rail_centre", 4.6225, 4.62))
 
 
+@pytest.mark.xfail(strict=True, reason="rail_centre writes its value unrounded (4.6225000000000005), where every other "
+                                       "value is rounded to 1e-6 um")
+def test_rail_centre_written_as_measured(tmp_path, table, profile):
+    found = check(tmp_path, TemplateCell().move("vdd", bottom=4495), table, profile)
+    assert sorted(item["value"] for item in found) == [0.255, 4.6225]
+
+
 def test_edge_distance_by_hand(tmp_path, table, profile):
     # Activ from 2.105 to 2.305 um in a 2.4 um cell: 2.4 - 2.305 = 0.095 um from the right edge
     cell = TemplateCell().add("stray", ("activ",), [2105, 600, 2305, 730])
