@@ -129,8 +129,9 @@ def _fits(value, kind):
     }[kind]
 
 
-def _check(path, data, profile, required):
-    for table, keys in ({"kit": KIT} | required).items():
+def check_tables(path, data, profile, tables):
+    """Every key of the given tables present and of its type."""
+    for table, keys in tables.items():
         where = "[kit]" if table == "kit" else f"[profile.{profile}.{table}]"
         if not isinstance(data.get(table), dict):
             raise RuleTableError(f"{path}: table {where} is missing")
@@ -139,6 +140,10 @@ def _check(path, data, profile, required):
                 raise RuleTableError(f"{path}: {where} has no {key}")
             if not _fits(data[table][key], kind):
                 raise RuleTableError(f"{path}: {where} {key} = {data[table][key]!r} is not a {kind}")
+
+
+def _check(path, data, profile, required):
+    check_tables(path, data, profile, {"kit": KIT} | required)
     for table, key, kind in OPTIONAL:
         if key in data.get(table, {}) and not _fits(data[table][key], kind):
             raise RuleTableError(f"{path}: [profile.{profile}.{table}] {key} = {data[table][key]!r} is not a {kind}")

@@ -149,8 +149,7 @@ CELL_CASES = {
          lambda: TemplateCell().move("AB", left=1570, bottom=2370, right=1790, top=3090), [("pair_tracks", 2, 1)]),
         ("AB upright on tracks 5 and 6",
          lambda: TemplateCell().move("AB", left=1570, bottom=1950, right=1790, top=2670), []),
-        ("no AB", lambda: TemplateCell().remove("AB"), [("pair_tracks", None, 1)],
-         "the finding of a pair with a missing pin converts its limit of 1 track to um (0.001 um)"),
+        ("no AB", lambda: TemplateCell().remove("AB"), [("pair_tracks", None, 1)]),
     ],
     "nwell": [
         ("bottom 5 nm up", lambda: TemplateCell().move("nwell", bottom=2105), [("nwell", 2.105, 2.1)]),
@@ -215,9 +214,11 @@ CELL_CASES = {
         ("bottom 315 nm in", lambda: TemplateCell().move("p_activ", bottom=2415), []),
         ("bottom 310 nm in", lambda: TemplateCell().move("p_activ", bottom=2410), []),
         ("bottom 305 nm in", lambda: TemplateCell().move("p_activ", bottom=2405), [("pactiv_nwell", 0.305, 0.31)]),
-        # the diffusion crosses the NWell and pSD bottom, so its P+ part meets both edges
+        # the diffusion crosses the NWell and pSD bottom: it reaches 50 nm out of both, and the part inside
+        # meets both edges
         ("bottom 50 nm past NWell", lambda: TemplateCell().move("p_activ", bottom=2050),
-         [("pactiv_nwell", 0.0, 0.31), ("pactiv_psd", 0.0, 0.18)]),
+         [("pactiv_nwell", -0.05, 0.31), ("pactiv_nwell", 0.0, 0.31), ("pactiv_psd", -0.05, 0.18),
+          ("pactiv_psd", 0.0, 0.18)]),
         # P+ Activ with no NWell under it reads as a substrate tie, so only the broken NWell is reported
         ("NWell split around the PMOS", lambda: TemplateCell().move("nwell", right=500).add(
             "nwell_right", ("nwell",), [1300, 2100, WIDTH + 130, 5020]), [("nwell", None, None)]),
@@ -356,9 +357,7 @@ BLOCK_CASES = [
     ("tap of the row below", [[(tap(), 0), (logic(), 960)], [(logic(), 0), (tap(), 31205)]],
      [("tap_pitch", 31.205, 28.8, 0.0)]),
     ("logic cells as an array", [[(tap(), 0), (logic(), 960, 13, 2400)]], [("tap_pitch", 31.2, 28.8, 32.16)]),
-    ("taps as an array", [[(tap(), 0, 2, 60000), (logic(), 27400)]], [("tap_pitch", 28.84, 28.8, 29.8)],
-     "an array instance of the tap counts as one tap over the array's whole extent, so the logic cell between "
-     "its two taps is taken as 0 um from a tap"),
+    ("taps as an array", [[(tap(), 0, 2, 60000), (logic(), 27400)]], [("tap_pitch", 28.84, 28.8, 29.8)]),
 ]
 
 
@@ -374,18 +373,14 @@ def test_tap_pitch(tmp_path, table, profile, rows, expected):
 
 # LEF sizes
 
-LEF_HEIGHT = "the LEF SIZE height is compared with the layout's boundary, not with row.height"
-
-
 @pytest.mark.parametrize("height, size, expected", [
     pytest.param(4620, (2.4, 4.62), [], id="LEF as drawn"),
     pytest.param(4620, (2.4, 4.625), [("height", 4.625, 4.62)], id="LEF 5 nm high"),
     pytest.param(4620, (2.405, 4.62), [("width", 2.405, 2.4)], id="LEF 5 nm wide"),
     pytest.param(4620, (2.395, 4.62), [("width", 2.395, 2.4)], id="LEF 5 nm narrow"),
-    pytest.param(4625, (2.4, 4.62), [("height", 4.625, 4.62)], id="layout 5 nm high, LEF at the row",
-                 marks=pytest.mark.xfail(strict=True, reason=LEF_HEIGHT)),
+    pytest.param(4625, (2.4, 4.62), [("height", 4.625, 4.62)], id="layout 5 nm high, LEF at the row"),
     pytest.param(4625, (2.4, 4.625), [("height", 4.625, 4.62), ("height", 4.625, 4.62)],
-                 id="layout and LEF 5 nm high", marks=pytest.mark.xfail(strict=True, reason=LEF_HEIGHT)),
+                 id="layout and LEF 5 nm high"),
 ])
 def test_lef_size(tmp_path, table, profile, height, size, expected):
     library = lef(tmp_path / "case.lef", {NAME: size})
@@ -408,17 +403,15 @@ TIE = [0, -100, WIDTH, 200]
 def test_activ_across_rails(tmp_path, across, tie, expected):
     table = edited_template(tmp_path, "[profile.frill.dual_rail]\n", f"[profile.frill.dual_rail]\n{DUAL_RAIL}\n")
     if across:
-        table.write_text(table.read_text().replace("pactiv = 0.18\n", "pactiv = 0.18\nactiv_across_rails = true\n"))
+        table.write_text(table.read_text().replace("pactiv = 0.18\n", "pactiv = 0.18\nactiv_across_rails = true\n", 1))
     profile = rules.load(table)
     cell = TemplateCell().add("tie", ("activ",), tie)
     assert summary(check(tmp_path, cell, table, profile)) == expect(*expected)
 
 
-@pytest.mark.xfail(strict=True, reason="a diffusion joined to an accepted tie is dropped with it, so its own "
-                                       "clearance from the side edge is never measured")
 def test_diffusion_joined_to_a_tie(tmp_path):
     table = edited_template(tmp_path, "[profile.frill.dual_rail]\n", f"[profile.frill.dual_rail]\n{DUAL_RAIL}\n")
-    table.write_text(table.read_text().replace("pactiv = 0.18\n", "pactiv = 0.18\nactiv_across_rails = true\n"))
+    table.write_text(table.read_text().replace("pactiv = 0.18\n", "pactiv = 0.18\nactiv_across_rails = true\n", 1))
     profile = rules.load(table)
     cell = TemplateCell().add("tie", ("activ",), TIE).add("finger", ("activ",), [50, 200, 250, 1000])
     assert summary(check(tmp_path, cell, table, profile)) == expect(("edge_activ", 0.05, 0.105))
@@ -437,8 +430,6 @@ def test_rail_width_by_hand(tmp_path, table, profile):
     assert summary(found) == expect(("rail_width", 0.255, 0.26), ("rail_centre", 4.6225, 4.62))
 
 
-@pytest.mark.xfail(strict=True, reason="rail_centre writes its value unrounded (4.6225000000000005), where every other "
-                                       "value is rounded to 1e-6 um")
 def test_rail_centre_written_as_measured(tmp_path, table, profile):
     found = check(tmp_path, TemplateCell().move("vdd", bottom=4495), table, profile)
     assert sorted(item["value"] for item in found) == [0.255, 4.6225]
@@ -536,19 +527,12 @@ def test_unreadable_rule_table(tmp_path, table, profile, name, text, profile_nam
     assert not any((report / file).exists() for file in REPORTS)
 
 
-CRASH = "the deck reads this table without checking it and stops with a Python traceback and exit status 1"
-
-
 @pytest.mark.parametrize("old, new, cell", [
     pytest.param("height = 4.62", 'height = "tall"', None, id="row height a word"),
-    pytest.param(f'{NAME} = [["A", "AB"]]', f'{NAME} = [["A"]]', None, id="pair of one pin",
-                 marks=pytest.mark.xfail(strict=True, reason=CRASH)),
-    pytest.param(f'{NAME} = [["A", "AB"]]', f'{NAME} = "A"', None, id="pairs a word",
-                 marks=pytest.mark.xfail(strict=True, reason=CRASH)),
-    pytest.param("implant_inset = 0.16", 'implant_inset = "wide"', TAP, id="tap inset a word",
-                 marks=pytest.mark.xfail(strict=True, reason=CRASH)),
-    pytest.param('cell = "frill_tap_1"\n', "", TAP, id="taps without a cell",
-                 marks=pytest.mark.xfail(strict=True, reason=CRASH)),
+    pytest.param(f'{NAME} = [["A", "AB"]]', f'{NAME} = [["A"]]', None, id="pair of one pin"),
+    pytest.param(f'{NAME} = [["A", "AB"]]', f'{NAME} = "A"', None, id="pairs a word"),
+    pytest.param("implant_inset = 0.16", 'implant_inset = "wide"', TAP, id="tap inset a word"),
+    pytest.param('cell = "frill_tap_1"\n', "", TAP, id="taps without a cell"),
 ])
 def test_garbled_profile(tmp_path, table, profile, old, new, cell):
     text = table.read_text()

@@ -16,6 +16,13 @@ def profile(path, name, required):
         raise QAError(str(error)) from None
     if not isinstance(template.data.get("dual_rail"), dict) or not template.data["dual_rail"]:
         raise QAError(f"{template.path}: [profile.{name}.dual_rail] lists no cell")
+    try:
+        for cell in template["dual_rail"]:
+            rules.dual_rail(template, cell, name)
+        if "taps" in template.data:
+            rules.check_tables(template.path, template.data, name, rules.TAPS)
+    except rules.RuleTableError as error:
+        raise QAError(str(error)) from None
     return template
 
 

@@ -67,10 +67,9 @@ def size(cell, macros):
             found.append(cell.finding("width", box.left, box.bottom, None, None, "the LEF has no macro of this cell"))
         else:
             width, height_lef = (cell.units(side) for side in macros[cell.name])
-            if height_lef != box.height():
-                found.append(cell.finding("height", box.center().x, box.top, height_lef, box.height(),
-                                          f"the LEF SIZE is {cell.um(height_lef)} um high, the layout "
-                                          f"{cell.um(box.height())} um"))
+            if height_lef != height:
+                found.append(cell.finding("height", box.center().x, box.top, height_lef, height,
+                                          f"the LEF SIZE is {cell.um(height_lef)} um high, the row {cell.um(height)} um"))
             if width != box.width():
                 found.append(cell.finding("width", box.right, box.center().y, width, box.width(),
                                           f"the LEF SIZE is {cell.um(width)} um wide, the layout "
@@ -118,8 +117,8 @@ def rails(cell):
             found.append(cell.finding("rail_width", box.center().x, (bottom + top) // 2, top - bottom, width,
                                       f"the {name} rail is {cell.um(top - bottom)} um wide", place))
         if bottom + top != 2 * edge:
-            found.append(cell.finding("rail_centre", box.center().x, (bottom + top) // 2, (bottom + top) / 2 * cell.dbu,
-                                      cell.um(edge), f"the {name} rail is centred at "
+            found.append(cell.finding("rail_centre", box.center().x, (bottom + top) // 2,
+                                      round((bottom + top) / 2 * cell.dbu, 6), cell.um(edge), f"the {name} rail is centred at "
                                       f"{cell.um(bottom + top) / 2:g} um, not on the edge", place))
     return found
 
@@ -213,7 +212,7 @@ def pin_rules(cell, macros):
         missing = [pin for pin in (true, complement) if pin not in shapes]
         if missing:
             found.append(cell.finding("pair_tracks", cell.box.left, cell.box.bottom, None, 1,
-                                      f"pair {true}/{complement}: pin {missing[0]} is not in the layout"))
+                                      f"pair {true}/{complement}: pin {missing[0]} is not in the layout", unit="tracks"))
             continue
         if not tracks.get(true) or not tracks.get(complement):
             continue
@@ -251,16 +250,16 @@ def edges_at(cell, rule, region, expected, what):
 
 
 def across_rails(cell, region):
-    """The shapes of a region that run over the whole cell width and out across the top or bottom
-    edge: the kit's ties and their implant, which a profile may accept (D8)."""
+    """The part of a region that runs over the whole cell width and out across the top or bottom edge:
+    the kit's ties and their implant, which a profile may accept (D8). Shapes joined to a tie keep the
+    rest of their outline."""
     box, ties = cell.box, db.Region()
     if not cell.template["edges"].get("activ_across_rails"):
         return ties
-    for polygon in region.each():
-        bbox = polygon.bbox()
-        if bbox.left <= box.left and bbox.right >= box.right and (
-                bbox.bottom < box.bottom < bbox.top or bbox.bottom < box.top < bbox.top):
-            ties.insert(polygon)
+    for edge in (box.bottom, box.top):
+        span = band(region, box.left, box.right, edge, box.height() // 2)
+        if span and span[0] < edge < span[1]:
+            ties += region & db.Region(db.Box(box.left - box.width(), span[0], box.right + box.width(), span[1]))
     return ties
 
 
@@ -356,8 +355,10 @@ def pmos(cell):
     activ, psd, nwell = cell.region("activ"), cell.region("psd"), cell.region("nwell")
     diffusion = (activ & psd).interacting(nwell)
     gates = cell.region("gatpoly") & diffusion
-    # an N+ tie butted to the diffusion carries on where the pSD stops, so that edge needs no enclosure
-    butted = (activ - psd).interacting(diffusion)
+    # a tie across the rail that is butted to the diffusion carries on as N+ where the pSD stops, so that
+    # edge needs no enclosure; any other Activ out of pSD is the diffusion reaching past its implant
+    butted = (activ - psd).interacting(diffusion).interacting(across_rails(cell, activ))
+    diffusion = (diffusion + (activ - psd).interacting(diffusion) - butted).merged()
     found = enclosure(cell, "pactiv_psd", psd + butted, diffusion, cell.units(template.length("edges", "pactiv")),
                       "PMOS diffusion", "pSD")
     found += enclosure(cell, "pgate_psd", psd, gates, cell.units(template.length("edges", "pgate")),
@@ -381,12 +382,15 @@ def tap_pitch(layout, top, template):
     rows = {}
     for instance in top.each_inst():
         child = layout.cell(instance.cell_index)
-        if child.bbox_per_layer(index["boundary"]).empty():
+        outline = child.bbox_per_layer(index["boundary"])
+        if outline.empty():
             continue
-        bbox = instance.bbox_per_layer(index["boundary"])
         has_devices = index["activ"] is not None and not child.bbox_per_layer(index["activ"]).empty()
         kind = "tap" if child.name == taps["cell"] else ("logic" if has_devices else "fill")
-        rows.setdefault(bbox.bottom, []).append((kind, bbox, child.name))
+        # an array places each member on its own
+        for trans in instance.cell_inst.each_cplx_trans():
+            bbox = outline.transformed(trans)
+            rows.setdefault(bbox.bottom, []).append((kind, bbox, child.name))
     found = []
     for bottom, members in sorted(rows.items()):
         tapped = sorted((bbox.left, bbox.right) for kind, bbox, _ in members if kind == "tap")
