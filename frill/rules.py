@@ -28,6 +28,8 @@ PROFILE = {
 }
 # keys a profile may leave out: pSD past the side edges, and the kit's ties across the rails (D8)
 OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false")]
+# tables whose keys are the library's own (cells, rules)
+FREE = ("dual_rail", "reasons")
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
 # the template that the library's own cells are drawn to
 REQUIRED = PROFILE | TAPS
@@ -142,8 +144,26 @@ def check_tables(path, data, profile, tables):
                 raise RuleTableError(f"{path}: {where} {key} = {data[table][key]!r} is not a {kind}")
 
 
+def _unknown(path, profiles, profile):
+    """A key or table that no reader knows is a typing error, never a default."""
+    known = {table: set(keys) for table, keys in (PROFILE | TAPS).items()}
+    for table, key, _ in OPTIONAL:
+        known[table].add(key)
+    for table, value in profiles[profile].items():
+        if table in FREE:
+            continue
+        if table not in known:
+            raise RuleTableError(f"{path}: [profile.{profile}.{table}] is not a table of a profile")
+        if not isinstance(value, dict):
+            raise RuleTableError(f"{path}: [profile.{profile}.{table}] is not a table")
+        for key in value:
+            if key not in known[table]:
+                raise RuleTableError(f"{path}: [profile.{profile}.{table}] has an unknown key {key}")
+
+
 def _check(path, data, profile, required):
     check_tables(path, data, profile, {"kit": KIT} | required)
+    _unknown(path, data["profile"], profile)
     for table, key, kind in OPTIONAL:
         if key in data.get(table, {}) and not _fits(data[table][key], kind):
             raise RuleTableError(f"{path}: [profile.{profile}.{table}] {key} = {data[table][key]!r} is not a {kind}")
@@ -154,6 +174,10 @@ def _check(path, data, profile, required):
                              f"{data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
     if abs(data["metal2"]["pitch"] - data["row"]["site_width"]) > 1e-9:
         raise RuleTableError(f"{path}: [profile.{profile}] the site width is not the Metal2 pitch")
+    tracks = data["metal1"]["tracks"]
+    if any(not 1 <= track <= tracks - 2 for track in data["access"]["outer_tracks"]):
+        raise RuleTableError(f"{path}: [profile.{profile}.access] outer_tracks {data['access']['outer_tracks']} "
+                             f"are not all signal tracks (1 to {tracks - 2})")
 
 
 def load(path=None, profile="frill", required=REQUIRED):

@@ -61,10 +61,13 @@ def expect(*items):
     return sorted(((rule, rounded(value), rounded(limit)) for rule, value, limit in items), key=str)
 
 
-def lef(path, macros):
+def lef(path, macros, pins=("A", "AB")):
+    """Macros of a size, each with the synthetic cell's signal pins."""
     text = "VERSION 5.8 ;\n"
     for name, (width, height) in macros.items():
-        text += f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\nEND {name}\n"
+        text += f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\n"
+        text += "".join(f"  PIN {pin}\n    USE SIGNAL ;\n  END {pin}\n" for pin in pins)
+        text += f"END {name}\n"
     path.write_text(text + "END LIBRARY\n")
     return path
 
@@ -566,3 +569,54 @@ def test_library_is_clean(tmp_path, template):
     assert run.returncode == 0, run.stdout + run.stderr
     result = json.loads((report / "template.json").read_text())
     assert result["findings"] == [] and sorted(result["cells"]) == sorted(template["dual_rail"])
+
+
+# cases of the design review by unseen cases (P1 to P10 of doc/design_review.rst)
+
+@pytest.mark.parametrize("old, new, message", [
+    pytest.param('pactiv_nwell = "NW.c"', 'pactiv_nwell = "NW.zz"', "no rule NW.zz", id="unknown kit rule"),
+    pytest.param("pactiv = 0.18\n", "pactiv = 0.18\nactiv_across_rail = true\n", "unknown key activ_across_rail",
+                 id="misspelt key"),
+    pytest.param("[profile.frill.metal2]\n", "[profile.frill.metal2]\nwidth = 0.2\n", "unknown key width",
+                 id="key of no reader"),
+    pytest.param("outer_tracks = [1, 10]", "outer_tracks = [1, 99]", "are not all signal tracks",
+                 id="outer track past the row"),
+])
+def test_profile_typing_errors_stop_the_deck(tmp_path, table, profile, old, new, message):
+    text = table.read_text()
+    assert old in text
+    path = tmp_path / "typo.toml"
+    path.write_text(text.replace(old, new, 1))
+    run, report = deck(tmp_path, [TemplateCell().write(tmp_path / "clean.gds", profile)], path)
+    assert run.returncode == 2 and message in run.stderr and str(path) in run.stderr, run.stderr
+    assert not any((report / file).exists() for file in REPORTS)
+
+
+def test_block_without_taps_table_stops(tmp_path, table, profile):
+    text = table.read_text()
+    start = text.index("[profile.frill.taps]")
+    end = text.index("\n[", start + 1)
+    path = tmp_path / "no_taps.toml"
+    path.write_text(text[:start] + text[end + 1:])
+    run, report = deck(tmp_path, [block(tmp_path / "block.gds", profile, [[(tap(), 0), (logic(), 960)]])], path)
+    assert run.returncode == 2 and "has no taps table" in run.stderr, run.stderr
+
+
+@pytest.mark.parametrize("dy, overhang", [(150, -0.145), (-200, -0.195)])
+def test_pin_far_off_its_track(tmp_path, table, profile, dy, overhang):
+    # A is 0.30 um wide and 0.22 um high, from 1.57 to 1.79 um around track 4 (1.68 um), and every
+    # landing is at most 0.29 um wide, so only its height can stick out. Along x a landing spans
+    # 0.105 um either side of its track, turned 0.145 um.
+    # dy = 150: A spans 1.72 to 1.94 um. Track 4 along x (1.575 to 1.785) misses by 1.72 - 1.575 = 0.145,
+    # turned (1.535 to 1.825) by 0.185, track 5 along x (1.995 to 2.205) by 2.205 - 1.94 = 0.265.
+    # dy = -200: A spans 1.37 to 1.59 um. Track 4 along x misses by 1.785 - 1.59 = 0.195, turned by
+    # 0.235, track 3 along x (1.155 to 1.365) by 1.37 - 1.155 = 0.215.
+    found = check(tmp_path, TemplateCell().move("A", dy=dy), table, profile)
+    assert summary(found) == expect(("pin_access", overhang, 0))
+
+
+def test_layout_pin_missing_from_the_lef(tmp_path, table, profile):
+    library = lef(tmp_path / "case.lef", {NAME: (2.4, 4.62)}, pins=("A",))
+    found = check(tmp_path, TemplateCell(), table, profile, [library])
+    assert [(item["rule"], item["text"]) for item in found] == [
+        ("pin_access", "pin AB of the layout is not a signal pin of the LEF")]

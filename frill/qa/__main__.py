@@ -48,6 +48,10 @@ def main(argv):
     except QAError as error:
         print(f"frill.qa {options.deck}: {error}", file=sys.stderr)
         return 2
+    except Exception as error:
+        # a crash is never read as findings: the deck did not finish
+        print(f"frill.qa {options.deck}: the deck stopped on {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
     report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
                  profile.data.get("reasons"))
     for finding in sorted(findings, key=lambda finding: (finding.cell, finding.rule)):

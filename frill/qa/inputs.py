@@ -21,6 +21,12 @@ def profile(path, name, required):
             rules.dual_rail(template, cell, name)
         if "taps" in template.data:
             rules.check_tables(template.path, template.data, name, rules.TAPS)
+        for key in template["edges"]:
+            if key != "activ_across_rails":
+                try:
+                    template.length("edges", key)
+                except rules.RuleTableError as error:
+                    raise rules.RuleTableError(f"{template.path}: [profile.{name}.edges] {key}: {error}") from None
     except rules.RuleTableError as error:
         raise QAError(str(error)) from None
     return template

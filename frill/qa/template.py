@@ -139,18 +139,23 @@ def pins(cell):
 
 
 def margin(landing, shape, step, most):
-    """How far the landing clears the pin shape (negative: by how much it sticks out), in grid steps."""
-    inside = lambda box: (db.Region(box) - shape).is_empty()
-    if inside(landing):
-        grown = 0
-        while grown < most and inside(landing.enlarged(step * (grown + 1), step * (grown + 1))):
-            grown += 1
-        return grown * step
-    half = min(landing.width(), landing.height()) // 2
-    shrunk = 1
-    while shrunk * step < half and not inside(landing.enlarged(-step * shrunk, -step * shrunk)):
-        shrunk += 1
-    return -shrunk * step
+    """How far the landing clears the pin shape (counted up to most grid steps), or, negative, the
+    least growth of the pin shape that would take the landing in."""
+    inside = lambda grown: (db.Region(landing.enlarged(step * grown, step * grown)) - shape).is_empty()
+    if inside(0):
+        low, high = 0, most + 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if inside(middle) else (low, middle)
+        return low * step
+    outside = lambda grown: not (db.Region(landing) - shape.sized(step * grown)).is_empty()
+    low, high = 0, 1
+    while outside(high) and high < 1 << 14:
+        low, high = high, high * 2
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if outside(middle) else (low, middle)
+    return -high * step
 
 
 def access(cell, shape):
@@ -189,6 +194,10 @@ def pin_rules(cell, macros):
         for name in sorted(macros[cell.name].pins - set(shapes)):
             found.append(cell.finding("pin_access", cell.box.left, cell.box.bottom, None, 0,
                                       f"pin {name} of the LEF has no label in the layout"))
+        for name in sorted(set(shapes) - macros[cell.name].pins):
+            bbox = shapes[name].bbox() if not shapes[name].is_empty() else cell.box
+            found.append(cell.finding("pin_access", bbox.center().x, bbox.center().y, None, 0,
+                                      f"pin {name} of the layout is not a signal pin of the LEF"))
     for name, shape in sorted(shapes.items()):
         if shape.is_empty():
             found.append(cell.finding("pin_access", cell.box.left, cell.box.bottom, None, 0,
@@ -375,7 +384,8 @@ def tap_pitch(layout, top, template):
     taps = template.data.get("taps")
     dbu = layout.dbu
     if not taps:
-        return [], f"`{top.name}` is a placed block, but the profile has no taps table, so tap_pitch was not run."
+        raise QAError(f"{top.name} is a placed block, and [profile.{template.profile}] has no taps table to judge "
+                      f"its tap pitch by")
     limit = round(taps["pitch_sites"] * template["row"]["site_width"] / dbu)
     index = {role: layout.find_layer(*layer) for layer, role in inputs.layer_map(template).items()
              if role in ("boundary", "activ")}

@@ -9,7 +9,7 @@
 | --- | --- | --- | --- |
 | nwell | 33 | 17 | Latches, flip-flops, clock gates and sg13g2_mux4_1 draw a notched NWell that reaches below 1.75 um, and a few cells (sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1, sg13g2_dlhq_1, sg13g2_slgcp_1) pass the side edges by other amounts than 0.24 um. |
 | pair_tracks | 3 | 3 | The kit keeps no rule for complement outputs: Q_N of sg13g2_dfrbp_1 lands three tracks from Q, and in sg13g2_dfrbp_2 and sg13g2_sdfrbp_2 both land only on track 3. |
-| pin_access | 40 | 18 | The kit draws many pins as 0.16 to 0.26 um stripes or 0.24 um squares that a Via1_XX landing centred on a track crossing does not fit inside, by 5 to 105 nm, so a router that keeps to the crossings cannot land a Via1_XX on them. The D pin of sg13g2_sdfbbp_1 is labelled on Metal2 only, so the Metal1 label that the LEF pin needs is missing. |
+| pin_access | 40 | 18 | The kit draws many pins as 0.16 to 0.26 um stripes or 0.24 um squares that a Via1_XX landing centred on a track crossing does not fit inside, by 5 to 195 nm, so a router that keeps to the crossings cannot land a Via1_XX on them. The D pin of sg13g2_sdfbbp_1 is labelled on Metal2 only, so the Metal1 label that the LEF pin needs is missing. |
 | psd | 41 | 25 | The same sequential cells draw pSD in steps below 1.76 um, and ten other cells (among them the buffers, sg13g2_inv_16, sg13g2_xnor2_1 and sg13g2_decap_4) end it at other distances past the side edges than 0.07 um. |
 
 | Cell | Rule | Place (um) | Measured | Limit | Finding |
@@ -96,10 +96,10 @@
 | `sg13g2_or4_2` | pin_access | 1.92, 1.68 | -0.01 um | 0 | pin B has no Via1 landing on a track crossing; the best, on Metal1 track 4, sticks out by 0.01 um |
 | `sg13g2_or4_2` | pin_access | 2.4, 1.68 | -0.01 um | 0 | pin A has no Via1 landing on a track crossing; the best, on Metal1 track 4, sticks out by 0.01 um |
 | `sg13g2_sdfbbp_1` | pin_access | 0, 0 | none | 0 | pin D of the LEF has no label in the layout |
-| `sg13g2_sdfbbp_1` | pin_access | 0.48, 1.26 | -0.105 um | 0 | pin SCD has no Via1 landing on a track crossing; the best, on Metal1 track 3, sticks out by 0.105 um |
 | `sg13g2_sdfbbp_1` | pin_access | 4.32, 1.26 | -0.085 um | 0 | pin CLK has no Via1 landing on a track crossing; the best, on Metal1 track 3, sticks out by 0.085 um |
-| `sg13g2_sdfbbp_1` | pin_access | 0.96, 1.68 | -0.105 um | 0 | pin SCE has no Via1 landing on a track crossing; the best, on Metal1 track 4, sticks out by 0.105 um |
+| `sg13g2_sdfbbp_1` | pin_access | 0.48, 1.68 | -0.135 um | 0 | pin SCD has no Via1 landing on a track crossing; the best, on Metal1 track 4, sticks out by 0.135 um |
 | `sg13g2_sdfbbp_1` | pin_access | 13.92, 1.68 | -0.03 um | 0 | pin RESET_B has no Via1 landing on a track crossing; the best, on Metal1 track 4, sticks out by 0.03 um |
+| `sg13g2_sdfbbp_1` | pin_access | 1.44, 2.1 | -0.115 um | 0 | pin SCE has no Via1 landing on a track crossing; the best, on Metal1 track 5, sticks out by 0.115 um |
 | `sg13g2_sdfbbp_1` | pin_access | 11.52, 2.1 | -0.095 um | 0 | pin SET_B has no Via1 landing on a track crossing; the best, on Metal1 track 5, sticks out by 0.095 um |
 | `sg13g2_sdfbbp_1` | pin_access | 14.88, 2.52 | -0.035 um | 0 | pin Q_N has no Via1 landing on a track crossing; the best, on Metal1 track 6, sticks out by 0.035 um |
 | `sg13g2_sdfrbp_1` | nwell | 9.12, 1.65 | 1.65 um | 1.75 | NWell bottom edge at 1.65 um, the template's at 1.75 um |
@@ -130,6 +130,6 @@
 | `sg13g2_slgcp_1` | psd | 4.08, 2.64 | none | none | pSD is not one rectangle |
 | `sg13g2_slgcp_1` | psd | 8.32, 2.64 | 8.32 um | 8.23 | pSD right edge at 8.32 um, the template's at 8.23 um |
 | `sg13g2_xnor2_1` | psd | -0.08, 2.68 | -0.08 um | -0.07 | pSD left edge at -0.08 um, the template's at -0.07 um |
-| `sg13g2_xor2_1` | pin_access | 3.36, 2.1 | -0.105 um | 0 | pin X has no Via1 landing on a track crossing; the best, on Metal1 track 5, sticks out by 0.105 um |
+| `sg13g2_xor2_1` | pin_access | 3.36, 2.52 | -0.195 um | 0 | pin X has no Via1 landing on a track crossing; the best, on Metal1 track 6, sticks out by 0.195 um |
 
 Not run on this library: pairing, restoration.
