@@ -19,7 +19,7 @@ First review
      - A Via1 landing on a pin on track 1 or 10 (0.21 um high, Via1_XX) keeps only 0.175 um from a 0.28 um rail, against M1.b of 0.18 um. A 0.29 um landing (Via1_YX) keeps 0.135 um.
      - high
      - Rails are 0.26 um wide (``rules/template.toml``), which leaves 0.185 um. Outer-track pins take the 0.21 um landing, and the block flow keeps the router to it there.
-     - ``tests/test_outer_track_landing.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``flow/check_outer_via1.tcl``, which ``python -m frill.views.flow`` writes from the rule table and the block flow sources, fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck is not built yet (``todo:deck_template``).
+     - ``tests/test_outer_track_landing.py`` draws the landing on both outer tracks and measures 0.185 um at 0.26 um, 0.18 um at 0.27 um and 0.175 um at 0.28 um, and 0.145 um for a Via1_YX landing at 0.26 um. In the routed ``parity9`` block, ``flow/check_outer_via1.tcl``, which ``python -m frill.views.flow`` writes from the rule table and the block flow sources, fails the flow on any Via1 of an outer track whose landing is not 0.21 um high (``tests/test_block_access.py`` plants one), and the ``routed`` item of ``signoff run`` passes the kit's DRC on the block. A copy of the routed DEF with one such via swapped to Via1_YX failed that DRC with M1.b. The template deck's ``pin_access`` rule takes only the 0.21 um landing on the outer tracks, and ``tests/test_qa_template.py`` holds it one grid step either side of the limit.
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
@@ -69,7 +69,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - A gate end cap 0.05 um from the VSS edge meets the template's side-edge rules, and a flipped row below can put its own cap 0.05 um from the same edge, 0.10 um apart against Gat.b of 0.18 um.
      - medium
      - ``[edges]`` of the rule table applies to all four edges. The cell scripts place Activ and GatPoly by it, and the abutment check of ``signoff`` places every cell above and below itself.
-     - The ``abutment`` item of ``signoff run`` for every cell now drawn. The template deck's cases each side of the limit are not built yet (``todo:deck_template``).
+     - The ``abutment`` item of ``signoff run`` for every cell now drawn, and the template deck's ``edge_activ``, ``edge_gatpoly`` and ``edge_metal1`` rules, with cases one grid step either side of each limit on all four edges in ``tests/test_qa_template.py``.
    * - S4
      - With A and AB swapped on one XOR3 of the parity block, LVS still matches the wrong netlist, the vote hides the inverted tree, and a logic simulation on true-rail functions shows correct parity.
      - medium
@@ -79,7 +79,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - Without a list of dual-rail pins, a misnamed complement (AN for AB) makes A look single-rail, and every pairing rule skips it.
      - medium
      - Each library profile in ``rules/template.toml`` lists every cell's dual-rail pins (``[profile.frill] dual_rail``). Both decks will read it and fail a cell with no entry or a listed pin without its complement.
-     - The list holds every cell now drawn. The decks that read it are not built yet (``todo:deck_template``, ``todo:deck_pairing``).
+     - The list holds every cell now drawn. The template deck reads it (``pair_tracks``) and stops on a cell that it does not list. The pairing deck is not built yet (``todo:deck_pairing``).
 
 Review of the changes
 ---------------------
@@ -130,7 +130,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - C2 ignores NW.c. With NWell stopping at the side edges, the inverter's PMOS is 0.30 um from its own NWell edge where no cell abuts it (a row end, or the cell alone), against NW.c of 0.31 um. The kit's DRC flagged both edges. ``signoff`` checks a cell between taps, so it did not see this.
      - high
      - NWell overhangs each side edge by ``nwell_overhang`` (0.13 um), so a PMOS drawn ``pactiv`` (0.18 um) inside the cell keeps NW.c exactly. The overhang merges with the neighbour's NWell.
-     - ``test_pmos_keeps_nw_c_at_a_row_end`` in ``tests/test_layout.py`` measures 0.31 um with the overhang and 0.305 um one grid step under it, and ``test_inverter_pmos_keeps_nw_c`` measures 0.43 um in ``frill_inv_1``. The routed block's DRC will see real row ends (``frill:routed``).
+     - ``test_pmos_keeps_nw_c_at_a_row_end`` in ``tests/test_layout.py`` measures 0.31 um with the overhang and 0.305 um one grid step under it, and ``test_inverter_pmos_keeps_nw_c`` measures 0.43 um in ``frill_inv_1``. The routed block's DRC will see real row ends (``frill:routed``). The template deck's ``pactiv_nwell`` rule measures the same enclosure in every cell, with cases 5 nm either side of 0.31 um in ``tests/test_qa_template.py``.
    * - D2
      - The deck looks only for weak highs. A DPL node held low only through a PMOS pass device settled at 0.158 V in DC and drew 1.27 uA through its load inverter 5 ns after the edge, as much as a weak high.
      - medium
@@ -150,12 +150,12 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - If a cell's entry leaves X out, X and XB count as single-rail and the planted faults on XB pass their decks. The pairs are also stated in ``legal`` of the sign-off configuration and in the models.
      - medium
      - A pin that is not listed while its cell also has its complement's name is a finding. ``legal`` and the models are held equal to the list.
-     - Not built yet (``todo:deck_pairing``, ``todo:deck_template``).
+     - The template deck holds every listed pair to neighbouring tracks and finds a pin of a pair that the layout lacks (``tests/test_qa_template.py``). The rule on unlisted pins is the pairing deck's, not built yet (``todo:deck_pairing``).
    * - D6
      - A fixed "add B" suffix cannot describe a library named in the kit's way (A_N, RESET_B).
      - low
      - The list holds explicit [true, complement] pairs, and a profile may state that it has no dual-rail cells.
-     - The format of ``[profile.frill]``. The decks that read it are not built yet.
+     - The format of ``[profile.frill]``, which the template deck reads. The kit's profile lists Q and Q_N and no active-low pin (A_N, RESET_B) as a pair.
    * - D7
      - Read over every net, C5 flags the first-level node of each DCVSPG and CPL tree, which is NMOS-only by design.
      - low
@@ -165,7 +165,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - The kit draws its ties across the rails over the full cell width, so C1 flags every kit cell twice.
      - low
      - A profile may accept Activ that crosses a top or bottom edge over the full cell width (an abutted tie).
-     - Not built yet (``todo:deck_kit_profile``).
+     - ``activ_across_rails`` of ``[profile.sg13g2_stdcell]``: the template deck sets aside the band where Activ or pSD covers the whole width across the edge, and measures what is joined to it (``test_activ_across_rails`` and ``test_diffusion_joined_to_a_tie``). On the kit it finds no edge or enclosure fault (``doc/qa/sg13g2_stdcell.md``).
 
 No fault was found in C1 at its limit (the kit's DRC passed flipped rows with Activ 0.105 um and GatPoly 0.09 um from the edge, and failed one grid step inside), in C4 on the bare NMOS output of S1 (48 times its clamped DC current), or in C7.
 
@@ -307,3 +307,80 @@ The reviewer ran ngspice 45 on a stand-in DCVSPGB XOR3 of its own with the kit's
      - ``test_short_landing_of_another_name_passes`` in ``tests/test_block_access.py`` renames every outer via of ``parity9`` to ``Via1_XY``.
 
 The reviewer found no fault in C10 (its rule gave the kit's own antenna figures on six kit cells) or in the read order of C9.
+
+Review of the template deck by unseen cases
+-------------------------------------------
+
+The template deck is run at review on libraries it has never seen, so a reviewer with no part in it wrote thirty cases of its own in klayout.db and ran them through the deck's command line before reading its code: rails in two boxes, notched or on the wrong layer, labels on pin corners, L-shaped and ring pins, flipped and split child cells, a second top cell, a 0.0005 um database unit, a made-up 5.04 um row, every edge at and one step inside its limit, butted ties, wells in two pieces, blocks with taps at one end, flipped rows and rows of fill, LEF sizes and pins that disagree with the layout, and garbled rule tables. The deck agreed on the rails, labels, edges, butted ties, wells, blocks and inputs. Its disagreements:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An unknown kit rule name (``pactiv_nwell = "NW.zz"``) crashed the deck with exit status 1, the status of findings, so ``make qa-kit``, which accepts 1, would have passed on a crash.
+     - high
+     - Every rule name of ``[edges]`` is resolved when the profile is read, and any other exception ends the deck with status 2.
+     - ``test_profile_typing_errors_stop_the_deck`` in ``tests/test_qa_template.py``.
+   * - P2
+     - A misspelt key (``activ_across_rail``) was ignored and turned the kit's 117 findings into 597.
+     - medium
+     - A key or table of a profile that no reader knows stops the loader.
+     - ``test_profile_typing_errors_stop_the_deck`` (a misspelt key and a key of no reader).
+   * - P3
+     - A placed block with a profile that has no taps table passed with exit 0 and a note.
+     - medium
+     - The deck stops with status 2 and says that the profile has no taps table.
+     - ``test_block_without_taps_table_stops``.
+   * - P4
+     - The ``pin_access`` figure stopped at -0.105 um, half the landing, so pins 0.15 and 0.21 um off their track read alike, and the kit page hid overhangs of 0.135 um to 0.195 um.
+     - medium
+     - The overhang is the least growth of the pin shape that takes the landing in, found by bisection.
+     - ``test_pin_far_off_its_track`` (0.145 um and 0.195 um, worked out by hand). ``doc/qa/sg13g2_stdcell.md`` now gives 5 to 195 nm.
+   * - P5
+     - A pin labelled in the layout but missing from the LEF was not reported.
+     - low
+     - It is a ``pin_access`` finding.
+     - ``test_layout_pin_missing_from_the_lef``.
+   * - P6
+     - Findings with no measured place are marked at the cell's origin.
+     - low
+     - No change.
+     - Not covered. Named as a weakness.
+   * - P7
+     - A notched rail also gives three ``edge_metal1`` findings that describe the rail as a signal wire.
+     - low
+     - No change: the rail findings come first in the report.
+     - Not covered. Named as a weakness.
+   * - P8
+     - Diffusion 0.05 um past the top of its pSD was reported as 0.05 um inside it.
+     - low
+     - Activ out of the pSD counts as part of the diffusion unless it is a tie accepted across the rail, so the deck reports it 0.05 um outside, and the part inside at 0 um.
+     - The ``pactiv_psd`` and ``pactiv_nwell`` cases of ``test_rule_limits``.
+   * - P9
+     - A site width other than the Metal2 pitch is refused, though no rule of the deck needs it.
+     - low
+     - No change: the loader keeps the template's own rule for every profile.
+     - Not covered. Named as a weakness.
+   * - P10
+     - ``outer_tracks = [1, 99]`` was accepted, so track 10 lost the short landing of R1.
+     - medium
+     - Every outer track must be a signal track of the row.
+     - ``test_profile_typing_errors_stop_the_deck`` (outer track past the row).
+   * - P11
+     - An instance turned by 90 degrees is judged as a row cell, and one placed off the row grid is reported as standing in a row with no tap.
+     - low
+     - No change.
+     - Not covered. Named as a weakness.
+   * - P12
+     - A pair limit was written as 0.001 um and a centre as 4.6450000000000005.
+     - low
+     - Limits in tracks keep their unit, and every value is rounded to 1e-6 um.
+     - ``test_rule_limits`` (no AB) and ``test_rail_centre_written_as_measured``.
+
+The deck's own cases (``tests/test_qa_template.py``, every rule one grid step either side of its limit, both orders wherever a rule picks a worst value) had already found six faults, each fixed: the LEF height was held to the layout instead of the row, a pair with a missing pin wrote its limit in um, an array of taps counted as one tap over its whole extent, a bad ``dual_rail`` or ``taps`` entry crashed the deck, a diffusion joined to an accepted tie was dropped with the tie, and the rail centre was written unrounded.
