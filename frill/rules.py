@@ -26,8 +26,10 @@ PROFILE = {
     "layers": {"boundary": TEXT, "activ": TEXT, "gatpoly": TEXT, "metal1": TEXT, "pin": TEXT, "label": TEXT,
                "psd": TEXT, "nwell": TEXT, "other": NAMES},
 }
-# keys a profile may leave out: pSD past the side edges, and the kit's ties across the rails (D8)
-OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false")]
+# keys a profile may leave out: pSD past the side edges, the kit's ties across the rails (D8), and the
+# limits of the pairing deck
+OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
+            ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH)]
 # tables whose keys are the library's own (cells, rules)
 FREE = ("dual_rail", "reasons")
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
@@ -148,7 +150,7 @@ def _unknown(path, profiles, profile):
     """A key or table that no reader knows is a typing error, never a default."""
     known = {table: set(keys) for table, keys in (PROFILE | TAPS).items()}
     for table, key, _ in OPTIONAL:
-        known[table].add(key)
+        known.setdefault(table, set()).add(key)
     for table, value in profiles[profile].items():
         if table in FREE:
             continue

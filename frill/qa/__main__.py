@@ -8,9 +8,9 @@ import shlex
 import sys
 
 from frill import rules
-from frill.qa import QAError, inputs, report, template
+from frill.qa import QAError, inputs, pairing, report, template
 
-DECKS = {"template": template}
+DECKS = {"template": template, "pairing": pairing}
 
 
 def parser():
@@ -21,6 +21,14 @@ def parser():
     deck.add_argument("--rules", default=str(rules.DEFAULT))
     deck.add_argument("--gds", nargs="+", required=True)
     deck.add_argument("--lef", nargs="+", default=[])
+    deck.add_argument("--report", required=True)
+    deck = decks.add_parser("pairing", help="dual-rail pin pairs and their loads")
+    deck.add_argument("--profile", required=True)
+    deck.add_argument("--rules", default=str(rules.DEFAULT))
+    deck.add_argument("--lef", nargs="+", required=True)
+    deck.add_argument("--netlist", nargs="+", required=True)
+    deck.add_argument("--gds", nargs="+", default=[])
+    deck.add_argument("--measured", help="pin loads of python -m frill.qa.pin_load, to compare with")
     deck.add_argument("--report", required=True)
     return main
 
@@ -42,9 +50,15 @@ def main(argv):
         return 2 if stop.code else 0
     command = "python -m frill.qa " + " ".join(portable(word) for word in argv)
     module = DECKS[options.deck]
+    pairs = None
     try:
         profile = inputs.profile(options.rules, options.profile, module.REQUIRED)
-        cells, findings, notes = module.run(profile, options.gds, options.lef)
+        if options.deck == "pairing":
+            cells, findings, notes, pairs = module.run(profile, options.lef, options.netlist, options.measured)
+            if options.gds:
+                pairing.place(findings, profile, options.gds)
+        else:
+            cells, findings, notes = module.run(profile, options.gds, options.lef)
     except QAError as error:
         print(f"frill.qa {options.deck}: {error}", file=sys.stderr)
         return 2
@@ -53,7 +67,7 @@ def main(argv):
         print(f"frill.qa {options.deck}: the deck stopped on {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
-                 profile.data.get("reasons"))
+                 profile.data.get("reasons"), pairs, layout=options.deck == "template" or bool(options.gds))
     for finding in sorted(findings, key=lambda finding: (finding.cell, finding.rule)):
         print(f"{finding.cell}: {finding.rule}: {finding.text}")
     print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} finding{'' if len(findings) == 1 else 's'}, "

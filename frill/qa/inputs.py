@@ -70,11 +70,13 @@ def read_gds(path, template):
 
 
 class Macro(tuple):
-    """(width, height) in um, with the macro's signal pins by name."""
+    """(width, height) in um, with the macro's signal pins by name and their directions."""
 
-    def __new__(cls, width, height, pins):
+    def __new__(cls, width, height, pins, directions=None, supplies=None):
         macro = super().__new__(cls, (width, height))
         macro.pins = pins
+        macro.directions = directions or {}
+        macro.supplies = supplies or {}     # pin: 1 for USE POWER, 0 for USE GROUND
         return macro
 
 
@@ -96,13 +98,18 @@ def read_lef(path):
             raise QAError(f"{path}: macro {name} has no END {name}")
         body = text[match.end():match.end() + end.start()]
         sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-        pins = set()
+        pins, directions, supplies = set(), {}, {}
         for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-            if not re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", pin[2], re.M):
+            supply = re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", pin[2], re.M)
+            if supply:
+                supplies[pin[1]] = 1 if supply[1] == "POWER" else 0
+            else:
                 pins.add(pin[1])
+                direction = re.search(r"^\s*DIRECTION\s+(\w+)", pin[2], re.M)
+                directions[pin[1]] = direction[1].upper() if direction else None
         try:
             (width, height), = sizes
-            macros[name] = Macro(float(width), float(height), pins)
+            macros[name] = Macro(float(width), float(height), pins, directions, supplies)
         except ValueError:
             raise QAError(f"{path}: macro {name} has no single readable SIZE") from None
     if not macros and not re.search(r"^\s*(SITE|LAYER|VIA)\s+\S+", text, re.M):

@@ -33,16 +33,34 @@ def markers(path, deck, cells, findings):
     database.save(str(path))
 
 
-def write(folder, deck, profile, cells, findings, command, notes=(), reasons=None):
-    """DECK.lyrdb, DECK.json and DECK.md in the report folder."""
+def write(folder, deck, profile, cells, findings, command, notes=(), reasons=None, pairs=None, layout=True):
+    """DECK.lyrdb (where there is a layout to mark), DECK.json and DECK.md in the report folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    findings = sorted(findings, key=lambda finding: (finding.cell, finding.rule, finding.y, finding.x))
-    markers(folder / f"{deck}.lyrdb", deck, cells, findings)
-    (folder / f"{deck}.json").write_text(json.dumps(
-        {"deck": deck, "profile": profile, "command": command, "cells": list(cells), "notes": list(notes),
-         "findings": [finding.record() for finding in findings]}, indent=1) + "\n")
-    (folder / f"{deck}.md").write_text(markdown(deck, profile, cells, findings, command, notes, reasons or {}))
+    findings = sorted(findings, key=lambda finding: (finding.cell, finding.rule, finding.y, finding.x, finding.text))
+    if layout:
+        markers(folder / f"{deck}.lyrdb", deck, cells, findings)
+    record = {"deck": deck, "profile": profile, "command": command, "cells": list(cells), "notes": list(notes)}
+    if pairs is not None:
+        record["pairs"] = pairs
+    record["findings"] = [finding.record() for finding in findings]
+    (folder / f"{deck}.json").write_text(json.dumps(record, indent=1) + "\n")
+    text = markdown(deck, profile, cells, findings, command, notes, reasons or {})
+    if pairs:
+        text += "\n" + pair_table(pairs)
+    (folder / f"{deck}.md").write_text(text)
+
+
+def pair_table(pairs):
+    femto = lambda farad: f"{farad * 1e15:.3f}"
+    lines = ["| Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |", "| --- | --- | --- | --- | --- | --- |"]
+    for row in pairs:
+        measured = row.get("measured")
+        ngspice = (f"{femto(measured['true_F'])} / {femto(measured['complement_F'])} | {measured['ratio']:.3f}"
+                   if measured else "not run | not run")
+        lines.append(f"| `{row['cell']}` | {row['true']}/{row['complement']} | {femto(row['true_F'])} / "
+                     f"{femto(row['complement_F'])} | {row['ratio']:.3f} | {ngspice} |")
+    return "\n".join(lines) + "\n"
 
 
 def markdown(deck, profile, cells, findings, command, notes, reasons):
