@@ -95,12 +95,20 @@ qa: qa-frill qa-kit
 	$(PYTHON) -m frill.qa.doc build/doc/qa/frill.md "the Frill library" build/qa/frill
 	$(PYTHON) -m frill.qa.doc build/doc/qa/sg13g2_stdcell.md sg13g2_stdcell build/qa/sg13g2_stdcell
 
-qa-frill: $(GDS) $(LEF) build/block/parity9.gds
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp
 	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) --report build/qa/frill
+	$(PYTHON) -m frill.qa.pin_load --profile frill --netlists build/extracted --cells $(CELLS) \
+	  --out build/qa/frill/pin_load.json --jobs $(JOBS)
+	$(PYTHON) -m frill.qa pairing --profile frill --lef $(LEF) --netlist $(EXTRACTED) --gds $(GDS) \
+	  --measured build/qa/frill/pin_load.json --report build/qa/frill
 
 qa-kit:
 	$(PYTHON) -m frill.qa template --profile sg13g2_stdcell --gds $(KIT_LIBRARY)/gds/sg13g2_stdcell.gds \
 	  --lef $(KIT_LIBRARY)/lef/sg13g2_stdcell.lef --report build/qa/sg13g2_stdcell || test $$? -eq 1
+	$(PYTHON) -m frill.qa pairing --profile sg13g2_stdcell --lef $(KIT_LIBRARY)/lef/sg13g2_stdcell.lef \
+	  --netlist $(KIT_LIBRARY)/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell || test $$? -eq 1
 
 # time of the decks on one core (a benchmark, not a test)
 qa-bench: $(GDS) $(LEF)

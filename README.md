@@ -51,7 +51,15 @@ Every top cell of every GDS is checked as a cell of the library, or, where it pl
 | `pactiv_psd`, `pgate_psd`, `pactiv_nwell` | PMOS diffusion and gate inside the cell's own pSD and NWell (D1) | pSD.c, pSD.i and NW.c |
 | `tap_pitch` | in a placed block, the farthest point of each logic cell from a tap of its row | the tap pitch |
 
-`make qa` runs the deck on our cells and the routed `parity9`, where any finding fails the target, and on the kit's `sg13g2_stdcell` GDS and LEF, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the deck's time on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of 0.56 s of three runs for the kit's 84 cells, against a goal of 30 s, and 0.05 s for our 7 cells.
+The pairing deck reads the LEF and SPICE or CDL netlists, with or without wiring capacitors and with or without AD, AS, PD and PS:
+
+    python -m frill.qa pairing --profile NAME [--rules FILE] --lef FILE... --netlist FILE... [--gds FILE...] [--measured FILE] --report DIR
+
+It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of a pin is the wiring capacitance on its net and the gate and junction capacitance of the devices on it, with the typical parameters read from the kit's model files (`[kit] models`, section `typical`, and the PSP card of each device in `[kit.devices]`). A pass input also carries the nets it reaches through the channels that a legal state of the other inputs turns on, a gate's channel counts for the states in which its drain or source reaches the level that inverts it, and wiring between the two pins of a pair counts twice because they swing apart. The figure is the mean over the legal states. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller.
+
+`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair.
+
+`make qa` runs the template deck on our cells and the routed `parity9`, and the pairing deck with its ngspice run on our extracted netlists, where any finding fails the target, and both decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the deck's time on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of 0.56 s of three runs for the kit's 84 cells, against a goal of 30 s, and 0.05 s for our 7 cells.
 
 ## Characterisation
 
