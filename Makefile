@@ -97,12 +97,16 @@ qa: qa-frill qa-kit
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
+# a finding passes only as a listed miss of signoff/pending (qa:DECK:CELL:RULE[:PIN]), checked by frill.qa.listed
 qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp
-	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) --report build/qa/frill
+	rm -rf build/qa/frill
+	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) \
+	  --report build/qa/frill || test $$? -eq 1
 	$(PYTHON) -m frill.qa.pin_load --profile frill --netlists build/extracted --cells $(CELLS) \
 	  --out build/qa/frill/pin_load.json --jobs $(JOBS)
 	$(PYTHON) -m frill.qa pairing --profile frill --lef $(LEF) --netlist $(EXTRACTED) --gds $(GDS) \
-	  --measured build/qa/frill/pin_load.json --report build/qa/frill
+	  --measured build/qa/frill/pin_load.json --report build/qa/frill || test $$? -eq 1
+	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending
 
 qa-kit:
 	$(PYTHON) -m frill.qa template --profile sg13g2_stdcell --gds $(KIT_LIBRARY)/gds/sg13g2_stdcell.gds \

@@ -324,8 +324,8 @@ def test_ratio_one_step_from_the_limit(tmp_path, table, base, heavier, over):
     assert row["true_F" if heavier == "P" else "complement_F"] == pytest.approx(base["true_F"] + steps * STEP)
     assert row["complement_F" if heavier == "P" else "true_F"] == pytest.approx(base["true_F"])
     if over:
-        assert summary(found) == [("case_pair", "pair_load", round(ratio, 4), LIMIT)]
-        assert f"{heavier} is {ratio:.3f} times" in found["findings"][0]["text"]
+        assert summary(found) == [("case_pair", "pair_load", round(ratio, 6), LIMIT)]
+        assert f"{heavier} is {ratio:.4f} times" in found["findings"][0]["text"]
     else:
         assert found["findings"] == []
     assert pairs_of(found)["case_pair", "Y", "YB"]["ratio"] == 1.0
@@ -459,7 +459,7 @@ def test_deck_over_the_ratio_where_ngspice_is_not(tmp_path, table, base, balance
     measured = loads_json(tmp_path / "loads.json", measured_rows(balanced_rows))
     found = result(tmp_path, table, ["case_pair"], [netlist], measured=measured)
     assert summary(found) == sorted([("case_pair", "pair_agreement", 1.0, LIMIT),
-                                     ("case_pair", "pair_load", round(ratio, 4), LIMIT)])
+                                     ("case_pair", "pair_load", round(ratio, 6), LIMIT)])
 
 
 @pytest.mark.parametrize("share, outside", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True),
@@ -539,11 +539,8 @@ def test_kit_pairs(tmp_path):
     assert not (report / "pairing.lyrdb").exists()
 
 
-# cases that show the deck wrong today
+# cases that showed the deck wrong, fixed since
 
-@pytest.mark.xfail(strict=True, reason="the deck compares the ngspice ratio with its own ratio rounded to four "
-                                       "places, so a ratio in (1.1, 1.10005) is a pair_load finding and a "
-                                       "disagreement with the same figure from ngspice")
 def test_equal_figures_just_over_the_limit_agree(tmp_path, table, base):
     # 0.1 + 2.5e-5 of the load: a ratio of 1.100025, over the limit before rounding and not after
     farad = (LIMIT - 1 + 2.5e-5) * base["true_F"]
@@ -554,9 +551,6 @@ def test_equal_figures_just_over_the_limit_agree(tmp_path, table, base):
     assert [item["rule"] for item in found["findings"]] == ["pair_load"]
 
 
-@pytest.mark.xfail(strict=True, reason="a capacitor between two nets of a pass input's tree is counted on both "
-                                       "nets, twice, where the on channel joins its ends and it holds no charge: "
-                                       "1.5 times the capacitor on the mean, where the swing gives once")
 def test_wiring_inside_a_pass_tree_counts_at_most_once(tmp_path, table):
     before = pairs_of(result(tmp_path / "before", table, ["case_pass"]))["case_pass", "P", "PB"]
     netlist = netlist_copy(tmp_path, SPICE, "case_pass", ["Cw7 P Y 1e-16"])
@@ -566,8 +560,6 @@ def test_wiring_inside_a_pass_tree_counts_at_most_once(tmp_path, table):
     assert after["true_F"] - before["true_F"] <= 1e-16 * (1 + 1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="a negative load in the ngspice file is compared as a figure and gives "
-                                       "band findings, where the file is no pin-load report and should stop the deck")
 def test_negative_measured_load_stops(tmp_path, table, balanced_rows):
     rows = measured_rows(balanced_rows)
     rows = {key: -farad for key, farad in rows.items()}

@@ -21,5 +21,8 @@ class Finding:
     box: tuple = field(default=None, repr=False)   # (left, bottom, right, top) in um, for the marker
 
     def record(self):
-        return {"rule": self.rule, "cell": self.cell, "x": self.x, "y": self.y, "value": self.value,
-                "limit": self.limit, "unit": self.unit, "text": self.text}
+        found = {"rule": self.rule, "cell": self.cell, "x": self.x, "y": self.y, "value": self.value,
+                 "limit": self.limit, "unit": self.unit, "text": self.text}
+        if getattr(self, "pin", None):
+            found["pin"] = self.pin
+        return found

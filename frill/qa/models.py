@@ -16,7 +16,8 @@ OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mu
              ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
 FUNCTIONS = {"max": max, "min": min, "floor": math.floor, "abs": abs, "sqrt": math.sqrt}
 # the model card keys the load estimate needs
-CARD_KEYS = ("toxo", "epsroxo", "toxovo", "lov", "cjorbot", "cjorsti", "cjorgat")
+CARD_KEYS = ("toxo", "epsroxo", "toxovo", "lov", "cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti",
+             "vbirgat", "pbot", "psti", "pgat")
 TERMINAL_KEYS = ("as", "ad", "ps", "pd")
 
 
@@ -194,11 +195,22 @@ def gate(model, device):
     return sum(gate_parts(model, device))
 
 
-def diffusion(model, device, side):
-    """Capacitance of a device's drain or source junction at zero bias, F."""
+def swing_share(built_in, grading, swing):
+    """The mean of (1 + V/built_in)^-grading over a reverse bias from 0 to swing: the share of its zero-bias
+    capacitance that a junction shows over a full swing."""
+    if swing <= 0:
+        return 1.0
+    return built_in / (swing * (1 - grading)) * ((1 + swing / built_in) ** (1 - grading) - 1)
+
+
+def diffusion(model, device, side, swing=0.0):
+    """Capacitance of a device's drain or source junction, F: its bottom, its STI edge and its gate edge,
+    each as the mean over a reverse bias from 0 to swing volts (0: at zero bias)."""
     names = model.instance(device.params)
     area_source, area_drain, perimeter_source, perimeter_drain = model.terminals(names)
     area, perimeter = (area_drain, perimeter_drain) if side == "drain" else (area_source, perimeter_source)
     width, count = names["w"], names.get("m", 1)
-    return count * (area * model.card("cjorbot", names) + max(perimeter - width, 0) * model.card("cjorsti", names)
-                    + width * model.card("cjorgat", names))
+    share = lambda part: swing_share(model.card(f"vbir{part}", names), model.card(f"p{part}", names), swing)
+    return count * (area * model.card("cjorbot", names) * share("bot")
+                    + max(perimeter - width, 0) * model.card("cjorsti", names) * share("sti")
+                    + width * model.card("cjorgat", names) * share("gat"))

@@ -34,7 +34,7 @@ def limits(template):
     if not isinstance(table, dict):
         raise QAError(f"{template.path}: [profile.{template.profile}.pairing] is missing")
     found = {}
-    for key in ("ratio", "band"):
+    for key in ("ratio", "band", "swing"):
         number = table.get(key)
         if isinstance(number, bool) or not isinstance(number, (int, float)) or number <= 0:
             raise QAError(f"{template.path}: [profile.{template.profile}.pairing] {key} = {number!r} is not a "
@@ -99,46 +99,50 @@ def inverted(device, state, devices, device_models, levels, switching):
     return 1.0 if wanted in found else 0.0
 
 
-def pin_loads(cell, library, device_models, macro, pairs):
+def pin_loads(cell, library, device_models, macro, pairs, swing):
     """{pin: F} of every signal pin, the mean over the legal states of the other inputs. A pin carries its
     net and the nets it reaches through the channels that the state turns on (a pass input's tree); each
-    net its wiring, junctions and gate overlaps, and each gate on it its channel for the share of the
-    swing that the channel is inverted. Wiring between a pin and its complement, which swings the other
-    way, counts twice."""
+    such net its junctions, its drains' and sources' overlaps and its gates' overlaps, and each gate on
+    it its channel for the share of the swing that the channel is inverted. A wiring capacitor counts by how far its ends move apart: once from the
+    pin's nets to a still net, not at all inside them, and twice to the nets of an input's complement,
+    which the pair swings the other way."""
     devices, capacitors = netlist.flatten(cell, library)
-    wiring, fixed, channels = {}, {}, {}
+    fixed, channels = {}, {}
     add = lambda table, net, farad: table.__setitem__(net, table.get(net, 0.0) + farad)
-    for first, second, farad in capacitors:
-        add(wiring, first, farad)
-        if second != first:
-            add(wiring, second, farad)
     for device in devices:
         model = device_models[device.model]
         channel, overlap = models.gate_parts(model, device)
         add(fixed, device.gate, overlap)
         channels.setdefault(device.gate, []).append((device, channel))
-        add(fixed, device.drain, models.diffusion(model, device, "drain"))
-        add(fixed, device.source, models.diffusion(model, device, "source"))
+        # a drain or source also carries its half of the gate overlap, the gate being still while it moves
+        for side in ("drain", "source"):
+            add(fixed, getattr(device, side), models.diffusion(model, device, side, swing) + overlap / 2)
     inputs_ = [pin for pin in cell.ports if macro.directions.get(pin) == "INPUT"]
     levels = {pin: level for pin, level in macro.supplies.items() if pin in cell.ports}
     stops = set(levels) | set(inputs_)
     groups = [tuple(pair) for pair in pairs if all(pin in inputs_ for pin in pair)]
     grouped = {pin for group in groups for pin in group}
     groups += [(pin,) for pin in inputs_ if pin not in grouped]
-    partner = {first: second for pair in pairs for first, second in (pair, pair[::-1])}
+    partner = {first: second for group in groups if len(group) == 2 for first, second in (group, group[::-1])}
     found = {}
     for pin in macro.pins & set(cell.ports):
         own = next((group for group in groups if pin in group), (pin,))
         totals = []
         for state in states([group for group in groups if pin not in group]):
+            moving = reached(pin, state, devices, device_models, stops - {pin}, own) - (stops - {pin})
+            opposite = set()
+            if pin in partner:
+                other = partner[pin]
+                opposite = reached(other, state, devices, device_models, stops - {other}, own) - (stops - {other})
             total = 0.0
-            for net in reached(pin, state, devices, device_models, stops - {pin}, own) - stops | {pin}:
-                total += wiring.get(net, 0.0) + fixed.get(net, 0.0)
+            for net in moving:
+                total += fixed.get(net, 0.0)
                 total += sum(channel * inverted(device, state, devices, device_models, levels, own)
                              for device, channel in channels.get(net, []))
-            if pin in partner:
-                total += sum(farad for first, second, farad in capacitors
-                             if {first, second} == {pin, partner[pin]})
+            for first, second, farad in capacitors:
+                ends = (first in moving) + (second in moving)
+                if ends == 1:
+                    total += farad * (2 if (first in opposite or second in opposite) else 1)
             totals.append(total)
         found[pin] = sum(totals) / len(totals)
     return found
@@ -192,9 +196,13 @@ def place(findings, template, gds_files):
 def measured_loads(path):
     try:
         data = json.loads(Path(path).read_text())
-        return {(row["cell"], row["pin"]): float(row["farad"]) for row in data["loads"]}
+        found = {(row["cell"], row["pin"]): float(row["farad"]) for row in data["loads"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise QAError(f"{path}: not a pin-load report of python -m frill.qa.pin_load ({error})") from None
+    for (cell, pin), farad in found.items():
+        if not farad > 0:
+            raise QAError(f"{path}: the load of {cell} {pin} is {farad}, not a capacitance")
+    return found
 
 
 def run(template, lef_files, netlist_files, measured=None):
@@ -227,7 +235,7 @@ def run(template, lef_files, netlist_files, measured=None):
             if partners:
                 findings.append(finding("pair_unlisted", name, f"{pin} and {partners[0]} look like a pair, and "
                                                                "the profile lists no pair of them", pin=pin))
-        net_load = pin_loads(cell, library, device_models, macros[name], pairs)
+        net_load = pin_loads(cell, library, device_models, macros[name], pairs, limit["swing"])
         for true, complement in pairs:
             missing = [(pin, where) for pin in (true, complement) for where, names in (("LEF", pins),
                                                                                        ("netlist", ports))
@@ -248,11 +256,11 @@ def run(template, lef_files, netlist_files, measured=None):
             heavier = true if first >= second else complement
             if ratio > limit["ratio"]:
                 findings.append(finding("pair_load", name, f"pair {true}/{complement}: {heavier} is "
-                                                           f"{ratio:.3f} times the other's load "
+                                                           f"{ratio:.4f} times the other's load "
                                                            f"({first * 1e15:.3f} and {second * 1e15:.3f} fF)",
-                                        round(ratio, 4), limit["ratio"], "ratio", heavier))
+                                        round(ratio, 6), limit["ratio"], "ratio", heavier))
             if ngspice is not None:
-                findings += agreement(name, true, complement, first, second, ngspice, limit, row)
+                findings += agreement(name, true, complement, first, second, ratio, ngspice, limit, row)
             table.append(row)
     notes = []
     if ngspice is not None:
@@ -260,7 +268,7 @@ def run(template, lef_files, netlist_files, measured=None):
     return sorted(macros), findings, notes, table
 
 
-def agreement(name, true, complement, first, second, ngspice, limit, row):
+def agreement(name, true, complement, first, second, ratio_deck, ngspice, limit, row):
     found = []
     try:
         measured = ngspice[name, true], ngspice[name, complement]
@@ -268,9 +276,9 @@ def agreement(name, true, complement, first, second, ngspice, limit, row):
         raise QAError(f"the ngspice pin loads have no figure for {missing.args[0]}") from None
     ratio = max(measured) / min(measured)
     row["measured"] = {"true_F": measured[0], "complement_F": measured[1], "ratio": round(ratio, 4)}
-    if (ratio > limit["ratio"]) != (row["ratio"] > limit["ratio"]):
+    if (ratio > limit["ratio"]) != (ratio_deck > limit["ratio"]):
         found.append(finding("pair_agreement", name, f"pair {true}/{complement}: ngspice gives a ratio of "
-                                                     f"{ratio:.3f}, the deck {row['ratio']:.3f}, on either side of "
+                                                     f"{ratio:.5f}, the deck {ratio_deck:.5f}, on either side of "
                                                      f"{limit['ratio']}", round(ratio, 4), limit["ratio"], "ratio", true))
     for pin, estimate, figure in ((true, first, measured[0]), (complement, second, measured[1])):
         share = estimate / figure - 1

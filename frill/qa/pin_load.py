@@ -250,8 +250,9 @@ def pwl(points):
 
 
 def header(run, netlist, corner, models):
+    # gear integration: the trapezoidal rule rings on a plain inverter pair and fails the settling test
     lines = [f"* frill pin load {run.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
-             f".include {netlist.path.resolve()}", "", f"vdd vdd 0 {corner.vdd:g}"]
+             ".option method=gear", f".include {netlist.path.resolve()}", "", f"vdd vdd 0 {corner.vdd:g}"]
     lines.append(f"xdut {' '.join(node(port) for port in netlist.ports)} {netlist.cell}")
     return lines
 
