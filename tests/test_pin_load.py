@@ -56,7 +56,7 @@ def test_both_methods_on_every_pin(typical, tmp_path):
     for pin in CHARGE:
         for method, hand in ((pin_load.CHARGE, CHARGE[pin]), (pin_load.AC, SMALL_SIGNAL[pin])):
             measured = found[pin, method]["farad"] / FEMTO
-            assert measured == pytest.approx(hand, rel=0.02), f"{pin} by {method}"
+            assert measured == pytest.approx(hand, rel=0.02, abs=0), f"{pin} by {method}"
     # B is the only free input beside A and AB; the outputs see both of its levels and both of the pair's
     assert found["A", pin_load.CHARGE]["states"] == 2
     assert found["X", pin_load.AC]["states"] == 4
@@ -74,7 +74,7 @@ def test_library_command_on_the_stand_in(table, tmp_path):
         ("A", "charge", 2), ("AB", "charge", 2), ("X", "ac", 4), ("XB", "ac", 4)]
     for entry in written["loads"]:
         hand = CHARGE if entry["method"] == "charge" else SMALL_SIGNAL
-        assert entry["farad"] / FEMTO == pytest.approx(hand[entry["pin"]], rel=0.02)
+        assert entry["farad"] / FEMTO == pytest.approx(hand[entry["pin"]], rel=0.02, abs=0)
         assert entry["cell"] == CELL
     assert len(os.listdir(tmp_path / "runs")) == 2 + 4 + 4
 
@@ -93,7 +93,7 @@ def test_mean_over_states_in_either_order():
     backward = pin_load.figures(runs[::-1], results)
     assert sorted(forward, key=lambda entry: entry["pin"]) == sorted(backward, key=lambda entry: entry["pin"])
     means = {entry["pin"]: entry["farad"] / FEMTO for entry in forward}
-    assert means == pytest.approx({"A": 5.4 / 4, "AB": 5.5 / 4, "X": 2.9 / 4}, rel=1e-12)
+    assert means == pytest.approx({"A": 5.4 / 4, "AB": 5.5 / 4, "X": 2.9 / 4}, rel=1e-12, abs=0)
     assert {entry["pin"]: entry["states"] for entry in forward} == {"A": 2, "AB": 2, "X": 4}
 
 

@@ -152,8 +152,19 @@ def card(kind, pre_layout):
     start = text.index(f".model sg13g2_lv_{kind}_psp ")
     model = text[start:text.index(".model", start + 1)].replace("\n+", " ")
     found = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", model)}
-    keys = ("toxo", "epsroxo", "toxovo", "lov", "cjorbot", "cjorsti", "cjorgat")
+    keys = ("toxo", "epsroxo", "toxovo", "lov", "cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat",
+            "pbot", "psti", "pgat")
     return {key: eval(found[key].strip("'"), {"__builtins__": {}}, names) for key in keys}
+
+
+# the swing of [profile.frill.pairing], over which a junction's reverse bias runs
+SWING = 1.20
+
+
+def swing_share(built_in, grading):
+    """Mean of (1 + V/built_in)^-grading for V from 0 to SWING: the integral is
+    built_in / (1 - grading) * ((1 + SWING/built_in)^(1 - grading) - 1), over SWING."""
+    return built_in / (SWING * (1 - grading)) * ((1 + SWING / built_in) ** (1 - grading) - 1)
 
 
 def geometry(kind):
@@ -172,9 +183,11 @@ def gate(kind, width, length, pre_layout, count=1):
 
 
 def junction(kind, width, area, perimeter, count=1):
+    """Each part of the junction at its mean over the swing."""
     values = card(kind, 1)
-    return count * (area * values["cjorbot"] + max(perimeter - width, 0) * values["cjorsti"]
-                    + width * values["cjorgat"])
+    share = {part: swing_share(values[f"vbir{part}"], values[f"p{part}"]) for part in ("bot", "sti", "gat")}
+    return count * (area * values["cjorbot"] * share["bot"] + max(perimeter - width, 0) * values["cjorsti"]
+                    * share["sti"] + width * values["cjorgat"] * share["gat"])
 
 
 def drawn(kind, width, fingers, side):
@@ -206,12 +219,17 @@ def hand_loads(form, wiring, junctions):
     twice) = 0.374 fF, 3.831 fF in all. The CDL draws the NMOS as m = 2 of 0.25 um and the PMOS
     with ng = 2, and leaves pre_layout at 1 (lov 29.4 and 25.3 nm): 1.002 + 0.453 + 1.709 + 0.664.
 
+    Junctions are taken at their mean over a reverse bias from 0 to the 1.2 V swing: with vbirbot 0.708,
+    pbot 0.313, vbirsti 0.794, psti 0.274, vbirgat 2.0 and pgat 0.542 (NMOS), the shares are 0.838,
+    0.867 and 0.874.
+
     case_pass P, a pass input with a junction: the drain of X0 (0.4 um, gate S) is on P. With S low
-    P carries its wiring 0.18 + 2 * 0.02 fF and that drain, 0.076 * 0.976 + (1.18 - 0.4) * 0.0253
-    + 0.4 * 0.0300 = 0.106 fF, 0.326 fF in all. With S high it also carries Y: 0.24 fF of wiring,
-    the sources of X0 and X1 (0.106 fF each) and the inverter on Y (0.3 and 0.45 um, both channels
-    whole), 0.790 + 1.284 = 2.074 fF of gate, 2.852 fF in all. The load is the mean of the two
-    states, 1.589 fF. The CDL draws X0 as m = 2 of 0.4 um with ng = 2, so its drain is the shared
+    P carries its wiring 0.18 + 2 * 0.02 fF and that drain, 0.076 * 0.976 * 0.838 + (1.18 - 0.4)
+    * 0.0253 * 0.867 + 0.4 * 0.0300 * 0.874 = 0.090 fF, with half of X0's gate overlap,
+    0.4 * 0.0204 * 15.41 = 0.126 fF, 0.436 fF in all. With S high it also carries Y: 0.24 fF of
+    wiring, the sources of X0 and X1 (0.216 fF each, junction and half overlap) and the inverter on Y
+    (0.3 and 0.45 um, both channels whole), 0.790 + 1.284 = 2.074 fF of gate, 3.181 fF in all. The
+    load is the mean of the two states, 1.808 fF. The CDL draws X0 as m = 2 of 0.4 um with ng = 2, so its drain is the shared
     middle one, and each junction counts twice.
 
     case_weights P, gate only: XB's NMOS reaches VSS (channel whole), the NMOS between VDD and VDD
@@ -234,8 +252,9 @@ def hand_loads(form, wiring, junctions):
         {"drain": (76e-15, 1.18e-6), "source": (76e-15, 1.18e-6)}
 
     def pass_side(which):
+        # the junction, and the half of the gate overlap that the drain or source carries
         area, perimeter = given[which] if junctions else drawn("nmos", width, fingers, which)
-        return junction("nmos", width, area, perimeter, count)
+        return junction("nmos", width, area, perimeter, count) + gate("nmos", width, 0.13e-6, pre_layout, count)[1] / 2
 
     inverter = sum(gate("nmos", 0.3e-6, 0.13e-6, pre_layout)) + sum(gate("pmos", 0.45e-6, 0.13e-6, pre_layout))
     low = wiring * (0.18e-15 + 2 * 0.02e-15) + pass_side("drain")
@@ -273,34 +292,35 @@ def test_every_form_by_hand(tmp_path, table, source, wiring, junctions):
     for row in rows.values():
         assert row["ratio"] == 1.0 and row["true_F"] > 0 and row["measured"] is None
     for (cell, pin), farad in hand_loads(source.suffix[1:], wiring, junctions).items():
-        assert rows[cell, pin, pin + "B"]["true_F"] == pytest.approx(farad, rel=0.01), (cell, pin)
+        assert rows[cell, pin, pin + "B"]["true_F"] == pytest.approx(farad, rel=0.01, abs=0), (cell, pin)
 
 
 def test_hand_figures_in_the_docstring():
     # the sums written out in hand_loads, so the arithmetic there stays honest
-    assert hand_loads("spice", True, True)["case_pair", "P"] == pytest.approx(3.831e-15, rel=1e-3)
+    assert hand_loads("spice", True, True)["case_pair", "P"] == pytest.approx(3.831e-15, rel=1e-3, abs=0)
     nmos, pmos = gate("nmos", 0.5e-6, 0.13e-6, 0), gate("pmos", 0.75e-6, 0.13e-6, 0)
     assert [round(part * 1e15, 3) for part in (*nmos, *pmos)] == [1.002, 0.315, 1.709, 0.431]
-    assert junction("nmos", 0.4e-6, 76e-15, 1.18e-6) == pytest.approx(0.106e-15, rel=5e-3)
+    assert junction("nmos", 0.4e-6, 76e-15, 1.18e-6) == pytest.approx(0.0898e-15, rel=5e-3, abs=0)
     inverter = sum(gate("nmos", 0.3e-6, 0.13e-6, 0)) + sum(gate("pmos", 0.45e-6, 0.13e-6, 0))
-    assert inverter == pytest.approx(2.074e-15, rel=1e-3)
-    assert hand_loads("spice", True, True)["case_pass", "P"] == pytest.approx(1.589e-15, rel=1e-3)
+    assert inverter == pytest.approx(2.074e-15, rel=1e-3, abs=0)
+    assert hand_loads("spice", True, True)["case_pass", "P"] == pytest.approx(1.808e-15, rel=1e-3, abs=0)
 
 
 def test_wiring_is_the_only_difference(tmp_path, table):
     wired = pairs_of(result(tmp_path / "wired", table, BALANCED, [SPICE]))
     drawn_only = pairs_of(result(tmp_path / "bare", table, BALANCED, [bare(tmp_path, SPICE, False, True)]))
-    # P carries 0.21 + 0.08 fF and twice the 0.042 fF to PB; Y 0.15 fF and twice the 0.03 fF to YB
-    for key, farad in ((("case_pair", "P", "PB"), 0.374e-15), (("case_pair", "Y", "YB"), 0.21e-15)):
+    # P carries 0.21 + 0.08 fF and twice the 0.042 fF to PB, which its pair swings the other way; Y carries
+    # 0.15 fF and the 0.03 fF to YB once, an output's complement being still in the small-signal measurement
+    for key, farad in ((("case_pair", "P", "PB"), 0.374e-15), (("case_pair", "Y", "YB"), 0.18e-15)):
         for side in ("true_F", "complement_F"):
-            assert wired[key][side] - drawn_only[key][side] == pytest.approx(farad, rel=1e-9)
+            assert wired[key][side] - drawn_only[key][side] == pytest.approx(farad, rel=1e-9, abs=0)
 
 
 def test_wiring_to_the_complement_counts_twice(tmp_path, table, base):
     netlist = netlist_copy(tmp_path, SPICE, "case_pair", ["Cw8 P PB 1e-16"])
     row = pairs_of(result(tmp_path, table, ["case_pair"], [netlist]))["case_pair", "P", "PB"]
-    assert row["true_F"] - base["true_F"] == pytest.approx(2e-16, rel=1e-9)
-    assert row["complement_F"] - base["complement_F"] == pytest.approx(2e-16, rel=1e-9)
+    assert row["true_F"] - base["true_F"] == pytest.approx(2e-16, rel=1e-9, abs=0)
+    assert row["complement_F"] - base["complement_F"] == pytest.approx(2e-16, rel=1e-9, abs=0)
 
 
 # one capacitor step either side of the ratio, the heavier side on each pin in turn
@@ -321,8 +341,8 @@ def test_ratio_one_step_from_the_limit(tmp_path, table, base, heavier, over):
     found = result(tmp_path, table, ["case_pair"], [netlist])
     row = pairs_of(found)["case_pair", "P", "PB"]
     assert row["ratio"] == round(ratio, 4)
-    assert row["true_F" if heavier == "P" else "complement_F"] == pytest.approx(base["true_F"] + steps * STEP)
-    assert row["complement_F" if heavier == "P" else "true_F"] == pytest.approx(base["true_F"])
+    assert row["true_F" if heavier == "P" else "complement_F"] == pytest.approx(base["true_F"] + steps * STEP, abs=0)
+    assert row["complement_F" if heavier == "P" else "true_F"] == pytest.approx(base["true_F"], abs=0)
     if over:
         assert summary(found) == [("case_pair", "pair_load", round(ratio, 6), LIMIT)]
         assert f"{heavier} is {ratio:.4f} times" in found["findings"][0]["text"]
