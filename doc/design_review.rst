@@ -384,3 +384,80 @@ The template deck is run at review on libraries it has never seen, so a reviewer
      - ``test_rule_limits`` (no AB) and ``test_rail_centre_written_as_measured``.
 
 The deck's own cases (``tests/test_qa_template.py``, every rule one grid step either side of its limit, both orders wherever a rule picks a worst value) had already found six faults, each fixed: the LEF height was held to the layout instead of the row, a pair with a missing pin wrote its limit in um, an array of taps counted as one tap over its whole extent, a bad ``dual_rail`` or ``taps`` entry crashed the deck, a diffusion joined to an accepted tie was dropped with the tie, and the rail centre was written unrounded.
+
+Review of the pairing deck's load estimate
+------------------------------------------
+
+The pairing deck changed the plan's load of a pin: a pass input also carries the nets it reaches through the channels that a legal state turns on, a gate's channel counts by whether its drain or source reaches the level that inverts it, and wiring to the listed complement of an input counts twice. A reviewer with no part in it wrote twelve cells of its own (CPL, DPL, DCVSPG with keepers, a transmission gate, floating diffusions, a pass device gated by an internal net, unequal fingers and drains, Miller coupling, extracted against schematic drivers) and ran the deck and the independent ngspice run on each before reading the code. The deck matched the changed plan on every pin worked out by hand. The faults are in the plan's model, found against ngspice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The channel W*L*Cox gives 1.7 to 2.2 times the gate charge that one 0.13 um device draws over a swing, so gate-only inputs lie 46% to 84% above ngspice.
+     - high
+     - No change yet: a gate charge per width from the kit's devices was proposed and not built.
+     - ``pair_agreement`` findings where a load leaves the 25% band. On ``frill_xor3_dcvspgb_1`` AB is 28% above ngspice (listed in ``signoff/pending``). Named as a weakness.
+   * - Q2
+     - Outputs missed the overlap of every drain on them and read 31% to 58% low.
+     - high
+     - Each drain and source carries half of its device's gate overlap.
+     - ``test_every_form_by_hand`` in ``tests/test_qa_pairing.py``. X and XB of the XOR3 moved from -21% and -24% to -9% and -10% of ngspice.
+   * - Q3
+     - Wiring inside a pass tree was counted by net, twice where both ends move together.
+     - high
+     - A capacitor counts by how far its ends move apart: not at all inside the pin's nets, once to a still net, twice to the nets of an input's complement.
+     - ``test_wiring_inside_a_pass_tree_counts_at_most_once``.
+   * - Q4
+     - Coupling to a net that moves against the pin, other than its complement (its own inverter's output), counts once.
+     - medium
+     - No change.
+     - Not covered. Named as a weakness.
+   * - Q5
+     - A channel gated by an internal net never turns on, so a select made inside the cell (the planned majority carry) gives false findings.
+     - high
+     - No change in this deck; the restoration deck's switch-level settling is the proposed source of those levels.
+     - Not covered. Named as a weakness.
+   * - Q6
+     - A net reached only through NMOS counts at full swing though it rises to VDD-Vt, so a transmission gate against an NMOS-only device passed at 1.066 where ngspice gives 1.484.
+     - high
+     - No change.
+     - Not covered. Named as a weakness; it bears on the CPL and DPL cells not drawn yet.
+   * - Q7
+     - A gate over floating diffusions counts half a channel; ngspice shows less than its overlaps.
+     - medium
+     - No change.
+     - Not covered. Named as a weakness.
+   * - Q8
+     - ``pin_load`` rang in trapezoidal integration and refused a plain inverter pair.
+     - high
+     - ``.option method=gear`` in its decks.
+     - The library's run (``make qa``). An inverter-pair case in ``tests/test_pin_load.py`` was proposed and not written.
+   * - Q9
+     - ``pin_load`` refuses a node that an NMOS passes high, because it creeps up and its charge grows with the window; one refusal ends the run.
+     - high
+     - No change.
+     - Not covered. Named as a weakness; the CPL and DPL cells will need it.
+   * - Q10
+     - The AC run of an output holds its complement, so it counts their coupling once.
+     - medium
+     - The deck counts an output's coupling to its complement once too, so the two measure the same thing.
+     - ``test_wiring_is_the_only_difference`` (0.03 fF from Y to YB once).
+   * - Q11
+     - The search that decides whether a channel is inverted runs through input nets.
+     - low
+     - No change.
+     - Not covered. Named as a weakness.
+   * - Q12
+     - A legal state that shorts a pin to its own complement gets no finding.
+     - low
+     - No change.
+     - Not covered. Named as a weakness.
+
+The deck's own cases had found three faults, each fixed: the agreement check compared a rounded ratio, wiring inside a pass tree counted twice (Q3), and a negative ngspice load gave band findings instead of stopping the deck. The tests of the pairing deck and of ``pin_load`` first compared farads with ``pytest.approx`` and its default absolute tolerance of 1e-12, which passes any two loads in fF; every comparison there now sets ``abs=0``.
