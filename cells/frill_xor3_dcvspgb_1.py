@@ -2,8 +2,8 @@
 # bottom corners and every PMOS in a band under the VDD rail.
 #
 # Row order (diffusions Q P C PB QB P CB PB Q, gates AB BB B AB A B BB A) is an Euler circuit of the
-# pass tree, so every diffusion is shared. B and BB are joined in Metal1 below the row (tracks 2
-# and 1), AB and A by poly straps above it. Above the row Metal1 nests Q around QB, PB around P;
+# pass tree, so every diffusion is shared. Below the row B is joined by a Metal1 line and BB by a
+# poly strap, AB and A by poly straps above it. Above the row Metal1 nests Q around QB, PB around P;
 # PB crosses the P line in poly, and QB leaves the loops in poly, since it only drives gates and
 # one keeper drain. Pins C/AB and CB/A share a Metal2 column, reached from below and above.
 
@@ -49,16 +49,30 @@ def draw(cell):
         contact = slot[index]
         return metal(contact.left, contact.bottom - end, contact.right, top)
 
-    # B and BB: Metal1 lines below the row
-    for index, line_track in ((1, 1), (6, 1), (2, 2), (5, 2)):
-        pad = poly_contact(centre(gate[index]), track(line_track))
+    # B: contacts right under the row, Metal1 line, landing on track 2
+    # BB's gates lie outside B's, so BB has the longer wire and the landing by the VSS rail. B's
+    # contacts sit as high as Gat.d and Cnt.e allow, which lets BB's strap rise, and B's line runs
+    # 0.2 um past each contact to bring B's wiring close to BB's.
+    b_y = row_bottom - to_activ - pad_width / 2
+    for index in (2, 5):
+        pad = poly_contact(centre(gate[index]), b_y)
         poly(gate[index].left, pad.landing.bottom, gate[index].right, gate[index].bottom)
-    bb_line = metal(centre(gate[1]) - 0.13, track(1) - wire / 2, centre(gate[6]) + 0.13, track(1) + wire / 2)
-    b_line = metal(centre(gate[2]) - 0.13, track(2) - wire / 2, centre(gate[5]) + 0.13, track(2) + wire / 2)
-    bb_access = cell.landing(4, 1, grow=False)
+    b_stretch = 0.2
+    b_line = metal(centre(gate[2]) - 0.13 - b_stretch, b_y - wire / 2, centre(gate[5]) + 0.13 + b_stretch,
+                   b_y + wire / 2)
     b_access = cell.landing(5, 2, grow=False)
-    cell.pin("BB", bb_line, metal(bb_access.left, bb_access.bottom, bb_access.right, bb_access.top))
-    cell.pin("B", b_line, metal(b_access.left, b_access.bottom, b_access.right, b_access.top))
+    cell.pin("B", b_line, metal(b_access.left, b_access.bottom, b_access.right, b_line.top))
+
+    # BB: poly strap, landing grown up to the least area
+    # The strap is poly because a Metal1 line here would run 0.21 um from the VSS rail, with about
+    # twice B's wiring capacitance.
+    bb = poly_contact(column(4), track(1))
+    strap = poly(gate[1].left, bb.landing.top - rule("Gat.a"), gate[6].right, bb.landing.top)
+    for index in (1, 6):
+        poly(gate[index].left, strap.bottom, gate[index].right, gate[index].bottom)
+    bb_access = cell.landing(4, 1, grow=False)
+    bb_height = template.on_grid(rule("M1.d") / bb_access.width())
+    cell.pin("BB", metal(bb_access.left, bb_access.bottom, bb_access.right, bb_access.bottom + bb_height))
 
     # AB and A: poly straps above the row
     finger_top = gate[1].top
@@ -97,23 +111,40 @@ def draw(cell):
     cb_access = cell.landing(cb_column, 5, grow=False)
     cb_metal = [riser(6, cb_access.top), metal(cb_access.left, cb_access.bottom, cb_access.right, cb_access.top)]
     cell.pin("CB", *cb_metal)
-    a = poly_contact(column(cb_column), track(7))
-    poly(column(cb_column) - 0.065, strap_bottom, column(cb_column) + 0.065, a.landing.bottom)
+    # A's landing grows down to the least area, away from the PB line and riser, with the contact
+    # at its foot to keep A's poly short
     a_access = cell.landing(cb_column, 7, grow=False)
-    a_left, a_right = slot[5].right + space, slot[7].left - space
-    cell.pin("A", metal(a_left, a_access.bottom, a_right, a_access.top), a.top)
+    a_bottom = a_access.top - template.on_grid(rule("M1.d") / a_access.width())
+    a = poly_contact(column(cb_column), a_bottom + rule("Cnt.a") / 2)
+    poly(column(cb_column) - 0.065, strap_bottom, column(cb_column) + 0.065, a.landing.bottom)
+    cell.pin("A", metal(a_access.left, a_bottom, a_access.right, a_access.top), a.top)
 
     # PB jumper: poly under the P line, then the PB line over slots 3 to 7
-    pb_high = poly_contact(centre(slot[3]), max(p_line.top, a_access.top) + space + 0.08)
+    # Over A's landing the PB and Q lines step up into the 0.03 um of slack under the PMOS drains,
+    # which eases PB's coupling to A. Only there, because a Q line nearer the drains all along
+    # slows the cell by up to 1.1% at the middle table point. Each step is a full-height piece
+    # 0.1 um long, for M1.a across its corners, and Q steps 0.1 um outside PB, for M1.b.
+    lift, step = 0.03, 0.1
+    pb_high = poly_contact(centre(slot[3]), max(p_line.top, a_access.top) + space + rule("Cnt.a") / 2)
     poly(centre(slot[3]) - 0.065, pb_low.landing.top, centre(slot[3]) + 0.065, pb_high.landing.bottom)
-    pb_line = metal(pb_high.top.left, pb_high.top.bottom, slot[7].right, pb_high.top.top)
+    pb_left, pb_right = a_access.left - step, a_access.right + step
+    pb_line = metal(pb_high.top.left, pb_high.top.bottom, pb_left, pb_high.top.top)
+    metal(pb_left - step, pb_line.bottom + lift, pb_right + step, pb_line.top + lift)
+    metal(pb_right, pb_line.bottom, slot[7].right, pb_line.top)
     riser(7, pb_line.top)
 
     # Q line over slots 0 to 8
+    # Slot 8's riser steps 0.12 um in from its contact, to 0.345 um from the X riser against 0.315 um
+    # between slot 0's riser and XB's, which makes up for X's landing by the VDD rail.
+    q_step = 0.12
     q_bottom = pb_line.top + space
-    q_line = metal(slot[0].left, q_bottom, slot[8].right, q_bottom + wire)
+    q_left, q_right = pb_left - 2 * step, pb_right + 2 * step
+    q_line = metal(slot[0].left, q_bottom, q_left, q_bottom + wire)
+    q_raised = metal(q_left - step, q_bottom + lift, q_right + step, q_bottom + wire + lift)
+    metal(q_right, q_bottom, slot[8].right - q_step, q_bottom + wire)
     riser(0, q_line.top)
-    riser(8, q_line.top)
+    metal(slot[8].left - q_step, slot[8].bottom - end, slot[8].right, slot[8].top + end)
+    metal(slot[8].left - q_step, slot[8].bottom - end, slot[8].right - q_step, q_line.top)
 
     # QB poly: up from slot 4, across to the right edge and down to MNX
     # it runs at the height of the PMOS gate straps and becomes the right one
@@ -175,7 +206,7 @@ def draw(cell):
 
     # MK1's drain to the Q line
     mk1_drain = mk1.cuts[0][0]
-    metal(mk1_drain.left, q_line.bottom, mk1_drain.right, mk1_drain.top + end)
+    metal(mk1_drain.left, q_raised.bottom, mk1_drain.right, mk1_drain.top + end)
 
     # outputs along the side edges
     right_edge = width - edges["metal1"]

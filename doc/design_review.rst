@@ -249,7 +249,7 @@ The reviewer ran ngspice 45 on a stand-in DCVSPGB XOR3 of its own with the kit's
      - The buffer pair that drives every first-level XOR3 of ``parity9`` slowed the stand-in's A arcs by 12.6% at tt and 14.6% at ss, as much as an XOR3 driver, but C15 gave those rows no limit. The Liberty still times the A and B arcs from ideal pass inputs.
      - high
      - The buffer-driven rows bind at the same 5% and 10% as the XOR3-driven ones.
-     - ``signoff run`` (``spec``): the library's buffer-driven arcs move by 5.2% to 11.1% and miss, each listed as ``frill:spec:pass_buf_*``. Timing the Liberty arcs with a real driver, and comparing a routed path with ngspice, are not built (``todo:pass_input_liberty``).
+     - ``signoff run`` (``spec``): the library's buffer-driven arcs move by 5.3% to 11.2% and miss, each listed as ``frill:spec:pass_buf_*``. Timing the Liberty arcs with a real driver, and comparing a routed path with ngspice, are not built (``todo:pass_input_liberty``).
    * - E2
      - The pass input that is high gave 1.73 to 2.23 fJ on each A edge of the stand-in, 15% to 19% of the event's internal energy, and no table counted it, because the C net does not toggle.
      - medium

@@ -80,27 +80,27 @@ A cell with no logic: it has an area and no arc, capacitance or leakage figure.
 
 | Pin | Rising tt_1p20V_25C (fF) | Falling tt_1p20V_25C (fF) | Rising ss_1p08V_125C (fF) | Falling ss_1p08V_125C (fF) |
 | --- | --- | --- | --- | --- |
-| A | 1.66 | 1.64 | 1.63 | 1.61 |
+| A | 1.58 | 1.57 | 1.55 | 1.53 |
 | AB | 1.55 | 1.54 | 1.52 | 1.50 |
-| B | 1.89 | 1.88 | 1.85 | 1.84 |
-| BB | 2.47 | 2.46 | 2.44 | 2.43 |
-| C | 4.40 | 8.86 | 4.29 | 8.86 |
-| CB | 4.36 | 9.04 | 4.25 | 9.05 |
+| B | 1.65 | 1.64 | 1.61 | 1.60 |
+| BB | 1.71 | 1.70 | 1.68 | 1.66 |
+| C | 4.46 | 8.99 | 4.36 | 9.00 |
+| CB | 4.42 | 9.18 | 4.30 | 9.19 |
 
 | Arc | Rise tt_1p20V_25C (ps) | Fall tt_1p20V_25C (ps) | Energy tt_1p20V_25C (fJ) | Rise ss_1p08V_125C (ps) | Fall ss_1p08V_125C (ps) | Energy ss_1p08V_125C (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to X | 247.2 | 294.2 | 6.24 | 353.9 | 445.6 | 4.75 |
-| AB to X | 247.2 | 294.2 | 6.24 | 353.9 | 445.6 | 4.75 |
-| B to X | 266.6 | 311.6 | 7.62 | 393.3 | 478.6 | 5.87 |
-| BB to X | 266.6 | 311.6 | 7.62 | 393.3 | 478.6 | 5.87 |
-| C to X | 266.1 | 302.1 | 3.87 | 386.1 | 462.6 | 3.24 |
-| CB to X | 266.1 | 302.1 | 3.87 | 386.1 | 462.6 | 3.24 |
-| A to XB | 268.3 | 300.0 | 6.24 | 391.4 | 454.3 | 4.75 |
-| AB to XB | 268.3 | 300.0 | 6.24 | 391.4 | 454.3 | 4.75 |
-| B to XB | 284.5 | 321.0 | 7.62 | 423.8 | 494.4 | 5.87 |
-| BB to XB | 284.5 | 321.0 | 7.62 | 423.8 | 494.4 | 5.87 |
-| C to XB | 281.5 | 312.8 | 3.87 | 413.5 | 479.8 | 3.24 |
-| CB to XB | 281.5 | 312.8 | 3.87 | 413.5 | 479.8 | 3.24 |
+| A to X | 248.5 | 294.6 | 6.27 | 356.3 | 446.0 | 4.77 |
+| AB to X | 248.5 | 294.6 | 6.27 | 356.3 | 446.0 | 4.77 |
+| B to X | 268.9 | 313.6 | 7.68 | 397.1 | 482.0 | 5.92 |
+| BB to X | 268.9 | 313.6 | 7.68 | 397.1 | 482.0 | 5.92 |
+| C to X | 268.1 | 303.9 | 3.90 | 389.7 | 465.6 | 3.27 |
+| CB to X | 268.1 | 303.9 | 3.90 | 389.7 | 465.6 | 3.27 |
+| A to XB | 268.1 | 302.2 | 6.27 | 390.7 | 458.2 | 4.77 |
+| AB to XB | 268.1 | 302.2 | 6.27 | 390.7 | 458.2 | 4.77 |
+| B to XB | 285.8 | 324.2 | 7.68 | 426.0 | 499.9 | 5.92 |
+| BB to XB | 285.8 | 324.2 | 7.68 | 426.0 | 499.9 | 5.92 |
+| C to XB | 282.2 | 316.5 | 3.90 | 414.9 | 486.1 | 3.27 |
+| CB to XB | 282.2 | 316.5 | 3.90 | 414.9 | 486.1 | 3.27 |
 
 Leakage, the mean of every legal input state: 115.9 pW at tt_1p20V_25C, 539.1 pW at ss_1p08V_125C.
 
@@ -108,49 +108,49 @@ Leakage, the mean of every legal input state: 115.9 pW at tt_1p20V_25C, 539.1 pW
 
 C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so they carry the current that moves the internal nodes, and the cell that drives them sets how fast A and B get through. The Liberty and static timing take C and CB from ideal sources. A real driver adds delay to every A and B arc that neither of them holds, because the net that drives C does not switch. An arc may move by at most 5% of its ideal delay, the tolerance to which signoff holds the Liberty arcs to ngspice, and a static C or CB must stay within 10% of its rail, which signoff's logic check calls settled.
 
-No cell of the library meets this. Driven by another `frill_xor3_dcvspgb_1`, the A and B arcs move by 13.6% to 30.0% and the static rail bounces by up to 13.7% of VDD. Driven by `frill_buf_1` on C and `frill_inv_1` on CB, the A and B arcs move by 5.2% to 11.1% and the static rail bounces by up to 5.5% of VDD. When a block is timed, the added delay below must be budgeted on the A and B arcs of every XOR3 whose C and CB come from a cell.
+No cell of the library meets this. Driven by another `frill_xor3_dcvspgb_1`, the A and B arcs move by 13.8% to 30.2% and the static rail bounces by up to 14.1% of VDD. Driven by `frill_buf_1` on C and `frill_inv_1` on CB, the A and B arcs move by 5.3% to 11.2% and the static rail bounces by up to 5.7% of VDD. When a block is timed, the added delay below must be budgeted on the A and B arcs of every XOR3 whose C and CB come from a cell.
 
 The figures come from `signoff sim signoff/frill.toml pass_inputs`, which `make doc` runs on the extracted netlists at both corners (`benches/pass_inputs.sp`). Three copies of the cell see the same A, AB, B and BB ramps at the middle table point (160 ps, 12 fF on X and XB), each with C low and with C high. The first takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1` (as at the root of `parity9`) and the third from `frill_buf_1` and `frill_inv_1`. In each side state the added delay is the driven copy's delay less the ideal copy's. The tables give the largest added delay over the side states, the largest change of either sign as a share of the ideal delay, and the ideal delay of the slowest side state, which `tests/test_pass_inputs.py` holds within 2.5% of the Liberty.
 
 | Arc at tt_1p20V_25C | Ideal (ps) | Added, XOR3 (ps) | Change, XOR3 (%) | Added, buffer (ps) | Change, buffer (%) |
 | --- | --- | --- | --- | --- | --- |
-| A to X rise | 247.2 | 49.9 | 20.2 | 18.9 | 7.7 |
-| A to X fall | 294.2 | 45.4 | 15.4 | 17.3 | 5.9 |
-| A to XB rise | 268.3 | 56.8 | 21.1 | 21.4 | 8.0 |
-| A to XB fall | 300.0 | 40.9 | 13.6 | 15.6 | 5.2 |
-| AB to X rise | 247.2 | 49.9 | 20.2 | 18.9 | 7.7 |
-| AB to X fall | 294.2 | 45.4 | 15.4 | 17.3 | 5.9 |
-| AB to XB rise | 268.3 | 56.8 | 21.1 | 21.4 | 8.0 |
-| AB to XB fall | 300.0 | 40.9 | 13.6 | 15.6 | 5.2 |
-| B to X rise | 263.4 | 67.4 | 25.6 | 25.5 | 9.7 |
-| B to X fall | 311.6 | 59.6 | 19.1 | 22.7 | 7.3 |
-| B to XB rise | 284.5 | 72.3 | 25.4 | 27.4 | 9.6 |
-| B to XB fall | 318.1 | 56.2 | 17.7 | 21.3 | 6.7 |
-| BB to X rise | 263.4 | 67.4 | 25.6 | 25.5 | 9.7 |
-| BB to X fall | 311.6 | 59.6 | 19.1 | 22.7 | 7.3 |
-| BB to XB rise | 284.5 | 72.3 | 25.4 | 27.4 | 9.6 |
-| BB to XB fall | 318.1 | 56.2 | 17.7 | 21.3 | 6.7 |
+| A to X rise | 248.6 | 50.7 | 20.4 | 19.2 | 7.7 |
+| A to X fall | 294.6 | 45.3 | 15.4 | 17.3 | 5.9 |
+| A to XB rise | 268.1 | 56.7 | 21.2 | 21.4 | 8.0 |
+| A to XB fall | 302.2 | 41.7 | 13.8 | 15.9 | 5.3 |
+| AB to X rise | 248.6 | 50.7 | 20.4 | 19.2 | 7.7 |
+| AB to X fall | 294.6 | 45.3 | 15.4 | 17.3 | 5.9 |
+| AB to XB rise | 268.1 | 56.7 | 21.2 | 21.4 | 8.0 |
+| AB to XB fall | 302.2 | 41.7 | 13.8 | 15.9 | 5.3 |
+| B to X rise | 265.5 | 68.5 | 25.8 | 25.9 | 9.8 |
+| B to X fall | 313.5 | 60.3 | 19.2 | 23.0 | 7.3 |
+| B to XB rise | 285.8 | 73.0 | 25.6 | 27.7 | 9.7 |
+| B to XB fall | 321.1 | 57.4 | 17.9 | 21.7 | 6.8 |
+| BB to X rise | 265.5 | 68.5 | 25.8 | 25.9 | 9.8 |
+| BB to X fall | 313.5 | 60.3 | 19.2 | 23.0 | 7.3 |
+| BB to XB rise | 285.8 | 73.0 | 25.6 | 27.7 | 9.7 |
+| BB to XB fall | 321.1 | 57.4 | 17.9 | 21.7 | 6.8 |
 
 | Arc at ss_1p08V_125C | Ideal (ps) | Added, XOR3 (ps) | Change, XOR3 (%) | Added, buffer (ps) | Change, buffer (%) |
 | --- | --- | --- | --- | --- | --- |
-| A to X rise | 353.9 | 87.0 | 24.6 | 32.3 | 9.1 |
-| A to X fall | 445.6 | 82.4 | 18.5 | 31.0 | 7.0 |
-| A to XB rise | 391.4 | 99.5 | 25.4 | 37.1 | 9.5 |
-| A to XB fall | 454.3 | 73.8 | 16.3 | 27.6 | 6.1 |
-| AB to X rise | 353.9 | 87.0 | 24.6 | 32.3 | 9.1 |
-| AB to X fall | 445.6 | 82.4 | 18.5 | 31.0 | 7.0 |
-| AB to XB rise | 391.4 | 99.5 | 25.4 | 37.1 | 9.5 |
-| AB to XB fall | 454.3 | 73.8 | 16.3 | 27.6 | 6.1 |
-| B to X rise | 387.0 | 116.0 | 30.0 | 42.9 | 11.1 |
-| B to X fall | 478.6 | 106.4 | 22.2 | 39.7 | 8.3 |
-| B to XB rise | 423.8 | 124.9 | 29.5 | 46.4 | 10.9 |
-| B to XB fall | 488.3 | 100.2 | 20.5 | 37.1 | 7.6 |
-| BB to X rise | 387.0 | 116.0 | 30.0 | 42.9 | 11.1 |
-| BB to X fall | 478.6 | 106.4 | 22.2 | 39.7 | 8.3 |
-| BB to XB rise | 423.8 | 124.9 | 29.5 | 46.4 | 10.9 |
-| BB to XB fall | 488.3 | 100.2 | 20.5 | 37.1 | 7.6 |
+| A to X rise | 356.4 | 88.5 | 24.8 | 32.8 | 9.2 |
+| A to X fall | 446.0 | 81.8 | 18.3 | 30.7 | 6.9 |
+| A to XB rise | 390.7 | 99.1 | 25.4 | 36.9 | 9.4 |
+| A to XB fall | 458.2 | 75.4 | 16.5 | 28.2 | 6.2 |
+| AB to X rise | 356.4 | 88.5 | 24.8 | 32.8 | 9.2 |
+| AB to X fall | 446.0 | 81.8 | 18.3 | 30.7 | 6.9 |
+| AB to XB rise | 390.7 | 99.1 | 25.4 | 36.9 | 9.4 |
+| AB to XB fall | 458.2 | 75.4 | 16.5 | 28.2 | 6.2 |
+| B to X rise | 390.5 | 118.1 | 30.2 | 43.7 | 11.2 |
+| B to X fall | 481.9 | 107.5 | 22.3 | 40.2 | 8.3 |
+| B to XB rise | 425.9 | 126.1 | 29.6 | 46.9 | 11.0 |
+| B to XB fall | 493.5 | 102.4 | 20.7 | 37.9 | 7.7 |
+| BB to X rise | 390.5 | 118.1 | 30.2 | 43.7 | 11.2 |
+| BB to X fall | 481.9 | 107.5 | 22.3 | 40.2 | 8.3 |
+| BB to XB rise | 425.9 | 126.1 | 29.6 | 46.9 | 11.0 |
+| BB to XB fall | 493.5 | 102.4 | 20.7 | 37.9 | 7.7 |
 
 | Driver of C and CB | C bounce tt_1p20V_25C (%) | CB bounce tt_1p20V_25C (%) | C bounce ss_1p08V_125C (%) | CB bounce ss_1p08V_125C (%) |
 | --- | --- | --- | --- | --- |
-| Another `frill_xor3_dcvspgb_1` | 11.7 | 11.7 | 13.5 | 13.7 |
-| `frill_buf_1` on C and `frill_inv_1` on CB | 5.3 | 5.4 | 5.5 | 5.5 |
+| Another `frill_xor3_dcvspgb_1` | 11.8 | 11.7 | 14.1 | 13.7 |
+| `frill_buf_1` on C and `frill_inv_1` on CB | 5.4 | 5.4 | 5.7 | 5.5 |

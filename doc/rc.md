@@ -37,38 +37,38 @@ The values below are read from `libs.tech/parasitics/itf/sg13g2_typ.itf` of the 
 | `frill_fill_2` | VSS | supply | 0.0 | 3.7 | 0 | 0.4 | 0.104 | 0.000 |
 | `frill_fill_4` | VDD | supply | 0.0 | 7.4 | 0 | 0.8 | 0.188 | 0.000 |
 | `frill_fill_4` | VSS | supply | 0.0 | 7.4 | 0 | 0.8 | 0.188 | 0.000 |
-| `frill_xor3_dcvspgb_1` | A | signal | 32.8 | 2.4 | 1 | 245.2 | 0.717 | 0.176 |
-| `frill_xor3_dcvspgb_1` | AB | signal | 29.6 | 1.1 | 1 | 222.4 | 0.623 | 0.139 |
-| `frill_xor3_dcvspgb_1` | B | signal | 15.7 | 10.8 | 2 | 141.0 | 0.655 | 0.092 |
-| `frill_xor3_dcvspgb_1` | BB | signal | 22.2 | 17.1 | 2 | 187.0 | 1.249 | 0.234 |
-| `frill_xor3_dcvspgb_1` | C | signal | 0.0 | 2.2 | 1 | 17.2 | 0.159 | 0.003 |
-| `frill_xor3_dcvspgb_1` | CB | signal | 0.0 | 5.5 | 1 | 17.6 | 0.253 | 0.004 |
-| `frill_xor3_dcvspgb_1` | X | signal | 0.0 | 26.7 | 2 | 36.9 | 0.823 | 0.030 |
+| `frill_xor3_dcvspgb_1` | A | signal | 31.8 | 1.1 | 1 | 238.0 | 0.643 | 0.153 |
+| `frill_xor3_dcvspgb_1` | AB | signal | 29.6 | 1.1 | 1 | 222.4 | 0.624 | 0.139 |
+| `frill_xor3_dcvspgb_1` | B | signal | 12.0 | 13.3 | 2 | 115.5 | 0.626 | 0.072 |
+| `frill_xor3_dcvspgb_1` | BB | signal | 39.5 | 1.1 | 1 | 291.4 | 0.700 | 0.204 |
+| `frill_xor3_dcvspgb_1` | C | signal | 0.0 | 2.2 | 1 | 17.2 | 0.184 | 0.003 |
+| `frill_xor3_dcvspgb_1` | CB | signal | 0.0 | 5.5 | 1 | 17.6 | 0.277 | 0.005 |
+| `frill_xor3_dcvspgb_1` | X | signal | 0.0 | 26.7 | 2 | 36.9 | 0.690 | 0.025 |
 | `frill_xor3_dcvspgb_1` | XB | signal | 0.0 | 24.6 | 2 | 36.7 | 0.662 | 0.024 |
-| `frill_xor3_dcvspgb_1` | p | signal | 0.0 | 32.4 | 2 | 37.6 | 1.206 | 0.045 |
-| `frill_xor3_dcvspgb_1` | pb | signal | 5.7 | 34.0 | 4 | 107.9 | 1.846 | 0.199 |
-| `frill_xor3_dcvspgb_1` | q | signal | 24.1 | 66.2 | 5 | 257.1 | 2.927 | 0.753 |
-| `frill_xor3_dcvspgb_1` | qb | signal | 67.7 | 15.1 | 4 | 539.5 | 1.687 | 0.910 |
-| `frill_xor3_dcvspgb_1` | VDD | supply | 0.0 | 28.8 | 4 | 71.2 | 2.204 | 0.157 |
-| `frill_xor3_dcvspgb_1` | VSS | supply | 0.0 | 23.5 | 2 | 36.6 | 2.406 | 0.088 |
+| `frill_xor3_dcvspgb_1` | p | signal | 0.0 | 32.4 | 2 | 37.6 | 1.242 | 0.047 |
+| `frill_xor3_dcvspgb_1` | pb | signal | 5.7 | 42.3 | 4 | 108.8 | 1.909 | 0.208 |
+| `frill_xor3_dcvspgb_1` | q | signal | 24.1 | 70.4 | 5 | 257.6 | 2.907 | 0.749 |
+| `frill_xor3_dcvspgb_1` | qb | signal | 67.7 | 15.1 | 4 | 539.5 | 1.701 | 0.918 |
+| `frill_xor3_dcvspgb_1` | VDD | supply | 0.0 | 28.8 | 4 | 71.2 | 2.208 | 0.157 |
+| `frill_xor3_dcvspgb_1` | VSS | supply | 0.0 | 23.5 | 2 | 36.6 | 2.127 | 0.078 |
 
 ## Worst net in simulation
 
-The signal net of greatest R*C is qb of `frill_xor3_dcvspgb_1` (0.910 ps). A copy of its extracted netlist cuts that net in two and puts 539.5 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own walk of every side state, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
+The signal net of greatest R*C is qb of `frill_xor3_dcvspgb_1` (0.918 ps). A copy of its extracted netlist cuts that net in two and puts 539.5 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own walk of every side state, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
 
 | Input | Output | Edge | Without (ps) | With (ps) | Added (ps) | Added (%) | Limit (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A/AB | X | rise | 247.16 | 249.24 | 2.07 | 0.84 | 12.36 |
-| A/AB | X | fall | 294.16 | 296.48 | 2.32 | 0.79 | 14.71 |
-| A/AB | XB | rise | 268.33 | 269.01 | 0.68 | 0.25 | 13.42 |
-| A/AB | XB | fall | 300.02 | 301.57 | 1.55 | 0.52 | 15.00 |
-| B/BB | X | rise | 266.57 | 268.77 | 2.20 | 0.83 | 13.33 |
-| B/BB | X | fall | 311.60 | 313.93 | 2.33 | 0.75 | 15.58 |
-| B/BB | XB | rise | 284.47 | 285.16 | 0.69 | 0.24 | 14.22 |
-| B/BB | XB | fall | 321.03 | 322.68 | 1.64 | 0.51 | 16.05 |
-| C/CB | X | rise | 266.10 | 268.02 | 1.93 | 0.72 | 13.30 |
-| C/CB | X | fall | 302.06 | 303.84 | 1.78 | 0.59 | 15.10 |
-| C/CB | XB | rise | 281.46 | 281.71 | 0.25 | 0.09 | 14.07 |
-| C/CB | XB | fall | 312.80 | 314.24 | 1.44 | 0.46 | 15.64 |
+| A/AB | X | rise | 248.54 | 250.61 | 2.07 | 0.83 | 12.43 |
+| A/AB | X | fall | 294.61 | 296.93 | 2.32 | 0.79 | 14.73 |
+| A/AB | XB | rise | 268.10 | 268.77 | 0.67 | 0.25 | 13.40 |
+| A/AB | XB | fall | 302.19 | 303.74 | 1.55 | 0.51 | 15.11 |
+| B/BB | X | rise | 268.87 | 271.06 | 2.20 | 0.82 | 13.44 |
+| B/BB | X | fall | 313.55 | 315.87 | 2.32 | 0.74 | 15.68 |
+| B/BB | XB | rise | 285.78 | 286.46 | 0.68 | 0.24 | 14.29 |
+| B/BB | XB | fall | 324.22 | 325.86 | 1.64 | 0.51 | 16.21 |
+| C/CB | X | rise | 268.06 | 269.99 | 1.93 | 0.72 | 13.40 |
+| C/CB | X | fall | 303.86 | 305.63 | 1.78 | 0.58 | 15.19 |
+| C/CB | XB | rise | 282.20 | 282.44 | 0.24 | 0.08 | 14.11 |
+| C/CB | XB | fall | 316.53 | 317.98 | 1.46 | 0.46 | 15.83 |
 
-Result: PASS least margin on A/AB to X rise, 2.07 ps (0.8%) added against a limit of 12.36 ps.
+Result: PASS least margin on A/AB to X rise, 2.07 ps (0.8%) added against a limit of 12.43 ps.

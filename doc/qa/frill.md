@@ -7,4 +7,27 @@
 
 `parity9` is a placed block: only tap_pitch was run on it, over the instances of 7 cells of the library.
 
-Not run on this library: pairing, restoration.
+## Pairing deck, profile frill
+
+`python -m frill.qa pairing --profile frill --lef build/lef/frill.lef --netlist build/extracted/frill_inv_1.spice build/extracted/frill_buf_1.spice build/extracted/frill_tap_1.spice build/extracted/frill_fill_1.spice build/extracted/frill_fill_2.spice build/extracted/frill_fill_4.spice build/extracted/frill_xor3_dcvspgb_1.spice --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds --measured build/qa/frill/pin_load.json --report build/qa/frill` checked 7 cells and found 3 findings in 1 of them.
+
+Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
+
+| Rule | Findings | Cells | Why it fires |
+| --- | --- | --- | --- |
+| pair_agreement | 3 | 1 | not explained yet |
+
+| Cell | Rule | Place (um) | Measured | Limit | Finding |
+| --- | --- | --- | --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | pair_agreement | 1.665, 1.605 | 0.4078 share | 0.25 | C: the deck's 9.546 fF is +41% of ngspice's 6.780 fF |
+| `frill_xor3_dcvspgb_1` | pair_agreement | 3.705, 1.788 | 0.3747 share | 0.25 | CB: the deck's 9.558 fF is +37% of ngspice's 6.953 fF |
+| `frill_xor3_dcvspgb_1` | pair_agreement | 1.68, 2.52 | 0.2826 share | 0.25 | AB: the deck's 1.952 fF is +28% of ngspice's 1.522 fF |
+
+| Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |
+| --- | --- | --- | --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | A/AB | 1.971 / 1.952 | 1.010 | 1.596 / 1.522 | 1.049 |
+| `frill_xor3_dcvspgb_1` | B/BB | 2.037 / 2.112 | 1.036 | 1.658 / 1.691 | 1.020 |
+| `frill_xor3_dcvspgb_1` | C/CB | 9.546 / 9.558 | 1.001 | 6.780 / 6.953 | 1.025 |
+| `frill_xor3_dcvspgb_1` | X/XB | 1.179 / 1.151 | 1.024 | 1.305 / 1.277 | 1.022 |
+
+Not run on this library: restoration.

@@ -132,4 +132,19 @@
 | `sg13g2_xnor2_1` | psd | -0.08, 2.68 | -0.08 um | -0.07 | pSD left edge at -0.08 um, the template's at -0.07 um |
 | `sg13g2_xor2_1` | pin_access | 3.36, 2.52 | -0.195 um | 0 | pin X has no Via1 landing on a track crossing; the best, on Metal1 track 6, sticks out by 0.195 um |
 
-Not run on this library: pairing, restoration.
+## Pairing deck, profile sg13g2_stdcell
+
+`python -m frill.qa pairing --profile sg13g2_stdcell --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell` checked 84 cells and found 0 findings in 0 of them.
+
+
+| Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |
+| --- | --- | --- | --- | --- | --- |
+| `sg13g2_dfrbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
+| `sg13g2_dfrbp_2` | Q/Q_N | 2.324 / 2.324 | 1.000 | not run | not run |
+| `sg13g2_dlhr_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
+| `sg13g2_dllr_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
+| `sg13g2_sdfbbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
+| `sg13g2_sdfrbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
+| `sg13g2_sdfrbp_2` | Q/Q_N | 2.324 / 2.324 | 1.000 | not run | not run |
+
+Not run on this library: restoration.
