@@ -29,7 +29,8 @@ PROFILE = {
 # keys a profile may leave out: pSD past the side edges, the kit's ties across the rails (D8), and the
 # limits of the pairing deck
 OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
-            ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH)]
+            ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH),
+            ("restoration", "power", NAMES), ("restoration", "ground", NAMES)]
 # tables whose keys are the library's own (cells, rules)
 FREE = ("dual_rail", "reasons")
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}

@@ -8,9 +8,9 @@ import shlex
 import sys
 
 from frill import rules
-from frill.qa import QAError, inputs, pairing, report, template
+from frill.qa import QAError, inputs, pairing, report, restoration, template
 
-DECKS = {"template": template, "pairing": pairing}
+DECKS = {"template": template, "pairing": pairing, "restoration": restoration}
 
 
 def parser():
@@ -29,6 +29,11 @@ def parser():
     deck.add_argument("--netlist", nargs="+", required=True)
     deck.add_argument("--gds", nargs="+", default=[])
     deck.add_argument("--measured", help="pin loads of python -m frill.qa.pin_load, to compare with")
+    deck.add_argument("--report", required=True)
+    deck = decks.add_parser("restoration", help="switch-level verdicts on every legal vector")
+    deck.add_argument("--profile", required=True)
+    deck.add_argument("--rules", default=str(rules.DEFAULT))
+    deck.add_argument("--netlist", nargs="+", required=True)
     deck.add_argument("--report", required=True)
     return main
 
@@ -50,10 +55,13 @@ def main(argv):
         return 2 if stop.code else 0
     command = "python -m frill.qa " + " ".join(portable(word) for word in argv)
     module = DECKS[options.deck]
-    pairs = None
+    pairs, extra = None, None
     try:
         profile = inputs.profile(options.rules, options.profile, module.REQUIRED)
-        if options.deck == "pairing":
+        if options.deck == "restoration":
+            cells, findings, notes, nets, _ = module.run(profile, options.netlist)
+            extra = {"nets": nets}
+        elif options.deck == "pairing":
             cells, findings, notes, pairs = module.run(profile, options.lef, options.netlist, options.measured)
             if options.gds:
                 pairing.place(findings, profile, options.gds)
@@ -67,7 +75,8 @@ def main(argv):
         print(f"frill.qa {options.deck}: the deck stopped on {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
-                 profile.data.get("reasons"), pairs, layout=options.deck == "template" or bool(options.gds))
+                 profile.data.get("reasons"), pairs, layout=options.deck == "template" or bool(getattr(options, "gds", None)),
+                 extra=extra)
     for finding in sorted(findings, key=lambda finding: (finding.cell, finding.rule)):
         print(f"{finding.cell}: {finding.rule}: {finding.text}")
     print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} finding{'' if len(findings) == 1 else 's'}, "

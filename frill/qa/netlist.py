@@ -40,6 +40,7 @@ class Subcircuit:
     capacitors: list = field(default_factory=list)    # (net, net, farad)
     instances: list = field(default_factory=list)     # (name, nodes, subcircuit)
     path: Path = None
+    directions: dict = field(default_factory=dict)    # port: I, O or B from a *.PININFO line
 
 
 def logical_lines(path, text):
@@ -138,6 +139,12 @@ def read(paths, devices):
                 raise QAError(f"{where}: the decks do not read the element {words[0]}")
         if current is not None:
             raise QAError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+        for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
+            for line in re.findall(r"^\*\.PININFO\s+(.*)$", match[2], re.M | re.I):
+                for word in line.split():
+                    pin, _, kind = word.rpartition(":")
+                    if match[1] in found and pin and kind.upper() in ("I", "O", "B"):
+                        found[match[1]].directions[pin] = kind.upper()
     if not found:
         raise QAError(f"{', '.join(map(str, paths))}: no .SUBCKT in the netlists")
     return found

@@ -33,7 +33,8 @@ def markers(path, deck, cells, findings):
     database.save(str(path))
 
 
-def write(folder, deck, profile, cells, findings, command, notes=(), reasons=None, pairs=None, layout=True):
+def write(folder, deck, profile, cells, findings, command, notes=(), reasons=None, pairs=None, layout=True,
+          extra=None):
     """DECK.lyrdb (where there is a layout to mark), DECK.json and DECK.md in the report folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,12 +44,21 @@ def write(folder, deck, profile, cells, findings, command, notes=(), reasons=Non
     record = {"deck": deck, "profile": profile, "command": command, "cells": list(cells), "notes": list(notes)}
     if pairs is not None:
         record["pairs"] = pairs
+    record.update(extra or {})
     record["findings"] = [finding.record() for finding in findings]
     (folder / f"{deck}.json").write_text(json.dumps(record, indent=1) + "\n")
     text = markdown(deck, profile, cells, findings, command, notes, reasons or {})
     if pairs:
         text += "\n" + pair_table(pairs)
+    if extra and extra.get("nets"):
+        text += "\n" + restorer_table(extra["nets"])
     (folder / f"{deck}.md").write_text(text)
+
+
+def restorer_table(nets):
+    lines = ["| Cell | Net driven by an NMOS pass device | Restored by |", "| --- | --- | --- |"]
+    lines += [f"| `{row['cell']}` | {row['net']} | {row['restorer']} |" for row in nets]
+    return "\n".join(lines) + "\n"
 
 
 def pair_table(pairs):
