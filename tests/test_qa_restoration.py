@@ -55,12 +55,7 @@ VERDICTS = {
     "pmos_pass": (1, {("weak_low", "N"): mux(0)}, {}),
 }
 
-# The deck takes a DPL pass device for a parallel one only where it joins the same two nets as an
-# NMOS, which a DPL gate never does
-DPL = pytest.mark.xfail(strict=True, raises=AssertionError,
-                        reason="a DPL output held by its PMOS pass devices is reported with no restorer, "
-                               "'none, it gates no PMOS and leaves the cell nowhere'")
-RESTORER_MARKS = {"dpl_xor2": DPL, "dpl_xor2_open": DPL, "dpl_xor2_crossed": DPL}
+RESTORER_MARKS = {}
 
 
 @pytest.fixture(scope="module")
@@ -146,13 +141,7 @@ def unreadable(folder, kind):
     return path
 
 
-# A netlist with no subcircuit stops the deck only when no other netlist has one
-TITLE_ONLY = pytest.mark.xfail(strict=True, raises=AssertionError,
-                               reason="a netlist holding only comments, given beside a good one, is passed over "
-                                      "and the deck exits 0")
-
-
-@pytest.mark.parametrize("kind", ["missing", "empty", pytest.param("comments", marks=TITLE_ONLY), "garbled", "binary",
+@pytest.mark.parametrize("kind", ["missing", "empty", "comments", "garbled", "binary",
                                   "unlisted"])
 def test_cannot_run(tmp_path, table, kind):
     netlist = unreadable(tmp_path, kind)

@@ -83,7 +83,7 @@ def read(paths, devices):
             raise QAError(f"{path}: cannot read the netlist ({error})") from None
         if not text.strip():
             raise QAError(f"{path}: the netlist is empty")
-        current = None
+        current, before = None, len(found)
         for number, line in logical_lines(path, text):
             # "a = b" is one parameter, whatever the spacing
             words = re.sub(r"\s*=\s*", "=", line).split()
@@ -139,6 +139,8 @@ def read(paths, devices):
                 raise QAError(f"{where}: the decks do not read the element {words[0]}")
         if current is not None:
             raise QAError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+        if len(found) == before and not re.search(r"^\s*\.subckt\s", text, re.M | re.I):
+            raise QAError(f"{path}: no .SUBCKT in the netlist")
         for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
             for line in re.findall(r"^\*\.PININFO\s+(.*)$", match[2], re.M | re.I):
                 for word in line.split():

@@ -135,9 +135,9 @@ def restorer(net, network, supply, polarity, devices):
                  and not ({device.drain, device.source} - {net}) <= power]
     nmos_pass = [device for device in devices if not polarity[device.model] and net in (device.drain, device.source)
                  and not ({device.drain, device.source} - {net}) <= ground]
-    for device in pmos_pass:
-        if any({device.drain, device.source} == {other.drain, other.source} for other in nmos_pass):
-            return "parallel PMOS pass device"
+    # a PMOS pass device beside the NMOS ones: a transmission gate, or the PMOS half of a DPL tree
+    if pmos_pass and nmos_pass:
+        return "parallel PMOS pass device"
     for device in pullups:
         gate = device.gate
         if any(polarity[other.model] and other.gate == net and gate in (other.drain, other.source)
@@ -237,7 +237,7 @@ def run(template, netlist_files, lef_files=()):
         nets += restored
         total += count
         undecided += open_count
-    notes = [f"{total} legal vectors were evaluated over {len(cells)} cells."]
+    notes = [f"{total} legal vectors were evaluated over {len(cells)} cell{'' if len(cells) == 1 else 's'}."]
     if undecided:
         raise QAError(f"{undecided} vectors did not settle to a fixed point; no verdict was given on them")
     return cells, findings, notes, nets, total
