@@ -96,9 +96,12 @@ qa: qa-frill qa-kit
 	$(PYTHON) -m frill.qa.doc build/doc/qa/sg13g2_stdcell.md sg13g2_stdcell build/qa/sg13g2_stdcell
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# the extracted netlists with the *.PININFO line of their schematic, which gives the restoration deck its
+# pin directions
+LVS_NETLISTS := $(CELLS:%=build/qa/netlists/%.spice)
 
 # a finding passes only as a listed miss of signoff/pending (qa:DECK:CELL:RULE[:PIN]), checked by frill.qa.listed
-qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp
+qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp $(LVS_NETLISTS)
 	rm -rf build/qa/frill
 	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) \
 	  --report build/qa/frill || test $$? -eq 1
@@ -106,13 +109,21 @@ qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp
 	  --out build/qa/frill/pin_load.json --jobs $(JOBS)
 	$(PYTHON) -m frill.qa pairing --profile frill --lef $(LEF) --netlist $(EXTRACTED) --gds $(GDS) \
 	  --measured build/qa/frill/pin_load.json --report build/qa/frill || test $$? -eq 1
+	$(PYTHON) -m frill.qa restoration --profile frill --netlist $(LVS_NETLISTS) --report build/qa/frill || test $$? -eq 1
 	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending
+
+build/qa/netlists/%.spice: build/extracted/stamp cells/%.cdl
+	mkdir -p $(@D)
+	awk -v info="$$(grep -i '^\*\.PININFO' cells/$*.cdl)" '{ print } tolower($$1) == ".subckt" { print info }' \
+	  build/extracted/$*.spice > $@
 
 qa-kit:
 	$(PYTHON) -m frill.qa template --profile sg13g2_stdcell --gds $(KIT_LIBRARY)/gds/sg13g2_stdcell.gds \
 	  --lef $(KIT_LIBRARY)/lef/sg13g2_stdcell.lef --report build/qa/sg13g2_stdcell || test $$? -eq 1
 	$(PYTHON) -m frill.qa pairing --profile sg13g2_stdcell --lef $(KIT_LIBRARY)/lef/sg13g2_stdcell.lef \
 	  --netlist $(KIT_LIBRARY)/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell || test $$? -eq 1
+	$(PYTHON) -m frill.qa restoration --profile sg13g2_stdcell --netlist $(KIT_LIBRARY)/cdl/sg13g2_stdcell.cdl \
+	  --report build/qa/sg13g2_stdcell || test $$? -eq 1
 
 # time of the decks on one core (a benchmark, not a test)
 qa-bench: $(GDS) $(LEF)
