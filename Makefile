@@ -126,7 +126,7 @@ qa-kit:
 	  --report build/qa/sg13g2_stdcell || test $$? -eq 1
 
 # time of the decks on one core (a benchmark, not a test)
-qa-bench: $(GDS) $(LEF)
+qa-bench: $(GDS) $(LEF) $(LVS_NETLISTS)
 	taskset -c 0 $(PYTHON) -m frill.qa.bench
 
 # copy the rebuilt views over the committed ones

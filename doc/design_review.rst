@@ -59,12 +59,12 @@ These cases were found by reading the plan and the specification. Their parts ar
      - An XOR2 whose output X is a bare NMOS pass node gates no PMOS inside its own cell, so the restoration deck passes it. The inverter it drives treats its input as full swing and passes too, and in the block the receiving PMOS sees about 0.70 V.
      - high
      - Every output pin is judged as if it gated a PMOS. In the ngspice check each output is loaded with ``frill_inv_1`` and that inverter's PMOS current is measured.
-     - Not built yet (``todo:deck_restoration``).
+     - ``test_findings[nmos_output]`` in ``tests/test_qa_restoration.py``: a bare NMOS pass output is a ``weak_high`` finding as an output. The ngspice check of the verdict is not built (``todo:deck_restoration_ngspice``).
    * - S2
      - A DPL node restored by a PMOS pass device in one input state but not in the other (its second PMOS missing) is reported clean, and the ngspice check may pick the vector in which it is full swing.
      - high
      - A net is judged in every legal vector that drives it high and needs a conducting PMOS path in each. The ngspice check runs all these vectors and keeps the worst.
-     - Not built yet (``todo:deck_restoration``).
+     - ``test_findings[dpl_xor2_open]``: a DPL XOR2 with one PMOS pass device missing is weak in one of its two high vectors, and the finding names that vector. The ngspice check is not built (``todo:deck_restoration_ngspice``).
    * - S3
      - A gate end cap 0.05 um from the VSS edge meets the template's side-edge rules, and a flipped row below can put its own cap 0.05 um from the same edge, 0.10 um apart against Gat.b of 0.18 um.
      - medium
@@ -135,12 +135,12 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - The deck looks only for weak highs. A DPL node held low only through a PMOS pass device settled at 0.158 V in DC and drew 1.27 uA through its load inverter 5 ns after the edge, as much as a weak high.
      - medium
      - The dual rule: a net driven low that VSS or a low input does not reach through NMOS alone is flagged where it gates an NMOS or is an output. The ngspice check measures both devices of the load inverter, and a planted DPL fault with one NMOS removed covers it.
-     - Not built yet (``todo:deck_restoration``).
+     - ``test_findings[pmos_pass]``: a PMOS pass node into an NMOS gate is a ``weak_low`` finding. The ngspice check is not built (``todo:deck_restoration_ngspice``).
    * - D3
      - A DPL node with its two PMOS pass inputs swapped is joined to B and BB in every legal vector, so it is never driven high and never judged. In ngspice it sat at 0.615 V with 3.7 uA between the inputs.
      - medium
      - A net that the switch-level evaluation finds driven to both levels in a legal vector is a contention finding of its own.
-     - Not built yet (``todo:deck_restoration``).
+     - ``test_findings[dpl_xor2_crossed]``: a DPL pair with its PMOS pass inputs swapped is a ``contention`` finding with its vector.
    * - D4
      - A model written as ``if (A == AB) ... else ...`` takes the else branch when AB is open (z), so an unconnected complement input gives correct parity in the 512-vector test.
      - medium
@@ -160,7 +160,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - Read over every net, C5 flags the first-level node of each DCVSPG and CPL tree, which is NMOS-only by design.
      - low
      - The rule covers only the deck's candidates: PMOS gates and output pins.
-     - Not built yet (``todo:deck_restoration``).
+     - The restoration deck judges only PMOS gates and output pins for a weak high: the first-level nodes p and pb of ``frill_xor3_dcvspgb_1`` and the NAND2 stack node of ``tests/cases/restoration/`` give no finding (``doc/qa/frill.md``, ``test_findings[nand2]``).
    * - D8
      - The kit draws its ties across the rails over the full cell width, so C1 flags every kit cell twice.
      - low

@@ -238,6 +238,8 @@ def run(template, netlist_files, lef_files=()):
         total += count
         undecided += open_count
     notes = [f"{total} legal vectors were evaluated over {len(cells)} cell{'' if len(cells) == 1 else 's'}."]
+    if not nets:
+        notes.append("No net of these cells takes a high through an NMOS channel, so no restorer is listed.")
     if undecided:
         raise QAError(f"{undecided} vectors did not settle to a fixed point; no verdict was given on them")
     return cells, findings, notes, nets, total
