@@ -30,4 +30,16 @@ Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 | `frill_xor3_dcvspgb_1` | C/CB | 9.546 / 9.558 | 1.001 | 6.780 / 6.953 | 1.025 |
 | `frill_xor3_dcvspgb_1` | X/XB | 1.179 / 1.151 | 1.024 | 1.305 / 1.277 | 1.022 |
 
-Not run on this library: restoration.
+## Restoration deck, profile frill
+
+`python -m frill.qa restoration --profile frill --netlist build/qa/netlists/frill_inv_1.spice build/qa/netlists/frill_buf_1.spice build/qa/netlists/frill_tap_1.spice build/qa/netlists/frill_fill_1.spice build/qa/netlists/frill_fill_2.spice build/qa/netlists/frill_fill_4.spice build/qa/netlists/frill_xor3_dcvspgb_1.spice --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
+
+16 legal vectors were evaluated over 7 cells.
+
+
+| Cell | Net driven by an NMOS pass device | Restored by |
+| --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | p | none, it gates no PMOS and leaves the cell nowhere |
+| `frill_xor3_dcvspgb_1` | pb | none, it gates no PMOS and leaves the cell nowhere |
+| `frill_xor3_dcvspgb_1` | q | cross-coupled PMOS pair |
+| `frill_xor3_dcvspgb_1` | qb | cross-coupled PMOS pair |

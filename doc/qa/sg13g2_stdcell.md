@@ -147,4 +147,9 @@
 | `sg13g2_sdfrbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
 | `sg13g2_sdfrbp_2` | Q/Q_N | 2.324 / 2.324 | 1.000 | not run | not run |
 
-Not run on this library: restoration.
+## Restoration deck, profile sg13g2_stdcell
+
+`python -m frill.qa restoration --profile sg13g2_stdcell --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell` checked 84 cells and found 0 findings in 0 of them.
+
+733 legal vectors were evaluated over 84 cells.
+No net of these cells takes a high through an NMOS channel, so no restorer is listed.
