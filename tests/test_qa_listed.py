@@ -53,3 +53,11 @@ def test_missing_and_garbled_inputs_stop(tmp_path):
     assert listed.main([str(tmp_path / "qa"), str(rows)]) == 2
     report(tmp_path / "ok", "template", [])
     assert listed.main([str(tmp_path / "ok"), str(tmp_path / "nopending")]) == 2
+
+
+def test_named_decks_only(tmp_path):
+    report(tmp_path / "qa", "restoration", [])
+    rows = pending(tmp_path / "pending", "qa:pairing:frill_case:pair_load:XB")
+    assert listed.main([str(tmp_path / "qa"), str(rows), "restoration"]) == 0
+    assert listed.main([str(tmp_path / "qa"), str(rows)]) == 1
+    assert listed.main([str(tmp_path / "qa"), str(rows), "nokit"]) == 2

@@ -1,6 +1,6 @@
 """Findings of our own library against its listed misses: every finding of the deck reports in a folder
 must stand as a row of signoff/pending keyed qa:DECK:CELL:RULE (and :PIN where the finding names a
-pin), and every such row must still have its finding. Anything else fails, so a new fault is never
+pin), and every such row must still have its finding; given decks, only theirs are compared. Anything else fails, so a new fault is never
 hidden by an old miss."""
 
 import json
@@ -16,18 +16,20 @@ def keys(finding, deck):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m frill.qa.listed REPORT_FOLDER PENDING", file=sys.stderr)
+    if len(argv) < 2 or any(deck not in DECKS for deck in argv[2:]):
+        print(f"usage: python -m frill.qa.listed REPORT_FOLDER PENDING [DECK...], decks of {', '.join(DECKS)}",
+              file=sys.stderr)
         return 2
     folder, pending = Path(argv[0]), Path(argv[1])
+    decks = argv[2:] or DECKS
     try:
         rows = {line.split()[0] for line in pending.read_text().splitlines()
-                if line.strip() and line.split()[0].startswith("qa:")}
+                if line.strip() and line.split()[0].split(":")[:2] in [["qa", deck] for deck in decks]}
     except OSError as error:
         print(f"frill.qa.listed: {pending}: cannot read the pending list ({error.strerror})", file=sys.stderr)
         return 2
     found, reports = set(), 0
-    for deck in DECKS:
+    for deck in decks:
         path = folder / f"{deck}.json"
         if not path.is_file():
             continue

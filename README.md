@@ -63,7 +63,7 @@ The restoration deck reads LVS netlists, with pin directions from their `*.PININ
 
     python -m frill.qa restoration --profile NAME [--rules FILE] --netlist FILE... --report DIR
 
-It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`.
+It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`. `make qa-frill-restoration` runs this deck alone on our cells, as the planted no-keeper fault needs, because the ngspice pin-load run of `qa-frill` stops first on a cell whose nodes creep up.
 
 `make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck with its ngspice run and the restoration deck on our extracted netlists, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
 
