@@ -12,6 +12,7 @@ DEFAULT = ROOT / "rules" / "template.toml"
 # every key of a profile, with its type; [kit] is shared by every profile of the file
 LENGTH, COUNT, TEXT, TRACKS, RULE, NAMES, OFFSET = ("length", "count", "text", "tracks", "length or kit rule",
                                                  "list of names", "length or 0")
+NUMBER = "positive number"
 KIT = {"name": TEXT, "layer_properties": TEXT, "rule_table": TEXT, "technology_lef": TEXT, "dbu": LENGTH,
        "grid": LENGTH}
 PROFILE = {
@@ -27,10 +28,11 @@ PROFILE = {
                "psd": TEXT, "nwell": TEXT, "other": NAMES},
 }
 # keys a profile may leave out: pSD past the side edges, the kit's ties across the rails (D8), and the
-# limits of the pairing deck
+# limits of the pairing and restoration decks
 OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
             ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH),
-            ("restoration", "power", NAMES), ("restoration", "ground", NAMES)]
+            ("restoration", "power", NAMES), ("restoration", "ground", NAMES), ("restoration", "flagged", NUMBER),
+            ("restoration", "clean", NUMBER), ("restoration", "settle_ns", NUMBER)]
 # tables whose keys are the library's own (cells, rules)
 FREE = ("dual_rail", "reasons")
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
@@ -123,6 +125,7 @@ def _fits(value, kind):
     length = isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
     return {
         LENGTH: length,
+        NUMBER: length,
         COUNT: isinstance(value, int) and not isinstance(value, bool) and value > 0,
         TEXT: isinstance(value, str) and value.strip() != "",
         TRACKS: isinstance(value, list) and all(isinstance(item, int) and not isinstance(item, bool)

@@ -65,6 +65,12 @@ The restoration deck reads LVS netlists, with pin directions from their `*.PININ
 
 It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`.
 
+`python -m frill.qa.restoration_spice` checks the deck's verdicts in ngspice at tt, 1.20 V and 25 C, sharing no code with the deck's graph:
+
+    python -m frill.qa.restoration_spice --profile NAME [--rules FILE] --netlist FILE... --deck DECK_JSON --out FILE [--jobs N]
+
+Its own switch-level pass picks the candidates, every net that conducting NMOS channels alone join to a high supply or input in some legal vector, and every net that PMOS channels alone join to a low one. Each candidate is simulated in every legal vector that puts it at that level, one ngspice run per vector in its own folder under `build/qa/restoration_spice/`. A run holds two copies of the cell, every output of each loaded with the extracted `frill_inv_1`, and the second copy has the candidate held at its rail by an ideal source. The figure is the current through the PMOS devices that the net gates (NMOS for a low), with the load inverter's where the net is an output, in the DC operating point and `settle_ns` (5 ns) after the input edge from the nearest vector in which the net sits at the other level. The greater ratio of the free copy to the clamped one, over all vectors, gives the verdict. A net is flagged at `flagged` (10) times or more and clean at `clean` (2) times or less, and a ratio in between is undecided. A net that gates no such device and leaves the cell nowhere is clean, since a weak level there opens nothing. Each net's record also holds the whole supply current at 5 ns, which is not judged, because in the two-level tree of `frill_xor3_dcvspgb_1` a weak internal node still draws 3.0 to 7.5 nA through the keeper 5 ns after an edge, 7 to 45 times the clamped cell's leakage, while the PMOS currents stay within 8% of the clamped ones. The run compares every verdict with the deck's report (flagged for a `weak_high` or `weak_low` finding, clean where the deck lists the net in `nets` or, for a low, raises no finding), prints and keeps every disagreement and exits 1 on one, and exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge.
+
 `make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck with its ngspice run and the restoration deck on our extracted netlists, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
 
 ## Characterisation
