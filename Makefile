@@ -110,6 +110,8 @@ qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp $(LVS_NETL
 	$(PYTHON) -m frill.qa pairing --profile frill --lef $(LEF) --netlist $(EXTRACTED) --gds $(GDS) \
 	  --measured build/qa/frill/pin_load.json --report build/qa/frill || test $$? -eq 1
 	$(PYTHON) -m frill.qa restoration --profile frill --netlist $(LVS_NETLISTS) --report build/qa/frill || test $$? -eq 1
+	$(PYTHON) -m frill.qa.restoration_spice --profile frill --netlist $(LVS_NETLISTS) --deck build/qa/frill/restoration.json \
+	  --out build/qa/frill/restoration_spice.json --jobs $(JOBS) || test $$? -eq 1
 	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending
 
 # the restoration deck alone, for its planted fault (the pin-load run ahead of it in qa-frill would stop

@@ -29,7 +29,7 @@ First review
      - The no-keeper XOR3 draws about 2 nA in DC against a few hundred pA of whole-cell leakage, a ratio inside the undecided band.
      - high
      - The DC figure is the current through the PMOS gated by the candidate net, against the same device with the net clamped to VDD.
-     - ``python -m frill.qa.restoration_spice``, with ``tests/test_restoration_spice.py``. On the extracted no-keeper fault, q and qb pass 4.7 nA through their output PMOS in DC against 0.021 nA with the net clamped (224 times), and 1.2 to 1.6 uA 5 ns after an edge. In the clean cell both ratios stay between 0.92 and 1.00. The run is not yet part of ``make qa`` (``todo:deck_restoration_ngspice``).
+     - ``python -m frill.qa.restoration_spice``, with ``tests/test_restoration_spice.py``. On the extracted no-keeper fault, q and qb pass 4.7 nA through their output PMOS in DC against 0.021 nA with the net clamped (224 times), and 1.2 to 1.6 uA 5 ns after an edge. In the clean cell the DC ratios are 1.00, but the whole supply current 5 ns after an edge, which the specification judges, is 7.5 to 45 times the clamped cell's, because the keeper still recharges the tree's internal nodes: p, pb and q read as flagged and qb as undecided, four disagreements with the deck that ``make qa`` prints in ``doc/qa/frill.md`` and ``signoff/pending`` lists. A trial that judged the gated devices' current at 5 ns instead agreed on all four and was not kept, because it is not the specification's figure.
    * - R4
      - A two-deep NMOS pass node reaches 0.51 V at ss, 1.08 V, -40 C, where a CPL output inverter sized at the Liberty corners may not switch.
      - medium

@@ -61,3 +61,12 @@ def test_named_decks_only(tmp_path):
     assert listed.main([str(tmp_path / "qa"), str(rows), "restoration"]) == 0
     assert listed.main([str(tmp_path / "qa"), str(rows)]) == 1
     assert listed.main([str(tmp_path / "qa"), str(rows), "nokit"]) == 2
+
+
+def test_restoration_disagreements_are_findings(tmp_path):
+    (tmp_path / "qa").mkdir()
+    (tmp_path / "qa" / "restoration_spice.json").write_text(json.dumps(
+        {"nets": [], "disagreements": [{"cell": "frill_case", "net": "q", "deck": "clean", "verdict": "flagged"}]}))
+    assert listed.main([str(tmp_path / "qa"), str(pending(tmp_path / "none"))]) == 1
+    rows = pending(tmp_path / "pending", "qa:restoration_spice:frill_case:disagreement:q")
+    assert listed.main([str(tmp_path / "qa"), str(rows)]) == 0

@@ -77,12 +77,13 @@ def test_cpl_cases_agree_with_the_deck(checked):
 def test_verdict_takes_the_worst_vector(checked):
     _, report, _ = checked
     for item in report["nets"]:
-        ratios = [max(figure["dc"]["ratio"], figure["settled"]["ratio"]) for figure in item["vectors"]]
+        # the specification's two figures: DC at the gated device, the whole supply at the settling time
+        ratios = [max(figure["dc"]["ratio"], figure["supply"]["ratio"]) for figure in item["vectors"]]
         assert len(ratios) == 2
         assert item["ratio"] == max(ratios)
         assert item["vector"] == item["vectors"][ratios.index(max(ratios))]["vector"]
     flagged = entry(report, "case_cpl_xor2", "Q")
-    assert flagged["dc"]["ratio"] >= 10 and flagged["settled"]["ratio"] >= 10
+    assert flagged["dc"]["ratio"] >= 10 and flagged["supply"]["ratio"] >= 10
     assert flagged["volts"]["dc"] < 1.1 and flagged["volts"]["settled"] < flagged["volts"]["dc"]
 
 
@@ -112,16 +113,16 @@ def test_current_matches_a_single_device(checked, tmp_path):
     assert 1e-9 < found["dc"]["free"] < 3e-9
 
 
-def figures(vector, dc, settled):
+def figures(vector, dc, supply):
     run = check.Run("cell", "n", check.HIGH, vector, None, f"A={vector}", "")
-    return check.Figures(run, None if dc is None else (dc, 1.0), (settled, 1.0), (1.0, 1.0), (1.2, 1.2))
+    return check.Figures(run, None if dc is None else (dc, 1.0), (1.0, 1.0), (supply, 1.0), (1.2, 1.2))
 
 
 @pytest.mark.parametrize("given, vector", [
     ([(3.0, 50.0), (120.0, 20.0), (1.0, 1.0)], 1),     # the DC ratio is the greater
-    ([(3.0, 50.0), (12.0, 20.0), (1.0, 1.0)], 0),      # the ratio at the settling time is
+    ([(3.0, 50.0), (12.0, 20.0), (1.0, 1.0)], 0),      # the whole supply's ratio at the settling time is
     ([(4.0, 4.0), (1.0, 4.0), (4.0, 1.0)], 0),         # a tie goes to the earlier vector
-    ([(None, 4.0), (None, 9.0)], 1),                   # no device gated: the settling time alone
+    ([(None, 4.0), (None, 9.0)], 1),                   # no device gated: the supply alone
 ])
 def test_worst_in_either_order(given, vector):
     found = [figures(index, dc, settled) for index, (dc, settled) in enumerate(given)]

@@ -25,10 +25,37 @@ def page(library, folder):
             raise SystemExit(f"frill.qa.doc: {folder / f'{deck}.json'} is not a {deck} report")
         lines.append(section.rstrip("\n"))
         lines.append("")
+    checked = folder / "restoration_spice.json"
+    if checked.is_file():
+        lines += ngspice_table(checked)
     missing = [deck for deck in DECKS if deck not in found]
     if missing:
         lines += [f"Not run on this library: {', '.join(missing)}.", ""]
     return "\n".join(lines)
+
+
+def ngspice_table(path):
+    """The restoration verdicts against ngspice, a row per candidate net."""
+    try:
+        data = json.loads(path.read_text())
+        nets = data["nets"]
+        limits = data["limits"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"frill.qa.doc: {path}: not a report of python -m frill.qa.restoration_spice ({error})")
+    nano = lambda pair: "none" if not pair else f"{pair['free'] * 1e9:.3g} / {pair['clamped'] * 1e9:.3g}"
+    lines = ["## Restoration verdicts in ngspice", "",
+             f"`python -m frill.qa.restoration_spice` at {data['corner']}: each candidate net in its worst legal vector, "
+             "the DC current at the device that the net gates and the whole supply current "
+             f"{limits['settle_ns']:g} ns after the edge, each free and with the net clamped to its rail (nA). "
+             f"A net is flagged from {limits['flagged']:g} times, clean up to {limits['clean']:g} times, and "
+             "undecided between.", "",
+             "| Cell | Net | Level | Deck | Vector | DC (nA) | Supply (nA) | Ratio | ngspice | Agrees |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for net in nets:
+        lines.append(f"| `{net['cell']}` | {net['net']} | {net['level']} | {net['deck']} | {net['vector']} | "
+                     f"{nano(net['dc'])} | {nano(net['supply'])} | {net['ratio']:.3g} | {net['verdict']} | "
+                     f"{'yes' if net['agrees'] else 'no'} |")
+    return lines + [""]
 
 
 def main(argv):

@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-DECKS = ("template", "pairing", "restoration")
+DECKS = ("template", "pairing", "restoration", "restoration_spice")
 
 
 def keys(finding, deck):
@@ -35,8 +35,11 @@ def main(argv):
             continue
         reports += 1
         try:
-            findings = json.loads(path.read_text())["findings"]
-        except (OSError, ValueError, KeyError) as error:
+            data = json.loads(path.read_text())
+            # the ngspice check of the restoration deck lists its disagreements with the deck
+            findings = data["findings"] if deck != "restoration_spice" else [
+                {"cell": item["cell"], "rule": "disagreement", "pin": item["net"]} for item in data["disagreements"]]
+        except (OSError, ValueError, KeyError, TypeError) as error:
             print(f"frill.qa.listed: {path}: not a deck report ({error})", file=sys.stderr)
             return 2
         found |= {keys(finding, deck) for finding in findings}

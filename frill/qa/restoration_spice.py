@@ -496,8 +496,9 @@ class Figures:
 
     @property
     def worst(self):
-        """The greater ratio at the measured devices, or None when the net gates none."""
-        found = [ratio for ratio in (self.ratio(self.dc), self.ratio(self.settled)) if ratio is not None]
+        """The greater of the DC ratio at the measured devices and the ratio of the whole supply current at
+        the settling time, as the specification judges them."""
+        found = [ratio for ratio in (self.ratio(self.dc), self.ratio(self.supply)) if ratio is not None]
         return max(found) if found else None
 
 

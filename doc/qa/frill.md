@@ -43,3 +43,14 @@ Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 | `frill_xor3_dcvspgb_1` | pb | none, it gates no PMOS and leaves the cell nowhere |
 | `frill_xor3_dcvspgb_1` | q | cross-coupled PMOS pair |
 | `frill_xor3_dcvspgb_1` | qb | cross-coupled PMOS pair |
+
+## Restoration verdicts in ngspice
+
+`python -m frill.qa.restoration_spice` at tt_1p20V_25C: each candidate net in its worst legal vector, the DC current at the device that the net gates and the whole supply current 5 ns after the edge, each free and with the net clamped to its rail (nA). A net is flagged from 10 times, clean up to 2 times, and undecided between.
+
+| Cell | Net | Level | Deck | Vector | DC (nA) | Supply (nA) | Ratio | ngspice | Agrees |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | p | high | clean | A=1 AB=0 B=1 BB=0 C=0 CB=1 | none | 5.92 / 0.166 | 35.6 | flagged | no |
+| `frill_xor3_dcvspgb_1` | pb | high | clean | A=0 AB=1 B=1 BB=0 C=1 CB=0 | none | 7.49 / 0.166 | 45.1 | flagged | no |
+| `frill_xor3_dcvspgb_1` | q | high | clean | A=1 AB=0 B=1 BB=0 C=1 CB=0 | 0.0341 / 0.0341 | 2.97 / 0.191 | 15.5 | flagged | no |
+| `frill_xor3_dcvspgb_1` | qb | high | clean | A=1 AB=0 B=1 BB=0 C=0 CB=1 | 0.0341 / 0.0341 | 5.9 / 0.79 | 7.47 | undecided | no |
