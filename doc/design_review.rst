@@ -59,12 +59,12 @@ These cases were found by reading the plan and the specification. Their parts ar
      - An XOR2 whose output X is a bare NMOS pass node gates no PMOS inside its own cell, so the restoration deck passes it. The inverter it drives treats its input as full swing and passes too, and in the block the receiving PMOS sees about 0.70 V.
      - high
      - Every output pin is judged as if it gated a PMOS. In the ngspice check each output is loaded with ``frill_inv_1`` and that inverter's PMOS current is measured.
-     - ``test_findings[nmos_output]`` in ``tests/test_qa_restoration.py``: a bare NMOS pass output is a ``weak_high`` finding as an output. The ngspice check of the verdict is not built (``todo:deck_restoration_ngspice``).
+     - ``test_findings[nmos_output]`` in ``tests/test_qa_restoration.py``: a bare NMOS pass output is a ``weak_high`` finding as an output. ``tests/test_restoration_spice.py`` confirms the CPL cases' verdicts in ngspice.
    * - S2
      - A DPL node restored by a PMOS pass device in one input state but not in the other (its second PMOS missing) is reported clean, and the ngspice check may pick the vector in which it is full swing.
      - high
      - A net is judged in every legal vector that drives it high and needs a conducting PMOS path in each. The ngspice check runs all these vectors and keeps the worst.
-     - ``test_findings[dpl_xor2_open]``: a DPL XOR2 with one PMOS pass device missing is weak in one of its two high vectors, and the finding names that vector. The ngspice check is not built (``todo:deck_restoration_ngspice``).
+     - ``test_findings[dpl_xor2_open]``: a DPL XOR2 with one PMOS pass device missing is weak in one of its two high vectors, and the finding names that vector. The ngspice check runs every such vector and keeps the worst (``test_verdict_takes_the_worst_vector``).
    * - S3
      - A gate end cap 0.05 um from the VSS edge meets the template's side-edge rules, and a flipped row below can put its own cap 0.05 um from the same edge, 0.10 um apart against Gat.b of 0.18 um.
      - medium
@@ -79,7 +79,7 @@ These cases were found by reading the plan and the specification. Their parts ar
      - Without a list of dual-rail pins, a misnamed complement (AN for AB) makes A look single-rail, and every pairing rule skips it.
      - medium
      - Each library profile in ``rules/template.toml`` lists every cell's dual-rail pins (``[profile.frill] dual_rail``). Both decks will read it and fail a cell with no entry or a listed pin without its complement.
-     - The list holds every cell now drawn. The template deck reads it (``pair_tracks``) and stops on a cell that it does not list. The pairing deck is not built yet (``todo:deck_pairing``).
+     - The list holds every cell now drawn. The template deck reads it (``pair_tracks``) and stops on a cell that it does not list. The pairing deck reads it too, and finds a cell with no entry (``pair_entry``) and an unlisted pin beside its complement's name (``pair_unlisted``), with cases in ``tests/test_qa_pairing.py``.
 
 Review of the changes
 ---------------------
@@ -104,7 +104,7 @@ The fixes of the second review, and two changes that the first drawn cells force
      - ``[profile.frill]``
    * - C4, C5
      - The restoration deck judges outputs as PMOS gates (S1) and judges a net in every legal vector that drives it high (S2).
-     - ``todo:deck_restoration``
+     - ``frill/qa/restoration.py``
    * - C6
      - Cell models give X for a non-complementary input pair, and the block test checks every tree (S4).
      - ``todo:parity9_vote``
@@ -135,7 +135,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - The deck looks only for weak highs. A DPL node held low only through a PMOS pass device settled at 0.158 V in DC and drew 1.27 uA through its load inverter 5 ns after the edge, as much as a weak high.
      - medium
      - The dual rule: a net driven low that VSS or a low input does not reach through NMOS alone is flagged where it gates an NMOS or is an output. The ngspice check measures both devices of the load inverter, and a planted DPL fault with one NMOS removed covers it.
-     - ``test_findings[pmos_pass]``: a PMOS pass node into an NMOS gate is a ``weak_low`` finding. The ngspice check is not built (``todo:deck_restoration_ngspice``).
+     - ``test_findings[pmos_pass]``: a PMOS pass node into an NMOS gate is a ``weak_low`` finding; the ngspice check flags it at 202 times its clamped DC current (``python -m frill.qa.restoration_spice`` on the deck's cases).
    * - D3
      - A DPL node with its two PMOS pass inputs swapped is joined to B and BB in every legal vector, so it is never driven high and never judged. In ngspice it sat at 0.615 V with 3.7 uA between the inputs.
      - medium
@@ -150,7 +150,7 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
      - If a cell's entry leaves X out, X and XB count as single-rail and the planted faults on XB pass their decks. The pairs are also stated in ``legal`` of the sign-off configuration and in the models.
      - medium
      - A pin that is not listed while its cell also has its complement's name is a finding. ``legal`` and the models are held equal to the list.
-     - The template deck holds every listed pair to neighbouring tracks and finds a pin of a pair that the layout lacks (``tests/test_qa_template.py``). The rule on unlisted pins is the pairing deck's, not built yet (``todo:deck_pairing``).
+     - The template deck holds every listed pair to neighbouring tracks and finds a pin of a pair that the layout lacks (``tests/test_qa_template.py``). The pairing deck finds an unlisted pin whose complement's name is present (``pair_unlisted``, ``tests/test_qa_pairing.py``).
    * - D6
      - A fixed "add B" suffix cannot describe a library named in the kit's way (A_N, RESET_B).
      - low
