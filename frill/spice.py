@@ -27,6 +27,28 @@ class Corner:
     temp: float
 
 
+def pwl(points):
+    """A piecewise-linear source of (ns, V) points."""
+    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
+
+
+def workers(text):
+    """A count of ngspice workers from the command line."""
+    count = int(text)
+    if count < 1:
+        raise ValueError(f"{text} is not a number of workers")
+    return count
+
+
+def corner(name, path=LIMITS):
+    """(Corner, Kit) of one corner of the locked limits."""
+    kit_name, found = corners(path)
+    chosen = [item for item in found if item.name == name]
+    if not chosen:
+        raise SpiceError(f"{path}: no corner {name}")
+    return chosen[0], kit(kit_name, chosen)
+
+
 def corners(path=LIMITS):
     """The kit's name and the corners of the locked limits."""
     path = Path(path)

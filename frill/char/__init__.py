@@ -122,10 +122,6 @@ def node(pin):
     return pin.lower()
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
-
-
 def deck(cell, point, netlist_path, models):
     vdd, ramp = point.corner.vdd, point.ramp
     found = events(cell, point)
@@ -137,7 +133,7 @@ def deck(cell, point, netlist_path, models):
         for event in found:
             if level(event.before) != level(event.after):
                 points += [(event.start, level(event.before)), (event.start + ramp, level(event.after))]
-        lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(points)}")
+        lines.append(f"v{node(pin)} {node(pin)} 0 {spice.pwl(points)}")
     mapping = {port: node(port) for port in cell.inputs + cell.outputs}
     mapping.update(VDD="vdd", VSS="0")
     lines.append(f"xdut {' '.join(mapping[port] for port in cell.ports)} {cell.name}")

@@ -245,10 +245,6 @@ def node(pin):
     return {"VDD": "vdd", "VSS": "0"}.get(pin, pin.lower())
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
-
-
 def header(run, netlist, corner, models):
     # gear integration: the trapezoidal rule rings on a plain inverter pair and fails the settling test
     lines = [f"* frill pin load {run.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
@@ -265,7 +261,7 @@ def charge_deck(run, netlist, corner, models):
             low, high = (0.0, vdd) if pin == run.pins[0] else (vdd, 0.0)
             points = [(0, low), (LEAD_NS, low), (LEAD_NS + RAMP_NS, high),
                       (LEAD_NS + WINDOW_NS, high), (LEAD_NS + WINDOW_NS + RAMP_NS, low)]
-            lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(points)}")
+            lines.append(f"v{node(pin)} {node(pin)} 0 {spice.pwl(points)}")
         else:
             lines.append(f"v{node(pin)} {node(pin)} 0 {vdd * levels[pin]:g}")
     lines += [f"c{node(pin)} {node(pin)} 0 {LOAD_F:g}" for pin in netlist.outputs if pin not in run.pins]
@@ -375,18 +371,10 @@ def figures(runs, results):
 # command line
 
 def typical():
-    kit_name, corners = spice.corners()
-    chosen = [corner for corner in corners if corner.name == CORNER]
-    if not chosen:
-        raise LoadError(f"{spice.LIMITS}: no corner {CORNER}")
-    return chosen[0], spice.kit(kit_name, chosen)
-
-
-def workers(text):
-    count = int(text)
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a number of workers")
-    return count
+    try:
+        return spice.corner(CORNER)
+    except spice.SpiceError as failure:
+        raise LoadError(str(failure)) from None
 
 
 def parser():
@@ -397,7 +385,7 @@ def parser():
     found.add_argument("--netlists", required=True)
     found.add_argument("--cells", nargs="+", required=True)
     found.add_argument("--out", required=True)
-    found.add_argument("--jobs", type=workers, default=os.cpu_count() or 1)
+    found.add_argument("--jobs", type=spice.workers, default=os.cpu_count() or 1)
     found.add_argument("--build", default=str(BUILD))
     return found
 

@@ -384,10 +384,6 @@ def named(cell, polarity, net, level):
     return found
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
-
-
 def instance(element, prefix, nodes):
     """The element's line in the deck: a kit device as a subcircuit instance, names made safe."""
     letter = "x" if element.letter == "m" else element.letter
@@ -458,7 +454,7 @@ def deck(run, cell, load, polarity, supplies, settings, corner, models, settle_n
         inputs[pin] = node
         start, end = vdd * before[pin], vdd * target[pin]
         points = [(0, start), (LEAD_NS, start), (LEAD_NS + RAMP_NS, end)]
-        lines.append(f"vin{number} {node} 0 dc {end:g} {pwl(points)}")
+        lines.append(f"vin{number} {node} 0 dc {end:g} {spice.pwl(points)}")
     copies = [Copy(tag, cell, load, polarity, supplies, inputs, run) for tag in ("f", "c")]
     for copy in copies:
         lines += [f"{copy.supply} {copy.supply} 0 {vdd:g}"] + copy.lines
@@ -617,11 +613,10 @@ def deck_verdict(verdicts, cell, net, level):
 # command line
 
 def typical():
-    kit_name, corners = spice.corners()
-    chosen = [corner for corner in corners if corner.name == CORNER]
-    if not chosen:
-        raise CheckError(f"{spice.LIMITS}: no corner {CORNER}")
-    return chosen[0], spice.kit(kit_name, chosen)
+    try:
+        return spice.corner(CORNER)
+    except spice.SpiceError as failure:
+        raise CheckError(str(failure)) from None
 
 
 def limits_of(template):
@@ -645,13 +640,6 @@ def limits_of(template):
     return found, supplies
 
 
-def workers(text):
-    count = int(text)
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a number of workers")
-    return count
-
-
 def parser():
     found = argparse.ArgumentParser(prog="python -m frill.qa.restoration_spice",
                                     description="restoration verdicts checked in ngspice at tt")
@@ -660,7 +648,7 @@ def parser():
     found.add_argument("--netlist", nargs="+", required=True)
     found.add_argument("--deck", required=True, help="restoration.json of the deck on the same netlists")
     found.add_argument("--out", required=True)
-    found.add_argument("--jobs", type=workers, default=os.cpu_count() or 1)
+    found.add_argument("--jobs", type=spice.workers, default=os.cpu_count() or 1)
     found.add_argument("--build", default=str(BUILD))
     found.add_argument("--load", default=str(LOAD), help=f"netlist of {LOAD_CELL}, the load on every output")
     return found
