@@ -1,6 +1,7 @@
 # Frill: cells, views and sign-off. `make` builds, `make test` builds, tests and signs off.
 
-PYTHON ?= python3
+# the venv that .ci/run makes, where it exists
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 JOBS ?= $(shell nproc)
 CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
@@ -49,16 +50,16 @@ build/verilog/%.v: cells/%.py cells/%.cdl $(SOURCES) $(TYPICAL)
 
 doc: build/doc/datasheet.md
 
-# the pass-input bench through signoff, for the datasheet; a missed row exits 1 too, so every figure is checked after
-BENCH_VALUES := build/bench/pass_inputs.csv
+# the pass-input bench through signoff, for the datasheet; a missed row exits 1 too, so every figure is checked
+# when the bench writes its result
+BENCH_RESULT := build/bench/pass_inputs.json
 
-$(BENCH_VALUES): benches/pass_inputs.sp benches/pass_inputs.py build/extracted/stamp signoff/frill.toml
+$(BENCH_RESULT): benches/pass_inputs.sp benches/pass_inputs.py build/extracted/stamp signoff/frill.toml
 	mkdir -p build/bench
 	signoff sim signoff/frill.toml pass_inputs -j $(JOBS) --out build/bench/sim > build/bench/sim.log 2>&1 || test $$? -eq 1 || { tail -20 build/bench/sim.log; exit 1; }
-	$(PYTHON) -m benches.pass_inputs --check build/bench/sim/spec/values.csv || { tail -20 build/bench/sim.log; exit 1; }
-	cp build/bench/sim/spec/values.csv $@
+	$(PYTHON) -m benches.pass_inputs --result build/bench/sim/spec/values.csv $@ || { tail -20 build/bench/sim.log; exit 1; }
 
-build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES) $(BENCH_VALUES)
+build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES) $(BENCH_RESULT)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
 # wiring resistance from the layout, with the worst net simulated; stands in for rc:extraction of signoff/pending

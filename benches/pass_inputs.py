@@ -1,6 +1,7 @@
 """Writes benches/pass_inputs.sp: frill_xor3_dcvspgb_1 with its pass inputs C and CB driven by real cells."""
 
 import csv
+import json
 import math
 import sys
 from dataclasses import dataclass
@@ -274,19 +275,31 @@ def read_values(path, corners):
     return found
 
 
+def result(values, corners):
+    """The bench's written result, which the datasheet reads: the run, its limits and every figure by corner."""
+    return {"bench": BENCH, "run": f"signoff sim signoff/frill.toml {BENCH}", "deck": f"benches/{DECK.name}",
+            "cell": CELL, "slew_ps": round(SLEW * 1e3, 6), "load_ff": round(LOAD * 1e3, 6),
+            "limits": {"change_pct": CHANGE_LIMIT, "bounce_pct": BOUNCE_LIMIT},
+            "drivers": list(DRIVERS[1:]), "rails": list(RAILS), "corners": list(corners),
+            "arcs": [list(arc) for arc in arcs()],
+            "figures": {figure: {corner: values[figure, corner] for corner in corners} for figure in figures()}}
+
+
 def main(argv):
     if not argv:
         DECK.write_text(deck())
         return 0
-    if len(argv) != 2 or argv[0] != "--check":
-        print(f"usage: {SOURCE} [--check VALUES_CSV]", file=sys.stderr)
+    if len(argv) != 3 or argv[0] != "--result":
+        print(f"usage: {SOURCE} [--result VALUES_CSV OUT_JSON]", file=sys.stderr)
         return 2
     try:
         _, corners = spice.corners()
-        read_values(argv[1], [corner.name for corner in corners])
+        names = [corner.name for corner in corners]
+        found = result(read_values(argv[1], names), names)
     except (BenchError, spice.SpiceError) as error:
         print(f"benches.pass_inputs: {error}", file=sys.stderr)
         return 1
+    Path(argv[2]).write_text(json.dumps(found, indent=1) + "\n")
     return 0
 
 

@@ -1,6 +1,7 @@
 # Pass-input bench: the deck and its rows, its measurements on stand-in cells, the run's figures and the datasheet
 
 import csv
+import json
 import re
 import shutil
 import subprocess
@@ -254,14 +255,29 @@ def test_missing_or_foreign_table_fails(tmp_path):
     path = write_values(tmp_path / "values.csv", full(), header=["row", "value"])
     with pytest.raises(bench.BenchError, match="not a table of row, where, value, unit, netlist"):
         bench.read_values(path, NAMES)
-    assert bench.main(["--check", str(tmp_path / "none.csv")]) == 1
+    assert bench.main(["--result", str(tmp_path / "none.csv"), str(tmp_path / "out.json")]) == 1
+    assert not (tmp_path / "out.json").exists()
     assert bench.main(["--values"]) == 2
+
+
+def test_written_result_holds_every_figure(tmp_path):
+    lines = full(2.5)
+    lines[0] = lines[0][:2] + [7.25] + lines[0][3:]
+    out = tmp_path / "pass_inputs.json"
+    assert bench.main(["--result", str(write_values(tmp_path / "values.csv", lines)), str(out)]) == 0
+    found = json.loads(out.read_text())
+    assert found["figures"][bench.figures()[0]][NAMES[0]] == 7.25
+    assert found["figures"][bench.figures()[0]][NAMES[1]] == 2.5
+    assert found["limits"] == {"change_pct": 5, "bounce_pct": 10}
+    assert (found["slew_ps"], found["load_ff"]) == (160, 12)
+    assert datasheet.read_bench(out, NAMES) == found
 
 
 # the datasheet
 
 def figures(xor, buf, bounce):
-    """Every figure, with the given changes and XOR3 bounce (%) at ss and half of them at tt, so that a swap shows."""
+    """The bench's result with every figure, the given changes and XOR3 bounce (%) at ss and half of them at tt,
+    so that a swap shows."""
     found = {}
     for corner, scale in zip(NAMES, (0.5, 1)):
         for pin, output, edge in bench.arcs():
@@ -273,12 +289,16 @@ def figures(xor, buf, bounce):
         for rail in bench.RAILS:
             found[f"xor_{rail}_bounce_pct", corner] = bounce * scale
             found[f"buf_{rail}_bounce_pct", corner] = 1.0
-    return found
+    return bench.result(found, NAMES)
+
+
+def placed(result, figure, corner, value):
+    result["figures"][figure][corner] = value
+    return result
 
 
 def test_datasheet_section_puts_each_figure_in_its_place():
-    values = figures(24.0, 4.0, 8.0)
-    values["buf_b_xb_fall_ps", NAMES[1]] = 33.3
+    values = placed(figures(24.0, 4.0, 8.0), "buf_b_xb_fall_ps", NAMES[1], 33.3)
     text = "\n".join(datasheet.pass_inputs(values, NAMES))
     typical, slow = text.index(f"| Arc at {NAMES[0]} |"), text.index(f"| Arc at {NAMES[1]} |")
     assert f"| Arc at {NAMES[0]} | Ideal (ps) | Added, XOR3 (ps) | Change, XOR3 (%) | Added, buffer (ps) |" in text
@@ -298,6 +318,38 @@ def test_datasheet_section_puts_each_figure_in_its_place():
 ])
 def test_datasheet_verdict_at_the_limits(xor, buf, bounce, verdict):
     assert verdict in "\n".join(datasheet.pass_inputs(figures(xor, buf, bounce), NAMES))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.pop("figures"), "no figures of the right kind"),
+    (lambda result: result["figures"].pop("xor_c_bounce_pct"), "missing or not a number"),
+    (lambda result: result["figures"]["buf_a_x_rise_pct"].update({NAMES[1]: "1.5"}), "missing or not a number"),
+    (lambda result: result["figures"]["ideal_a_x_rise_ps"].pop(NAMES[0]), "missing or not a number"),
+    (lambda result: result["limits"].pop("bounce_pct"), "missing or not a number"),
+    (lambda result: result.update({"corners": NAMES[:1]}), f"no figures at {NAMES[1]}"),
+    (lambda result: result.update({"bench": "ring"}), "not a result of the bench pass_inputs"),
+    (lambda result: result.update({"arcs": [["a", "x"]]}), r"arcs are not \[pin, output, edge\]"),
+])
+def test_broken_bench_result_fails(tmp_path, change, message):
+    result = figures(2.0, 2.0, 1.0)
+    change(result)
+    path = tmp_path / "pass_inputs.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(datasheet.BenchResultError, match=message):
+        datasheet.read_bench(path, NAMES)
+
+
+def test_missing_or_garbled_bench_result_fails(tmp_path):
+    with pytest.raises(datasheet.BenchResultError, match="no result of the bench"):
+        datasheet.read_bench(tmp_path / "none.json", NAMES)
+    (tmp_path / "cut.json").write_text(json.dumps(figures(2.0, 2.0, 1.0))[:-40])
+    with pytest.raises(datasheet.BenchResultError, match="not JSON"):
+        datasheet.read_bench(tmp_path / "cut.json", NAMES)
+
+
+def test_datasheet_does_not_import_the_benches():
+    source = (ROOT / "frill" / "views" / "datasheet.py").read_text()
+    assert not re.search(r"(?m)^\s*(from|import)\s+benches\b", source)
 
 
 def test_ideal_delays_agree_with_the_liberty():

@@ -79,9 +79,9 @@ def test_l_shaped_strap_against_a_hand_count(strap, kit):
     rows = {row.net: row for row in rc.measure("rc_strap", strap, CASES / "rc_strap.spice", TEMPLATE, kit)[0]}
     ohms = 25.384615 * kit.sheet["GatPoly"] + 1 * kit.sheet["Metal1"] + kit.contact["GatPoly"]
     assert rows["A"].ohms == pytest.approx(ohms, rel=1e-6)
-    assert rows["A"].farads == pytest.approx(0.5e-15)
+    assert rows["A"].farads == pytest.approx(0.5e-15, rel=1e-6, abs=0)
     assert rows["A"].picoseconds == pytest.approx(ohms * 0.5e-3, rel=1e-6)
-    assert rows["B"].farads == pytest.approx(0.3e-15)
+    assert rows["B"].farads == pytest.approx(0.3e-15, rel=1e-6, abs=0)
 
 
 def test_slanted_poly_fails():
@@ -108,7 +108,7 @@ def test_diffusion_without_a_contact_is_named(tmp_path, kit):
     gds = layout.write("rc_stack", tmp_path / "rc_stack.gds", TEMPLATE, CASES)
     rows, bare = rc.measure("rc_stack", gds, CASES / "rc_stack.spice", TEMPLATE, kit)
     inner = next(row for row in rows if row.net == "m")
-    assert inner.ohms == 0 and inner.farads == pytest.approx(1e-17)
+    assert inner.ohms == 0 and inner.farads == pytest.approx(1e-17, rel=1e-6, abs=0)
     assert len(bare) == 1
     assert "`rc_stack` at (1.06, 1.25) um" in rc.diffusion({"rc_stack": bare, "frill_inv_1": []})
     assert "Every source and drain piece" in rc.diffusion({"frill_inv_1": []})

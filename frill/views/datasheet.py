@@ -1,10 +1,11 @@
 """doc/datasheet.md from the committed Liberty files and LEF, with a picture of each layout."""
 
+import json
+import math
 import os
 import sys
 from pathlib import Path
 
-from benches import pass_inputs as bench
 from frill import liberty, rules, spice
 from frill.char import LOADS, SLEWS, CharError, describe
 from frill.views import lef
@@ -12,8 +13,49 @@ from frill.views import lef
 ROOT = rules.ROOT
 SOURCE = "python -m frill.views.datasheet"
 XOR3 = "frill_xor3_dcvspgb_1"
-BENCH_VALUES = ROOT / "build" / "bench" / "pass_inputs.csv"
-BENCH_RUN = f"signoff sim signoff/frill.toml {bench.BENCH}"
+BENCH_RESULT = ROOT / "build" / "bench" / "pass_inputs.json"
+
+
+class BenchResultError(Exception):
+    pass
+
+
+def read_bench(path, corners):
+    """The written result of the bench pass_inputs (python -m benches.pass_inputs --result), with every figure
+    that the section prints present and finite at every corner."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except OSError:
+        raise BenchResultError(f"{path}: no result of the bench pass_inputs; run make doc") from None
+    except ValueError as error:
+        raise BenchResultError(f"{path}: not JSON ({error})") from None
+    kinds = {"bench": str, "run": str, "cell": str, "slew_ps": (int, float), "load_ff": (int, float),
+             "limits": dict, "drivers": list, "rails": list, "corners": list, "arcs": list, "figures": dict}
+    if not isinstance(found, dict) or found.get("bench") != "pass_inputs":
+        raise BenchResultError(f"{path}: not a result of the bench pass_inputs")
+    for key, kind in kinds.items():
+        if not isinstance(found.get(key), kind):
+            raise BenchResultError(f"{path}: no {key} of the right kind")
+    if found["cell"] != XOR3 or sorted(found["drivers"]) != ["buf", "xor"]:
+        raise BenchResultError(f"{path}: a result for {found['cell']} with drivers {found['drivers']}, not {XOR3}")
+    missing = [corner for corner in corners if corner not in found["corners"]]
+    if missing:
+        raise BenchResultError(f"{path}: no figures at {missing[0]}")
+    if not all(isinstance(arc, list) and len(arc) == 3 and all(isinstance(word, str) for word in arc)
+               for arc in found["arcs"]) or not found["arcs"]:
+        raise BenchResultError(f"{path}: arcs are not [pin, output, edge]")
+    names = [f"ideal_{pin}_{output}_{edge}_ps" for pin, output, edge in found["arcs"]]
+    for driver in found["drivers"]:
+        names += [f"{driver}_{pin}_{output}_{edge}_{unit}" for pin, output, edge in found["arcs"]
+                  for unit in ("ps", "pct")]
+        names += [f"{driver}_{rail}_bounce_pct" for rail in found["rails"]]
+    numbers = [found["limits"].get("change_pct"), found["limits"].get("bounce_pct")]
+    numbers += [found["figures"].get(name, {}).get(corner) for name in names for corner in corners]
+    if not all(isinstance(number, (int, float)) and not isinstance(number, bool) and math.isfinite(number)
+               for number in numbers):
+        raise BenchResultError(f"{path}: a limit or figure is missing or not a number")
+    return found
 
 
 def figures(library, cell):
@@ -44,10 +86,14 @@ def skew(library):
     return rising, falling
 
 
-def pass_inputs(values, corners):
-    """The section on C and CB of the XOR3, from {(figure, corner): value} of the bench pass_inputs."""
+def pass_inputs(result, corners):
+    """The section on C and CB of the XOR3, from the written result of the bench pass_inputs."""
     drivers = {"xor": f"another `{XOR3}`", "buf": "`frill_buf_1` on C and `frill_inv_1` on CB"}
-    arcs = list(bench.arcs())
+    arcs = [tuple(arc) for arc in result["arcs"]]
+    rails = result["rails"]
+    change_limit, bounce_limit = result["limits"]["change_pct"], result["limits"]["bounce_pct"]
+    values = {(figure, corner): value for figure, by_corner in result["figures"].items()
+              for corner, value in by_corner.items()}
 
     def spread(driver, unit):
         numbers = [values[f"{driver}_{pin}_{output}_{edge}_{unit}", corner]
@@ -55,19 +101,19 @@ def pass_inputs(values, corners):
         return min(numbers), max(numbers)
 
     def bounce(driver):
-        return max(values[f"{driver}_{rail}_bounce_pct", corner] for rail in bench.RAILS for corner in corners)
+        return max(values[f"{driver}_{rail}_bounce_pct", corner] for rail in rails for corner in corners)
 
     meets = [driver for driver in drivers
-             if spread(driver, "pct")[1] <= bench.CHANGE_LIMIT and bounce(driver) <= bench.BOUNCE_LIMIT]
+             if spread(driver, "pct")[1] <= change_limit and bounce(driver) <= bounce_limit]
     verdict = ("Both drivers below meet this." if len(meets) == len(drivers) else
                f"Only the drive by {drivers[meets[0]]} meets this." if meets else "No cell of the library meets this.")
     lines = ["", "## Pass inputs", "",
              f"C and CB of `{XOR3}` feed its pass tree, so they carry the current that moves the internal nodes, and "
              "the cell that drives them sets how fast A and B get through. The Liberty and static timing take C and "
              "CB from ideal sources. A real driver adds delay to every A and B arc that neither of them holds, "
-             f"because the net that drives C does not switch. An arc may move by at most {bench.CHANGE_LIMIT}% of its "
+             f"because the net that drives C does not switch. An arc may move by at most {change_limit}% of its "
              "ideal delay, the tolerance to which signoff holds the Liberty arcs to ngspice, and a static C or CB "
-             f"must stay within {bench.BOUNCE_LIMIT}% of its rail, which signoff's logic check calls settled.", "",
+             f"must stay within {bounce_limit}% of its rail, which signoff's logic check calls settled.", "",
              verdict]
     for driver, words in drivers.items():
         low, high = spread(driver, "pct")
@@ -77,9 +123,9 @@ def pass_inputs(values, corners):
         lines[-1] += (" When a block is timed, the added delay below must be budgeted on the A and B arcs of every "
                       "XOR3 whose C and CB come from a cell.")
     lines += ["",
-              f"The figures come from `{BENCH_RUN}`, which `make doc` runs on the extracted netlists at both corners "
-              "(`benches/pass_inputs.sp`). Three copies of the cell see the same A, AB, B and BB ramps at the middle "
-              f"table point ({bench.SLEW * 1e3:g} ps, {bench.LOAD * 1e3:g} fF on X and XB), each with C low and with C "
+              f"The figures come from `{result['run']}`, which `make doc` runs on the extracted netlists at both corners "
+              f"(`{result['deck']}`). Three copies of the cell see the same A, AB, B and BB ramps at the middle "
+              f"table point ({result['slew_ps']:g} ps, {result['load_ff']:g} fF on X and XB), each with C low and with C "
               "high. The first takes C and CB from ideal sources, the second from the X and XB of another "
               f"`{XOR3}` (as at the root of `parity9`) and the third from `frill_buf_1` and `frill_inv_1`. In each "
               "side state the added delay is the driven copy's delay less the ideal copy's. The tables give the "
@@ -95,11 +141,11 @@ def pass_inputs(values, corners):
             cells_text += [f"{values[f'{driver}_{key}_{unit}', corner]:.1f}" for driver in drivers for unit in ("ps", "pct")]
             lines.append(f"| {pin.upper()} to {output.upper()} {edge} | " + " | ".join(cells_text) + " |")
     lines += ["", "| Driver of C and CB | " + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
-                                                      for rail in bench.RAILS) + " |",
-              "| --- |" + " --- |" * (len(corners) * len(bench.RAILS))]
+                                                      for rail in rails) + " |",
+              "| --- |" + " --- |" * (len(corners) * len(rails))]
     for driver, words in drivers.items():
         lines.append(f"| {words[0].upper() + words[1:]} | " + " | ".join(
-            f"{values[f'{driver}_{rail}_bounce_pct', corner]:.1f}" for corner in corners for rail in bench.RAILS) + " |")
+            f"{values[f'{driver}_{rail}_bounce_pct', corner]:.1f}" for corner in corners for rail in rails) + " |")
     return lines
 
 
@@ -116,12 +162,12 @@ def picture(name, gds, out):
     view.save_image(str(out), 480, 480)
 
 
-def datasheet(names, libraries, lef_folder, bench_values=None):
+def datasheet(names, libraries, lef_folder, bench_result=None):
     template = rules.load()
     cells = [describe(name, template, lef_folder) for name in names]
     corners = list(libraries)
     lines = [f"<!-- Generated by `{SOURCE}` from {', '.join(f'lib/frill_{corner}.lib' for corner in corners)} "
-             "and lef/frill.lef" + f", with the figures of `{BENCH_RUN}`" * (bench_values is not None)
+             "and lef/frill.lef" + (f", with the figures of `{bench_result['run']}`" if bench_result is not None else "")
              + "; do not edit. -->",
              "# Frill datasheet", "",
              "Every figure below is read from the committed Liberty files, which `python -m frill.char` wrote from "
@@ -173,8 +219,8 @@ def datasheet(names, libraries, lef_folder, bench_values=None):
             lines.append(f"| {key[0]} to {key[1]} | " + " | ".join(cells_text) + " |")
         lines += ["", "Leakage, the mean of every legal input state: " + ", ".join(
             f"{found[corner][1]:.1f} pW at {corner}" for corner in corners) + "."]
-    if bench_values is not None:
-        lines += pass_inputs(bench_values, corners)
+    if bench_result is not None:
+        lines += pass_inputs(bench_result, corners)
     return "\n".join(lines) + "\n"
 
 
@@ -185,8 +231,8 @@ def main(argv):
     out = Path(argv[0])
     _, corners = spice.corners()
     libraries = {corner.name: liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib") for corner in corners}
-    values = bench.read_values(BENCH_VALUES, list(libraries)) if XOR3 in argv[1:] else None
-    text = datasheet(argv[1:], libraries, ROOT / "lef", values)
+    result = read_bench(BENCH_RESULT, list(libraries)) if XOR3 in argv[1:] else None
+    text = datasheet(argv[1:], libraries, ROOT / "lef", result)
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.md").write_text(text)
     for name in argv[1:]:
@@ -197,7 +243,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, bench.BenchError,
+    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, BenchResultError,
             lef.AbstractError, OSError) as error:
         print(f"frill.views.datasheet: {error}", file=sys.stderr)
         sys.exit(1)
