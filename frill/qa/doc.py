@@ -35,26 +35,38 @@ def page(library, folder):
 
 
 def ngspice_table(path):
-    """The restoration verdicts against ngspice, a row per candidate net."""
+    """The restoration verdicts against ngspice, a row per candidate net, the nets not judged after them."""
     try:
         data = json.loads(path.read_text())
-        nets = data["nets"]
-        limits = data["limits"]
-    except (OSError, ValueError, KeyError) as error:
+        return restoration_rows(data, data["nets"], data["not_judged"], data["limits"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"frill.qa.doc: {path}: not a report of python -m frill.qa.restoration_spice ({error})")
-    nano = lambda pair: "none" if not pair else f"{pair['free'] * 1e9:.3g} / {pair['clamped'] * 1e9:.3g}"
+
+
+def restoration_rows(data, nets, skipped, limits):
+    nano = lambda pair: f"{pair['free'] * 1e9:.3g} / {pair['clamped'] * 1e9:.3g}"
+    settle = f"{limits['settle_ns']:g} ns"
     lines = ["## Restoration verdicts in ngspice", "",
-             f"`python -m frill.qa.restoration_spice` at {data['corner']}: each candidate net in its worst legal vector, "
-             "the DC current at the device that the net gates and the whole supply current "
-             f"{limits['settle_ns']:g} ns after the edge, each free and with the net clamped to its rail (nA). "
-             f"A net is flagged from {limits['flagged']:g} times, clean up to {limits['clean']:g} times, and "
-             "undecided between.", "",
-             "| Cell | Net | Level | Deck | Vector | DC (nA) | Supply (nA) | Ratio | ngspice | Agrees |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             f"`python -m frill.qa.restoration_spice` at {data['corner']}. Each candidate net is shown in its worst "
+             "legal vector with the current through the devices that it gates, in the operating point (DC) and "
+             f"{settle} after the input edge, free and with the net clamped to its rail (nA). The verdict takes the "
+             f"greater ratio over every vector: flagged from {limits['flagged']:g} times, clean up to "
+             f"{limits['clean']:g} times, undecided between. The whole supply current at {settle} is recorded in "
+             "the same vector and not judged, and its greatest ratio over the vectors is given beside it.", "",
+             f"| Cell | Net | Level | Vector | DC (nA) | {settle} (nA) | Ratio | ngspice | Deck | Agrees | "
+             f"Supply at {settle} (nA) | Greatest supply ratio |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for net in nets:
-        lines.append(f"| `{net['cell']}` | {net['net']} | {net['level']} | {net['deck']} | {net['vector']} | "
-                     f"{nano(net['dc'])} | {nano(net['supply'])} | {net['ratio']:.3g} | {net['verdict']} | "
-                     f"{'yes' if net['agrees'] else 'no'} |")
+        lines.append(f"| `{net['cell']}` | {net['net']} | {net['level']} | {net['vector']} | {nano(net['dc'])} | "
+                     f"{nano(net['settled'])} | {net['ratio']:.3g} | {net['verdict']} | {net['deck']} | "
+                     f"{'yes' if net['agrees'] else 'no'} | {nano(net['supply'])} | "
+                     f"{net['supply_greatest']['ratio']:.3g} ({net['supply_greatest']['vector']}) |")
+    if skipped:
+        lines += ["", "These candidates are not judged, so they count neither as agreeing with the deck nor as "
+                  "clean.", "",
+                  "| Cell | Net | Level | Deck | Reason |", "| --- | --- | --- | --- | --- |"]
+        lines += [f"| `{net['cell']}` | {net['net']} | {net['level']} | {net['deck']} | {net['reason']} |"
+                  for net in skipped]
     return lines + [""]
 
 

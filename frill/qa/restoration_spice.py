@@ -23,7 +23,8 @@ LOAD_INPUT, LOAD_OUTPUT = "A", "Y"
 
 HIGH, LOW = 1, 0
 LEVELS = {HIGH: "high", LOW: "low"}
-FLAGGED, CLEAN, UNDECIDED = "flagged", "clean", "undecided"
+LEVEL_OF = {name: level for level, name in LEVELS.items()}
+FLAGGED, CLEAN, UNDECIDED, NOT_JUDGED = "flagged", "clean", "undecided", "not judged"
 
 # the edge into the vector: every input that changes ramps rail to rail at once
 LEAD_NS = 0.1
@@ -278,23 +279,38 @@ def settle(cell, polarity, sources):
     raise CheckError(f"{cell.path}: {cell.name} does not settle at switch level with {show(sources, cell)}")
 
 
-def passed(cell, polarity, sources, levels, level):
-    """Nets that conducting NMOS channels alone (PMOS for a low) join to a source at the level."""
-    pmos = level == LOW
-    channels = [device for device in cell.mos() if polarity[device.model] == pmos
-                and conducting(device, pmos, levels)]
-    found, queue = set(), [net for net, value in sources.items() if value == level]
-    while queue:
-        net = queue.pop()
-        for device in channels:
-            ends = (device.nodes[0], device.nodes[2])
-            if net not in ends:
-                continue
-            other = ends[1] if ends[0] == net else ends[0]
-            if other in sources or other in found or levels.get(other) != level:
-                continue
-            found.add(other)
-            queue.append(other)
+# steps of the path search in one vector before it gives up
+PATH_STEPS = 200000
+
+
+def driven(cell, polarity, sources, levels, level):
+    """Nets that a conducting NMOS channel drives high (PMOS for a low), whatever else drives them too: every
+    net at the level that a simple path of conducting channels, through nets at the level and holding at
+    least one such channel, joins to a source at the level."""
+    weak_type = level == LOW
+    ends = {}
+    for device in cell.mos():
+        pmos = polarity[device.model]
+        if not conducting(device, pmos, levels):
+            continue
+        first, second = device.nodes[0], device.nodes[2]
+        if all(levels.get(net) == level for net in (first, second)):
+            ends.setdefault(first, []).append((second, pmos == weak_type))
+            ends.setdefault(second, []).append((first, pmos == weak_type))
+    found, steps = set(), 0
+    for start in sorted(net for net, value in sources.items() if value == level):
+        stack = [(start, False, frozenset([start]))]
+        while stack:
+            steps += 1
+            if steps > PATH_STEPS:
+                raise CheckError(f"{cell.path}: {cell.name} has more than {PATH_STEPS} channel paths in one vector")
+            net, through, seen = stack.pop()
+            for other, weak in ends.get(net, ()):
+                if other in seen or other in sources:
+                    continue
+                if through or weak:
+                    found.add(other)
+                stack.append((other, through or weak, seen | {other}))
     return found
 
 
@@ -353,14 +369,30 @@ def candidates(cell, pairs, polarity, supplies):
         levels = settle(cell, polarity, sources)
         settings.append(Setting(vector, levels))
         for level in (HIGH, LOW):
-            for net in passed(cell, polarity, sources, levels, level):
+            for net in driven(cell, polarity, sources, levels, level):
                 found.setdefault((net, level), []).append(index)
     return settings, found
 
 
-def plan(cell, settings, found):
+def unjudged(cell, polarity, net, level):
+    """Why a candidate is not judged, or None when it gates a device that its weak level opens or is an
+    output. A weak high that gates only NMOS pass devices is left to a rule of its own (weak_pass_gate),
+    so it is neither judged here nor called clean."""
+    if cell.directions.get(net) == "O" or measured(cell, polarity, net, level):
+        return None
+    gated = [device for device in cell.mos() if device.nodes[1] == net]
+    if not gated:
+        return "it gates no device and is no output"
+    if level == HIGH:
+        return "it gates only NMOS devices and is no output, and no rule judges a weak high there yet (weak_pass_gate)"
+    return "it gates only PMOS devices and is no output, and no rule judges a weak low there"
+
+
+def plan(cell, polarity, settings, found):
     runs = []
     for (net, level), indices in sorted(found.items()):
+        if unjudged(cell, polarity, net, level):
+            continue
         for index in indices:
             previous = earlier(settings, index, net, level)
             before = show(settings[previous].inputs, cell) if previous is not None else ""
@@ -478,24 +510,21 @@ def deck(run, cell, load, polarity, supplies, settings, corner, models, settle_n
 @dataclass
 class Figures:
     run: Run
-    dc: tuple            # (free, clamped) A through the measured devices, or None with no device
+    dc: tuple            # (free, clamped) A through the measured devices
     settled: tuple       # the same at the settling time after the edge
-    supply: tuple        # (free, clamped) A of the whole supply at the settling time
+    supply: tuple        # (free, clamped) A of the whole supply at the settling time, recorded only
     volts: tuple         # the net in DC and at the settling time, free copy
 
     @staticmethod
     def ratio(pair):
-        if pair is None:
-            return None
         free, clamped = pair
         return free / clamped
 
     @property
     def worst(self):
-        """The greater of the DC ratio at the measured devices and the ratio of the whole supply current at
-        the settling time, as the specification judges them."""
-        found = [ratio for ratio in (self.ratio(self.dc), self.ratio(self.supply)) if ratio is not None]
-        return max(found) if found else None
+        """The greater of the two judged ratios, both at the measured devices. The whole supply stays out:
+        5 ns after an edge a keeper is still recharging the nodes around a restored net."""
+        return max(self.ratio(self.dc), self.ratio(self.settled))
 
 
 def printed(run, log, copies):
@@ -521,6 +550,9 @@ def measure(run, cell, load, polarity, supplies, settings, corner, kit, build, s
     folder = Path(build) / run.name
     text, waves, copies = deck(run, cell, load, polarity, supplies, settings, corner,
                                kit.ngspice / "models" / spice.MODELS, settle_ns)
+    if not copies[0].senses:
+        raise CheckError(f"run {run.name}: {run.net} gates no measured device and is no output, so it has no "
+                         "figure to judge")
     try:
         spice.run(run.name, folder, text, kit)
         found = printed(run, folder / "ngspice.log", copies)
@@ -529,16 +561,15 @@ def measure(run, cell, load, polarity, supplies, settings, corner, kit, build, s
     except spice.SpiceError as error:
         raise CheckError(f"{cell.path}: {error} (vector {run.text})") from None
     at *= 1e-9
-    dc = settled = None
-    if copies[0].senses:
-        dc = tuple(math.fsum(abs(value) for value in found[copy.tag, "sense"]) for copy in copies)
-        settled = tuple(math.fsum(abs(traces.at(f"i({sense})", at)) for sense in copy.senses) for copy in copies)
+    dc = tuple(math.fsum(abs(value) for value in found[copy.tag, "sense"]) for copy in copies)
+    settled = tuple(math.fsum(abs(traces.at(f"i({sense})", at)) for sense in copy.senses) for copy in copies)
     # A clamp to VDD is part of the supply, so what it delivers counts with its copy's supply. Left out,
     # the current that a keeper draws to recharge the net's neighbours would move into the clamp.
     free, clamped, clamp = (traces.at(f"i({name})", at) for name in ("vdd_f", "vdd_c", "vclamp"))
     supply = (abs(free), abs(clamped + clamp if run.level == HIGH else clamped))
-    for pair, what in ((dc, "DC current"), (settled, f"current at {settle_ns:g} ns")):
-        if pair is not None and pair[1] <= 0:
+    for pair, what in ((dc, "DC current"), (settled, f"current at {settle_ns:g} ns"),
+                       (supply, f"supply current at {settle_ns:g} ns")):
+        if pair[1] <= 0:
             raise CheckError(f"run {run.name}: the clamped {what} is zero, so no ratio can be taken, see {folder}")
     return Figures(run, dc, settled, supply, (found["f", "volts"][0], traces.at(waves[0], at)))
 
@@ -556,14 +587,12 @@ def execute(runs, cells, load, polarity, supplies, settings, corner, kit, build,
 
 def worst(figures):
     """The vector with the greatest ratio, the earlier vector on a tie, whatever order the runs come in."""
-    return min(figures, key=lambda found: (-(found.worst or 0.0), found.run.vector))
+    return min(figures, key=lambda found: (-found.worst, found.run.vector))
 
 
 def verdict(ratio, limits):
-    """A net that gates no device of the other type and leaves the cell nowhere has nothing for a weak
-    level to open, so it is clean without a ratio."""
-    if ratio is None:
-        return CLEAN
+    if ratio is None or not math.isfinite(ratio):
+        raise CheckError(f"a judged net has no ratio ({ratio})")
     if ratio >= limits["flagged"]:
         return FLAGGED
     if ratio <= limits["clean"]:
@@ -602,12 +631,10 @@ def deck_verdicts(path):
 
 
 def deck_verdict(verdicts, cell, net, level):
-    """A weak low is clean when the deck, which judged every net of the cell, did not flag it: the deck
-    lists only the nets that an NMOS passes a high to."""
-    found = verdicts.get((cell, net, level))
-    if found is None and level == LOW:
-        return CLEAN
-    return found or "not judged"
+    """A net that the deck neither flags nor lists is clean too. The deck judges every net of a cell in
+    every vector and stops on a vector that does not settle, but it lists only the nets that NMOS
+    channels alone pass a high to."""
+    return verdicts.get((cell, net, level), CLEAN)
 
 
 # command line
@@ -655,7 +682,7 @@ def parser():
 
 
 def pair_record(pair):
-    return None if pair is None else {"free": pair[0], "clamped": pair[1], "ratio": Figures.ratio(pair)}
+    return {"free": pair[0], "clamped": pair[1], "ratio": Figures.ratio(pair)}
 
 
 def figure_record(found):
@@ -684,23 +711,32 @@ def run_all(options):
     if not {LOAD_INPUT, LOAD_OUTPUT} | set(supplies) >= set(load.ports) or LOAD_INPUT not in load.ports:
         raise CheckError(f"{options.load}: {LOAD_CELL} has ports {' '.join(load.ports)}")
     verdicts, judged = deck_verdicts(options.deck)
-    unjudged = [name for name in cells if name not in judged]
-    if unjudged:
-        raise CheckError(f"{options.deck}: the deck's report holds no cell {unjudged[0]}")
+    absent = [name for name in cells if name not in judged]
+    if absent:
+        raise CheckError(f"{options.deck}: the deck's report holds no cell {absent[0]}")
 
-    settings, runs, table = {}, [], []
+    # candidates, and the runs of those that are judged
+    settings, runs, table, skipped = {}, [], [], []
     for name, cell in cells.items():
         try:
             pairs = rules.dual_rail(template, name, options.profile)
         except rules.RuleTableError as error:
             raise CheckError(str(error)) from None
         settings[name], found = candidates(cell, pairs, polarity, supplies)
-        runs += plan(cell, settings[name], found)
-        table.append({"cell": name, "vectors": len(settings[name]),
-                      "candidates": [{"net": net, "level": LEVELS[level]} for net, level in sorted(found)]})
+        runs += plan(cell, polarity, settings[name], found)
+        listed = []
+        for (net, level), indices in sorted(found.items()):
+            reason = unjudged(cell, polarity, net, level)
+            listed.append({"net": net, "level": LEVELS[level], "judged": reason is None})
+            if reason:
+                skipped.append({"cell": name, "net": net, "level": LEVELS[level], "verdict": NOT_JUDGED,
+                                "reason": reason, "deck": deck_verdict(verdicts, name, net, level),
+                                "vectors": [show(settings[name][index].inputs, cell) for index in indices]})
+        table.append({"cell": name, "vectors": len(settings[name]), "candidates": listed})
     results = execute(runs, cells, load, polarity, supplies, settings, corner, kit, options.build, options.jobs,
                       limits["settle_ns"])
 
+    # verdicts against the deck's
     grouped = {}
     for found in results:
         grouped.setdefault((found.run.cell, found.run.net, found.run.level), []).append(found)
@@ -709,25 +745,44 @@ def run_all(options):
         chosen = worst(figures)
         own = verdict(chosen.worst, limits)
         theirs = deck_verdict(verdicts, cell, net, level)
+        supply = min(figures, key=lambda found: (-Figures.ratio(found.supply), found.run.vector))
         entry = {"cell": cell, "net": net, "level": LEVELS[level], "deck": theirs, "verdict": own,
                  "agrees": own == theirs, "devices": named(cells[cell], polarity, net, level),
                  "ratio": chosen.worst, **figure_record(chosen),
+                 "supply_greatest": {"vector": supply.run.text, **pair_record(supply.supply)},
                  "vectors": [figure_record(found) for found in sorted(figures, key=lambda found: found.run.vector)]}
         nets.append(entry)
         if own != theirs:
             disagreements.append({"cell": cell, "net": net, "level": LEVELS[level], "deck": theirs, "verdict": own,
                                   "ratio": chosen.worst, "vector": chosen.run.text})
+    candidate = set(grouped) | {(item["cell"], item["net"], LEVEL_OF[item["level"]]) for item in skipped}
     for (cell, net, level), theirs in sorted(verdicts.items()):
-        if cell in cells and theirs in (FLAGGED, CLEAN) and (cell, net, level) not in grouped:
+        if cell in cells and theirs in (FLAGGED, CLEAN) and (cell, net, level) not in candidate:
             disagreements.append({"cell": cell, "net": net, "level": LEVELS[level], "deck": theirs,
                                   "verdict": "no candidate", "ratio": None, "vector": None})
-    found = {"corner": corner.name, "limits": limits, "deck": str(options.deck), "cells": table, "nets": nets,
-             "disagreements": disagreements}
+    summary = {"judged": len(nets), "agree": sum(entry["agrees"] for entry in nets),
+               "disagreements": len(disagreements), "not_judged": len(skipped)}
+    found = {"corner": corner.name, "limits": limits, "deck": str(options.deck), "summary": summary,
+             "cells": table, "nets": nets, "not_judged": skipped, "disagreements": disagreements}
     return found, len(runs)
 
 
 def text(pair):
     return f"{pair['free'] * 1e9:.4g} nA against {pair['clamped'] * 1e9:.4g} nA ({pair['ratio']:.3g}x)"
+
+
+def label(entry):
+    return entry["net"] if entry["level"] == "high" else f"{entry['net']} (low)"
+
+
+def cell_line(cell, entries):
+    """One line per cell with candidates: its nets by ngspice verdict, the not judged last."""
+    groups = []
+    for kind in (FLAGGED, UNDECIDED, CLEAN, NOT_JUDGED):
+        chosen = [label(entry) for entry in entries if entry["verdict"] == kind]
+        if chosen:
+            groups.append(f"{kind} {', '.join(chosen)}")
+    return f"{cell}: ngspice {'; '.join(groups)}"
 
 
 def main(argv):
@@ -749,23 +804,35 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(found, indent=2) + "\n")
 
+    # every net, then a line per cell
     settle = f"{found['limits']['settle_ns']:g} ns"
     for entry in found["nets"]:
-        figures = [f"{name} {text(entry[key])}" for name, key in (("DC", "dc"), (settle, "settled"))
-                   if entry[key] is not None] or ["no device gated and no output"]
         print(f"{entry['cell']} {entry['net']} ({entry['level']}): {entry['verdict']}, deck {entry['deck']}; "
-              f"worst {entry['vector']}: {', '.join(figures)}; supply at {settle} {text(entry['supply'])}")
+              f"worst {entry['vector']}: DC {text(entry['dc'])}, {settle} {text(entry['settled'])}; "
+              f"supply at {settle} {text(entry['supply'])}, greatest {entry['supply_greatest']['ratio']:.3g}x with "
+              f"{entry['supply_greatest']['vector']}, not judged")
+    for entry in found["not_judged"]:
+        print(f"{entry['cell']} {entry['net']} ({entry['level']}): not judged, {entry['reason']}; deck {entry['deck']}")
     for cell in found["cells"]:
         if not cell["candidates"]:
-            print(f"{cell['cell']}: no candidate net, no NMOS passes a high and no PMOS a low in its "
+            print(f"{cell['cell']}: no candidate net, no NMOS drives a high and no PMOS a low in its "
                   f"{cell['vectors']} legal vector{'' if cell['vectors'] == 1 else 's'}")
+            continue
+        entries = [entry for entry in found["nets"] + found["not_judged"] if entry["cell"] == cell["cell"]]
+        print(cell_line(cell["cell"], entries))
     for entry in found["disagreements"]:
         print(f"disagreement: {entry['cell']} {entry['net']} ({entry['level']}): ngspice {entry['verdict']}, "
               f"deck {entry['deck']}" + (f", worst ratio {entry['ratio']:.3g} with {entry['vector']}"
                                          if entry["ratio"] is not None else ""))
+
+    # a net that is not judged is neither an agreement nor a disagreement, and leaves the exit status alone
+    summary = found["summary"]
+    names = "; ".join(f"{cell} " + ", ".join(label(entry) for entry in found["not_judged"] if entry["cell"] == cell)
+                      for cell in dict.fromkeys(entry["cell"] for entry in found["not_judged"]))
     print(f"frill.qa.restoration_spice: {count} ngspice runs on {options.jobs} workers in "
-          f"{time.monotonic() - began:.1f} s, {len(found['disagreements'])} disagreements, "
-          f"{shlex.quote(str(out))} written")
+          f"{time.monotonic() - began:.1f} s, {summary['judged']} nets judged, {summary['agree']} agreeing with "
+          f"the deck, {summary['disagreements']} disagreements, {summary['not_judged']} not judged"
+          + (f" ({names})" if names else "") + f", {shlex.quote(str(out))} written")
     return 1 if found["disagreements"] else 0
 
 

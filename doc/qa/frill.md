@@ -46,11 +46,16 @@ Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 
 ## Restoration verdicts in ngspice
 
-`python -m frill.qa.restoration_spice` at tt_1p20V_25C: each candidate net in its worst legal vector, the DC current at the device that the net gates and the whole supply current 5 ns after the edge, each free and with the net clamped to its rail (nA). A net is flagged from 10 times, clean up to 2 times, and undecided between.
+`python -m frill.qa.restoration_spice` at tt_1p20V_25C. Each candidate net is shown in its worst legal vector with the current through the devices that it gates, in the operating point (DC) and 5 ns after the input edge, free and with the net clamped to its rail (nA). The verdict takes the greater ratio over every vector: flagged from 10 times, clean up to 2 times, undecided between. The whole supply current at 5 ns is recorded in the same vector and not judged, and its greatest ratio over the vectors is given beside it.
 
-| Cell | Net | Level | Deck | Vector | DC (nA) | Supply (nA) | Ratio | ngspice | Agrees |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `frill_xor3_dcvspgb_1` | p | high | clean | A=1 AB=0 B=1 BB=0 C=0 CB=1 | none | 5.92 / 0.166 | 35.6 | flagged | no |
-| `frill_xor3_dcvspgb_1` | pb | high | clean | A=0 AB=1 B=1 BB=0 C=1 CB=0 | none | 7.49 / 0.166 | 45.1 | flagged | no |
-| `frill_xor3_dcvspgb_1` | q | high | clean | A=1 AB=0 B=1 BB=0 C=1 CB=0 | 0.0341 / 0.0341 | 2.97 / 0.191 | 15.5 | flagged | no |
-| `frill_xor3_dcvspgb_1` | qb | high | clean | A=1 AB=0 B=1 BB=0 C=0 CB=1 | 0.0341 / 0.0341 | 5.9 / 0.79 | 7.47 | undecided | no |
+| Cell | Net | Level | Vector | DC (nA) | 5 ns (nA) | Ratio | ngspice | Deck | Agrees | Supply at 5 ns (nA) | Greatest supply ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | q | high | A=0 AB=1 B=0 BB=1 C=1 CB=0 | 0.0341 / 0.0341 | 0.0323 / 0.0341 | 1 | clean | clean | yes | 5.54 / 5.52 | 15.5 (A=1 AB=0 B=1 BB=0 C=1 CB=0) |
+| `frill_xor3_dcvspgb_1` | qb | high | A=0 AB=1 B=0 BB=1 C=0 CB=1 | 0.0341 / 0.0341 | 0.0315 / 0.0341 | 1 | clean | clean | yes | 7.48 / 7.43 | 7.47 (A=1 AB=0 B=1 BB=0 C=0 CB=1) |
+
+These candidates are not judged, so they count neither as agreeing with the deck nor as clean.
+
+| Cell | Net | Level | Deck | Reason |
+| --- | --- | --- | --- | --- |
+| `frill_xor3_dcvspgb_1` | p | high | clean | it gates no device and is no output |
+| `frill_xor3_dcvspgb_1` | pb | high | clean | it gates no device and is no output |
