@@ -69,7 +69,9 @@ It writes `restoration.json` and `restoration.md`. Each netlist becomes a networ
 
     python -m frill.qa.restoration_spice --profile NAME [--rules FILE] --netlist FILE... --deck DECK_JSON --out FILE [--jobs N]
 
-Its own switch-level pass picks the candidates, every net that conducting NMOS channels alone join to a high supply or input in some legal vector, and every net that PMOS channels alone join to a low one. Each candidate is simulated in every legal vector that puts it at that level, one ngspice run per vector in its own folder under `build/qa/restoration_spice/`. A run holds two copies of the cell, every output of each loaded with the extracted `frill_inv_1`, and the second copy has the candidate held at its rail by an ideal source. The DC figure is the current through the PMOS devices that the net gates (NMOS for a low), with the load inverter's where the net is an output, in the operating point. The settling figure is the whole supply current `settle_ns` (5 ns) after the input edge from the nearest vector in which the net sits at the other level. Each is divided by the same figure of the copy with the net clamped, and the greater ratio over all vectors gives the verdict. A net is flagged at `flagged` (10) times or more and clean at `clean` (2) times or less, and a ratio in between is undecided. The current at the gated devices 5 ns after the edge is recorded too and not judged. On our XOR3 the specification's figures disagree with the deck on all four candidates (`doc/qa/frill.md`, listed in `signoff/pending`): in the two-level tree the keeper still recharges the weak internal nodes 5 ns after an edge, 3.0 to 7.5 nA against 0.17 to 0.79 nA with the net clamped, so p, pb and q read as flagged and qb as undecided, while the PMOS that q and qb gate carry 0.92 to 1.00 times their clamped current. The run compares every verdict with the deck's report (flagged for a `weak_high` or `weak_low` finding, clean where the deck lists the net in `nets` or, for a low, raises no finding), prints and keeps every disagreement and exits 1 on one, and exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge.
+Its own switch-level pass picks the candidates. A net is a candidate for a high when, in some legal vector, a path of conducting channels that holds at least one NMOS joins it to a high supply or input, whatever else drives it too, so q and qb of the XOR3 are candidates although the keeper also drives them. The same holds for a low through a PMOS. A candidate that gates a PMOS (an NMOS for a low) or is an output pin is simulated in every legal vector that puts it at that level, one ngspice run per vector in its own folder under `build/qa/restoration_spice/`. A run holds two copies of the cell, every output of each loaded with the extracted `frill_inv_1`, and the second copy has the candidate held at its rail by an ideal source. Both judged figures are the current through the PMOS devices that the net gates (NMOS for a low), with the load inverter's where the net is an output, once in the operating point and once `settle_ns` (5 ns) after the input edge from the nearest vector in which the net sits at the other level. Each is divided by the same figure of the clamped copy, and the greater ratio over both figures and all vectors gives the verdict. A net is flagged at `flagged` (10) times or more and clean at `clean` (2) times or less, and a ratio in between is undecided, which fails. The whole supply current at 5 ns is recorded with its greatest ratio and is not judged, because the keeper of a restored tree is still recharging its internal nodes then. In `make qa` on 2026-12-23 it read 15.5 times the clamped cell for q of our XOR3 (A=1 B=1 C=1) and 7.47 times for qb, while the PMOS that q and qb gate carried 1.00 times their clamped current in DC and 0.92 to 0.97 times at 5 ns, so both are clean, as the deck says (`doc/qa/frill.md`).
+
+A candidate that gates no device and is no output (p and pb of the XOR3), or that gates only devices of its own type (the gate of an NMOS pass device, left to the planned `weak_pass_gate` rule), is not simulated and is reported as not judged with its reason. It counts neither as clean nor as an agreement with the deck. Each cell gets one line of its nets by verdict (`frill_xor3_dcvspgb_1: ngspice clean q, qb; not judged p, pb`), and the last line counts the nets judged, agreeing and disagreeing and names those not judged. Every judged verdict is compared with the deck's report, which gives flagged for a `weak_high` or `weak_low` finding and clean for any other net, because the deck judges every net of the cell. The run prints and keeps every disagreement and exits 1 on one, an undecided net included. A not-judged net leaves the exit status as it is, so 0 says that every judged net agrees and says nothing of the others. It exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, run on 2026-12-23), q and qb are flagged by the deck and by ngspice at 224 times in DC and 5.5e4 to 7.5e4 times 5 ns after the edge.
 
 `make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
 
