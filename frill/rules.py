@@ -31,6 +31,7 @@ PROFILE = {
 # limits of the pairing and restoration decks
 OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
             ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH),
+            ("pairing", "window_ns", NUMBER),
             ("restoration", "power", NAMES), ("restoration", "ground", NAMES), ("restoration", "flagged", NUMBER),
             ("restoration", "clean", NUMBER), ("restoration", "settle_ns", NUMBER)]
 # tables whose keys are the library's own (cells, rules)

@@ -1,6 +1,7 @@
-# Pin loads in ngspice on a capacitor stand-in whose loads are known by hand
+# Pin loads in ngspice on stand-in netlists whose loads are known by hand
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -20,18 +21,42 @@ CHARGE = {"A": 2 + 2 * 0.25 + 0.4, "AB": 1.5 + 2 * 0.25 + 0.1, "X": 3 + 2 * 0.5,
 SMALL_SIGNAL = {"A": 2 + 0.25 + 0.4, "AB": 1.5 + 0.25 + 0.1,
                 "X": 3 + 0.5 * (2 + 1) / (0.5 + 2 + 1), "XB": 2 + 0.5 * (3 + 1) / (0.5 + 3 + 1)}
 PAIRS = [("A", "AB"), ("X", "XB")]
+CASE_PAIRS = {CELL: PAIRS, "pinload_rc": [("A", "AB")], "pinload_creep": [("S", "SB"), ("Y", "YB")],
+              "pinload_inverters": [("A", "AB"), ("Y", "YB")]}
+WINDOW = "window_ns = 2\n"
 
 
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
     folder = tmp_path_factory.mktemp("table")
-    entry = f'{CELL} = [["A", "AB"], ["X", "XB"]]\n'
-    return edited_template(folder, "[profile.frill.dual_rail]\n", f"[profile.frill.dual_rail]\n{entry}")
+    entries = "".join(f"{cell} = {json.dumps([list(pair) for pair in pairs])}\n" for cell, pairs in CASE_PAIRS.items())
+    return edited_template(folder, "[profile.frill.dual_rail]\n", f"[profile.frill.dual_rail]\n{entries}")
+
+
+def edited(table, folder, old, new):
+    text = table.read_text()
+    assert old in text
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "template.toml"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 @pytest.fixture(scope="module")
 def typical():
     return pin_load.typical()
+
+
+@pytest.fixture(scope="module")
+def window(template):
+    return pin_load.window_of(template)
+
+
+def case_runs(typical, window, cell, folder):
+    corner, kit = typical
+    netlist = pin_load.read_netlist(CASES / f"{cell.replace('pinload', 'pin_load')}.spice", cell)
+    runs = pin_load.plan(netlist, CASE_PAIRS[cell])
+    return runs, pin_load.execute(runs, {cell: netlist}, corner, kit, folder, 2, window)
 
 
 def netlists(folder, text):
@@ -42,16 +67,16 @@ def netlists(folder, text):
 
 def command(table, folder, out, build, cells=(CELL,)):
     return ["--profile", "frill", "--rules", str(table), "--netlists", str(folder), "--cells", *cells,
-            "--out", str(out), "--jobs", "4", "--build", str(build)]
+            "--out", str(out), "--jobs", "2", "--build", str(build)]
 
 
-def test_both_methods_on_every_pin(typical, tmp_path):
+def test_both_methods_on_every_pin(typical, window, tmp_path):
     corner, kit = typical
     netlist = pin_load.read_netlist(CASES / "pin_load_caps.spice", CELL)
     assert (netlist.inputs, netlist.outputs) == (["A", "AB", "B"], ["X", "XB"])
     runs = [run for pair in PAIRS for run in pin_load.charge_runs(netlist, PAIRS, pair)]
     runs += [run for pin in CHARGE for run in pin_load.ac_runs(netlist, PAIRS, pin)]
-    results = pin_load.execute(runs, {CELL: netlist}, corner, kit, tmp_path, 4)
+    results = pin_load.execute(runs, {CELL: netlist}, corner, kit, tmp_path, 2, window)
     found = {(entry["pin"], entry["method"]): entry for entry in pin_load.figures(runs, results)}
     for pin in CHARGE:
         for method, hand in ((pin_load.CHARGE, CHARGE[pin]), (pin_load.AC, SMALL_SIGNAL[pin])):
@@ -62,12 +87,12 @@ def test_both_methods_on_every_pin(typical, tmp_path):
     assert found["X", pin_load.AC]["states"] == 4
 
 
-def test_library_command_on_the_stand_in(table, tmp_path):
+def test_library_command_on_the_stand_in(table, tmp_path, capsys):
     folder = netlists(tmp_path / "netlists", (CASES / "pin_load_caps.spice").read_text())
     out = tmp_path / "loads.json"
     assert pin_load.main(command(table, folder, out, tmp_path / "runs", (CELL, "frill_inv_1"))) == 0
     written = json.loads(out.read_text())
-    assert written["corner"] == "tt_1p20V_25C"
+    assert (written["corner"], written["window_ns"]) == ("tt_1p20V_25C", 2)
     assert written["cells"] == [{"cell": CELL, "pairs": [["A", "AB"], ["X", "XB"]]},
                                 {"cell": "frill_inv_1", "pairs": []}]
     assert [(entry["pin"], entry["method"], entry["states"]) for entry in written["loads"]] == [
@@ -76,7 +101,15 @@ def test_library_command_on_the_stand_in(table, tmp_path):
         hand = CHARGE if entry["method"] == "charge" else SMALL_SIGNAL
         assert entry["farad"] / FEMTO == pytest.approx(hand[entry["pin"]], rel=0.02, abs=0)
         assert entry["cell"] == CELL
+        # capacitors take no current once the ramp is over
+        if entry["method"] == "charge":
+            assert entry["tail"]["farad_per_ns"] < 1e-6 * FEMTO
+        else:
+            assert entry["tail"] is None
     assert len(os.listdir(tmp_path / "runs")) == 2 + 4 + 4
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith(f"{CELL} A: ") and ", tail 0.0000 fF/ns (0.00% of the load per ns) at 2 ns on the "
+               in line for line in lines)
 
 
 def test_mean_over_states_in_either_order():
@@ -84,9 +117,11 @@ def test_mean_over_states_in_either_order():
                                ["A", "AB", "B"], ["X", "XB"])
     charge = pin_load.charge_runs(netlist, PAIRS, ("A", "AB"))
     small_signal = pin_load.ac_runs(netlist, PAIRS, "X")
-    results = {charge[0]: {"A": [1.1e-15, 1.3e-15], "AB": [0.9e-15, 1.0e-15]},
-               charge[1]: {"A": [2.3e-15, 0.7e-15], "AB": [1.7e-15, 1.9e-15]}}
-    results |= {run: {"X": [value]} for run, value in zip(small_signal, (0.1e-15, 0.2e-15, 0.7e-15, 1.9e-15))}
+    edges = lambda *values: [pin_load.Figure(value * FEMTO, 0.0, index == 0) for index, value in enumerate(values)]
+    results = {charge[0]: {"A": edges(1.1, 1.3), "AB": edges(0.9, 1.0)},
+               charge[1]: {"A": edges(2.3, 0.7), "AB": edges(1.7, 1.9)}}
+    results |= {run: {"X": [pin_load.Figure(value * FEMTO)]}
+                for run, value in zip(small_signal, (0.1, 0.2, 0.7, 1.9))}
     runs = charge + small_signal
 
     forward = pin_load.figures(runs, results)
@@ -95,6 +130,87 @@ def test_mean_over_states_in_either_order():
     means = {entry["pin"]: entry["farad"] / FEMTO for entry in forward}
     assert means == pytest.approx({"A": 5.4 / 4, "AB": 5.5 / 4, "X": 2.9 / 4}, rel=1e-12, abs=0)
     assert {entry["pin"]: entry["states"] for entry in forward} == {"A": 2, "AB": 2, "X": 4}
+
+
+@pytest.mark.parametrize("tails, state, edge", [
+    ([(0.01, 0.02), (0.05, 0.03)], "B1", "rising"),     # the later state's rising edge
+    ([(0.05, 0.03), (0.01, 0.02)], "B0", "rising"),     # the same values, states swapped
+    ([(0.01, 0.04), (0.03, 0.02)], "B0", "falling"),
+    ([(0.03, 0.02), (0.01, 0.04)], "B1", "falling"),
+    ([(0.02, 0.02), (0.02, 0.02)], "B0", "rising"),     # a tie goes to the first state, then the rising edge
+])
+def test_worst_tail_in_either_order(tails, state, edge):
+    netlist = pin_load.Netlist(CASES / "pin_load_caps.spice", CELL, ["A", "AB", "B", "X", "XB", "VDD", "VSS"],
+                               ["A", "AB", "B"], ["X", "XB"])
+    runs = pin_load.charge_runs(netlist, PAIRS, ("A", "AB"))
+    assert [run.state for run in runs] == ["B0", "B1"]
+    results = {run: {"A": [pin_load.Figure(FEMTO, rise * FEMTO, True), pin_load.Figure(FEMTO, fall * FEMTO, False)]}
+               for run, (rise, fall) in zip(runs, tails)}
+    worst = max(value for pair in tails for value in pair)
+    for order in (runs, runs[::-1]):
+        (entry,) = pin_load.figures(order, results)
+        assert entry["tail"] == {"farad_per_ns": pytest.approx(worst * FEMTO, rel=1e-12, abs=0), "edge": edge,
+                                 "state": state}
+
+
+def rc_edges(resistance, capacitance, window, vdd):
+    """(charge over swing, tail in F per ns) of the first and second edge of a ramp into R and C."""
+    tau, ramp, window = resistance * capacitance, pin_load.RAMP_NS * 1e-9, window * 1e-9
+    # after the ramp the current decays from its value at the ramp's end, and what is still to flow
+    # is tau times the current
+    current = lambda time: capacitance * vdd / ramp * (1 - math.exp(-ramp / tau)) * math.exp(-(time - ramp) / tau)
+    charge = lambda time: capacitance * vdd - tau * current(time)
+    # the second edge starts from the first one's remains: by superposition it takes the first edge's
+    # charge back, less what the first edge still draws
+    first = (charge(window) / vdd, current(window) / vdd * 1e-9)
+    second = ((2 * charge(window) - charge(2 * window)) / vdd, (current(window) - current(2 * window)) / vdd * 1e-9)
+    return first, second
+
+
+def test_window_and_tail_by_hand(typical, window, tmp_path):
+    # A charges 5 fF through 200 kohm (1 ns), AB through 100 kohm (0.5 ns), so neither settles in 2 ns
+    corner, _ = typical
+    runs, results = case_runs(typical, window, "pinload_rc", tmp_path)
+    (run,) = runs
+    for pin, resistance, rises in (("A", 200e3, True), ("AB", 100e3, False)):
+        hand = rc_edges(resistance, 5 * FEMTO, window, corner.vdd)
+        measured = results[run][pin]
+        assert [edge.rising for edge in measured] == [rises, not rises]
+        for edge, (farad, tail) in zip(measured, hand):
+            assert edge.farad == pytest.approx(farad, rel=0.002, abs=0), pin
+            assert edge.tail == pytest.approx(tail, rel=0.01, abs=0), pin
+    # the worst tail is the first edge's, on A rising and on AB falling
+    a, ab = pin_load.figures(runs, results)
+    (first, _), (second, _) = rc_edges(200e3, 5 * FEMTO, window, corner.vdd)
+    assert a["farad"] == pytest.approx((first + second) / 2, rel=0.002, abs=0)
+    assert (a["tail"]["edge"], ab["tail"]["edge"]) == ("rising", "falling")
+
+
+def test_creeping_node_is_measured_with_its_tail(typical, window, tmp_path):
+    runs, results = case_runs(typical, window, "pinload_creep", tmp_path)
+    found = {entry["pin"]: entry for entry in pin_load.figures(runs, results)}
+    for pin in ("S", "SB"):
+        tail = found[pin]["tail"]
+        # The node keeps rising only with its pass device on (G high), after the pin's own rising edge. A
+        # settling test of 2% of the edge's charge, current times window, would refuse this pin.
+        assert (tail["state"], tail["edge"]) == ("G1", "rising")
+        creeping = next(edge for run in runs if run.state == "G1" for edge in results[run][pin] if edge.rising)
+        assert creeping.tail * window / creeping.farad > 0.02
+        still = [edge.tail for run in runs if run.state == "G0" for edge in results[run][pin]]
+        assert max(still) < tail["farad_per_ns"] / 100
+
+
+@pytest.mark.parametrize("method, ringing", [("gear", False), ("trap", True)])
+def test_inverter_pair_rings_only_in_trapezoidal_integration(typical, window, tmp_path, monkeypatch, method, ringing):
+    # The trapezoidal rule rings on a plain inverter pair and leaves a tail of about 0.4% of the load per
+    # ns, which gear integration does not (under 0.001%).
+    header = pin_load.header
+    monkeypatch.setattr(pin_load, "header", lambda *given: [
+        line.replace("method=gear", f"method={method}") for line in header(*given)])
+    runs, results = case_runs(typical, window, "pinload_inverters", tmp_path)
+    for entry in pin_load.figures(runs, results):
+        if entry["method"] == pin_load.CHARGE:
+            assert (entry["tail"]["farad_per_ns"] > 1e-4 * entry["farad"]) == ringing, entry["pin"]
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "binary", "unclosed", "other cell"])
@@ -118,6 +234,45 @@ def test_unreadable_netlist_stops_the_run(table, tmp_path, capsys, case):
     assert pin_load.main(command(table, folder, out, tmp_path / "runs")) == 2
     assert f"{CELL}.spice" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_pin_without_charge_stops_the_run(table, tmp_path, capsys):
+    # AB reaches nothing: it draws only the shunt's femtoamps
+    text = "".join(line for line in (CASES / "pin_load_caps.spice").read_text().splitlines(keepends=True)
+                   if not line.startswith(("C2 ", "C3 ", "C5 ")))
+    folder = netlists(tmp_path / "netlists", text)
+    out = tmp_path / "loads.json"
+    assert pin_load.main(command(table, folder, out, tmp_path / "runs")) == 2
+    error = capsys.readouterr().err
+    assert "no charge into the pin" in error and "AB" in error
+    assert not out.exists()
+
+
+def edge_waves(values):
+    return spice.Waves("case", [0.0, 1e-9, 2e-9, 3e-9], {"i(va)": values})
+
+
+@pytest.mark.parametrize("current, message", [
+    (0.0, "no charge into the pin"),
+    (1e-6, "no charge into the pin"),             # a rising edge that gives charge back
+    (float("nan"), r"the charge \(nan C\) or the tail \(nan F/ns\) of the rising edge at 1 ns is not finite"),
+    (float("inf"), "is not finite"),
+])
+def test_edge_without_a_figure_fails(current, message):
+    with pytest.raises(pin_load.LoadError, match=message):
+        pin_load.edge_figure(edge_waves([current] * 4), "i(va)", 1.0, 1.0, True, 1.2, "case")
+
+
+@pytest.mark.parametrize("farad, fails", [(1.01e-18, False), (0.99e-18, True)])
+def test_least_charge(farad, fails):
+    # a constant current over 1 ns that carries the given charge over a 1.2 V swing
+    current = -farad * 1.2 / 1e-9
+    found = lambda: pin_load.edge_figure(edge_waves([current] * 4), "i(va)", 1.0, 1.0, True, 1.2, "case")
+    if fails:
+        with pytest.raises(pin_load.LoadError, match="no charge into the pin"):
+            found()
+    else:
+        assert found().farad == pytest.approx(farad, rel=1e-9, abs=0)
 
 
 def test_failed_run_stops_the_run(table, tmp_path, capsys):
@@ -154,3 +309,33 @@ def test_missing_model_file_stops_the_run(template, table, tmp_path, capsys, mon
     assert pin_load.main(command(table, folder, out, tmp_path / "runs")) == 2
     assert spice.MODELS in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (WINDOW, "", "has no window_ns"),
+    (WINDOW, 'window_ns = "two"\n', "window_ns = 'two' is not a positive number"),
+    (WINDOW, "window_ns = -2\n", "window_ns = -2 is not a positive number"),
+    (WINDOW, "window_ns = inf\n", "window_ns = inf is not a number of ns"),
+    (WINDOW, "window_ns = 0.033\n", "window_ns = 0.033 ends before the input ramp"),
+])
+def test_bad_window_stops_the_run(table, tmp_path, capsys, old, new, message):
+    folder = netlists(tmp_path / "netlists", (CASES / "pin_load_caps.spice").read_text())
+    out = tmp_path / "loads.json"
+    rules_file = edited(table, tmp_path / "rules", old, new)
+    assert pin_load.main(command(rules_file, folder, out, tmp_path / "runs")) == 2
+    error = capsys.readouterr().err
+    assert message in error and str(rules_file) in error
+    assert not out.exists()
+
+
+def test_window_just_past_the_ramp(table, tmp_path):
+    # the ramp takes 0.0333 ns, and 0.034 ns holds all of a capacitor's charge
+    folder = netlists(tmp_path / "netlists", (CASES / "pin_load_caps.spice").read_text())
+    out = tmp_path / "loads.json"
+    rules_file = edited(table, tmp_path / "rules", WINDOW, "window_ns = 0.034\n")
+    assert pin_load.main(command(rules_file, folder, out, tmp_path / "runs")) == 0
+    written = json.loads(out.read_text())
+    assert written["window_ns"] == 0.034
+    for entry in written["loads"]:
+        if entry["method"] == "charge":
+            assert entry["farad"] / FEMTO == pytest.approx(CHARGE[entry["pin"]], rel=0.02, abs=0)

@@ -25,12 +25,10 @@ SLEW_NS = 0.02
 RAMP_NS = SLEW_NS / 0.6
 LOAD_F = 1e-15
 LEAD_NS = 0.1
-WINDOW_NS = 2.0
 STEP_NS = RAMP_NS / 10
-# Current left at the end of a window, times the window, as a share of the edge's charge. A pass input
-# keeps a small tail while a node that it passes high creeps up in subthreshold (up to 1.3% on C and CB
-# of the XOR3), so this only catches a window that cuts an edge short.
-SETTLED = 0.02
+# A pin that reaches nothing still draws the shunt's and the solver's femtoamps, so a load under 1 aF
+# counts as no charge at all.
+LEAST_F = 1e-18
 
 # small signal: one frequency, far below any corner of the cell
 FREQUENCY = 1e6
@@ -41,6 +39,27 @@ CHARGE, AC = "charge", "ac"
 
 class LoadError(Exception):
     """The run cannot give a figure: its message names the file."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    farad: float
+    tail: float = None      # F per ns still flowing at the window's end, charge runs only
+    rising: bool = None     # the pin's own edge, charge runs only
+
+
+def window_of(template):
+    """The charge window after each input edge (ns), from the profile's pairing table."""
+    table = template.data.get("pairing")
+    where = f"{template.path}: [profile.{template.profile}.pairing]"
+    if not isinstance(table, dict) or "window_ns" not in table:
+        raise LoadError(f"{where} has no window_ns, the charge window after an input edge")
+    window = table["window_ns"]
+    if isinstance(window, bool) or not isinstance(window, (int, float)) or not math.isfinite(window):
+        raise LoadError(f"{where} window_ns = {window!r} is not a number of ns")
+    if window < RAMP_NS:
+        raise LoadError(f"{where} window_ns = {window:g} ends before the input ramp of {RAMP_NS:.4g} ns does")
+    return float(window)
 
 
 # netlists
@@ -183,9 +202,12 @@ class Run:
     levels: tuple     # (pin, 0 or 1) of every input, in port order
 
     @property
+    def state(self):
+        return "_".join(f"{pin}{bit}" for pin, bit in self.levels if pin not in self.pins)
+
+    @property
     def name(self):
-        state = "_".join(f"{pin}{bit}" for pin, bit in self.levels if pin not in self.pins)
-        return f"{self.cell}_{self.method}_{'_'.join(self.pins)}" + (f"_{state}" if state else "")
+        return f"{self.cell}_{self.method}_{'_'.join(self.pins)}" + (f"_{self.state}" if self.state else "")
 
 
 def groups(netlist, pairs):
@@ -246,26 +268,26 @@ def node(pin):
 
 
 def header(run, netlist, corner, models):
-    # gear integration: the trapezoidal rule rings on a plain inverter pair and fails the settling test
+    # gear integration: the trapezoidal rule rings on a plain inverter pair, which shows as a tail
     lines = [f"* frill pin load {run.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
              ".option method=gear", f".include {netlist.path.resolve()}", "", f"vdd vdd 0 {corner.vdd:g}"]
     lines.append(f"xdut {' '.join(node(port) for port in netlist.ports)} {netlist.cell}")
     return lines
 
 
-def charge_deck(run, netlist, corner, models):
+def charge_deck(run, netlist, corner, models, window):
     vdd, levels = corner.vdd, dict(run.levels)
     lines = header(run, netlist, corner, models)
     for pin, bit in run.levels:
         if pin in run.pins:
             low, high = (0.0, vdd) if pin == run.pins[0] else (vdd, 0.0)
             points = [(0, low), (LEAD_NS, low), (LEAD_NS + RAMP_NS, high),
-                      (LEAD_NS + WINDOW_NS, high), (LEAD_NS + WINDOW_NS + RAMP_NS, low)]
+                      (LEAD_NS + window, high), (LEAD_NS + window + RAMP_NS, low)]
             lines.append(f"v{node(pin)} {node(pin)} 0 {spice.pwl(points)}")
         else:
             lines.append(f"v{node(pin)} {node(pin)} 0 {vdd * levels[pin]:g}")
     lines += [f"c{node(pin)} {node(pin)} 0 {LOAD_F:g}" for pin in netlist.outputs if pin not in run.pins]
-    stop = LEAD_NS + 2 * WINDOW_NS
+    stop = LEAD_NS + 2 * window
     currents = " ".join(f"i(v{node(pin)})" for pin in run.pins)
     lines += [".control", "set num_threads=1", f"tran {STEP_NS:.4g}n {stop:.6g}n 0 {STEP_NS:.4g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {currents}", ".endc", ".end", ""]
@@ -294,23 +316,36 @@ def ac_deck(run, netlist, corner, models):
 
 # measurement
 
-def measure_charge(run, netlist, corner, kit, folder):
-    text, stop = charge_deck(run, netlist, corner, kit.ngspice / "models" / spice.MODELS)
+def edge_figure(waves, vector, start_ns, window_ns, rising, vdd, where):
+    """Charge over swing of one edge in its window, and the current still flowing at the window's end."""
+    start, end = start_ns * 1e-9, (start_ns + window_ns) * 1e-9
+    # the source's current is negative while it drives charge into the pin
+    sense = -1 if rising else 1
+    charge = sense * waves.integral(vector, start, end)
+    tail = abs(waves.at(vector, end)) / vdd * 1e-9
+    edge = "rising" if rising else "falling"
+    if not (math.isfinite(charge) and math.isfinite(tail)):
+        raise LoadError(f"{where}: the charge ({charge:g} C) or the tail ({tail:g} F/ns) of the {edge} edge "
+                        f"at {start_ns:g} ns is not finite")
+    if charge / vdd < LEAST_F:
+        raise LoadError(f"{where}: no charge into the pin on its {edge} edge at {start_ns:g} ns ({charge:g} C)")
+    return Figure(charge / vdd, tail, rising)
+
+
+def measure_charge(run, netlist, corner, kit, folder, window):
+    text, stop = charge_deck(run, netlist, corner, kit.ngspice / "models" / spice.MODELS, window)
     spice.run(run.name, folder, text, kit)
     vectors = [f"i(v{node(pin)})" for pin in run.pins]
     waves = spice.read_waves(run.name, folder / "waves.txt", vectors, stop)
     found = {}
-    for pin, vector in zip(run.pins, vectors):
-        found[pin] = []
-        for window in range(2):
-            start = (LEAD_NS + window * WINDOW_NS) * 1e-9
-            end = start + WINDOW_NS * 1e-9
-            charge = abs(waves.integral(vector, start, end))
-            left = abs(waves.at(vector, end)) * WINDOW_NS * 1e-9
-            if charge == 0 or left > SETTLED * charge:
-                raise LoadError(f"run {run.name}: the current of {pin} has not settled at {end * 1e9:.3f} ns, "
-                                f"see {folder / 'waves.txt'}")
-            found[pin].append(charge / corner.vdd)
+    for true_rail, (pin, vector) in enumerate(zip(run.pins, vectors)):
+        # the true rail rises first, its complement falls first
+        try:
+            found[pin] = [edge_figure(waves, vector, LEAD_NS + edge * window, window,
+                                      (edge == 0) == (true_rail == 0), corner.vdd, f"run {run.name}: {pin}")
+                          for edge in range(2)]
+        except LoadError as error:
+            raise LoadError(f"{error}, see {folder / 'waves.txt'}") from None
     return found
 
 
@@ -327,23 +362,24 @@ def measure_ac(run, netlist, corner, kit, folder):
         raise LoadError(f"run {run.name}: {run.pins[0]} sits at {level:g} V, outside the rails, see {log}")
     if not math.isfinite(farad) or farad <= 0:
         raise LoadError(f"run {run.name}: a load of {farad:g} F on {run.pins[0]}, see {log}")
-    return {run.pins[0]: [farad]}
+    return {run.pins[0]: [Figure(farad)]}
 
 
-def measure(run, netlist, corner, kit, build):
+def measure(run, netlist, corner, kit, build, window):
     folder = Path(build) / run.name
     try:
         if run.method == CHARGE:
-            return measure_charge(run, netlist, corner, kit, folder)
+            return measure_charge(run, netlist, corner, kit, folder, window)
         return measure_ac(run, netlist, corner, kit, folder)
     except (LoadError, spice.SpiceError) as error:
         raise LoadError(f"{netlist.path}: {error}") from None
 
 
-def execute(runs, netlists, corner, kit, build, jobs):
-    """{run: {pin: [F per edge or per run]}}, one ngspice run per worker at a time."""
+def execute(runs, netlists, corner, kit, build, jobs, window):
+    """{run: {pin: [Figure per edge or per run]}}, one ngspice run per worker at a time."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run: pool.submit(measure, run, netlists[run.cell], corner, kit, build) for run in runs}
+        futures = {run: pool.submit(measure, run, netlists[run.cell], corner, kit, build, window)
+                   for run in runs}
         try:
             return {run: future.result() for run, future in futures.items()}
         except LoadError:
@@ -356,16 +392,30 @@ def mean(values):
     return math.fsum(values) / len(values)
 
 
+def worst_tail(edges):
+    """The (run, Figure) of the greatest tail; a tie goes to the first run by name, then the rising edge."""
+    ordered = sorted(edges, key=lambda item: (item[0].name, not item[1].rising))
+    return max(ordered, key=lambda item: item[1].tail)
+
+
 def figures(runs, results):
-    """[{cell, pin, farad, method, states}] in the order of the runs' pins."""
+    """[{cell, pin, farad, method, states, tail}] in the order of the runs' pins."""
     pooled = {}
     for run in runs:
         for pin, values in results[run].items():
             entry = pooled.setdefault((run.cell, pin, run.method), [[], 0])
-            entry[0].extend(values)
+            entry[0].extend((run, value) for value in values)
             entry[1] += 1
-    return [{"cell": cell, "pin": pin, "farad": mean(values), "method": method, "states": count}
-            for (cell, pin, method), (values, count) in pooled.items()]
+    found = []
+    for (cell, pin, method), (edges, count) in pooled.items():
+        entry = {"cell": cell, "pin": pin, "farad": mean([value.farad for _, value in edges]), "method": method,
+                 "states": count, "tail": None}
+        if method == CHARGE:
+            run, value = worst_tail(edges)
+            entry["tail"] = {"farad_per_ns": value.tail, "edge": "rising" if value.rising else "falling",
+                             "state": run.state}
+        found.append(entry)
+    return found
 
 
 # command line
@@ -396,6 +446,7 @@ def run_all(options):
         listed = {cell: rules.dual_rail(template, cell, options.profile) for cell in options.cells}
     except rules.RuleTableError as error:
         raise LoadError(str(error)) from None
+    window = window_of(template)
 
     netlists = {}
     for cell, pairs in listed.items():
@@ -411,9 +462,10 @@ def run_all(options):
 
     corner, kit = typical()
     runs = [run for cell, netlist in netlists.items() for run in plan(netlist, listed[cell])]
-    results = execute(runs, netlists, corner, kit, options.build, options.jobs)
+    results = execute(runs, netlists, corner, kit, options.build, options.jobs, window)
     cells = [{"cell": cell, "pairs": [list(pair) for pair in pairs]} for cell, pairs in listed.items()]
-    return {"corner": corner.name, "cells": cells, "loads": figures(runs, results)}, runs, results
+    found = {"corner": corner.name, "window_ns": window, "cells": cells, "loads": figures(runs, results)}
+    return found, runs, results
 
 
 def main(argv):
@@ -438,11 +490,18 @@ def main(argv):
     spread = {}
     for run in runs:
         for pin, values in results[run].items():
-            spread.setdefault((run.cell, pin), []).append(mean(values))
+            spread.setdefault((run.cell, pin), []).append(mean([value.farad for value in values]))
     for entry in found["loads"]:
         each = spread[entry["cell"], entry["pin"]]
-        print(f"{entry['cell']} {entry['pin']}: {entry['farad'] * 1e15:.4f} fF by {entry['method']}, "
-              f"{entry['states']} states from {min(each) * 1e15:.4f} to {max(each) * 1e15:.4f} fF")
+        line = (f"{entry['cell']} {entry['pin']}: {entry['farad'] * 1e15:.4f} fF by {entry['method']}, "
+                f"{entry['states']} states from {min(each) * 1e15:.4f} to {max(each) * 1e15:.4f} fF")
+        tail = entry["tail"]
+        if tail:
+            share = tail["farad_per_ns"] / entry["farad"]
+            line += (f", tail {tail['farad_per_ns'] * 1e15:.4f} fF/ns ({share:.2%} of the load per ns) "
+                     f"at {found['window_ns']:g} ns on the {tail['edge']} edge"
+                     + (f" with {tail['state']}" if tail["state"] else ""))
+        print(line)
     for cell in found["cells"]:
         if not cell["pairs"]:
             print(f"{cell['cell']}: no dual-rail pair, not measured")
