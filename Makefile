@@ -13,7 +13,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # the Verilog and the datasheet read the committed Liberty, which signoff holds to the rebuilt one
 TYPICAL := lib/frill_tt_1p20V_25C.lib
 
-.PHONY: all layout extract char views doc rc block qa qa-frill qa-frill-restoration qa-kit qa-bench update test pytest signoff sizing clean
+.PHONY: all layout extract char views doc rc block qa qa-frill qa-kit qa-bench update test pytest signoff sizing clean
 .DELETE_ON_ERROR:
 
 all: layout extract char views doc rc block qa
@@ -114,14 +114,6 @@ qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp $(LVS_NETL
 	$(PYTHON) -m frill.qa.restoration_spice --profile frill --netlist $(LVS_NETLISTS) --deck build/qa/frill/restoration.json \
 	  --out build/qa/frill/restoration_spice.json --jobs $(JOBS) || test $$? -eq 1
 	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending
-
-# the restoration deck alone, for its planted fault (the pin-load run ahead of it in qa-frill would stop
-# on the weak nodes first)
-qa-frill-restoration: $(LVS_NETLISTS)
-	rm -rf build/qa/frill-restoration
-	$(PYTHON) -m frill.qa restoration --profile frill --netlist $(LVS_NETLISTS) --report build/qa/frill-restoration \
-	  || test $$? -eq 1
-	$(PYTHON) -m frill.qa.listed build/qa/frill-restoration signoff/pending restoration
 
 build/qa/netlists/%.spice: build/extracted/stamp cells/%.cdl
 	mkdir -p $(@D)

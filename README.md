@@ -57,13 +57,13 @@ The pairing deck reads the LEF and SPICE or CDL netlists, with or without wiring
 
 It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of a pin is the wiring capacitance on its net and the gate and junction capacitance of the devices on it, with the typical parameters read from the kit's model files (`[kit] models`, section `typical`, and the PSP card of each device in `[kit.devices]`). A pass input also carries the nets it reaches through the channels that a legal state of the other inputs turns on, a gate's channel counts for the states in which its drain or source reaches the level that inverts it, and wiring between the two pins of a pair counts twice because they swing apart. The figure is the mean over the legal states. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller.
 
-`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair.
+`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. The pair rises, is held for `window_ns` of `[profile.NAME.pairing]` (2 ns) and falls again, and each edge's charge is taken over that window from the start of its ramp. The window is fixed because a node that an NMOS passes high creeps up in subthreshold, and its charge never settles. For every input, `pin_load.json` and the printed lines give the tail, the current still flowing at the end of the window in fF per ns, worst over states and edges. It is reported and not judged. A pin that draws under 1 aF, a figure that is not finite, a window shorter than the input ramp, a profile without `window_ns` or an unreadable netlist stops the run with exit status 2, and nothing is written. The window comes from runs of the clean `frill_xor3_dcvspgb_1` with 20 ns between edges (2026-12-23). From 2 ns on, every input's current times the time since its edge stays within 25% of its value at 20 ns, so the edge is over and what still flows is creep, and any window from 1 to 10 ns moves the load of C by -0.6% to +1.3%. At 2 ns the tails of the XOR3 are 0.003 to 0.021 fF/ns (0.18% to 0.31% of the load per ns), and with the planted no-keeper fault C and CB carry 0.28 fF/ns (about 5%). Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair.
 
 The restoration deck reads LVS netlists, with pin directions from their `*.PININFO` lines:
 
     python -m frill.qa restoration --profile NAME [--rules FILE] --netlist FILE... --report DIR
 
-It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`. `make qa-frill-restoration` runs this deck alone on our cells, as the planted no-keeper fault needs, because the ngspice pin-load run of `qa-frill` stops first on a cell whose nodes creep up.
+It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`.
 
 `python -m frill.qa.restoration_spice` checks the deck's verdicts in ngspice at tt, 1.20 V and 25 C, sharing no code with the deck's graph:
 
