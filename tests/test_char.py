@@ -50,7 +50,7 @@ def test_walk_takes_each_side_state_and_edge_once(xor3):
         assert sum(a != b for a, b in zip(event.before, event.after)) == 1
     for first, second in zip(found, found[1:]):
         assert first.after == second.before
-        assert second.start - first.start == pytest.approx(point.window)
+        assert second.start - first.start == pytest.approx(point.window, rel=1e-9, abs=0)
 
 
 class Waves:
@@ -72,10 +72,12 @@ class Waves:
     integral = spice.Waves.integral
 
 
-def inverter_waves(inverter, point, delay, slew, end_error=0.0, supply=-1e-4):
-    """Y crosses 50% delay after A's midpoint with a 20% to 80% slew, and VDD gives 1 ns of supply."""
+def inverter_waves(inverter, point, delay, slew, end_error=0.0, charges=None, held=0.0):
+    """Y crosses 50% delay after A's midpoint with a 20% to 80% slew. In the first nanosecond of an edge VDD
+    gives and VSS takes back charges[Y rises] (C), on top of a steady held (A) through both."""
     vdd, ramp = TT.vdd, point.ramp * 1e-9
-    a, y, current = [(0, 0.0)], [(0, vdd)], [(0, 0.0)]
+    charges = charges or {True: (1e-13, 0.0), False: (1e-13, 0.0)}
+    a, y, supply, ground = [(0, 0.0)], [(0, vdd)], [(0, -held)], [(0, held)]
     for event in char.events(inverter, point):
         start = event.start * 1e-9
         rising = event.after[0] == 1
@@ -84,37 +86,47 @@ def inverter_waves(inverter, point, delay, slew, end_error=0.0, supply=-1e-4):
         full = slew / 0.6
         low, high = (vdd, 0.0) if rising else (0.0, vdd)
         y += [(mid - full / 2, low), (mid + full / 2, high)]
-        current += [(start, 0.0), (start + 1e-12, supply), (start + 1e-9, supply), (start + 1e-9 + 1e-12, 0.0)]
+        given, taken = charges[not rising]
+        for points, current in ((supply, -held - given / 1e-9), (ground, held + taken / 1e-9)):
+            points += [(start, points[-1][1]), (start + 1e-12, current), (start + 1e-9, current),
+                       (start + 1e-9 + 1e-12, points[0][1])]
     stop = (char.events(inverter, point)[-1].start + point.window) * 1e-9
     last = y[-1][1]
     y.append((stop, last + end_error * vdd * (1 if last == 0 else -1)))
     a.append((stop, a[-1][1]))
-    current.append((stop, 0.0))
-    return Waves({"v(a)": a, "v(y)": y, "i(vdd)": current, "i(va)": [(0, 0.0), (stop, 0.0)]})
+    supply.append((stop, -held))
+    ground.append((stop, held))
+    return Waves({"v(a)": a, "v(y)": y, "i(vdd)": supply, "i(vss)": ground, "i(va)": [(0, 0.0), (stop, 0.0)]})
 
 
 def test_measured_delay_slew_and_energy(inverter):
+    # Hand figures at 4 fF (C V = 4.8 fC at 1.2 V). Y rising: VDD gives 4.8 + 3 fC and VSS takes back 1 fC,
+    # so 1.2 V times (7.8 + 1) / 2 fC less 2.88 fJ is 2.40 fJ. Y falling: VDD gives 0.5 fC and VSS takes
+    # 4.8 + 0.5 fC, so 0.60 fJ. The 1 uA that both rails carry all along is leakage and comes off.
     point = Point(inverter.name, TT, ("A",), 0.06, 0.004)
-    edges = char.measure(inverter, point, inverter_waves(inverter, point, 50e-12, 30e-12))
+    load = point.load * 1e-12 * TT.vdd
+    charges = {True: (load + 3e-15, 1e-15), False: (0.5e-15, load + 0.5e-15)}
+    waves = inverter_waves(inverter, point, 50e-12, 30e-12, charges=charges, held=1e-6)
+    edges = char.measure(inverter, point, waves)
     assert len(edges) == 2
     for edge in edges:
         assert edge.delays["Y"] == pytest.approx(50e-12, abs=1e-14)
         assert edge.slews["Y"] == pytest.approx(30e-12, abs=1e-14)
-        # 0.1 mA for 1 ns from 1.2 V, less C V^2 where Y rises, in fJ because approx allows 1e-12 absolute
-        load = 0.004 * TT.vdd ** 2 * 1e3 if edge.rising["Y"] else 0.0
-        assert edge.energy * 1e15 == pytest.approx(120 - load, rel=1e-3)
-    assert {edge.rising["Y"] for edge in edges} == {True, False}
+    energy = {edge.rising["Y"]: edge.energy * 1e15 for edge in edges}
+    assert energy[True] == pytest.approx(2.40, rel=1e-3, abs=0)
+    assert energy[False] == pytest.approx(0.60, rel=1e-3, abs=0)
 
 
-def cell_waves(cell, point, internal, delay=50e-12, slew=30e-12):
-    """Outputs follow the function, and in the event numbered n VDD gives internal(n) of charge for 1 ns
-    plus C V for every output that rises."""
+def cell_waves(cell, point, given, taken=None, delay=50e-12, slew=30e-12):
+    """Outputs follow the function. In the event numbered n, VDD gives given(n) of charge for 1 ns plus C V
+    for every output that rises, and VSS takes back taken(n) plus C V for every output that falls."""
+    taken = taken or given
     vdd, ramp, load = TT.vdd, point.ramp * 1e-9, point.load * 1e-12
     found = char.events(cell, point)
     first = cell.values(found[0].before)
     levels = {pin: [(0, vdd * first[pin])] for pin in cell.inputs}
     levels |= {output: [(0, vdd * value)] for output, value in cell.evaluate(first).items()}
-    current = [(0, 0.0)]
+    supply, ground = [(0, 0.0)], [(0, 0.0)]
     for number, event in enumerate(found):
         start = event.start * 1e-9
         before, after = cell.values(event.before), cell.values(event.after)
@@ -126,52 +138,67 @@ def cell_waves(cell, point, internal, delay=50e-12, slew=30e-12):
         for output in cell.outputs:
             if old[output] != new[output]:
                 levels[output] += [(middle - full / 2, vdd * old[output]), (middle + full / 2, vdd * new[output])]
-        charge = internal(number) + sum(new[output] > old[output] for output in cell.outputs) * load * vdd
-        current += [(start, 0.0), (start + 1e-12, -charge / 1e-9), (start + 1e-9, -charge / 1e-9),
-                    (start + 1e-9 + 1e-12, 0.0)]
+        charges = (-given(number) - sum(new[output] > old[output] for output in cell.outputs) * load * vdd,
+                   taken(number) + sum(new[output] < old[output] for output in cell.outputs) * load * vdd)
+        for points, charge in zip((supply, ground), charges):
+            points += [(start, 0.0), (start + 1e-12, charge / 1e-9), (start + 1e-9, charge / 1e-9),
+                       (start + 1e-9 + 1e-12, 0.0)]
     stop = (found[-1].start + point.window) * 1e-9
     columns = {f"v({char.node(name)})": points + [(stop, points[-1][1])] for name, points in levels.items()}
-    columns["i(vdd)"] = current + [(stop, 0.0)]
+    columns["i(vdd)"] = supply + [(stop, 0.0)]
+    columns["i(vss)"] = ground + [(stop, 0.0)]
     columns |= {f"i(v{char.node(pin)})": [(0, 0.0), (stop, 0.0)] for pin in cell.inputs}
     return Waves(columns)
 
 
-def test_charge_from_a_high_pass_input_is_counted():
-    # C or CB, whichever is high, gives 2 fC in each A edge on top of 1 nA held; the low one sinks charge
-    # at 0 V, which costs its driver no supply energy
-    cell = char.describe("frill_xor3_dcvspgb_1", TEMPLATE, LEF)
-    point = Point(cell.name, TT, ("A", "AB"), 0.06, 0.004)
-    internal = lambda number: 1e-15
-    waves = cell_waves(cell, point, internal)
-    found = char.events(cell, point)
-    stop = (found[-1].start + point.window) * 1e-9
-    given, held = 2e-15, 1e-9
-    for pin in ("C", "CB"):
+def pulses(waves, found, charges, stop):
+    """Replace each input's current by the charge of charges(pin, event) in the first nanosecond of every
+    event, on top of a held current; both are (C, A) into the source, so negative where its driver gives."""
+    for pin in charges:
         current = [(0, 0.0)]
         for event in found:
-            start, high = event.start * 1e-9, cell.values(event.before)[pin] == 1
-            pulse = -given / 1e-9 if high else given / 1e-9
-            leak = -held if high else 0.0
-            current += [(start, leak), (start + 1e-12, leak + pulse), (start + 1e-9, leak + pulse),
-                        (start + 1e-9 + 1e-12, leak)]
+            start = event.start * 1e-9
+            charge, held = charges[pin](event)
+            current += [(start, held), (start + 1e-12, held + charge / 1e-9), (start + 1e-9, held + charge / 1e-9),
+                        (start + 1e-9 + 1e-12, held)]
         waves.columns[f"i(v{pin.lower()})"] = [Waves.value(current + [(stop, current[-1][1])], time)
                                                for time in waves.time]
-    edges = char.measure(cell, point, waves)
-    assert edges
+
+
+def test_static_pass_inputs_count_with_the_rail_at_their_level(xor3):
+    # In every A edge VDD gives 1 fC and VSS takes back 1.5 fC. C or CB, whichever is high, gives 2 fC over a
+    # held 1 uA, and the low one takes 3 fC over a held 0.5 uA. A and AB move 5 fC of their own, which is not
+    # counted. By hand, 1.2 V times (1 + 2 + 1.5 + 3) / 2 fC is 4.50 fJ.
+    point = Point(xor3.name, TT, ("A", "AB"), 0.06, 0.004)
+    waves = cell_waves(xor3, point, lambda number: 1e-15, lambda number: 1.5e-15)
+    found = char.events(xor3, point)
+    stop = (found[-1].start + point.window) * 1e-9
+
+    def static(pin):
+        def charges(event):
+            return (-2e-15, -1e-6) if xor3.values(event.before)[pin] else (3e-15, 0.5e-6)
+        return charges
+    own = lambda event: (-5e-15, 0.0)
+    pulses(waves, found, {"C": static("C"), "CB": static("CB"), "A": own, "AB": own}, stop)
+    edges = char.measure(xor3, point, waves)
+    assert len(edges) == 8
     for edge in edges:
-        # in fJ because approx allows 1e-12 absolute
-        assert edge.energy * 1e15 == pytest.approx((1e-15 + given) * TT.vdd * 1e15, rel=1e-3)
+        assert edge.energy * 1e15 == pytest.approx(4.50, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name, group", [("frill_inv_1", ("A",)), ("frill_xor3_dcvspgb_1", ("C", "CB"))])
-def test_load_charge_comes_off_the_rising_output(name, group):
+def test_half_the_load_comes_off_every_switching_output(name, group):
+    # the events differ, and VSS takes back other charge than VDD gives, so an edge cannot borrow another's
     cell = char.describe(name, TEMPLATE, LEF)
     point = Point(name, TT, group, 0.06, 0.004)
-    internal = lambda number: (number + 1) * 1e-15
-    edges = char.measure(cell, point, cell_waves(cell, point, internal))
+    given = lambda number: (number + 1) * 1e-15
+    taken = lambda number: (number + 3) * 0.5e-15
+    edges = char.measure(cell, point, cell_waves(cell, point, given, taken))
     numbers = {event.start: number for number, event in enumerate(char.events(cell, point))}
     for edge in edges:
-        assert edge.energy * 1e15 == pytest.approx(internal(numbers[edge.event.start]) * TT.vdd * 1e15, rel=1e-3)
+        number = numbers[edge.event.start]
+        hand = (given(number) + taken(number)) / 2 * TT.vdd
+        assert edge.energy * 1e15 == pytest.approx(hand * 1e15, rel=1e-3, abs=0)
     # every output rises in some measured edges and falls in others, so X and XB come in both orders
     for output in cell.outputs:
         assert {edge.rising[output] for edge in edges} == {True, False}
@@ -204,10 +231,11 @@ def test_tables_take_the_worst_delay_and_slew_and_the_mean_energy(inverter, orde
             grid[slew, load] = found[:2][::order] + found[2:]
     arc, = char.tabulate(inverter, ("A",), grid)
     assert arc.sense == "negative_unate"
-    assert arc.tables["cell_rise"][0][0] == pytest.approx(0.130)
-    assert arc.tables["rise_transition"][0][0] == pytest.approx(0.040)
-    assert arc.tables["rise_power"][0][0] == pytest.approx(3e-3)
-    assert arc.tables["cell_fall"][0][0] == pytest.approx(0.090)
+    assert arc.tables["cell_rise"][0][0] == pytest.approx(0.130, rel=1e-9, abs=0)
+    assert arc.tables["rise_transition"][0][0] == pytest.approx(0.040, rel=1e-9, abs=0)
+    assert arc.tables["rise_power"][0][0] == pytest.approx(3e-3, rel=1e-9, abs=0)
+    assert arc.tables["fall_power"][0][0] == pytest.approx(-1e-3, rel=1e-9, abs=0)
+    assert arc.tables["cell_fall"][0][0] == pytest.approx(0.090, rel=1e-9, abs=0)
 
 
 def c_edges(xor3, c_rising, c_falling, cb_rising, cb_falling):
@@ -224,10 +252,11 @@ def c_edges(xor3, c_rising, c_falling, cb_rising, cb_falling):
 def test_pin_capacitance_by_edge(xor3, order):
     grid = {(char.SLEWS[0], char.LOADS[0]): c_edges(xor3, 4.8e-15, 9.6e-15, 3.6e-15, 7.2e-15)[::order]}
     found = char.capacitance(xor3, ("C", "CB"), grid, 1.2)
-    assert (found["C"].rise, found["C"].fall) == (pytest.approx(0.004), pytest.approx(0.008))
-    assert (found["CB"].rise, found["CB"].fall) == (pytest.approx(0.003), pytest.approx(0.006))
-    assert found["C"].mean == pytest.approx(0.006)
-    assert found["CB"].mean == pytest.approx(0.0045)
+    near = lambda picofarads: pytest.approx(picofarads, rel=1e-9, abs=0)
+    assert (found["C"].rise, found["C"].fall) == (near(0.004), near(0.008))
+    assert (found["CB"].rise, found["CB"].fall) == (near(0.003), near(0.006))
+    assert found["C"].mean == near(0.006)
+    assert found["CB"].mean == near(0.0045)
 
 
 def test_pin_capacitance_needs_both_edges(xor3):
@@ -257,6 +286,10 @@ def test_garbled_and_missing_output_fail(xor3, tmp_path):
         spice.read_waves("missing", tmp_path / "waves.txt", ["v(a)"], 1e-9)
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.netlist(xor3.name, tmp_path)
+    point = Point(xor3.name, TT, ("A", "AB"), 0.06, 0.004)
+    with pytest.raises(char.CharError, match="missing.spice: no netlist"):
+        char.simulate(xor3, point, spice.kit(*spice.corners()), tmp_path, netlist_path=tmp_path / "missing.spice")
+    assert not list(tmp_path.iterdir())
 
 
 def test_failed_run_writes_no_liberty(tmp_path, monkeypatch):
@@ -318,10 +351,6 @@ def test_datasheet_figures_are_the_liberty_figures():
 LIBRARIES = sorted((rules.ROOT / "lib").glob("frill_*.lib"))
 
 
-# a listed miss, todo:inv_fall_power in signoff/pending
-NEGATIVE = ("frill_inv_1", "Y", "A", "fall_power")
-
-
 def negative_tables(path):
     """{(cell, output, related pin, kind): negative values} of one Liberty file."""
     found = {}
@@ -342,13 +371,7 @@ def test_every_corner_has_a_library():
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_internal_energy_is_never_negative(path):
-    assert set(negative_tables(path)) <= {NEGATIVE}
-
-
-@pytest.mark.xfail(strict=True, reason="todo:inv_fall_power: a rising A pushes charge into VDD through the PMOS gate")
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
-def test_inverter_fall_energy_is_never_negative(path):
-    assert NEGATIVE not in negative_tables(path)
+    assert negative_tables(path) == {}
 
 
 def test_negative_energy_is_found(tmp_path):
@@ -367,7 +390,7 @@ def test_pin_capacitance_is_the_mean_of_both_edges(path):
         for pin in cell.all("pin"):
             if pin.attributes.get("direction") == "input":
                 mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
-                assert pin.number("capacitance") == pytest.approx(mean, rel=1e-5)
+                assert pin.number("capacitance") == pytest.approx(mean, rel=1e-5, abs=0)
 
 
 # Liberty header

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from frill import liberty, rules, spice
+from frill import cells, char, liberty, logic, rules, spice
 
 ROOT = rules.ROOT
 KIT, CORNERS = spice.corners()
@@ -55,32 +55,69 @@ def test_inverter_energy_against_supply_charge(tmp_path):
     # the middle table point: 160 ps 20% to 80% slew, 12 fF
     slew, load, vdd = 0.16, 12e-15, TT.vdd
     ramp = slew / 0.6
-    connect = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    connect = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
     lines = header("frill_inv_1 supply charge of one edge each way", TT, "frill_inv_1")
-    lines += [f"va a 0 pwl(0 0 1n 0 {1 + ramp:g}n {vdd:g} 5n {vdd:g} {5 + ramp:g}n 0)",
+    lines += ["vss vss 0 0", f"va a 0 pwl(0 0 1n 0 {1 + ramp:g}n {vdd:g} 5n {vdd:g} {5 + ramp:g}n 0)",
               f"xdut {' '.join(connect[port] for port in ports('frill_inv_1'))} frill_inv_1",
               f"cy y 0 {load:g}",
-              ".control", "set num_threads=1", "tran 1p 9n 0 2p",
-              "meas tran falling integ i(vdd) from=1n to=5n",
-              "meas tran falling_still integ i(vdd) from=4n to=5n",
-              "meas tran rising integ i(vdd) from=5n to=9n",
-              "meas tran rising_still integ i(vdd) from=8n to=9n",
-              ".endc", ".end", ""]
+              ".control", "set num_threads=1", "tran 1p 9n 0 2p"]
+    for rail in ("vdd", "vss"):
+        lines += [f"meas tran falling_{rail} integ i({rail}) from=1n to=5n",
+                  f"meas tran falling_still_{rail} integ i({rail}) from=4n to=5n",
+                  f"meas tran rising_{rail} integ i({rail}) from=5n to=9n",
+                  f"meas tran rising_still_{rail} integ i({rail}) from=8n to=9n"]
+    lines += [".endc", ".end", ""]
     found, log = measured(tmp_path / "inverter", "inverter", "\n".join(lines))
-    for key in ("falling", "falling_still", "rising", "rising_still"):
-        assert key in found, f"no .meas result {key}\n{log[-2000:]}"
+    keys = [f"{edge}{still}_{rail}" for edge in ("falling", "rising") for still in ("", "_still") for rail in ("vdd", "vss")]
+    missing = [key for key in keys if key not in found]
+    assert not missing, f"no .meas result {missing}\n{log[-2000:]}"
 
-    # A rises and Y falls, then A falls and Y rises; leakage is the last nanosecond's charge, four times
-    fall = -vdd * (found["falling"] - 4 * found["falling_still"])
-    rise = -vdd * (found["rising"] - 4 * found["rising_still"]) - load * vdd ** 2
+    # A rises and Y falls, then A falls and Y rises. Leakage is the last nanosecond's charge, four times. The
+    # energy is the mean of what VDD gives and VSS takes back, less half the load's CV2.
+    def energy(edge):
+        given = -(found[f"{edge}_vdd"] - 4 * found[f"{edge}_still_vdd"])
+        taken = found[f"{edge}_vss"] - 4 * found[f"{edge}_still_vss"]
+        return vdd * (given + taken) / 2 - load * vdd ** 2 / 2
     library = liberty.read(ROOT / "lib" / f"frill_{TT.name}.lib")
-    assert table(library, "frill_inv_1", "Y", "rise_power", 2, 2) * 1e3 == pytest.approx(rise * 1e15, rel=0.03)
-    assert table(library, "frill_inv_1", "Y", "fall_power", 2, 2) * 1e3 == pytest.approx(fall * 1e15, rel=0.03)
+    rise = table(library, "frill_inv_1", "Y", "rise_power", 2, 2) * 1e-12
+    fall = table(library, "frill_inv_1", "Y", "fall_power", 2, 2) * 1e-12
+    assert rise == pytest.approx(energy("rising"), rel=0.03, abs=0)
+    assert fall == pytest.approx(energy("falling"), rel=0.03, abs=0)
+
+
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"]) / KIT / "libs.ref" / "sg13g2_stdcell"
+
+
+def kit_inverter(library):
+    """sg13g2_inv_1 as frill.char reads a cell, from the kit's netlist and Liberty."""
+    subcircuit = next(line.split() for line in (kit_cells() / "spice" / "sg13g2_stdcell.spice").read_text().splitlines()
+                      if line.split()[:2] == [".subckt", "sg13g2_inv_1"])
+    function = library.find("cell", "sg13g2_inv_1").find("pin", "Y").attributes["function"].strip('"')
+    tree = logic.parse(function, ["A"], "sg13g2_inv_1 Y")
+    return cells.Cell("sg13g2_inv_1", subcircuit[2:], ["A"], ["Y"], {"Y": function}, {"Y": tree})
+
+
+def test_energy_convention_is_the_kits(tmp_path):
+    # The kit's own inverter through frill.char's run and measurement must give the figures of the kit's
+    # typical Liberty at one of its table points (96.6 ps, 23.4 fF) within 10%.
+    library = liberty.read(kit_cells() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    assert (library.number("nom_voltage"), library.number("nom_temperature")) == (TT.vdd, TT.temp)
+    cell = kit_inverter(library)
+    power = library.find("cell", cell.name).find("pin", "Y").all("internal_power")[0]
+    slews, loads, _ = power.all("rise_power")[0].table()
+    point = char.Point(cell.name, TT, ("A",), slews[1], loads[1])
+    edges = char.simulate(cell, point, spice.kit(KIT, [TT]), tmp_path,
+                          netlist_path=kit_cells() / "spice" / "sg13g2_stdcell.spice")
+    found = {edge.rising["Y"]: edge.energy * 1e12 for edge in edges}
+    assert sorted(found) == [False, True]
+    for up, kind in ((True, "rise_power"), (False, "fall_power")):
+        stated = power.all(kind)[0].table()[2][1][1]
+        assert found[up] == pytest.approx(stated, rel=0.10, abs=0), kind
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_xor3_c_capacitance_by_edge(tmp_path, corner):
-    # compared in fF, since approx allows 1e-12 absolute
     # one instance per state of A and B, C rising at 1 ns and falling at 4 ns at the fastest slew and 1 fF
     vdd, ramp = corner.vdd, 0.02 / 0.6
     order = ports("frill_xor3_dcvspgb_1")
@@ -110,5 +147,5 @@ def test_xor3_c_capacitance_by_edge(tmp_path, corner):
     rise = sum(abs(found[f"rise{state}"]) for state in range(4)) / 4 / vdd
     fall = sum(abs(found[f"fall{state}"]) for state in range(4)) / 4 / vdd
     pin = liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib").find("cell", "frill_xor3_dcvspgb_1").find("pin", "C")
-    assert pin.number("rise_capacitance") * 1e3 == pytest.approx(rise * 1e15, rel=0.05)
-    assert pin.number("fall_capacitance") * 1e3 == pytest.approx(fall * 1e15, rel=0.05)
+    assert pin.number("rise_capacitance") * 1e3 == pytest.approx(rise * 1e15, rel=0.05, abs=0)
+    assert pin.number("fall_capacitance") * 1e3 == pytest.approx(fall * 1e15, rel=0.05, abs=0)

@@ -126,7 +126,7 @@ def deck(cell, point, netlist_path, models):
     vdd, ramp = point.corner.vdd, point.ramp
     found = events(cell, point)
     lines = [f"* frill characterisation {point.name}", f".lib {models} mos_{point.corner.process}",
-             f".temp {point.corner.temp:g}", f".include {netlist_path}", "", f"vdd vdd 0 {vdd:g}"]
+             f".temp {point.corner.temp:g}", f".include {netlist_path}", "", f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
     for pin in cell.inputs:
         level = lambda bits: vdd * cell.values(bits)[pin]
         points = [(0, level(found[0].before))]
@@ -135,7 +135,7 @@ def deck(cell, point, netlist_path, models):
                 points += [(event.start, level(event.before)), (event.start + ramp, level(event.after))]
         lines.append(f"v{node(pin)} {node(pin)} 0 {spice.pwl(points)}")
     mapping = {port: node(port) for port in cell.inputs + cell.outputs}
-    mapping.update(VDD="vdd", VSS="0")
+    mapping.update(VDD="vdd", VSS="vss")
     lines.append(f"xdut {' '.join(mapping[port] for port in cell.ports)} {cell.name}")
     for output in cell.outputs:
         lines.append(f"c{node(output)} {node(output)} 0 {point.load:g}p")
@@ -147,7 +147,7 @@ def deck(cell, point, netlist_path, models):
 
 
 def vectors(cell):
-    return ([f"v({node(pin)})" for pin in cell.inputs + cell.outputs] + ["i(vdd)"]
+    return ([f"v({node(pin)})" for pin in cell.inputs + cell.outputs] + ["i(vdd)", "i(vss)"]
             + [f"i(v{node(pin)})" for pin in cell.inputs])
 
 
@@ -192,29 +192,36 @@ def measure(cell, point, waves):
                                 f"{event.start:.3f} ns")
             delays[output], slews[output], rising[output] = marks[1] - launch, abs(marks[2] - marks[0]), up
         window = stop - start
-        drawn = -vdd * waves.integral("i(vdd)", start, stop)
-        settled = -vdd * waves.integral("i(vdd)", stop - 0.2 * window, stop) / (0.2 * window)
-        # take C V^2 off for each rising output, which VDD charges, and nothing for a falling one,
-        # whose load empties into VSS
-        charged = sum(rising.values()) * point.load * 1e-12 * vdd ** 2
-        energy = drawn - settled * window - charged
 
-        # A static input held high (C or CB of a pass tree) feeds the nodes that the edge moves, and its
-        # driver draws that charge from VDD although no arc of its own fires, so it is counted here.
+        def moved(vector):
+            """Charge into a source over the window, less its settled current over the same time."""
+            held = waves.integral(vector, stop - 0.2 * window, stop) / (0.2 * window)
+            return waves.integral(vector, start, stop) - held * window
+
+        # As in the kit's own Liberty, the energy is the mean of what VDD gives and what VSS takes back,
+        # less half the load's CV2 for each output that switches either way. A static input counts with
+        # the rail at its level, because its driver gives or takes back the charge that the edge moves
+        # through a pass tree.
+        given, taken = -moved("i(vdd)"), moved("i(vss)")
         for pin in cell.inputs:
-            if pin in point.group or not cell.values(event.before)[pin]:
+            if pin in point.group:
                 continue
-            current = f"i(v{node(pin)})"
-            given = -vdd * waves.integral(current, start, stop)
-            held = -vdd * waves.integral(current, stop - 0.2 * window, stop) / (0.2 * window)
-            energy += given - held * window
+            if cell.values(event.before)[pin]:
+                given -= moved(f"i(v{node(pin)})")
+            else:
+                taken += moved(f"i(v{node(pin)})")
+        energy = vdd * (given + taken) / 2 - len(rising) * point.load * 1e-12 * vdd ** 2 / 2
         charges = {pin: abs(waves.integral(f"i(v{node(pin)})", start, stop)) for pin in point.group}
         edges.append(Edge(event, delays, slews, rising, energy, charges))
     return edges
 
 
-def simulate(cell, point, kit, build, netlist_folder=EXTRACTED):
-    text, stop = deck(cell, point, netlist(cell.name, netlist_folder), kit.ngspice / "models" / spice.MODELS)
+def simulate(cell, point, kit, build, netlist_folder=EXTRACTED, netlist_path=None):
+    """Edges of one point; netlist_path, where given, is a file that holds the cell among others."""
+    path = Path(netlist_path) if netlist_path else netlist(cell.name, netlist_folder)
+    if not path.is_file():
+        raise CharError(f"{path}: no netlist")
+    text, stop = deck(cell, point, path, kit.ngspice / "models" / spice.MODELS)
     folder = spice.run(point.name, Path(build) / point.name, text, kit)
     try:
         waves = spice.read_waves(point.name, folder / "waves.txt", vectors(cell), stop)
