@@ -77,7 +77,7 @@ A candidate that gates no device and is no output (p and pb of the XOR3), or tha
 
 ## Characterisation
 
-`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is what the supply gives less leakage and less the load's CV2 on the edge where the output rises, because VDD charges the load on that edge and a falling load empties into VSS. A pass input held high (C or CB of the XOR3) feeds the nodes that an A or B edge moves, and its driver draws that charge from VDD while no arc of its own fires, so the energy it gives in the edge, less its own leakage, is added. Where X and XB switch together, each carries half of the event's energy. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
+`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is counted as in the kit's own Liberty. It is the mean of the energy that VDD gives in the edge and the energy that VSS takes back, each beyond leakage, less half the load's CV2 for every output that switches, rising or falling. The switching input's own current is not counted, because it belongs to the load of the input's driver. A static input counts with the rail at its level, so a pass input held high (C or CB of the XOR3) adds to the VDD side and one held low to the VSS side, because an A or B edge moves charge through the tree between them while no arc of its own fires. Where X and XB switch together, each carries half of the event's energy. The convention was found by simulating the kit's `sg13g2_inv_1` (its `spice/sg13g2_stdcell.spice`) at 96.6 ps and 23.4 fF, a point of the kit's typical tables, under ten candidate conventions. Only the mean of VDD and VSS with half of CV2 off each edge, and an even split of a whole cycle's energy, which cannot be measured edge by edge, came within 10% of both of the kit's figures. The whole load CV2 off the rising edge, our earlier convention, gave +162% and -157%. `tests/test_char_spice.py` runs the kit's inverter through the same code at that point and holds it to the kit's figures within 10%. The run that the test makes gave 1.80 fJ rising and 1.70 fJ falling on 2026-12-23, against 1.71 and 1.75 fJ in the kit's Liberty. Over the kit's whole table the match holds within 10% at loads up to 39 fF at tt, and from 64.8 fF up our figures run above the kit's, by 11% at its middle point and up to 51% at 0.3 pF. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
 
 ## Views
 
