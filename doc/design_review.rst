@@ -169,6 +169,46 @@ The reviewer drew the cases in klayout.db and ran them through the kit's DRC, ra
 
 No fault was found in C1 at its limit (the kit's DRC passed flipped rows with Activ 0.105 um and GatPoly 0.09 um from the edge, and failed one grid step inside), in C4 on the bare NMOS output of S1 (48 times its clamped DC current), or in C7.
 
+Review of the amended plan: restoration figures, the CPL cell and pass inputs
+-----------------------------------------------------------------------------
+
+The plan was amended after the first landed decks showed two faults in it: the 5 ns figure of the restoration check was taken at the whole supply, and the CPL cell's intended finding had no place. One reviewer with no part in the plan was given the requirements, the amended plan and the measured figures, and worked cases through it. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T0
+     - ``frill_xor3_dcvspgb_1`` with A=1 B=1 C=0: 5 ns after the edge the keeper is still recharging the tree's internal nodes, so the whole supply draws 5.9 nA against 0.17 nA with the net clamped (35.6 times), and p, pb and q read as flagged while the deck calls them clean. The PMOS that q and qb gate carry 0.92 to 1.00 times their clamped current in DC.
+     - high
+     - Both judged figures are taken at the devices that the net gates (the load inverter's for an output). The whole supply at 5 ns is recorded and not judged, and a net that gates no device and is no output is reported as not judged.
+     - ``python -m frill.qa.restoration_spice`` in ``make qa``: on 2026-12-23 q and qb read 1.00 times in DC and 0.92 to 0.97 times at 5 ns and are clean, as the deck says, while the supply read 15.5 and 7.47 times. ``test_xor3_is_judged_at_the_gated_devices`` in ``tests/test_restoration_spice.py`` holds q's supply past the flagged limit and its gated figures within the clean one, so a return to the whole-supply verdict fails it, and ``test_not_judged_is_neither_clean_nor_an_agreement`` holds p and pb as not judged.
+   * - T1
+     - The root XOR3 of ``parity9`` takes C and CB from a first-level XOR3 whose output inverters are 0.30/0.45 um. Its A and B arcs run 14% to 30% slower than the Liberty, and a drive-2 cell would still miss 5%.
+     - high
+     - A dual-rail pass driver sized against the 5% and 10% rows at both corners and the cold corner drives every pass input of the block, a block rule (``pass_drive``) finds any other driver, and a whole path of the routed block is timed by OpenSTA and ngspice within 5%.
+     - Not built yet (``todo:pass_driver``, ``todo:pass_drive_rule``, ``todo:whole_path_timing`` and ``todo:pass_input_liberty`` in ``signoff/pending``). The shift is measured by the ``pass_inputs`` bench, whose missed rows are listed there too.
+   * - T2
+     - The first amendment named nets "reached by NMOS channels alone". q and qb of the DCVSPGB XOR3 are also reached through the keeper, so they dropped out and the clean limit would never run on a library cell. A net that an NMOS passes high and that gates only an NMOS pass device was neither judged nor listed.
+     - medium
+     - A candidate is every net that an NMOS channel drives high in some legal vector, whatever else also drives it, and that gates a PMOS or is an output. A weak high at the gate of an NMOS that passes a high is a finding of its own kind (``weak_pass_gate``), which comes with the majority carry cell.
+     - ``test_xor3_candidates_include_the_kept_nets`` in ``tests/test_restoration_spice.py`` finds q and qb of the XOR3's schematic as candidates in four vectors each, with its keeper present, and ``test_path_through_a_pmos_then_an_nmos`` a net fed from an inverter through an NMOS. A high candidate that gates only NMOS devices is reported as not judged, naming ``weak_pass_gate`` (``test_judged_candidates``). The rule itself is not built yet (``todo:weak_pass_gate``).
+   * - T3
+     - The CPL XOR3 is the paper's gate and the deck must flag it. As a row of ``signoff/pending`` it could never clear, so no release could be cut while the cell exists.
+     - medium
+     - The finding goes in ``[profile.frill.expected]`` with its reason and measured figure, ``make qa`` fails when it is missing or when any other finding appears, the report and the datasheet give its static current, and the Liberty marks the cell ``dont_use``.
+     - Not built yet (``todo:frill_xor3_cpl_1``).
+   * - T4
+     - The budget allots 57 of 60 minutes on 2 cores, and a drive-2 XOR3 would add about 1,400 edge measurements with no line for the whole-path run.
+     - medium
+     - The pass driver adds 4 edges a table point, the whole-path run has a 2-minute line taken from ``signoff run``, and every issue measures ``.ci/run`` on 2 cores.
+     - The stage times of ``.ci/run`` on 2 cores in the README, which each CI run prints again.
+
 Found by the drawn checks
 -------------------------
 
