@@ -12,11 +12,14 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, edited_template
-from frill import rules
+from frill import rules, spice
+from frill.qa import Finding, QAError, models, netlist, pairing, pin_load, report
+from frill.qa import inputs as qa_inputs
 
 ROOT = rules.ROOT
 SPICE = CASES / "pairing" / "cells.spice"
 CDL = CASES / "pairing" / "cells.cdl"
+INTERNAL = CASES / "pairing" / "internal.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
@@ -39,6 +42,11 @@ CELLS = {
     "case_netlist_short": (("S", "SB"), ("X",)),
     "case_no_netlist": (("A",), ("Y",)),
 }
+# cells of internal.spice, whose passes are gated by nets made inside them
+INTERNAL_CELLS = {
+    "case_select": (("P", "PB", "S"), ("Y",)),
+    "case_carry": (("A", "AB", "B", "BB", "C", "CB"), ("CO", "COB")),
+}
 DUAL_RAIL = {
     "case_pair": [["P", "PB"], ["Y", "YB"]],
     "case_pass": [["P", "PB"], ["S", "SB"]],
@@ -49,6 +57,8 @@ DUAL_RAIL = {
     "case_lef_short": [["S", "SB"]],
     "case_netlist_short": [["S", "SB"]],
     "case_no_netlist": [],
+    "case_select": [["P", "PB"]],
+    "case_carry": [["A", "AB"], ["B", "BB"], ["C", "CB"], ["CO", "COB"]],
 }
 BALANCED = ("case_pair", "case_pass", "case_weights")
 
@@ -64,7 +74,7 @@ def lef(path, cells):
     """Macros of the case cells, each pin a Metal1 rectangle on its own track."""
     text = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     for name in cells:
-        inputs, outputs = CELLS[name]
+        inputs, outputs = (CELLS | INTERNAL_CELLS)[name]
         signals = [(pin, "INPUT") for pin in inputs] + [(pin, "OUTPUT") for pin in outputs]
         width = 0.48 * (len(signals) + 1)
         text += f"MACRO {name}\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  SIZE {width:.2f} BY 4.62 ;\n"
@@ -140,31 +150,152 @@ def loads_json(path, rows):
     return path
 
 
-# the kit's typical parameters, by hand
+# the kit's typical parameters and PSP 103's physics, worked out by hand from the model files
 
-def card(kind, pre_layout):
-    """toxo ... cjorgat of the kit's lv PSP card of one kind (nmos, pmos) in mos_tt, in SI units."""
+ELECTRON, BOLTZMANN = 1.6021918e-19, 1.3806505e-23
+SILICON = 11.8 * EPSILON_0
+CARD_KEYS = ("tr", "lvaro", "lvarl", "lvarw", "wvaro", "wvarl", "wvarw", "lap", "wot", "dlq", "dwq", "vfbo", "vfbl",
+             "vfbw", "vfblw", "toxo", "epsroxo", "nsubo", "nsubw", "wseg", "fol1", "fol2", "dphibo", "dphibl",
+             "dphiblexp", "dphibw", "dphiblw", "qmc", "toxovo", "lov", "novo", "cfrw", "cgbovl", "cjorbot",
+             "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat", "pbot", "psti", "pgat")
+# PSP 103's quantum-mechanical constants and the share of the inversion charge in the confining field
+CONFINEMENT = {"nmos": (5.951993, 0.5), "pmos": (7.448711, 1 / 3)}
+# the swing of [profile.frill.pairing]: VDD, and the level of a high input
+SWING = 1.20
+
+
+def card(kind, pre_layout, fingers=1):
+    """The values of the kit's lv PSP card of one kind (nmos, pmos) in mos_tt, in SI units."""
     corner = (MODELS / "cornerMOSlv.lib").read_text()
     section = re.search(r"^\.LIB mos_tt\s*$(.*?)^\.ENDL mos_tt", corner, re.M | re.S)[1]
     names = {key.lower(): float(value) for key, value in re.findall(r"\.param\s+(\w+)\s*=\s*(\S+)", section)}
-    names["pre_layout"] = pre_layout
+    names.update(pre_layout=pre_layout, ng=fingers)
     text = (MODELS / "sg13g2_moslv_parm.lib").read_text()
     start = text.index(f".model sg13g2_lv_{kind}_psp ")
     model = text[start:text.index(".model", start + 1)].replace("\n+", " ")
     found = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", model)}
-    keys = ("toxo", "epsroxo", "toxovo", "lov", "cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat",
-            "pbot", "psti", "pgat")
-    return {key: eval(found[key].strip("'"), {"__builtins__": {}}, names) for key in keys}
+    return {key: eval(found[key].strip("'"), {"__builtins__": {}}, names) for key in CARD_KEYS}
 
 
-# the swing of [profile.frill.pairing], over which a junction's reverse bias runs
-SWING = 1.20
+def device(kind, width, length, pre_layout, fingers=1, copies=1):
+    """PSP 103's local parameters of one instance by its physical scaling (swgeo = 1), at the card's tr.
+    The pocket implant of both cards adds under 1e-4 to the doping at our sizes and is left out."""
+    values = card(kind, pre_layout, fingers)
+    finger = width / fingers
+    length_step = values["lvaro"] * (1 + values["lvarl"] * 1e-6 / length) * (1 + values["lvarw"] * 1e-6 / finger)
+    width_step = values["wvaro"] * (1 + values["wvarl"] * 1e-6 / length) * (1 + values["wvarw"] * 1e-6 / finger)
+    effective_length = length + length_step - 2 * values["lap"]
+    effective_width = finger + width_step - 2 * values["wot"]
+    per_length, per_width = 1e-6 / effective_length, 1e-6 / effective_width
+    flat_band = (values["vfbo"] + values["vfbl"] * per_length + values["vfbw"] * per_width
+                 + values["vfblw"] * per_length * per_width)
+    doping = values["nsubo"] * (1 + values["nsubw"] * per_width * math.log(1 + effective_width / values["wseg"]))
+    doping *= 1 - values["fol1"] * per_length - values["fol2"] * per_length ** 2
+    kelvin = values["tr"] + 273.15
+    thermal = BOLTZMANN * kelvin / ELECTRON
+    gap = 1.179 - 9.025e-5 * kelvin - 3.05e-7 * kelvin ** 2
+    states = (1.045 + 4.5e-4 * kelvin) * (0.523 + 1.4e-3 * kelvin - 1.48e-6 * kelvin ** 2) * kelvin ** 2 / 9e4
+    surface = (gap + values["dphibo"] + values["dphibl"] * per_length ** values["dphiblexp"]
+               + values["dphibw"] * per_width + values["dphiblw"] * per_length * per_width
+               + 2 * thermal * math.log(doping * states ** -0.75 * 4e-26))
+    oxide = values["epsroxo"] * EPSILON_0 / values["toxo"]
+    body = math.sqrt(2 * ELECTRON * doping * SILICON) / oxide
+    constant, share = CONFINEMENT[kind]
+    confinement = 0.4 * constant * values["qmc"] * oxide ** (2 / 3)
+    shift = 0.75 * confinement * (body * math.sqrt(surface)) ** (2 / 3)
+    body *= 1 + 4 / 3 * shift / (body * math.sqrt(surface))
+    surface += shift
+    count = fingers * copies
+    overlap_oxide = values["epsroxo"] * EPSILON_0 / values["toxovo"]
+    return {"kind": kind, "bulk": SWING if kind == "pmos" else 0.0, "flat_band": flat_band, "doping": doping,
+            "surface": surface, "body": body, "thermal": thermal, "confinement": confinement, "share": share,
+            "channel": count * oxide * (effective_width + values["dwq"]) * (effective_length + values["dlq"]),
+            "overlap": count * overlap_oxide * (effective_width + values["dwq"]) * values["lov"],
+            "fringe": count * values["cfrw"] * (finger + width_step + values["dwq"]) / 1e-6,
+            "gate_bulk": count * values["cgbovl"] * (length + length_step + values["dlq"]) / 1e-6,
+            "overlap_body": math.sqrt(2 * ELECTRON * values["novo"] * SILICON) / overlap_oxide,
+            "edge": fingers * effective_width, "copies": copies, "values": values}
 
 
-def swing_share(built_in, grading):
-    """Mean of (1 + V/built_in)^-grading for V from 0 to SWING: the integral is
-    built_in / (1 - grading) * ((1 + SWING/built_in)^(1 - grading) - 1), over SWING."""
-    return built_in / (SWING * (1 - grading)) * ((1 + SWING / built_in) ** (1 - grading) - 1)
+def frame(part, volts):
+    """Volts from the bulk, toward inversion: an NMOS as drawn, a PMOS turned over about VDD."""
+    return volts - part["bulk"] if part["kind"] == "nmos" else part["bulk"] - volts
+
+
+def sign(part):
+    return 1.0 if part["kind"] == "nmos" else -1.0
+
+
+def depletion_field(part, psi):
+    return psi - part["thermal"] + part["thermal"] * math.exp(-psi / part["thermal"])
+
+
+def surface_potential(part, gate, channel):
+    """psi from (gate - VFB - psi)^2 = gamma^2 (psi - phit + phit e^(-psi/phit) + phit e^((psi - phiB - channel)/phit)),
+    by halving between 0 and gate - VFB (every gate here is above flat band). No channel level: no inversion."""
+    thermal, low, high = part["thermal"], 0.0, gate - part["flat_band"]
+    for _ in range(80):
+        psi = (low + high) / 2
+        field = depletion_field(part, psi)
+        if channel is not None:
+            field += thermal * math.exp((psi - part["surface"] - channel) / thermal)
+        low, high = (psi, high) if (gate - part["flat_band"] - psi) ** 2 > part["body"] ** 2 * field else (low, psi)
+    return (low + high) / 2
+
+
+def intrinsic(part, gate, channel):
+    """(gate, inversion) charge in C, frame, with the oxide capacitance that the confinement leaves."""
+    psi = surface_potential(part, gate, channel)
+    total, depletion = gate - part["flat_band"] - psi, part["body"] * math.sqrt(depletion_field(part, psi))
+    field = depletion + part["share"] * (total - depletion)
+    capacitance = part["channel"] / (1 + part["confinement"] * (field ** 2 + 100 * part["thermal"] ** 2) ** (-1 / 6))
+    return capacitance * total + part["gate_bulk"] * gate, capacitance * (total - depletion)
+
+
+def gate_step(part, start, end, channel, later=None):
+    """Charge into the gate as it goes from start to end volts with the channel held at channel volts (at
+    later volts at the end, where given)."""
+    first = None if channel is None else frame(part, channel)
+    last = first if later is None else frame(part, later)
+    return sign(part) * (intrinsic(part, frame(part, end), last)[0] - intrinsic(part, frame(part, start), first)[0])
+
+
+def halve(balance, low=-SWING, high=2 * SWING):
+    """The level at which an increasing balance of charge crosses zero."""
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (low, middle) if balance(middle) > 0 else (middle, high)
+    return (low + high) / 2
+
+
+def overlap_charge(part, gate, side):
+    """Gate-side charge of one side's overlap and fringe, the diffusion depleting where the gate is below it."""
+    across = sign(part) * (gate - side)
+    body = part["overlap_body"]
+    depleted = ((-body + math.sqrt(body ** 2 - 4 * across)) / 2) ** 2 if across < 0 else 0.0
+    return sign(part) * (part["overlap"] * (across + depleted) + part["fringe"] * across)
+
+
+def overlap_step(part, gate, side):
+    """Charge into the gate's side of an overlap as (gate, side) go from their first to their second levels."""
+    return overlap_charge(part, gate[1], side[1]) - overlap_charge(part, gate[0], side[0])
+
+
+def junction_step(part, area, perimeter, start, end):
+    """Charge into a drain or source as it goes from start to end volts: C0 Vbi / (1 - p) ((1 + V/Vbi)^(1-p) - 1)
+    for the bottom, the STI edge (the perimeter less the gate edge) and the gate edge."""
+    values, total = part["values"], 0.0
+    for name, size in (("bot", area), ("sti", max(perimeter - part["edge"], 0.0)), ("gat", part["edge"])):
+        built_in, grading = values[f"vbir{name}"], values[f"p{name}"]
+        charge = lambda volts: built_in / (1 - grading) * ((1 + frame(part, volts) / built_in) ** (1 - grading) - 1)
+        total += part["copies"] * size * values[f"cjor{name}"] * (charge(end) - charge(start))
+    return sign(part) * total
+
+
+def passed(part, gate):
+    """The level an NMOS passes with its gate at gate volts: gate - level = VFB + phiB + gamma sqrt(phiB + level)."""
+    root = (-part["body"] + math.sqrt(part["body"] ** 2 + 4 * (gate - part["flat_band"]))) / 2
+    return root * root - part["surface"]
 
 
 def geometry(kind):
@@ -172,22 +303,6 @@ def geometry(kind):
     text = (MODELS / "sg13g2_moslv_mod.lib").read_text()
     line = re.search(rf"^\.subckt sg13_lv_{kind} .*\n\+(.*)$", text, re.M)[1]
     return {key: float(value) for key, value in re.findall(r"(z1|z2|wmin)=(\S+)", line)}
-
-
-def gate(kind, width, length, pre_layout, count=1):
-    """(channel, overlap) in F."""
-    values = card(kind, pre_layout)
-    oxide = values["epsroxo"] * EPSILON_0 / values["toxo"]
-    overlap = values["epsroxo"] * EPSILON_0 / values["toxovo"]
-    return count * width * length * oxide, count * width * 2 * values["lov"] * overlap
-
-
-def junction(kind, width, area, perimeter, count=1):
-    """Each part of the junction at its mean over the swing."""
-    values = card(kind, 1)
-    share = {part: swing_share(values[f"vbir{part}"], values[f"p{part}"]) for part in ("bot", "sti", "gat")}
-    return count * (area * values["cjorbot"] * share["bot"] + max(perimeter - width, 0) * values["cjorsti"]
-                    * share["sti"] + width * values["cjorgat"] * share["gat"])
 
 
 def drawn(kind, width, fingers, side):
@@ -203,37 +318,45 @@ def drawn(kind, width, fingers, side):
             2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2))
 
 
+def inverter_gate(nmos, pmos, rail_low, rail_high, output):
+    """Charge into the gate of an inverter whose input rises from 0 to SWING while its output goes from
+    output[0] to output[1], each channel held at its own rail."""
+    total = 0.0
+    for part, rail in ((nmos, rail_low), (pmos, rail_high)):
+        total += gate_step(part, 0.0, SWING, rail)
+        total += overlap_step(part, (0.0, SWING), output) + overlap_step(part, (0.0, SWING), (rail, rail))
+    return total
+
+
 def hand_loads(form, wiring, junctions):
-    """{(cell, pin): F} of three pins of the case netlists, worked out from the kit's cards.
+    """{(cell, pin): F} of three pins of the case netlists, worked out from the kit's cards. The physics
+    changed with issue 17: a gate draws the charge of the surface-potential equation between its two
+    levels, a net that an NMOS passes rises to VDD less its threshold, and every overlap and fringe is a
+    capacitor between the gate and its side that counts by how far its ends move apart.
 
-    mos_tt sets every multiplier to 1. NMOS: toxo = toxovo = 2.2404 nm and epsroxo = 3.9, so
-    Cox = Cov = 3.9 * 8.854e-12 / 2.2404e-9 = 15.41 fF/um2, and lov = 29.423 nm - (1 - pre_layout) * 9 nm.
-    PMOS: 1.9704 nm, so 17.53 fF/um2, and lov = 25.254 nm - (1 - pre_layout) * 8.85 nm.
-    Junctions: cjorbot 0.976 and 0.863 fF/um2, cjorsti 0.0253 and 0.0319 fF/um, cjorgat 0.0300 and
-    0.0275 fF/um (NMOS, PMOS), on the area A, the perimeter P less the gate edge W, and W.
+    The NMOS of the extracted case_pair (0.5 um, pre_layout = 0) has LE = 130 - 2 * 29.4 = 71.2 nm (lap),
+    WE = 0.52 um (wot), a charge area of 0.51 um by 37.4 nm (dwq, dlq), VFB = -0.678 V, NEFF = 1.75e23 m-3,
+    phiB = 0.858 V and gamma = 0.201 after the confinement shift, so 0.294 fF of channel, 0.161 fF of
+    overlap and 0.098 fF of fringe on each side, and VT = 0.367 V with its source at VSS.
 
-    case_pair P, gate only: the NMOS (0.5 um) and PMOS (0.75 um) of one inverter, both with a rail on
-    their source, so both channels count whole. Extracted (pre_layout = 0, lov 20.4 and 16.4 nm):
-    0.5 * (0.13 * 15.41 + 2 * 0.0204 * 15.41) + 0.75 * (0.13 * 17.53 + 2 * 0.0164 * 17.53)
-    = 1.002 + 0.315 + 1.709 + 0.431 = 3.457 fF, and the wiring 0.21 + 0.08 + 2 * 0.042 (P to PB
-    twice) = 0.374 fF, 3.831 fF in all. The CDL draws the NMOS as m = 2 of 0.25 um and the PMOS
-    with ng = 2, and leaves pre_layout at 1 (lov 29.4 and 25.3 nm): 1.002 + 0.453 + 1.709 + 0.664.
+    case_pair P: the inverter's NMOS and PMOS gates rise from 0 to 1.2 V with their channels at VSS and
+    VDD, and YB falls from 1.2 V to 0, so each gate-drain overlap sees 2.4 V and each gate-source one 1.2 V.
+    In fC: NMOS gate 0.179, overlaps 0.589 and 0.310, PMOS gate 0.198, overlaps 0.636 and 0.345, and the
+    wiring (0.21 + 0.08) * 1.2 + 0.042 * 2.4 = 0.449 (PB moves the other way), 2.705 fC in all, and the
+    load is 2.705 / 1.2 = 2.254 fF, the fall being the rise's mirror. Before issue 17 the whole channel
+    counted as W L Cox and the overlaps to a still YB, 3.831 fF; ngspice gives 2.155 fF.
 
-    Junctions are taken at their mean over a reverse bias from 0 to the 1.2 V swing: with vbirbot 0.708,
-    pbot 0.313, vbirsti 0.794, psti 0.274, vbirgat 2.0 and pgat 0.542 (NMOS), the shares are 0.838,
-    0.867 and 0.874.
+    case_pass P: with S low P moves alone (X0's drain junction and overlap, its wiring); with S high P
+    lifts Y through X0 to the level at which X0 stops, 0.763 V, and Y carries X0's and X1's sources, the
+    inverter on Y (whose output Z falls) and 0.24 fF of wiring, and X0's inversion layer empties as its
+    channel rises. The load is the mean of the two states.
 
-    case_pass P, a pass input with a junction: the drain of X0 (0.4 um, gate S) is on P. With S low
-    P carries its wiring 0.18 + 2 * 0.02 fF and that drain, 0.076 * 0.976 * 0.838 + (1.18 - 0.4)
-    * 0.0253 * 0.867 + 0.4 * 0.0300 * 0.874 = 0.090 fF, with half of X0's gate overlap,
-    0.4 * 0.0204 * 15.41 = 0.126 fF, 0.436 fF in all. With S high it also carries Y: 0.24 fF of
-    wiring, the sources of X0 and X1 (0.216 fF each, junction and half overlap) and the inverter on Y
-    (0.3 and 0.45 um, both channels whole), 0.790 + 1.284 = 2.074 fF of gate, 3.181 fF in all. The
-    load is the mean of the two states, 1.808 fF. The CDL draws X0 as m = 2 of 0.4 um with ng = 2, so its drain is the shared
-    middle one, and each junction counts twice.
-
-    case_weights P, gate only: XB's NMOS reaches VSS (channel whole), the NMOS between VDD and VDD
-    and the PMOS between VSS and VSS never invert (overlap only), and the floating NMOS counts half.
+    case_weights P: the gate of XB's NMOS inverts (channel at VSS), the NMOS between VDD and VDD and the
+    PMOS between VSS and VSS only deplete, each with its two overlaps to a still side, and the wiring is
+    0.15 fF. The NMOS over floating diffusions n1 and n2 lifts each of them until its junction holds the
+    charge that its overlap gave it, to 0.831 V (extracted), short of the level at which the channel
+    would invert (Q7 of doc/design_review.rst). With its diffusions held at VSS that gate would add 0.36 fF
+    more; ngspice gives 1.944 fF for P against 1.998 fF here.
     """
     cdl = form == "cdl"
     pre_layout = 1 if cdl else 0
@@ -241,30 +364,43 @@ def hand_loads(form, wiring, junctions):
 
     # case_pair P
     if cdl:
-        nmos, pmos = gate("nmos", 0.25e-6, 0.13e-6, 1, 2), gate("pmos", 0.75e-6, 0.13e-6, 1)
+        nmos, pmos = device("nmos", 0.25e-6, 0.13e-6, 1, copies=2), device("pmos", 0.75e-6, 0.13e-6, 1, fingers=2)
     else:
-        nmos, pmos = gate("nmos", 0.5e-6, 0.13e-6, 0), gate("pmos", 0.75e-6, 0.13e-6, 0)
-    loads["case_pair", "P"] = sum(nmos) + sum(pmos) + wiring * (0.21e-15 + 0.08e-15 + 2 * 0.042e-15)
+        nmos, pmos = device("nmos", 0.5e-6, 0.13e-6, 0), device("pmos", 0.75e-6, 0.13e-6, 0)
+    charge = inverter_gate(nmos, pmos, 0.0, SWING, (SWING, 0.0))
+    charge += wiring * ((0.21e-15 + 0.08e-15) * SWING + 0.042e-15 * 2 * SWING)
+    loads["case_pair", "P"] = charge / SWING
 
     # case_pass P
-    width, fingers, count = (0.4e-6, 2, 2) if cdl else (0.4e-6, 1, 1)
+    width, fingers, copies = (0.4e-6, 2, 2) if cdl else (0.4e-6, 1, 1)
+    switch = device("nmos", width, 0.13e-6, pre_layout, fingers, copies)
     given = {"drain": (58e-15, 0.98e-6), "source": (76e-15, 1.56e-6)} if cdl else \
         {"drain": (76e-15, 1.18e-6), "source": (76e-15, 1.18e-6)}
-
-    def pass_side(which):
-        # the junction, and the half of the gate overlap that the drain or source carries
-        area, perimeter = given[which] if junctions else drawn("nmos", width, fingers, which)
-        return junction("nmos", width, area, perimeter, count) + gate("nmos", width, 0.13e-6, pre_layout, count)[1] / 2
-
-    inverter = sum(gate("nmos", 0.3e-6, 0.13e-6, pre_layout)) + sum(gate("pmos", 0.45e-6, 0.13e-6, pre_layout))
-    low = wiring * (0.18e-15 + 2 * 0.02e-15) + pass_side("drain")
-    high = low + wiring * 0.24e-15 + 2 * pass_side("source") + inverter
-    loads["case_pass", "P"] = (low + high) / 2
+    sides = {side: given[side] if junctions else drawn("nmos", width, fingers, side) for side in given}
+    wire = wiring * (0.18e-15 * SWING + 0.02e-15 * 2 * SWING)
+    alone = junction_step(switch, *sides["drain"], 0.0, SWING) - overlap_step(switch, (0.0, 0.0), (0.0, SWING)) + wire
+    level = passed(switch, SWING)
+    lifted = junction_step(switch, *sides["drain"], 0.0, SWING) - overlap_step(switch, (SWING, SWING), (0.0, SWING))
+    lifted += wire + 2 * junction_step(switch, *sides["source"], 0.0, level)
+    lifted -= overlap_step(switch, (SWING, SWING), (0.0, level)) + overlap_step(switch, (0.0, 0.0), (0.0, level))
+    lifted += intrinsic(switch, SWING, 0.0)[1] - intrinsic(switch, SWING, level)[1]
+    small = device("nmos", 0.3e-6, 0.13e-6, pre_layout), device("pmos", 0.45e-6, 0.13e-6, pre_layout)
+    for part, rail in zip(small, (0.0, SWING)):
+        lifted += gate_step(part, 0.0, level, rail)
+        lifted += overlap_step(part, (0.0, level), (SWING, 0.0)) + overlap_step(part, (0.0, level), (rail, rail))
+    lifted += wiring * 0.24e-15 * level
+    loads["case_pass", "P"] = (alone + lifted) / 2 / SWING
 
     # case_weights P
-    channel, overlap = gate("nmos", 0.5e-6, 0.13e-6, pre_layout)
-    loads["case_weights", "P"] = (3 * overlap + channel * (1 + 0 + 0.5) + gate("pmos", 0.75e-6, 0.13e-6, pre_layout)[1]
-                                  + wiring * 0.15e-15)
+    nmos, pmos = device("nmos", 0.5e-6, 0.13e-6, pre_layout), device("pmos", 0.75e-6, 0.13e-6, pre_layout)
+    charge = wiring * 0.15e-15 * SWING
+    for part, channel, side in ((nmos, 0.0, 0.0), (nmos, SWING, SWING), (pmos, 0.0, 0.0)):
+        charge += gate_step(part, 0.0, SWING, channel) + 2 * overlap_step(part, (0.0, SWING), (side, side))
+    area, perimeter = (95e-15, 1.38e-6) if junctions else drawn("nmos", 0.5e-6, 1, "drain")
+    floating = halve(lambda level: junction_step(nmos, area, perimeter, 0.0, level)
+                     - overlap_step(nmos, (0.0, SWING), (0.0, level)))
+    charge += gate_step(nmos, 0.0, SWING, 0.0, floating) + 2 * overlap_step(nmos, (0.0, SWING), (0.0, floating))
+    loads["case_weights", "P"] = charge / SWING
     return loads
 
 
@@ -292,18 +428,22 @@ def test_every_form_by_hand(tmp_path, table, source, wiring, junctions):
     for row in rows.values():
         assert row["ratio"] == 1.0 and row["true_F"] > 0 and row["measured"] is None
     for (cell, pin), farad in hand_loads(source.suffix[1:], wiring, junctions).items():
-        assert rows[cell, pin, pin + "B"]["true_F"] == pytest.approx(farad, rel=0.01, abs=0), (cell, pin)
+        assert rows[cell, pin, pin + "B"]["true_F"] == pytest.approx(farad, rel=1e-4, abs=0), (cell, pin)
 
 
 def test_hand_figures_in_the_docstring():
-    # the sums written out in hand_loads, so the arithmetic there stays honest
-    assert hand_loads("spice", True, True)["case_pair", "P"] == pytest.approx(3.831e-15, rel=1e-3, abs=0)
-    nmos, pmos = gate("nmos", 0.5e-6, 0.13e-6, 0), gate("pmos", 0.75e-6, 0.13e-6, 0)
-    assert [round(part * 1e15, 3) for part in (*nmos, *pmos)] == [1.002, 0.315, 1.709, 0.431]
-    assert junction("nmos", 0.4e-6, 76e-15, 1.18e-6) == pytest.approx(0.0898e-15, rel=5e-3, abs=0)
-    inverter = sum(gate("nmos", 0.3e-6, 0.13e-6, 0)) + sum(gate("pmos", 0.45e-6, 0.13e-6, 0))
-    assert inverter == pytest.approx(2.074e-15, rel=1e-3, abs=0)
-    assert hand_loads("spice", True, True)["case_pass", "P"] == pytest.approx(1.808e-15, rel=1e-3, abs=0)
+    # the figures written out in hand_loads, so the arithmetic there stays honest
+    nmos, pmos = device("nmos", 0.5e-6, 0.13e-6, 0), device("pmos", 0.75e-6, 0.13e-6, 0)
+    assert nmos["flat_band"] == pytest.approx(-0.678, abs=5e-4) and nmos["surface"] == pytest.approx(0.858, abs=5e-4)
+    assert nmos["doping"] == pytest.approx(1.75e23, rel=5e-3, abs=0) and nmos["body"] == pytest.approx(0.201, abs=5e-4)
+    assert [round(nmos[key] * 1e15, 3) for key in ("channel", "overlap", "fringe")] == [0.294, 0.161, 0.098]
+    threshold = nmos["flat_band"] + nmos["surface"] + nmos["body"] * math.sqrt(nmos["surface"])
+    assert threshold == pytest.approx(0.367, abs=5e-4)
+    parts = [gate_step(nmos, 0.0, SWING, 0.0), overlap_step(nmos, (0.0, SWING), (SWING, 0.0)),
+             overlap_step(nmos, (0.0, SWING), (0.0, 0.0)), gate_step(pmos, 0.0, SWING, SWING),
+             overlap_step(pmos, (0.0, SWING), (SWING, 0.0)), overlap_step(pmos, (0.0, SWING), (SWING, SWING))]
+    assert [round(part * 1e15, 3) for part in parts] == [0.179, 0.589, 0.310, 0.198, 0.636, 0.345]
+    assert hand_loads("spice", True, True)["case_pair", "P"] == pytest.approx(2.254e-15, rel=1e-3, abs=0)
 
 
 def test_wiring_is_the_only_difference(tmp_path, table):
@@ -321,6 +461,14 @@ def test_wiring_to_the_complement_counts_twice(tmp_path, table, base):
     row = pairs_of(result(tmp_path, table, ["case_pair"], [netlist]))["case_pair", "P", "PB"]
     assert row["true_F"] - base["true_F"] == pytest.approx(2e-16, rel=1e-9, abs=0)
     assert row["complement_F"] - base["complement_F"] == pytest.approx(2e-16, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("other, times", [("YB", 2), ("Y", 0), ("VDD", 1)])
+def test_wiring_counts_by_how_far_its_ends_move_apart(tmp_path, table, base, other, times):
+    # YB, P's own inverter output, falls as P rises, Y rises with it and VDD stays (Q4 of doc/design_review.rst)
+    netlist = netlist_copy(tmp_path, SPICE, "case_pair", [f"Cw8 P {other} 1e-16"])
+    row = pairs_of(result(tmp_path, table, ["case_pair"], [netlist]))["case_pair", "P", "PB"]
+    assert row["true_F"] - base["true_F"] == pytest.approx(times * 1e-16, rel=1e-6, abs=1e-24)
 
 
 # one capacitor step either side of the ratio, the heavier side on each pin in turn
@@ -341,8 +489,9 @@ def test_ratio_one_step_from_the_limit(tmp_path, table, base, heavier, over):
     found = result(tmp_path, table, ["case_pair"], [netlist])
     row = pairs_of(found)["case_pair", "P", "PB"]
     assert row["ratio"] == round(ratio, 4)
-    assert row["true_F" if heavier == "P" else "complement_F"] == pytest.approx(base["true_F"] + steps * STEP, abs=0)
-    assert row["complement_F" if heavier == "P" else "true_F"] == pytest.approx(base["true_F"], abs=0)
+    assert row["true_F" if heavier == "P" else "complement_F"] == pytest.approx(base["true_F"] + steps * STEP,
+                                                                                rel=1e-9, abs=0)
+    assert row["complement_F" if heavier == "P" else "true_F"] == pytest.approx(base["true_F"], rel=1e-9, abs=0)
     if over:
         assert summary(found) == [("case_pair", "pair_load", round(ratio, 6), LIMIT)]
         assert f"{heavier} is {ratio:.4f} times" in found["findings"][0]["text"]
@@ -519,6 +668,279 @@ def test_unreadable_measured_loads_stop(tmp_path, table, balanced_rows, kind):
     run, report = deck(tmp_path, table, ["case_pair"], measured=path)
     assert run.returncode == 2, run.stdout + run.stderr
     assert not report.exists()
+
+
+# one device's threshold and gate charge, by hand and in ngspice
+
+@pytest.fixture(scope="module")
+def kit():
+    return pairing.kit_models(rules.load())
+
+
+def deck_device(kit, kind, width, pre_layout, fingers=1, copies=1):
+    params = {"w": width, "l": 0.13e-6, "pre_layout": pre_layout, "ng": fingers, "m": copies}
+    return models.physics(kit[f"sg13_lv_{kind}"], netlist.Device("X0", f"sg13_lv_{kind}", "d", "g", "s", "b", params))
+
+
+@pytest.mark.parametrize("kind, width, pre_layout, fingers, copies", [
+    ("nmos", 0.4e-6, 0, 1, 1), ("pmos", 0.45e-6, 0, 1, 1), ("nmos", 0.25e-6, 1, 1, 2), ("pmos", 0.75e-6, 1, 2, 1)])
+def test_device_by_hand(kit, kind, width, pre_layout, fingers, copies):
+    """The XOR3's pass NMOS (0.4 um, extracted): VT = -0.661 + 0.843 + 0.202 sqrt(0.843 + Vsb), 0.367 V at
+    VSS and 0.424 V with the source at 0.6 V, so a gate at 1.2 V passes a high up to 0.763 V. Over a gate
+    swing from 0 to 1.2 V it draws 0.144 fC into its channel region with the channel at VSS and 0.022 fC
+    with the channel held at 1.2 V (depletion alone), 0.641 and 0.468 fC with its overlaps and fringe.
+    The output inverter's PMOS (0.45 um): VT = 0.330 V, and 0.529 fC with its channel at VDD."""
+    hand = device(kind, width, 0.13e-6, pre_layout, fingers, copies)
+    physics = deck_device(kit, kind, width, pre_layout, fingers, copies)
+    for key, value in (("flat_band", physics.flat_band), ("surface", physics.surface), ("body", physics.body),
+                       ("channel", physics.channel), ("overlap", physics.overlap), ("fringe", physics.fringe)):
+        # the pocket implant, left out by hand, moves phiB and gamma by about 1e-6
+        assert value == pytest.approx(hand[key], rel=1e-5, abs=0), key
+    for source in (0.0, 0.6):
+        threshold = hand["flat_band"] + hand["surface"] + hand["body"] * math.sqrt(hand["surface"] + source)
+        assert models.threshold(physics, source) == pytest.approx(threshold, rel=1e-5, abs=0)
+    bulk = hand["bulk"]
+    for channel in (0.0, SWING):
+        by_hand = gate_step(hand, 0.0, SWING, channel) + 2 * overlap_step(hand, (0.0, SWING), (channel, channel))
+        found = (models.gate_charge(physics, SWING, channel, bulk) - models.gate_charge(physics, 0.0, channel, bulk)
+                 + 2 * (models.overlap_charge(physics, SWING, channel) - models.overlap_charge(physics, 0.0, channel)))
+        assert found == pytest.approx(by_hand, rel=1e-5, abs=0), channel
+    if (kind, width, pre_layout) == ("nmos", 0.4e-6, 0):
+        assert models.threshold(physics, 0.0) == pytest.approx(0.3665, abs=1e-4)
+        assert models.threshold(physics, 0.6) == pytest.approx(0.4237, abs=1e-4)
+        assert models.passed(physics, SWING) == pytest.approx(0.7629, abs=1e-4)
+        assert gate_step(hand, 0.0, SWING, 0.0) == pytest.approx(0.1438e-15, rel=1e-3, abs=0)
+        assert gate_step(hand, 0.0, SWING, SWING) == pytest.approx(0.0223e-15, rel=1e-2, abs=0)
+    if (kind, width, pre_layout) == ("pmos", 0.45e-6, 0):
+        assert models.threshold(physics, 0.0) == pytest.approx(0.3297, abs=1e-4)
+
+
+GATE_CASES = [("nmos", 0.4, 1, 0.0), ("nmos", 0.4, 1, 1.2), ("nmos", 1.0, 2, 0.0), ("pmos", 0.45, 1, 1.2),
+              ("pmos", 0.45, 1, 0.0), ("pmos", 1.0, 2, 1.2)]
+
+
+def test_device_against_ngspice(kit, tmp_path):
+    # a second simulation: each gate ramps from 0 to 1.2 V with its drain and source held, and the charge
+    # its source gives is integrated; then an NMOS passes a high and a PMOS a low into 2 fF for 2 ns
+    corner, spice_kit = pin_load.typical()
+    lines = ["* pairing deck devices", f".lib {spice_kit.ngspice / 'models' / spice.MODELS} mos_tt",
+             f".temp {corner.temp:g}", ".option method=gear"]
+    for index, (kind, width, fingers, held) in enumerate(GATE_CASES):
+        bulk = 0 if kind == "nmos" else SWING
+        lines += [f"vg{index} g{index} 0 pwl(0 0 0.1n 0 1.1n {SWING} 3n {SWING})", f"vs{index} s{index} 0 {held}",
+                  f"x{index} s{index} g{index} s{index} {'0' if bulk == 0 else 'vdd'} sg13_lv_{kind} w={width}u "
+                  f"l=0.13u ng={fingers} pre_layout=0"]
+    lines += ["vdd vdd 0 1.2", "vhigh high 0 pwl(0 0 0.1n 0 0.133n 1.2)", "vlow low 0 pwl(0 1.2 0.1n 1.2 0.133n 0)",
+              "xn high vdd up 0 sg13_lv_nmos w=0.4u l=0.13u pre_layout=0", "cup up 0 2f",
+              "xp low 0 down vdd sg13_lv_pmos w=0.4u l=0.13u pre_layout=0", "cdown down 0 2f", ".ic v(down)=1.2",
+              ".control", "set num_threads=1", "tran 2p 3n"]
+    for index in range(len(GATE_CASES)):
+        lines += [f"let q{index} = integ(-i(vg{index}))", f"meas tran gate{index} find q{index} at=2.99n"]
+    lines += ["meas tran up find v(up) at=2.1n", "meas tran down find v(down) at=2.1n", ".endc", ".end", ""]
+    folder = spice.run("devices", tmp_path / "devices", "\n".join(lines), spice_kit)
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", (folder / "ngspice.log").read_text(), re.M))
+    for index, (kind, width, fingers, held) in enumerate(GATE_CASES):
+        physics = deck_device(kit, kind, width * 1e-6, 0, fingers)
+        bulk = 0.0 if kind == "nmos" else SWING
+        charge = (models.gate_charge(physics, SWING, held, bulk) - models.gate_charge(physics, 0.0, held, bulk)
+                  + 2 * (models.overlap_charge(physics, SWING, held) - models.overlap_charge(physics, 0.0, held)))
+        # 1.7 to 2.2 times the ngspice figure before issue 17, within 10% since
+        assert charge == pytest.approx(float(printed[f"gate{index}"]), rel=0.10, abs=0), GATE_CASES[index]
+    nmos, pmos = deck_device(kit, "nmos", 0.4e-6, 0), deck_device(kit, "pmos", 0.4e-6, 0)
+    assert models.passed(nmos, SWING) == pytest.approx(float(printed["up"]), abs=0.05)
+    assert SWING - models.passed(pmos, SWING) == pytest.approx(float(printed["down"]), abs=0.05)
+
+
+# levels of passed nets, and picks made in either order
+
+def case_cell(kit, name, source=INTERNAL):
+    """The deck's model of one case cell, its pin directions from CELLS or from its *.PININFO line."""
+    library = netlist.read([source], set(kit))
+    cell = library[name]
+    if name in CELLS:
+        inputs_, outputs = CELLS[name]
+    else:
+        inputs_ = [pin for pin, kind in cell.directions.items() if kind == "I"]
+        outputs = [pin for pin, kind in cell.directions.items() if kind == "O"]
+    directions = {pin: "INPUT" for pin in inputs_} | {pin: "OUTPUT" for pin in outputs}
+    macro = qa_inputs.Macro(1.0, 4.62, set(directions), directions, {"VDD": 1, "VSS": 0})
+    return pairing.Cell(cell, library, kit, macro, SWING)
+
+
+def with_directions(folder):
+    """A copy of the extracted case netlist with the *.PININFO line that the ngspice run needs."""
+    text = SPICE.read_text()
+    for name, (inputs_, outputs) in CELLS.items():
+        pins = " ".join([f"{pin}:I" for pin in inputs_] + [f"{pin}:O" for pin in outputs] + ["VDD:B", "VSS:B"])
+        text = re.sub(rf"^(\.subckt {name} .*)$", rf"\1\n*.PININFO {pins}", text, flags=re.M)
+    path = folder / "cells_with_directions.spice"
+    path.write_text(text)
+    return path
+
+
+def test_passed_levels(kit):
+    # Y rises only to VDD less the NMOS threshold at Y's own level, falls only to the PMOS threshold above
+    # VSS, and reaches both rails through a transmission gate
+    nmos, pmos = deck_device(kit, "nmos", 0.4e-6, 0), deck_device(kit, "pmos", 0.4e-6, 0)
+    cell = case_cell(kit, "case_pass", SPICE)
+    high = cell.settle({"P": 1, "PB": 0, "S": 1, "SB": 0})[1]
+    assert high["Y"] == pytest.approx(passed(device("nmos", 0.4e-6, 0.13e-6, 0), SWING), rel=1e-5, abs=0)
+    assert high["Y"] == pytest.approx(models.passed(nmos, SWING), rel=1e-12, abs=0) and high["Z"] == 0.0
+    assert cell.settle({"P": 0, "PB": 1, "S": 1, "SB": 0})[1]["Y"] == 0.0
+    cell = case_cell(kit, "case_ppass")
+    low = cell.settle({"P": 0, "PB": 1, "S": 1, "SB": 0})[1]
+    assert low["Y"] == pytest.approx(SWING - models.passed(pmos, SWING), rel=1e-12, abs=0)
+    assert low["Y"] == pytest.approx(0.415, abs=5e-3) and low["Z"] == SWING
+    assert cell.settle({"P": 1, "PB": 0, "S": 1, "SB": 0})[1]["Y"] == SWING
+    cell = case_cell(kit, "case_tgate")
+    assert cell.settle({"P": 1, "PB": 0, "S": 1, "SB": 0})[1]["Y"] == SWING
+    assert cell.settle({"P": 0, "PB": 1, "S": 1, "SB": 0})[1]["Y"] == 0.0
+
+
+def reversed_cell(folder, source, name):
+    """A copy of one case with its device lines in the other order and every drain and source swapped."""
+    body = re.search(rf"^\.subckt {name} .*?^\.ends", source.read_text(), re.M | re.S | re.I)[0]
+    lines = body.splitlines()
+    devices = [line for line in lines if re.match(r"^X\d", line)]
+    first = lines.index(devices[0])
+    swapped = [re.sub(r"^(\S+) (\S+) (\S+) (\S+)", r"\1 \4 \3 \2", line) for line in reversed(devices)]
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines[:first] + swapped + [line for line in lines[first:] if line not in devices]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name, source, pins, groups", [
+    ("case_tgate", INTERNAL, ("P", "Y"), [("P", "PB"), ("S", "SB")]),
+    ("case_pass", SPICE, ("P", "Y"), [("P", "PB"), ("S", "SB")]),
+    ("case_carry", INTERNAL, ("A", "C", "CO"), [("A", "AB"), ("B", "BB"), ("C", "CB")])])
+def test_either_order_of_devices_and_sides(kit, tmp_path, name, source, pins, groups):
+    # the higher of two passed levels, and the lower side of a channel, are picked whatever the order
+    cells = case_cell(kit, name, source), case_cell(kit, name, reversed_cell(tmp_path, source, name))
+    for pin in pins:
+        own = next((group for group in groups if pin in group), (pin,))
+        for state in pairing.states([group for group in groups if pin not in group]):
+            if pin in cells[0].inputs:
+                first, second = (pairing.input_load(cell, pin, own, state) for cell in cells)
+            else:
+                first, second = (pairing.output_load(cell, pin, state) for cell in cells)
+            assert first > 0 and second == pytest.approx(first, rel=1e-9, abs=0), (pin, state)
+
+
+# channels gated by nets made inside the cell (Q5 of doc/design_review.rst)
+
+def test_select_made_inside_the_cell(kit, tmp_path, table):
+    # PB reaches m through X1, gated by the inverter's output sn. Before issue 17 such a channel never
+    # turned on: PB carried its own net alone, P 4.57 times as much, and pair_load fired.
+    cell = case_cell(kit, "case_select")
+    low, high = ({"S": level} for level in (0, 1))
+    assert pairing.input_load(cell, "P", ("P", "PB"), high) == pytest.approx(
+        pairing.input_load(cell, "PB", ("P", "PB"), low), rel=1e-9, abs=0)
+    assert pairing.input_load(cell, "PB", ("P", "PB"), low) > 3 * pairing.input_load(cell, "PB", ("P", "PB"), high)
+    found = result(tmp_path, table, ["case_select", "case_carry"], [INTERNAL])
+    assert found["findings"] == []
+    assert pairs_of(found)["case_select", "P", "PB"]["ratio"] == 1.0
+
+
+def test_carry_passes_through_its_select(kit):
+    # C reaches y through X6, gated by s = A ^ B, in the two states where A and B differ
+    cell = case_cell(kit, "case_carry")
+    figures = {(state["A"], state["B"]): pairing.input_load(cell, "C", ("C", "CB"), state)
+               for state in pairing.states([("A", "AB"), ("B", "BB")])}
+    assert figures[0, 1] == pytest.approx(figures[1, 0], rel=1e-9, abs=0)
+    assert figures[0, 0] == pytest.approx(figures[1, 1], rel=1e-9, abs=0)
+    assert figures[0, 1] > 3 * figures[0, 0]
+
+
+# pin loads of the cases against ngspice
+
+def test_loads_against_ngspice(tmp_path, table):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for name in ("case_pair", "case_weights"):
+        (folder / f"{name}.spice").write_text(with_directions(tmp_path).read_text())
+    for name in ("case_select", "case_carry"):
+        (folder / f"{name}.spice").write_text(INTERNAL.read_text())
+    cells = ["case_pair", "case_weights", "case_select", "case_carry"]
+    out = tmp_path / "loads.json"
+    assert pin_load.main(["--profile", "frill", "--rules", str(table), "--netlists", str(folder), "--cells", *cells,
+                          "--out", str(out), "--jobs", "2", "--build", str(tmp_path / "runs")]) == 0
+    found = result(tmp_path, table, cells, [SPICE, INTERNAL], measured=out)
+    assert found["findings"] == []
+    measured = pairing.measured_loads(out)
+    for row in found["pairs"]:
+        for side, pin in (("true_F", row["true"]), ("complement_F", row["complement"])):
+            # the deck's load within the band of ngspice's; the loads of the old deck lay 74% under (C of the
+            # carry) to 78% over (P of case_pair)
+            assert row[side] == pytest.approx(measured[row["cell"], pin], rel=BAND, abs=0), (row["cell"], pin)
+
+# model files that stop the deck
+
+def model_copy(folder, kind):
+    """The kit's MOS corner file and the two files that it includes, one of them broken."""
+    for name in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"):
+        (folder / name).write_text((MODELS / name).read_text())
+    cards = folder / "sg13g2_moslv_parm.lib"
+    text = cards.read_text()
+    nmos = text.index(".model sg13g2_lv_nmos_psp ")
+    head, card = text[:nmos], text[nmos:]
+    if kind == "no nsubo":
+        card = re.sub(r"\bnsubo\s*=\s*\S+", "", card, count=1)
+    elif kind == "garbled vfbo":
+        card = card.replace("'-0.94312*sg13g2_lv_nmos_vfbo'", "'-0.94312*'", 1)
+    elif kind == "other scaling":
+        card = re.sub(r"\bswgeo\s*=\s*1\.0", "swgeo = 0.0", card, count=1)
+    elif kind == "no parameter file":
+        cards.unlink()
+        return folder / "cornerMOSlv.lib", cards
+    elif kind == "no corner file":
+        (folder / "cornerMOSlv.lib").unlink()
+        return folder / "cornerMOSlv.lib", folder / "cornerMOSlv.lib"
+    cards.write_text(head + card)
+    return folder / "cornerMOSlv.lib", cards
+
+
+@pytest.mark.parametrize("kind", ["no nsubo", "garbled vfbo", "other scaling", "no parameter file", "no corner file"])
+def test_unreadable_model_files_stop(tmp_path, table, kind):
+    corner, named = model_copy(tmp_path, kind)
+    old = 'models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"'
+    text = table.read_text()
+    assert old in text
+    rules_file = tmp_path / "models.toml"
+    rules_file.write_text(text.replace(old, f'models = "{corner}"'))
+    run, report = deck(tmp_path / "run", rules_file, ["case_pair"])
+    assert run.returncode == 2 and str(named) in run.stderr, run.stderr
+    assert not report.exists()
+
+
+# the reason given for each rule
+
+def test_every_rule_of_a_profile_has_a_reason():
+    known = {rule for deck in report.REASONS.values() for rule in deck}
+    for profile, data in tomllib.loads(rules.DEFAULT.read_text())["profile"].items():
+        assert set(data.get("reasons", {})) <= known, profile
+    for deck, reasons in report.REASONS.items():
+        for rule, text in reasons.items():
+            assert text.endswith(".") and len(text.split()) >= 8, (deck, rule)
+
+
+def test_findings_carry_their_reason(tmp_path, table):
+    found = result(tmp_path, table, CELLS, [SPICE])
+    page = (tmp_path / "report" / "pairing.md").read_text()
+    for rule in {item["rule"] for item in found["findings"]}:
+        assert f"| {rule} |" in page and report.REASONS["pairing"][rule] in page, rule
+    assert "not explained" not in page
+
+
+def test_a_profile_reason_follows_the_rule_reason():
+    text = report.reason("template", "psd", {"psd": "The kit's buffers end pSD 0.09 um past the edge."})
+    assert text == report.REASONS["template"]["psd"] + " The kit's buffers end pSD 0.09 um past the edge."
+
+
+def test_a_rule_without_a_reason_stops_the_report(tmp_path):
+    made_up = Finding("pair_colour", "case_pair", 0.0, 0.0, None, None, "", "P is red")
+    with pytest.raises(QAError, match="pair_colour"):
+        report.write(tmp_path / "report", "pairing", "frill", ["case_pair"], [made_up], "python -m frill.qa pairing")
+    assert not (tmp_path / "report").exists()
 
 
 # the library's own cells and the kit

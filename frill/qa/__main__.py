@@ -67,6 +67,9 @@ def main(argv):
                 pairing.place(findings, profile, options.gds)
         else:
             cells, findings, notes = module.run(profile, options.gds, options.lef)
+        report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
+                     profile.data.get("reasons"), pairs,
+                     layout=options.deck == "template" or bool(getattr(options, "gds", None)), extra=extra)
     except QAError as error:
         print(f"frill.qa {options.deck}: {error}", file=sys.stderr)
         return 2
@@ -74,9 +77,6 @@ def main(argv):
         # a crash is never read as findings: the deck did not finish
         print(f"frill.qa {options.deck}: the deck stopped on {type(error).__name__}: {error}", file=sys.stderr)
         return 2
-    report.write(options.report, module.DECK, options.profile, cells, findings, command, notes,
-                 profile.data.get("reasons"), pairs, layout=options.deck == "template" or bool(getattr(options, "gds", None)),
-                 extra=extra)
     for finding in sorted(findings, key=lambda finding: (finding.cell, finding.rule)):
         print(f"{finding.cell}: {finding.rule}: {finding.text}")
     print(f"frill.qa {options.deck}: {len(cells)} cells, {len(findings)} finding{'' if len(findings) == 1 else 's'}, "

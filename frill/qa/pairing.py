@@ -1,18 +1,22 @@
 """Dual-rail pairing: every listed pair present in the LEF and the netlist, no complement left
 unlisted, and the loads of the two pins of a pair within the profile's ratio. A pin's load is the
-wiring capacitance on its net and the gate and junction capacitance of the devices on it, from the
-kit's typical model parameters; a pass input also carries the nets that it reaches through the
-channels that a legal state turns on."""
+charge it gives over its swing, worked out from the kit's model cards in every legal state that the
+cell settles to, with the nets that a pass input moves through the channels that are on; an output's
+is its small-signal load at its level."""
 
 import json
 from pathlib import Path
 
 from frill import rules
-from frill.qa import Finding, QAError, inputs, models, netlist
+from frill.qa import Finding, QAError, inputs, models, netlist, restoration
 
 DECK = "pairing"
 REQUIRED = rules.PROFILE
 SUFFIXES = ("B", "_N")
+# a small step about an output's level, in V, for its small-signal load
+STEP = 0.01
+# Gauss-Seidel passes over the nets that nothing drives, each solved for its charge by halving
+FLOATING_PASSES = 8
 
 
 def kit_models(template):
@@ -56,113 +60,275 @@ def states(groups):
     return found
 
 
-def on(device, state, device_models, switching=()):
-    """Whether the state turns a device's channel on; devices gated by a switching pin count as off."""
-    if device.gate not in state or device.gate in switching:
-        return False
-    return state[device.gate] == (0 if device_models[device.model].is_pmos else 1)
+class Cell:
+    """One subcircuit with its devices' charge models, settled at switch level and in volts."""
 
+    def __init__(self, cell, library, device_models, macro, swing):
+        self.name = cell.name
+        self.devices, self.capacitors = netlist.flatten(cell, library)
+        self.physics = {device.name: models.physics(device_models[device.model], device) for device in self.devices}
+        polarity = {name: model.is_pmos for name, model in device_models.items()}
+        self.network = restoration.graph(self.devices, polarity)
+        self.swing = swing
+        self.supplies = {pin: level for pin, level in macro.supplies.items() if pin in cell.ports}
+        self.inputs = [pin for pin in cell.ports if macro.directions.get(pin) == "INPUT"]
+        self.stops = set(self.supplies) | set(self.inputs)
+        self.limit = restoration.SETTLE_PASSES * (len(self.network) + 1)
+        self.touching, self.wired = {}, {}
+        for device in self.devices:
+            for net in {device.drain, device.gate, device.source}:
+                self.touching.setdefault(net, []).append(device)
+        for capacitor in self.capacitors:
+            for net in set(capacitor[:2]):
+                self.wired.setdefault(net, []).append(capacitor)
 
-def reached(start, state, devices, device_models, stops, switching=(), skip=None):
-    """Nets joined to the start net by channels that the state turns on, stopping at driven nets."""
-    seen, queue = {start}, [start]
-    while queue:
-        net = queue.pop()
-        for device in devices:
-            if device is skip or net not in (device.drain, device.source):
+    def settle(self, state):
+        """(logic levels, volts) of every net that the supplies and the inputs of the state decide."""
+        sources = {**self.supplies, **state}
+        settled = restoration.settle(self.network, sources, self.limit)
+        if settled is None:
+            raise QAError(f"{self.name}: the state {show(state)} does not settle at switch level")
+        logic = settled[0]
+        return logic, self.volts(logic, {net: level * self.swing for net, level in sources.items()}, self.devices)
+
+    def on(self, device, logic):
+        return logic.get(device.gate) == (0 if self.physics[device.name].pmos else 1)
+
+    def volts(self, logic, sources, devices, gates=None):
+        """Each net's level: a conducting channel passes a level that turns it on in full, and the other
+        level only as far as its threshold, with the body effect of that level, lets it (VDD less a
+        threshold through an NMOS, a threshold above VSS through a PMOS). Gates are taken from gates, or
+        from the levels being found."""
+        found = dict(sources)
+        for _ in range(self.limit):
+            changed = False
+            for device in devices:
+                if not self.on(device, logic):
+                    continue
+                physics = self.physics[device.name]
+                gate = (gates if gates is not None else found).get(device.gate)
+                bulk = found.get(device.bulk, self.rail(device.bulk))
+                if gate is None or bulk is None:
+                    continue
+                limit = models.passed(physics, physics.frame(gate, bulk))
+                if limit is None:
+                    continue
+                for start, end in ((device.drain, device.source), (device.source, device.drain)):
+                    if start not in found or end in sources or logic.get(end) != logic.get(start):
+                        continue
+                    level = bulk + physics.bulk_sign * min(physics.frame(found[start], bulk), limit)
+                    held = found.get(end)
+                    better = held is None or (level > held if logic[end] == 1 else level < held)
+                    if better and (held is None or abs(level - held) > 1e-12):
+                        found[end] = level
+                        changed = True
+            if not changed:
+                return found
+        raise QAError(f"{self.name}: the levels of a state did not settle in {self.limit} passes")
+
+    def rail(self, net):
+        level = self.supplies.get(net)
+        return None if level is None else level * self.swing
+
+    def reach(self, pin, conducting):
+        """Nets joined to the pin through the conducting channels, stopping at supplies and inputs."""
+        stops = self.stops - {pin}
+        seen, queue = {pin}, [pin]
+        while queue:
+            net = queue.pop()
+            for device in conducting:
+                if net not in (device.drain, device.source):
+                    continue
+                other = device.source if net == device.drain else device.drain
+                if other not in seen and other not in stops:
+                    seen.add(other)
+                    queue.append(other)
+        return seen
+
+    def charge(self, moving, start, end, conducting, devices=None, capacitors=None):
+        """Charge (C) that flows into the moving nets as they go from start to end, every other net going
+        from its own start to its own end level (a net with no level stays where it is); conducting names
+        the devices whose channels are on. Devices and capacitors default to all of the cell's."""
+        def swing(net):
+            return end[net] - start[net] if start.get(net) is not None and end.get(net) is not None else 0.0
+
+        total = 0.0
+
+        # wiring, by how far its ends move apart
+        for first, second, farad in self.capacitors if capacitors is None else capacitors:
+            if (first in moving) != (second in moving):
+                mine, other = (first, second) if first in moving else (second, first)
+                total += farad * (swing(mine) - swing(other))
+
+        for device in self.devices if devices is None else devices:
+            physics = self.physics[device.name]
+            bulk = self.rail(device.bulk)
+            if bulk is None:
+                raise QAError(f"{self.name}: the bulk {device.bulk} of {device.name} is no supply pin")
+            sides = (("drain", device.drain), ("source", device.source))
+            gate_moves = device.gate in moving
+
+            # junctions, and the overlap and fringe of each side, a capacitor to the gate
+            # (a terminal that nothing drives is taken to sit at the bulk level)
+            at = lambda levels, net: levels.get(net) if levels.get(net) is not None else bulk
+            for side, net in sides:
+                if net in moving:
+                    total += (models.junction_charge(physics, side, end[net], bulk)
+                              - models.junction_charge(physics, side, start[net], bulk))
+                if gate_moves != (net in moving):
+                    step = (models.overlap_charge(physics, at(end, device.gate), at(end, net))
+                            - models.overlap_charge(physics, at(start, device.gate), at(start, net)))
+                    total += step if gate_moves else -step
+
+            # the channel: charge on the gate, and the inversion layer that the diffusions supply
+            held = lambda levels: self.channel_level(physics, [levels.get(net) for _, net in sides], bulk)
+            if gate_moves:
+                total += (models.gate_charge(physics, end[device.gate], held(end), bulk)
+                          - models.gate_charge(physics, start[device.gate], held(start), bulk))
+            ends = sum(net in moving for _, net in sides)
+            if ends and device.name in conducting and None not in (start.get(device.gate), end.get(device.gate)):
+                # a channel held at one end only gives that end the drain's third at zero drain bias
+                share = 1.0 if ends == 2 else 1 / 3
+                total += share * (models.channel_charge(physics, end[device.gate], held(end), bulk)
+                                  - models.channel_charge(physics, start[device.gate], held(start), bulk))
+        return total
+
+    def floating(self, logics, moving, levels):
+        """{net: V at rest} of the nets that nothing drives: nets with no level whose every channel has a
+        decided gate in each of the logic states, each at the bulk level of its first diffusion."""
+        found = {}
+        for net, devices in self.touching.items():
+            if net in moving or net in self.stops or any(known.get(net) is not None for known in levels):
                 continue
-            if not on(device, state, device_models, switching):
-                continue
-            other = device.source if net == device.drain else device.drain
-            if other not in seen and other not in stops:
-                seen.add(other)
-                queue.append(other)
-            elif other in stops:
-                seen.add(other)
-    return seen
+            diffusions = [device for device in devices if net in (device.drain, device.source)]
+            if all(logic.get(device.gate) is not None for logic in logics for device in diffusions):
+                found[net] = self.rail(diffusions[0].bulk) if diffusions else 0.0
+        return found
+
+    def follow(self, free, start, end, conducting):
+        """End levels of the nets that nothing drives: each keeps its charge, so it follows the nets that
+        it couples to. Only those that a moving net reaches, directly or through one another, are solved."""
+        end = dict(end)
+        for net in free:
+            end[net] = start[net]
+        moved = {net for net in end if net not in free and start.get(net) is not None and end.get(net) is not None
+                 and start[net] != end[net]}
+        neighbours = lambda net: ({terminal for device in self.touching.get(net, [])
+                                   for terminal in (device.drain, device.gate, device.source)}
+                                  | {terminal for capacitor in self.wired.get(net, []) for terminal in capacitor[:2]})
+        coupled = [net for net in free if neighbours(net) & moved]
+        queue = list(coupled)
+        while queue:
+            for other in neighbours(queue.pop()):
+                if other in free and other not in coupled:
+                    coupled.append(other)
+                    queue.append(other)
+        for _ in range(FLOATING_PASSES):
+            largest = 0.0
+            for net in coupled:
+                held = end[net]
+                low, high = start[net] - 2 * self.swing, start[net] + 2 * self.swing
+                for _ in range(models.BISECTIONS):
+                    end[net] = (low + high) / 2
+                    if self.charge({net}, start, end, conducting, self.touching[net], self.wired.get(net, [])) > 0:
+                        high = end[net]
+                    else:
+                        low = end[net]
+                end[net] = (low + high) / 2
+                largest = max(largest, abs(end[net] - held))
+            if largest < 1e-9:
+                break
+        return end
+
+    @staticmethod
+    def channel_level(physics, levels, bulk):
+        """The level of the diffusion that inverts the channel first (the lower one of an NMOS), or None."""
+        known = [level for level in levels if level is not None]
+        if not known:
+            return None
+        return min(known, key=lambda level: physics.frame(level, bulk))
 
 
-def inverted(device, state, devices, device_models, levels, switching):
-    """Share of the swing for which a gate's channel is inverted: 1 where its drain or source reaches a
-    level that turns it on (low for an NMOS, high for a PMOS), 0 where it reaches only the other level,
-    and one half where it reaches no driven net."""
-    wanted = 1 if device_models[device.model].is_pmos else 0
-    found = set()
-    for side in (device.drain, device.source):
-        for net in reached(side, state, devices, device_models, set(levels), switching, skip=device):
-            if net in levels:
-                found.add(levels[net])
-            elif net in state:
-                found.add(state[net])
-    if not found:
-        return 0.5
-    return 1.0 if wanted in found else 0.0
+def show(state):
+    return " ".join(f"{pin}={level}" for pin, level in state.items())
+
+
+def input_load(cell, pin, own, state):
+    """Charge over swing of an input, the mean of its two edges, with the other inputs at the state: the
+    pin's group goes from its low to its high value and back."""
+    low = {**state, **{name: 0 if name == pin else 1 for name in own}}
+    high = {**state, **{name: 1 if name == pin else 0 for name in own}}
+    (logic_low, before), (logic_high, after) = cell.settle(low), cell.settle(high)
+    conducting = [device for device in cell.devices if cell.on(device, logic_low) and cell.on(device, logic_high)]
+    moving = cell.reach(pin, conducting)
+    inside = [device for device in conducting if device.drain in moving and device.source in moving]
+    # the level the pin itself takes each moving net to; a restorer supplies the rest of a rise
+    lifted = cell.volts(logic_high, {pin: cell.swing}, inside, after)
+    lowered = cell.volts(logic_low, {pin: 0.0}, inside, before)
+    rise_end, fall_end = dict(after), dict(before)
+    for net in moving:
+        start_low = before.get(net, lowered.get(net))
+        start_high = after.get(net, lifted.get(net))
+        if start_low is None or start_high is None:
+            raise QAError(f"{cell.name}: {net}, which {pin} drives, has no level with {show(low)} or {show(high)}")
+        before.setdefault(net, start_low)
+        after.setdefault(net, start_high)
+        rise_end[net] = max(start_low, min(lifted.get(net, start_high), start_high))
+        fall_end[net] = min(start_high, max(lowered.get(net, start_low), start_low))
+    names = {device.name for device in conducting}
+    free = cell.floating((logic_low, logic_high), moving, (before, after))
+    before.update(free)
+    rise_end = cell.follow(free, before, rise_end, names)
+    after.update({net: rise_end[net] for net in free})
+    fall_end = cell.follow(free, after, fall_end, names)
+    rise = cell.charge(moving, before, rise_end, names)
+    fall = cell.charge(moving, after, fall_end, names)
+    return (rise - fall) / 2 / cell.swing
+
+
+def output_load(cell, pin, state):
+    """Small-signal load of an output at its level in the state, the inputs held: the charge of a step
+    about that level over the step. An output that the state leaves to the cell's memory is taken at
+    either rail, half each."""
+    logic, levels = cell.settle(state)
+    conducting = [device for device in cell.devices if cell.on(device, logic)]
+    moving = cell.reach(pin, conducting)
+    held = {levels.get(net) for net in moving}
+    centres = [levels[pin]] if None not in held else [0.0, cell.swing]
+    loads = []
+    for centre in centres:
+        start, end = dict(levels), dict(levels)
+        for net in moving:
+            level = levels.get(net, centre)
+            start[net], end[net] = level - STEP / 2, level + STEP / 2
+        names = {device.name for device in conducting}
+        free = cell.floating((logic,), moving, (levels,))
+        start.update(free)
+        end = cell.follow(free, start, end, names)
+        loads.append(cell.charge(moving, start, end, names) / STEP)
+    return sum(loads) / len(loads)
 
 
 def pin_loads(cell, library, device_models, macro, pairs, swing):
-    """{pin: F} of every signal pin, the mean over the legal states of the other inputs. A pin carries its
-    net and the nets it reaches through the channels that the state turns on (a pass input's tree); each
-    such net its junctions, its drains' and sources' overlaps and its gates' overlaps, and each gate on
-    it its channel for the share of the swing that the channel is inverted. A wiring capacitor counts by how far its ends move apart: once from the
-    pin's nets to a still net, not at all inside them, and twice to the nets of an input's complement,
-    which the pair swings the other way."""
-    devices, capacitors = netlist.flatten(cell, library)
-    fixed, channels = {}, {}
-    add = lambda table, net, farad: table.__setitem__(net, table.get(net, 0.0) + farad)
-    for device in devices:
-        model = device_models[device.model]
-        channel, overlap = models.gate_parts(model, device)
-        add(fixed, device.gate, overlap)
-        channels.setdefault(device.gate, []).append((device, channel))
-        # a drain or source also carries its half of the gate overlap, the gate being still while it moves
-        for side in ("drain", "source"):
-            add(fixed, getattr(device, side), models.diffusion(model, device, side, swing) + overlap / 2)
-    inputs_ = [pin for pin in cell.ports if macro.directions.get(pin) == "INPUT"]
-    levels = {pin: level for pin, level in macro.supplies.items() if pin in cell.ports}
-    stops = set(levels) | set(inputs_)
-    groups = [tuple(pair) for pair in pairs if all(pin in inputs_ for pin in pair)]
-    grouped = {pin for group in groups for pin in group}
-    groups += [(pin,) for pin in inputs_ if pin not in grouped]
-    partner = {first: second for group in groups if len(group) == 2 for first, second in (group, group[::-1])}
+    """{pin: F} of every pin of a listed pair, the mean over the legal states of the other inputs: an input
+    by the charge it gives over its swing, an output by its small-signal load at its level."""
     found = {}
-    for pin in macro.pins & set(cell.ports):
+    wanted = {pin for pair in pairs for pin in pair} & macro.pins & set(cell.ports)
+    if not wanted:
+        return found
+    model = Cell(cell, library, device_models, macro, swing)
+    groups = [tuple(pair) for pair in pairs if all(pin in model.inputs for pin in pair)]
+    grouped = {pin for group in groups for pin in group}
+    groups += [(pin,) for pin in model.inputs if pin not in grouped]
+    for pin in sorted(wanted):
         own = next((group for group in groups if pin in group), (pin,))
-        totals = []
-        for state in states([group for group in groups if pin not in group]):
-            moving = reached(pin, state, devices, device_models, stops - {pin}, own) - (stops - {pin})
-            opposite = set()
-            if pin in partner:
-                other = partner[pin]
-                opposite = reached(other, state, devices, device_models, stops - {other}, own) - (stops - {other})
-            total = 0.0
-            for net in moving:
-                total += fixed.get(net, 0.0)
-                total += sum(channel * inverted(device, state, devices, device_models, levels, own)
-                             for device, channel in channels.get(net, []))
-            for first, second, farad in capacitors:
-                ends = (first in moving) + (second in moving)
-                if ends == 1:
-                    total += farad * (2 if (first in opposite or second in opposite) else 1)
-            totals.append(total)
+        others = [group for group in groups if pin not in group]
+        if pin in model.inputs:
+            totals = [input_load(model, pin, own, state) for state in states(others)]
+        else:
+            totals = [output_load(model, pin, state) for state in states(others)]
         found[pin] = sum(totals) / len(totals)
     return found
-
-
-def loads(cell, library, device_models):
-    """{net: F} over every net of a subcircuit."""
-    devices, capacitors = netlist.flatten(cell, library)
-    total = {}
-    add = lambda net, farad: total.__setitem__(net, total.get(net, 0.0) + farad)
-    for first, second, farad in capacitors:
-        add(first, farad)
-        if second != first:
-            add(second, farad)
-    for device in devices:
-        model = device_models[device.model]
-        add(device.gate, models.gate(model, device))
-        add(device.drain, models.diffusion(model, device, "drain"))
-        add(device.source, models.diffusion(model, device, "source"))
-    return total
 
 
 def finding(rule, cell, text, value=None, limit=None, unit="", pin=None):

@@ -7,6 +7,77 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
+from frill.qa import QAError
+
+# What each rule of each deck measures and why it matters to a user of the library. A profile's
+# [reasons] table adds the cause found on its own library.
+REASONS = {
+    "template": {
+        "height": "The cell must be exactly one row high, in its prBoundary and its LEF SIZE, or it cannot be "
+                  "placed in a row.",
+        "width": "The cell must be a whole number of sites wide, with the LEF equal to the layout, or placement "
+                 "leaves gaps or overlaps.",
+        "rail_width": "The VDD and VSS rails must have the template's width, or the rails of abutted cells "
+                      "step or fail to join.",
+        "rail_centre": "A rail must be centred on its cell edge, so that the rails of flipped rows line up.",
+        "pin_access": "A router reaches a pin through a Via1 landing centred on a Metal2 and Metal1 track "
+                      "crossing inside the pin, and a pin with no such landing cannot be reached on the grid.",
+        "pair_tracks": "The two pins of a dual-rail pair must land on neighbouring Metal1 tracks, so that the "
+                       "pair can be routed side by side and see the same coupling.",
+        "nwell": "NWell must follow the template's heights and overhang, so that the wells of neighbours merge "
+                 "into one band with no gap or notch.",
+        "psd": "pSD must follow the template's band across the whole cell, so that the implants of neighbours "
+               "merge with no gap or corner contact.",
+        "tap_implant": "The tap cell's pSD must keep its inset from every edge, so that it never meets a "
+                       "neighbour's pSD at a corner.",
+        "edge_activ": "Activ must keep half the kit's spacing from every edge, so that cells abut in any flip "
+                      "without a DRC error.",
+        "edge_gatpoly": "GatPoly must keep half the kit's spacing from every edge, so that cells abut in any "
+                        "flip without a DRC error.",
+        "edge_metal1": "Metal1 off the rails must keep half the kit's spacing from every edge, so that cells "
+                       "abut in any flip without a DRC error.",
+        "pactiv_psd": "A PMOS diffusion must lie inside its own cell's pSD by pSD.c, because a tapless "
+                      "neighbour gives it no implant.",
+        "pgate_psd": "A PMOS gate must lie inside its own cell's pSD by pSD.i, because a tapless neighbour "
+                     "gives it no implant.",
+        "pactiv_nwell": "A PMOS diffusion must lie inside its own cell's NWell by NW.c, so that a cell at a row "
+                        "end is DRC clean.",
+        "tap_pitch": "Every logic cell of a placed block must lie within the tap pitch of a tap in its row, or "
+                     "its wells are not tied closely enough against latch-up.",
+    },
+    "pairing": {
+        "pair_entry": "The profile lists no pairs for this macro, so its dual-rail pins were not checked at all.",
+        "pair_pins": "A pin of a listed pair is missing from the LEF or the netlist, so the pair cannot be "
+                     "routed or characterised as a pair.",
+        "pair_unlisted": "A pin and its apparent complement are not listed as a pair, so the pairing checks and "
+                         "the legal input states pass them by.",
+        "pair_load": "The two pins of a pair carry loads further apart than the ratio allows, so the rails of "
+                     "the pair that drives them arrive with skew.",
+        "pair_agreement": "The deck's load of a pin lies outside the band of its ngspice figure, or the two give "
+                          "the pair opposite verdicts, so the deck's estimate cannot be trusted for that pin.",
+    },
+    "restoration": {
+        "weak_high": "A net that is high only through an NMOS sits a threshold below VDD, so a PMOS that it "
+                     "gates stays partly on and leaks, and an output that it drives is slow and weak.",
+        "weak_low": "A net that is low only through a PMOS sits a threshold above VSS, so an NMOS that it gates "
+                    "stays partly on and leaks, and an output that it drives is slow and weak.",
+        "contention": "A net is driven high and low at once in a legal state, so it draws static current and "
+                      "settles at neither level.",
+        "restorer": "A PMOS pull-up on a pass node is none of the restorers that the deck knows, so the node's "
+                    "level rests on a device that the deck cannot judge.",
+    },
+}
+
+
+def reason(deck, rule, profile_reasons=None):
+    """The reason for a rule, with the profile's own cause after it. A rule with no reason stops the
+    report, so that no finding goes out unexplained."""
+    general = REASONS.get(deck, {}).get(rule)
+    if not general:
+        raise QAError(f"the {deck} deck has no reason for its rule {rule}")
+    specific = (profile_reasons or {}).get(rule)
+    return f"{general} {specific}" if specific else general
+
 
 def number(value):
     if value is None:
@@ -37,8 +108,9 @@ def write(folder, deck, profile, cells, findings, command, notes=(), reasons=Non
           extra=None):
     """DECK.lyrdb (where there is a layout to mark), DECK.json and DECK.md in the report folder."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     findings = sorted(findings, key=lambda finding: (finding.cell, finding.rule, finding.y, finding.x, finding.text))
+    text = markdown(deck, profile, cells, findings, command, notes, reasons or {})
+    folder.mkdir(parents=True, exist_ok=True)
     if layout:
         markers(folder / f"{deck}.lyrdb", deck, cells, findings)
     record = {"deck": deck, "profile": profile, "command": command, "cells": list(cells), "notes": list(notes)}
@@ -47,11 +119,10 @@ def write(folder, deck, profile, cells, findings, command, notes=(), reasons=Non
     record.update(extra or {})
     record["findings"] = [finding.record() for finding in findings]
     (folder / f"{deck}.json").write_text(json.dumps(record, indent=1) + "\n")
-    text = markdown(deck, profile, cells, findings, command, notes, reasons or {})
     if pairs:
-        text += "\n" + pair_table(pairs)
+        text = text.rstrip("\n") + "\n\n" + pair_table(pairs)
     if extra and extra.get("nets"):
-        text += "\n" + restorer_table(extra["nets"])
+        text = text.rstrip("\n") + "\n\n" + restorer_table(extra["nets"])
     (folder / f"{deck}.md").write_text(text)
 
 
@@ -86,7 +157,7 @@ def markdown(deck, profile, cells, findings, command, notes, reasons):
         lines += ["| Rule | Findings | Cells | Why it fires |", "| --- | --- | --- | --- |"]
         for rule, count in sorted(counts.items()):
             cells_of_rule = len({finding.cell for finding in findings if finding.rule == rule})
-            lines.append(f"| {rule} | {count} | {cells_of_rule} | {reasons.get(rule, 'not explained yet')} |")
+            lines.append(f"| {rule} | {count} | {cells_of_rule} | {reason(deck, rule, reasons)} |")
         lines += ["", "| Cell | Rule | Place (um) | Measured | Limit | Finding |", "| --- | --- | --- | --- | --- | --- |"]
         for finding in findings:
             unit = f" {finding.unit}" if finding.value is not None and finding.unit else ""
