@@ -9,33 +9,22 @@
 
 ## Pairing deck, profile frill
 
-`python -m frill.qa pairing --profile frill --lef build/lef/frill.lef --netlist build/extracted/frill_inv_1.spice build/extracted/frill_buf_1.spice build/extracted/frill_tap_1.spice build/extracted/frill_fill_1.spice build/extracted/frill_fill_2.spice build/extracted/frill_fill_4.spice build/extracted/frill_xor3_dcvspgb_1.spice --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds --measured build/qa/frill/pin_load.json --report build/qa/frill` checked 7 cells and found 3 findings in 1 of them.
+`python -m frill.qa pairing --profile frill --lef build/lef/frill.lef --netlist build/extracted/frill_inv_1.spice build/extracted/frill_buf_1.spice build/extracted/frill_tap_1.spice build/extracted/frill_fill_1.spice build/extracted/frill_fill_2.spice build/extracted/frill_fill_4.spice build/extracted/frill_xor3_dcvspgb_1.spice --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds --measured build/qa/frill/pin_load.json --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
 
 Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 
-| Rule | Findings | Cells | Why it fires |
-| --- | --- | --- | --- |
-| pair_agreement | 3 | 1 | not explained yet |
-
-| Cell | Rule | Place (um) | Measured | Limit | Finding |
-| --- | --- | --- | --- | --- | --- |
-| `frill_xor3_dcvspgb_1` | pair_agreement | 1.665, 1.605 | 0.4078 share | 0.25 | C: the deck's 9.546 fF is +41% of ngspice's 6.780 fF |
-| `frill_xor3_dcvspgb_1` | pair_agreement | 3.705, 1.788 | 0.3747 share | 0.25 | CB: the deck's 9.558 fF is +37% of ngspice's 6.953 fF |
-| `frill_xor3_dcvspgb_1` | pair_agreement | 1.68, 2.52 | 0.2826 share | 0.25 | AB: the deck's 1.952 fF is +28% of ngspice's 1.522 fF |
-
 | Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |
 | --- | --- | --- | --- | --- | --- |
-| `frill_xor3_dcvspgb_1` | A/AB | 1.971 / 1.952 | 1.010 | 1.596 / 1.522 | 1.049 |
-| `frill_xor3_dcvspgb_1` | B/BB | 2.037 / 2.112 | 1.036 | 1.658 / 1.691 | 1.020 |
-| `frill_xor3_dcvspgb_1` | C/CB | 9.546 / 9.558 | 1.001 | 6.780 / 6.953 | 1.025 |
-| `frill_xor3_dcvspgb_1` | X/XB | 1.179 / 1.151 | 1.024 | 1.305 / 1.277 | 1.022 |
+| `frill_xor3_dcvspgb_1` | A/AB | 1.602 / 1.583 | 1.012 | 1.596 / 1.522 | 1.049 |
+| `frill_xor3_dcvspgb_1` | B/BB | 1.668 / 1.742 | 1.044 | 1.658 / 1.691 | 1.020 |
+| `frill_xor3_dcvspgb_1` | C/CB | 7.346 / 7.357 | 1.002 | 6.780 / 6.953 | 1.025 |
+| `frill_xor3_dcvspgb_1` | X/XB | 1.281 / 1.253 | 1.022 | 1.305 / 1.277 | 1.022 |
 
 ## Restoration deck, profile frill
 
 `python -m frill.qa restoration --profile frill --netlist build/qa/netlists/frill_inv_1.spice build/qa/netlists/frill_buf_1.spice build/qa/netlists/frill_tap_1.spice build/qa/netlists/frill_fill_1.spice build/qa/netlists/frill_fill_2.spice build/qa/netlists/frill_fill_4.spice build/qa/netlists/frill_xor3_dcvspgb_1.spice --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
 
 16 legal vectors were evaluated over 7 cells.
-
 
 | Cell | Net driven by an NMOS pass device | Restored by |
 | --- | --- | --- |

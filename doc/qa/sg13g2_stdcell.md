@@ -7,10 +7,10 @@
 
 | Rule | Findings | Cells | Why it fires |
 | --- | --- | --- | --- |
-| nwell | 33 | 17 | Latches, flip-flops, clock gates and sg13g2_mux4_1 draw a notched NWell that reaches below 1.75 um, and a few cells (sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1, sg13g2_dlhq_1, sg13g2_slgcp_1) pass the side edges by other amounts than 0.24 um. |
-| pair_tracks | 3 | 3 | The kit keeps no rule for complement outputs: Q_N of sg13g2_dfrbp_1 lands three tracks from Q, and in sg13g2_dfrbp_2 and sg13g2_sdfrbp_2 both land only on track 3. |
-| pin_access | 40 | 18 | The kit draws many pins as 0.16 to 0.26 um stripes or 0.24 um squares that a Via1_XX landing centred on a track crossing does not fit inside, by 5 to 195 nm, so a router that keeps to the crossings cannot land a Via1_XX on them. The D pin of sg13g2_sdfbbp_1 is labelled on Metal2 only, so the Metal1 label that the LEF pin needs is missing. |
-| psd | 41 | 25 | The same sequential cells draw pSD in steps below 1.76 um, and ten other cells (among them the buffers, sg13g2_inv_16, sg13g2_xnor2_1 and sg13g2_decap_4) end it at other distances past the side edges than 0.07 um. |
+| nwell | 33 | 17 | NWell must follow the template's heights and overhang, so that the wells of neighbours merge into one band with no gap or notch. Latches, flip-flops, clock gates and sg13g2_mux4_1 draw a notched NWell that reaches below 1.75 um, and a few cells (sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1, sg13g2_dlhq_1, sg13g2_slgcp_1) pass the side edges by other amounts than 0.24 um. |
+| pair_tracks | 3 | 3 | The two pins of a dual-rail pair must land on neighbouring Metal1 tracks, so that the pair can be routed side by side and see the same coupling. The kit keeps no rule for complement outputs: Q_N of sg13g2_dfrbp_1 lands three tracks from Q, and in sg13g2_dfrbp_2 and sg13g2_sdfrbp_2 both land only on track 3. |
+| pin_access | 40 | 18 | A router reaches a pin through a Via1 landing centred on a Metal2 and Metal1 track crossing inside the pin, and a pin with no such landing cannot be reached on the grid. The kit draws many pins as 0.16 to 0.26 um stripes or 0.24 um squares that a Via1_XX landing centred on a track crossing does not fit inside, by 5 to 195 nm, so a router that keeps to the crossings cannot land a Via1_XX on them. The D pin of sg13g2_sdfbbp_1 is labelled on Metal2 only, so the Metal1 label that the LEF pin needs is missing. |
+| psd | 41 | 25 | pSD must follow the template's band across the whole cell, so that the implants of neighbours merge with no gap or corner contact. The same sequential cells draw pSD in steps below 1.76 um, and ten other cells (among them the buffers, sg13g2_inv_16, sg13g2_xnor2_1 and sg13g2_decap_4) end it at other distances past the side edges than 0.07 um. |
 
 | Cell | Rule | Place (um) | Measured | Limit | Finding |
 | --- | --- | --- | --- | --- | --- |
@@ -136,16 +136,15 @@
 
 `python -m frill.qa pairing --profile sg13g2_stdcell --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell` checked 84 cells and found 0 findings in 0 of them.
 
-
 | Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |
 | --- | --- | --- | --- | --- | --- |
-| `sg13g2_dfrbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
-| `sg13g2_dfrbp_2` | Q/Q_N | 2.324 / 2.324 | 1.000 | not run | not run |
-| `sg13g2_dlhr_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
-| `sg13g2_dllr_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
-| `sg13g2_sdfbbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
-| `sg13g2_sdfrbp_1` | Q/Q_N | 1.437 / 1.437 | 1.000 | not run | not run |
-| `sg13g2_sdfrbp_2` | Q/Q_N | 2.324 / 2.324 | 1.000 | not run | not run |
+| `sg13g2_dfrbp_1` | Q/Q_N | 1.600 / 1.661 | 1.038 | not run | not run |
+| `sg13g2_dfrbp_2` | Q/Q_N | 2.379 / 2.452 | 1.030 | not run | not run |
+| `sg13g2_dlhr_1` | Q/Q_N | 1.632 / 1.714 | 1.051 | not run | not run |
+| `sg13g2_dllr_1` | Q/Q_N | 1.632 / 1.714 | 1.051 | not run | not run |
+| `sg13g2_sdfbbp_1` | Q/Q_N | 1.694 / 1.652 | 1.025 | not run | not run |
+| `sg13g2_sdfrbp_1` | Q/Q_N | 1.600 / 1.659 | 1.037 | not run | not run |
+| `sg13g2_sdfrbp_2` | Q/Q_N | 2.379 / 2.452 | 1.030 | not run | not run |
 
 ## Restoration deck, profile sg13g2_stdcell
 
