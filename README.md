@@ -55,9 +55,9 @@ The pairing deck reads the LEF and SPICE or CDL netlists, with or without wiring
 
     python -m frill.qa pairing --profile NAME [--rules FILE] --lef FILE... --netlist FILE... [--gds FILE...] [--measured FILE] --report DIR
 
-It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of a pin is the wiring capacitance on its net and the gate and junction capacitance of the devices on it, with the typical parameters read from the kit's model files (`[kit] models`, section `typical`, and the PSP card of each device in `[kit.devices]`). A pass input also carries the nets it reaches through the channels that a legal state of the other inputs turns on, a gate's channel counts for the states in which its drain or source reaches the level that inverts it, and wiring between the two pins of a pair counts twice because they swing apart. The figure is the mean over the legal states. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller.
+It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of an input is the charge it gives over its swing, the mean of its rising and falling edges and of the legal states of the other inputs, and the load of an output is its small-signal capacitance at its level. In each state the cell is settled at switch level, as the restoration deck does it, so a channel gated by a net made inside the cell turns on wherever that net is high, and then in volts. A channel passes the level that turns it on in full and the other level only as far as its threshold at that level lets it, so a net that an NMOS passes rises to VDD less a threshold (0.763 V in the XOR3's tree, where ngspice gives 0.774 V) and one that a PMOS passes falls to a threshold above VSS. An input moves the nets it reaches through channels that are on in both of its states, and it supplies each of them up to the level it can pass, a restorer supplying the rest. Every gate on a moving net draws the charge of the charge-sheet surface-potential equation between its two levels, with its channel at the level of its diffusions. Flat band, doping, the surface potential of inversion, the body factor, the quantum-mechanical correction, the charge area (`lap`, `dlq`, `dwq`), the overlaps (`lov`, `novo`), the outer fringe (`cfrw`) and the junctions come from the kit's PSP cards and the corner's `.params` (`[kit] models`, section `typical`, and the card of each device in `[kit.devices]`) by PSP 103's own geometry scaling, at the card's reference temperature of 27 C. For the extracted 0.13 um NMOS the charge length is 37.4 nm, which is why the drawn W*L*Cox gave 1.7 to 2.2 times the gate charge that ngspice draws. Wiring, overlaps and fringe count by how far their two ends move apart, so wiring to the complement of an input counts twice, and a net that nothing drives keeps its charge and follows the nets it couples to. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller. A pass input's load is right in the mean and not edge by edge: on the rising edge the deck is 30% to 60% above ngspice, because the keeper helps earlier, and below it on the falling edge, which has no contention charge against the restorer.
 
-`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. The pair rises, is held for `window_ns` of `[profile.NAME.pairing]` (2 ns) and falls again, and each edge's charge is taken over that window from the start of its ramp. The window is fixed because a node that an NMOS passes high creeps up in subthreshold, and its charge never settles. For every input, `pin_load.json` and the printed lines give the tail, the current still flowing at the end of the window in fF per ns, worst over states and edges. It is reported and not judged. A pin that draws under 1 aF, a figure that is not finite, a window shorter than the input ramp, a profile without `window_ns` or an unreadable netlist stops the run with exit status 2, and nothing is written. The window comes from runs of the clean `frill_xor3_dcvspgb_1` with 20 ns between edges (2026-12-23). From 2 ns on, every input's current times the time since its edge stays within 25% of its value at 20 ns, so the edge is over and what still flows is creep, and any window from 1 to 10 ns moves the load of C by -0.6% to +1.3%. At 2 ns the tails of the XOR3 are 0.003 to 0.021 fF/ns (0.18% to 0.31% of the load per ns), and with the planted no-keeper fault C and CB carry 0.28 fF/ns (about 5%). Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair.
+`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. The pair rises, is held for `window_ns` of `[profile.NAME.pairing]` (2 ns) and falls again, and each edge's charge is taken over that window from the start of its ramp. The window is fixed because a node that an NMOS passes high creeps up in subthreshold, and its charge never settles. For every input, `pin_load.json` and the printed lines give the tail, the current still flowing at the end of the window in fF per ns, worst over states and edges. It is reported and not judged. A pin that draws under 1 aF, a figure that is not finite, a window shorter than the input ramp, a profile without `window_ns` or an unreadable netlist stops the run with exit status 2, and nothing is written. The window comes from runs of the clean `frill_xor3_dcvspgb_1` with 20 ns between edges (2026-12-23). From 2 ns on, every input's current times the time since its edge stays within 25% of its value at 20 ns, so the edge is over and what still flows is creep, and any window from 1 to 10 ns moves the load of C by -0.6% to +1.3%. At 2 ns the tails of the XOR3 are 0.003 to 0.021 fF/ns (0.18% to 0.31% of the load per ns), and with the planted no-keeper fault C and CB carry 0.28 fF/ns (about 5%). Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair. In `make qa` on 2026-12-23 every pin of `frill_xor3_dcvspgb_1` lay within 9% of its ngspice figure (C 8.3% above, X 1.8% below), where the deck's earlier estimate put AB, C and CB 28% to 41% above it.
 
 The restoration deck reads LVS netlists, with pin directions from their `*.PININFO` lines:
 
@@ -73,7 +73,7 @@ Its own switch-level pass picks the candidates. A net is a candidate for a high 
 
 A candidate that gates no device and is no output (p and pb of the XOR3), or that gates only devices of its own type (the gate of an NMOS pass device, left to the planned `weak_pass_gate` rule), is not simulated and is reported as not judged with its reason. It counts neither as clean nor as an agreement with the deck. Each cell gets one line of its nets by verdict (`frill_xor3_dcvspgb_1: ngspice clean q, qb; not judged p, pb`), and the last line counts the nets judged, agreeing and disagreeing and names those not judged. Every judged verdict is compared with the deck's report, which gives flagged for a `weak_high` or `weak_low` finding and clean for any other net, because the deck judges every net of the cell. The run prints and keeps every disagreement and exits 1 on one, an undecided net included. A not-judged net leaves the exit status as it is, so 0 says that every judged net agrees and says nothing of the others. It exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, run on 2026-12-23), q and qb are flagged by the deck and by ngspice at 224 times in DC and 5.5e4 to 7.5e4 times 5 ns after the edge.
 
-`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
+`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. Each report gives, for every rule that fires, what it measures and why that matters to a user of the library, and a profile's `reasons` table adds the cause found on its own library. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
 
 ## Characterisation
 
