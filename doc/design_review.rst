@@ -442,8 +442,8 @@ The pairing deck changed the plan's load of a pin: a pass input also carries the
    * - Q1
      - The channel W*L*Cox gives 1.7 to 2.2 times the gate charge that one 0.13 um device draws over a swing, so gate-only inputs lie 46% to 84% above ngspice.
      - high
-     - No change yet: a gate charge per width from the kit's devices was proposed and not built.
-     - ``pair_agreement`` findings where a load leaves the 25% band. On ``frill_xor3_dcvspgb_1`` AB is 28% above ngspice (listed in ``signoff/pending``). Named as a weakness.
+     - The gate draws the charge of the charge-sheet surface-potential equation between its two levels, with flat band, doping, the inversion potential, the body factor, the quantum-mechanical correction and the charge area (``lap``, ``dlq``, ``dwq``) from the kit's PSP cards by PSP 103's own geometry scaling. The extracted 0.13 um NMOS has a charge length of 37.4 nm.
+     - ``test_device_by_hand`` (one device's figures from its model card by hand) and ``test_device_against_ngspice`` (within 10% of ngspice's gate charge) in ``tests/test_qa_pairing.py``. In ``make qa`` on 2026-12-23 every pin of ``frill_xor3_dcvspgb_1`` lay within 9% of ``pin_load`` (AB from +28% to +4.0%, C from +41% to +8.3%, CB from +37% to +5.8%), so the three ``pair_agreement`` rows left ``signoff/pending``.
    * - Q2
      - Outputs missed the overlap of every drain on them and read 31% to 58% low.
      - high
@@ -457,23 +457,23 @@ The pairing deck changed the plan's load of a pin: a pass input also carries the
    * - Q4
      - Coupling to a net that moves against the pin, other than its complement (its own inverter's output), counts once.
      - medium
-     - No change.
-     - Not covered. Named as a weakness.
+     - Wiring, overlaps and fringe count by how far their two ends move apart between the settled levels of the two states.
+     - ``test_wiring_counts_by_how_far_its_ends_move_apart``: a capacitor to YB counts twice, to Y not at all, to VDD once.
    * - Q5
      - A channel gated by an internal net never turns on, so a select made inside the cell (the planned majority carry) gives false findings.
      - high
-     - No change in this deck; the restoration deck's switch-level settling is the proposed source of those levels.
-     - Not covered. Named as a weakness.
+     - Each legal state is settled at switch level with the restoration deck's settling, so a channel gated by a net made inside the cell turns on wherever that net is high.
+     - ``test_select_made_inside_the_cell`` and ``test_carry_passes_through_its_select`` on the case cells of ``tests/cases/pairing/internal.spice``, and ``test_loads_against_ngspice``. On ``case_select`` the earlier deck gave a false ``pair_load`` (ratio 4.57) and put PB 75% below ngspice; it now lies within 10%. The carry case stays within 16% (C) of ngspice, about 10 points inside the band.
    * - Q6
      - A net reached only through NMOS counts at full swing though it rises to VDD-Vt, so a transmission gate against an NMOS-only device passed at 1.066 where ngspice gives 1.484.
      - high
-     - No change.
-     - Not covered. Named as a weakness; it bears on the CPL and DPL cells not drawn yet.
+     - A channel passes the level that turns it on in full and the other only as far as its threshold with body effect lets it, so an NMOS passes a high up to VDD less a threshold (0.763 V in the XOR3's tree, ngspice 0.774 V) and a PMOS a low down to a threshold above VSS (0.415 V, ngspice 0.444 V).
+     - ``test_passed_levels`` (NMOS, PMOS and a transmission gate), the passed levels in ``test_device_against_ngspice``, and ``case_pass`` in ``test_every_form_by_hand``. ``pin_load`` still refuses an unrestored pass output, so ``case_pass`` has no ngspice figure.
    * - Q7
      - A gate over floating diffusions counts half a channel; ngspice shows less than its overlaps.
      - medium
-     - No change.
-     - Not covered. Named as a weakness.
+     - A net that nothing drives keeps its charge and follows the nets it couples to.
+     - ``test_every_form_by_hand`` and ``test_loads_against_ngspice``: ``case_weights`` P moved from +56% to +2.8% of ngspice.
    * - Q8
      - ``pin_load`` rang in trapezoidal integration and refused a plain inverter pair.
      - high
@@ -492,12 +492,12 @@ The pairing deck changed the plan's load of a pin: a pass input also carries the
    * - Q11
      - The search that decides whether a channel is inverted runs through input nets.
      - low
-     - No change.
-     - Not covered. Named as a weakness.
+     - The search through input nets is gone: a channel's level comes from the settled levels of its own diffusions.
+     - ``test_either_order_of_devices_and_sides``, which covers it only in part.
    * - Q12
      - A legal state that shorts a pin to its own complement gets no finding.
      - low
      - No change.
      - Not covered. Named as a weakness.
 
-The deck's own cases had found three faults, each fixed: the agreement check compared a rounded ratio, wiring inside a pass tree counted twice (Q3), and a negative ngspice load gave band findings instead of stopping the deck. The tests of the pairing deck and of ``pin_load`` first compared farads with ``pytest.approx`` and its default absolute tolerance of 1e-12, which passes any two loads in fF; every comparison there now sets ``abs=0``.
+The deck's own cases had found three faults, each fixed: the agreement check compared a rounded ratio, wiring inside a pass tree counted twice (Q3), and a negative ngspice load gave band findings instead of stopping the deck. The tests of the pairing deck and of ``pin_load`` first compared farads with ``pytest.approx`` and its default absolute tolerance of 1e-12, which passes any two loads in fF; every comparison there now sets ``abs=0``, and every other test file was swept for the same trap (three more in ``tests/test_rc.py``, and those of the characterisation and restoration tests).
