@@ -26,16 +26,19 @@ PROFILE = {
               "pactiv_nwell": RULE},
     "layers": {"boundary": TEXT, "activ": TEXT, "gatpoly": TEXT, "metal1": TEXT, "pin": TEXT, "label": TEXT,
                "psd": TEXT, "nwell": TEXT, "other": NAMES},
+    "supplies": {"power": NAMES, "ground": NAMES, "body": NAMES},
 }
+# the types that [profile.NAME.devices] may give a device subcircuit
+DEVICE_TYPES = ("nmos", "pmos")
 # keys a profile may leave out: pSD past the side edges, the kit's ties across the rails (D8), and the
 # limits of the pairing and restoration decks
 OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
             ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH),
             ("pairing", "window_ns", NUMBER),
-            ("restoration", "power", NAMES), ("restoration", "ground", NAMES), ("restoration", "flagged", NUMBER),
+            ("restoration", "flagged", NUMBER),
             ("restoration", "clean", NUMBER), ("restoration", "settle_ns", NUMBER)]
-# tables whose keys are the library's own (cells, rules)
-FREE = ("dual_rail", "reasons")
+# tables whose keys are the library's own (cells, rules, device subcircuits)
+FREE = ("dual_rail", "reasons", "devices")
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
 # the template that the library's own cells are drawn to
 REQUIRED = PROFILE | TAPS
@@ -181,6 +184,19 @@ def _check(path, data, profile, required):
                              f"{data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
     if abs(data["metal2"]["pitch"] - data["row"]["site_width"]) > 1e-9:
         raise RuleTableError(f"{path}: [profile.{profile}] the site width is not the Metal2 pitch")
+    supplies = data["supplies"]
+    if not supplies["power"] or not supplies["ground"]:
+        raise RuleTableError(f"{path}: [profile.{profile}.supplies] names no power or no ground pin")
+    names = supplies["power"] + supplies["ground"] + supplies["body"]
+    if len(set(names)) != len(names):
+        raise RuleTableError(f"{path}: [profile.{profile}.supplies] names a pin twice")
+    devices = data.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise RuleTableError(f"{path}: [profile.{profile}.devices] gives no device subcircuit its type")
+    odd = [name for name, kind in devices.items() if kind not in DEVICE_TYPES]
+    if odd:
+        raise RuleTableError(f"{path}: [profile.{profile}.devices] {odd[0]} = {devices[odd[0]]!r} is not "
+                             f"{' or '.join(DEVICE_TYPES)}")
     tracks = data["metal1"]["tracks"]
     if any(not 1 <= track <= tracks - 2 for track in data["access"]["outer_tracks"]):
         raise RuleTableError(f"{path}: [profile.{profile}.access] outer_tracks {data['access']['outer_tracks']} "
@@ -230,6 +246,17 @@ def dual_rail(template, cell, profile="frill"):
     if len(set(pins)) != len(pins):
         raise RuleTableError(f"{template.path}: dual_rail of {cell} names a pin twice")
     return [tuple(pair) for pair in pairs]
+
+
+def supplies(template):
+    """({pin: True for power, False for ground}, body pins) of the profile."""
+    table = template.data["supplies"]
+    return {name: True for name in table["power"]} | {name: False for name in table["ground"]}, list(table["body"])
+
+
+def device_types(template):
+    """{device subcircuit: True for a PMOS} of the profile."""
+    return {name: kind == "pmos" for name, kind in template.data["devices"].items()}
 
 
 def legal(pairs, inputs):

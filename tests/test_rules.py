@@ -126,3 +126,28 @@ def test_legal_pairs_follow_the_list(template):
         inputs = {"A", "AB", "B", "BB", "C", "CB"}
         expected = rules.legal(rules.dual_rail(template, name), inputs)
         assert stated.get(name, "") == expected, name
+
+
+def test_supplies_and_device_types(template):
+    power, body = rules.supplies(template)
+    assert power == {"VDD": True, "VSS": False} and body == []
+    assert rules.device_types(template) == {"sg13_lv_nmos": False, "sg13_lv_pmos": True}
+
+
+FRILL_SUPPLIES = 'power = ["VDD"]\nground = ["VSS"]\nbody = []\n\n# Each MOS'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (FRILL_SUPPLIES, 'power = []\nground = ["VSS"]\nbody = []\n\n# Each MOS', "names no power or no ground pin"),
+    (FRILL_SUPPLIES, 'power = ["VDD"]\nground = ["VSS"]\nbody = ["VDD"]\n\n# Each MOS', "names a pin twice"),
+    (FRILL_SUPPLIES, 'power = ["VDD"]\nground = ["VSS"]\n\n# Each MOS', r"\[profile.frill.supplies\] has no body"),
+    (FRILL_SUPPLIES, 'power = "VDD"\nground = ["VSS"]\nbody = []\n\n# Each MOS', "power = 'VDD' is not a list of names"),
+    ('sg13_lv_nmos = "nmos"\nsg13_lv_pmos = "pmos"\n\n# The pairing', 'sg13_lv_nmos = "nfet"\nsg13_lv_pmos = "pmos"\n\n# The pairing',
+     "sg13_lv_nmos = 'nfet' is not nmos or pmos"),
+    ('[profile.frill.devices]\nsg13_lv_nmos = "nmos"\nsg13_lv_pmos = "pmos"\n', '',
+     r"\[profile.frill.devices\] gives no device subcircuit its type"),
+])
+def test_bad_supplies_or_devices_fail(tmp_path, old, new, message):
+    path = edited_template(tmp_path, old, new)
+    with pytest.raises(rules.RuleTableError, match=message):
+        rules.load(path)

@@ -9,8 +9,12 @@ from frill.qa import QAError
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-# dot lines that hold no device and change nothing the decks read
-IGNORED = {".global", ".param", ".option", ".options", ".include", ".end", ".lib", ".endl", ".temp"}
+# dot lines that hold no device and change nothing the decks read; .option is read for its scale alone
+IGNORED = {".global", ".param", ".include", ".end", ".lib", ".endl", ".temp"}
+OPTIONS = {".option", ".options"}
+# device sizes that .option scale multiplies, and the range a channel's width and length must fall in
+LENGTHS, AREAS = {"w", "l", "ps", "pd"}, {"as", "ad"}
+PLAUSIBLE = (1e-8, 1e-3)
 
 
 def value(text):
@@ -71,6 +75,47 @@ def split(words):
     return nodes, params
 
 
+def scale_of(path, lines):
+    """The size scale of a netlist from its .option scale, 1 without one."""
+    found = set()
+    for number, line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0].lower() not in OPTIONS:
+            continue
+        for word in words[1:]:
+            key, _, text = word.partition("=")
+            if key.lower() == "scale":
+                number_value = value(text)
+                if number_value is None or number_value <= 0:
+                    raise QAError(f"{path}:{number}: .option scale={text} is not a positive number")
+                found.add(number_value)
+    if len(found) > 1:
+        raise QAError(f"{path}: .option scale is given as {' and '.join(f'{item:g}' for item in sorted(found))}")
+    return found.pop() if found else 1.0
+
+
+def sizes(params, scale, where, name):
+    """Numeric parameters of a device in SI units, scaled. A parameter that is not a number
+    (topography=normal) is left out; w and l must be numbers that make a plausible channel."""
+    numbers = {}
+    for key, text_value in params.items():
+        number_value = value(text_value)
+        if number_value is None:
+            if key in ("w", "l"):
+                raise QAError(f"{where}: {name} has {key}={text_value}, not a number")
+            continue
+        numbers[key] = number_value * (scale if key in LENGTHS else scale ** 2 if key in AREAS else 1.0)
+    if "w" not in numbers or "l" not in numbers:
+        raise QAError(f"{where}: {name} has no w or l")
+    low, high = PLAUSIBLE
+    for key in ("w", "l"):
+        if not low <= numbers[key] <= high:
+            raise QAError(f"{where}: {name} has {key}={params[key]}, which is {numbers[key]:g} m with a scale of "
+                          f"{scale:g}, outside {low:g} to {high:g} m; give the size a unit or the netlist "
+                          ".option scale")
+    return numbers
+
+
 def read(paths, devices):
     """{name: Subcircuit} of every netlist; devices are the kit's MOS subcircuit names."""
     found = {}
@@ -84,7 +129,9 @@ def read(paths, devices):
         if not text.strip():
             raise QAError(f"{path}: the netlist is empty")
         current, before = None, len(found)
-        for number, line in logical_lines(path, text):
+        lines = logical_lines(path, text)
+        scale = scale_of(path, lines)
+        for number, line in lines:
             # "a = b" is one parameter, whatever the spacing
             words = re.sub(r"\s*=\s*", "=", line).split()
             head = words[0].lower()
@@ -99,7 +146,7 @@ def read(paths, devices):
                     raise QAError(f"{where}: .ENDS with no .SUBCKT")
                 found[current.name] = current
                 current = None
-            elif head in IGNORED:
+            elif head in IGNORED or head in OPTIONS:
                 continue
             elif head.startswith("."):
                 raise QAError(f"{where}: the decks do not read {words[0]}")
@@ -114,15 +161,7 @@ def read(paths, devices):
                     if len(nodes) != 4:
                         raise QAError(f"{where}: {words[0]} has {len(nodes)} terminals, not drain, gate, source "
                                       "and bulk")
-                    numbers = {}
-                    for key, text_value in params.items():
-                        number_value = value(text_value)
-                        if number_value is None:
-                            raise QAError(f"{where}: {words[0]} has {key}={text_value}, not a number")
-                        numbers[key] = number_value
-                    if "w" not in numbers or "l" not in numbers:
-                        raise QAError(f"{where}: {words[0]} has no w or l")
-                    current.devices.append(Device(words[0], model, *nodes, numbers))
+                    current.devices.append(Device(words[0], model, *nodes, sizes(params, scale, where, words[0])))
                 elif head[0] == "x":
                     current.instances.append((words[0], nodes, model))
                 else:

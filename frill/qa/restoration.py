@@ -20,16 +20,9 @@ SETTLE_PASSES = 4
 
 
 def supplies(template):
-    table = template.data.get("restoration")
-    if not isinstance(table, dict):
-        raise QAError(f"{template.path}: [profile.{template.profile}.restoration] is missing")
-    found = {}
-    for key, level in (("power", HIGH), ("ground", LOW)):
-        names = table.get(key)
-        if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
-            raise QAError(f"{template.path}: [profile.{template.profile}.restoration] {key} is not a list of pin names")
-        found.update({name: level for name in names})
-    return found
+    """{pin: HIGH or LOW} of the profile's supply pins."""
+    power, _ = rules.supplies(template)
+    return {name: HIGH if high else LOW for name, high in power.items()}
 
 
 def graph(devices, polarity):

@@ -658,13 +658,8 @@ def limits_of(template):
         found[key] = float(table[key])
     if found["clean"] >= found["flagged"]:
         raise CheckError(f"{where} clean = {found['clean']:g} is not below flagged = {found['flagged']:g}")
-    supplies = {}
-    for key, level in (("power", HIGH), ("ground", LOW)):
-        names = table.get(key)
-        if not isinstance(names, list) or not names:
-            raise CheckError(f"{where} has no {key} pins")
-        supplies.update({name: level for name in names})
-    return found, supplies
+    power, _ = rules.supplies(template)
+    return found, {name: HIGH if high else LOW for name, high in power.items()}
 
 
 def parser():
