@@ -30,9 +30,10 @@ PROFILE = {
 }
 # the types that [profile.NAME.devices] may give a device subcircuit
 DEVICE_TYPES = ("nmos", "pmos")
-# keys a profile may leave out: pSD past the side edges, the kit's ties across the rails (D8), and the
-# limits of the pairing and restoration decks
-OPTIONAL = [("wells", "psd_overhang", OFFSET), ("edges", "activ_across_rails", "true or false"),
+# keys a profile may leave out: the Metal1 track offset, pSD past the side edges, the kit's ties across the
+# rails (D8), and the limits of the pairing and restoration decks
+OPTIONAL = [("metal1", "offset", OFFSET), ("wells", "psd_overhang", OFFSET),
+            ("edges", "activ_across_rails", "true or false"),
             ("pairing", "ratio", LENGTH), ("pairing", "band", LENGTH), ("pairing", "swing", LENGTH),
             ("pairing", "window_ns", NUMBER),
             ("restoration", "flagged", NUMBER),
@@ -119,10 +120,27 @@ class Template:
         tracks = self.data["metal1"]["tracks"]
         if not 0 <= k < tracks:
             raise RuleTableError(f"{self.path}: Metal1 track {k} is outside 0 to {tracks - 1}")
-        return round(self.data["metal1"]["pitch"] * k, 6)
+        return round(self.data["metal1"].get("offset", 0) + self.data["metal1"]["pitch"] * k, 6)
+
+    @property
+    def signal_tracks(self):
+        return signal_tracks(self.data)
 
     def column_x(self, j):
         return round(self.data["metal2"]["offset"] + self.data["metal2"]["pitch"] * j, 6)
+
+
+def signal_tracks(data):
+    """The Metal1 tracks k of a row on which a Via1 landing clears both rails, bottom up. The rails are
+    centred on the cell edges whatever the offset."""
+    metal1, height = data["metal1"], data["row"]["height"]
+    reach = (metal1["rail_width"] + data["access"]["landing_across"]) / 2
+    found = []
+    for k in range(metal1["tracks"]):
+        y = metal1.get("offset", 0) + metal1["pitch"] * k
+        if reach + 1e-9 < y < height - reach - 1e-9:
+            found.append(k)
+    return found
 
 
 def _fits(value, kind):
@@ -178,10 +196,16 @@ def _check(path, data, profile, required):
         if key in data.get(table, {}) and not _fits(data[table][key], kind):
             raise RuleTableError(f"{path}: [profile.{profile}.{table}] {key} = {data[table][key]!r} is not a {kind}")
     height = data["row"]["height"]
-    pitch = data["metal1"]["pitch"]
-    if abs(pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:
+    pitch, offset = data["metal1"]["pitch"], data["metal1"].get("offset", 0)
+    # Rows are flipped about the shared rails, so the tracks must lie alike from both edges, and stacked
+    # rows share one track grid only if the offset is 0 or half a pitch.
+    if min(abs(offset), abs(offset - pitch / 2)) > 1e-9:
+        raise RuleTableError(f"{path}: [profile.{profile}.metal1] offset {offset} is neither 0 nor half the pitch "
+                             f"{pitch}, so the tracks of a flipped row would miss those of the row beside it")
+    if abs(2 * offset + pitch * (data["metal1"]["tracks"] - 1) - height) > 1e-9:
+        ends = f" and twice the offset {offset}" if offset else ""
         raise RuleTableError(f"{path}: [profile.{profile}] the row height {height} is not "
-                             f"{data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}")
+                             f"{data['metal1']['tracks'] - 1} Metal1 pitches of {pitch}{ends}")
     if abs(data["metal2"]["pitch"] - data["row"]["site_width"]) > 1e-9:
         raise RuleTableError(f"{path}: [profile.{profile}] the site width is not the Metal2 pitch")
     supplies = data["supplies"]
@@ -197,10 +221,12 @@ def _check(path, data, profile, required):
     if odd:
         raise RuleTableError(f"{path}: [profile.{profile}.devices] {odd[0]} = {devices[odd[0]]!r} is not "
                              f"{' or '.join(DEVICE_TYPES)}")
-    tracks = data["metal1"]["tracks"]
-    if any(not 1 <= track <= tracks - 2 for track in data["access"]["outer_tracks"]):
+    signals = signal_tracks(data)
+    if not signals:
+        raise RuleTableError(f"{path}: [profile.{profile}.metal1] every Metal1 track lies under a rail")
+    if any(track not in signals for track in data["access"]["outer_tracks"]):
         raise RuleTableError(f"{path}: [profile.{profile}.access] outer_tracks {data['access']['outer_tracks']} "
-                             f"are not all signal tracks (1 to {tracks - 2})")
+                             f"are not all signal tracks ({signals[0]} to {signals[-1]})")
 
 
 def load(path=None, profile="frill", required=REQUIRED):

@@ -3,12 +3,13 @@
 import json
 import math
 import os
+import re
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, edited_template
-from frill import spice
+from frill import rules, spice
 from frill.qa import pin_load
 
 CELL = "pinload_caps"
@@ -54,7 +55,8 @@ def window(template):
 
 def case_runs(typical, window, cell, folder):
     corner, kit = typical
-    netlist = pin_load.read_netlist(CASES / f"{cell.replace('pinload', 'pin_load')}.spice", cell)
+    netlist = pin_load.read_netlist(CASES / f"{cell.replace('pinload', 'pin_load')}.spice", cell,
+                                    pin_load.Rails.of(rules.load()))
     runs = pin_load.plan(netlist, CASE_PAIRS[cell])
     return runs, pin_load.execute(runs, {cell: netlist}, corner, kit, folder, 2, window)
 
@@ -72,7 +74,7 @@ def command(table, folder, out, build, cells=(CELL,)):
 
 def test_both_methods_on_every_pin(typical, window, tmp_path):
     corner, kit = typical
-    netlist = pin_load.read_netlist(CASES / "pin_load_caps.spice", CELL)
+    netlist = pin_load.read_netlist(CASES / "pin_load_caps.spice", CELL, pin_load.Rails.of(rules.load()))
     assert (netlist.inputs, netlist.outputs) == (["A", "AB", "B"], ["X", "XB"])
     runs = [run for pair in PAIRS for run in pin_load.charge_runs(netlist, PAIRS, pair)]
     runs += [run for pin in CHARGE for run in pin_load.ac_runs(netlist, PAIRS, pin)]
@@ -339,3 +341,94 @@ def test_window_just_past_the_ramp(table, tmp_path):
     for entry in written["loads"]:
         if entry["method"] == "charge":
             assert entry["farad"] / FEMTO == pytest.approx(CHARGE[entry["pin"]], rel=0.02, abs=0)
+
+
+# supplies named otherwise and body pins
+
+SUPPLIES = 'power = ["VDD"]\nground = ["VSS"]\nbody = []\n'
+INVERTERS = "pinload_inverters"
+
+
+def supplies_table(table, folder, power="VDD", ground="VSS", body=()):
+    return edited(table, folder, SUPPLIES, f'power = ["{power}"]\nground = ["{ground}"]\nbody = {json.dumps(list(body))}\n')
+
+
+def inverters(folder, names=None, pmos=None, nmos=None, extra=()):
+    """The inverter pair's netlist with nets named otherwise, the bulk of each PMOS and NMOS on a port of
+    its own where given, and extra ports that meet nothing."""
+    text = (CASES / "pin_load_inverters.spice").read_text()
+    for old, new in (names or {}).items():
+        text = re.sub(rf"\b{old}\b", new, text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            line += "".join(f" {port}" for port in dict.fromkeys((pmos, nmos) if pmos else ()) | dict.fromkeys(extra))
+        elif pmos and words and words[0].startswith("X"):
+            words[4] = pmos if words[5] == "sg13_lv_pmos" else nmos
+            line = " ".join(words)
+        lines.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{INVERTERS}.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def loads(table, folder, tmp_path, name):
+    out = tmp_path / f"{name}.json"
+    assert pin_load.main(command(table, folder, out, tmp_path / f"{name}_runs", (INVERTERS,))) == 0
+    return json.loads(out.read_text())["loads"]
+
+
+@pytest.fixture(scope="module")
+def plain_loads(table, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plain")
+    return loads(table, inverters(folder / "netlists"), folder, "plain")
+
+
+@pytest.mark.parametrize("names, pmos, nmos, body", [
+    pytest.param({"VDD": "VPWR", "VSS": "VGND"}, None, None, (), id="VPWR and VGND"),
+    pytest.param(None, "VPB", "VNB", ("VPB", "VNB"), id="body pins VPB and VNB"),
+])
+def test_other_supplies_give_the_same_loads(table, tmp_path, plain_loads, names, pmos, nmos, body):
+    power, ground = (names or {}).get("VDD", "VDD"), (names or {}).get("VSS", "VSS")
+    rules_file = supplies_table(table, tmp_path / "rules", power, ground, body)
+    found = loads(rules_file, inverters(tmp_path / "netlists", names, pmos, nmos), tmp_path, "other")
+    assert [(entry["pin"], entry["method"], entry["states"]) for entry in found] == [
+        (entry["pin"], entry["method"], entry["states"]) for entry in plain_loads]
+    for entry, plain in zip(found, plain_loads):
+        assert entry["farad"] == pytest.approx(plain["farad"], rel=1e-9, abs=0), entry["pin"]
+
+
+def test_body_pins_take_the_level_of_their_devices(table, tmp_path):
+    rules_file = supplies_table(table, tmp_path / "rules", body=("VPB", "VNB"))
+    folder = inverters(tmp_path / "netlists", pmos="VPB", nmos="VNB")
+    netlist = pin_load.read_netlist(folder / f"{INVERTERS}.spice", INVERTERS, pin_load.Rails.of(rules.load(rules_file)))
+    assert netlist.rails == {"VDD": "vdd", "VSS": "0", "VPB": "vdd", "VNB": "0"}
+    assert (netlist.inputs, netlist.outputs) == (["A", "AB"], ["Y", "YB"])
+    run = pin_load.plan(netlist, CASE_PAIRS[INVERTERS])[0]
+    assert f"xdut a ab y yb vdd 0 vdd 0 {INVERTERS}" in pin_load.header(run, netlist, pin_load.typical()[0], "models")
+
+
+@pytest.mark.parametrize("power, ground, body, netlist, message", [
+    pytest.param("VPWR", "VGND", (), {}, f"the subcircuit {INVERTERS} has no power port VPWR",
+                 id="neither supply named"),
+    pytest.param("VDD", "VGND", (), {}, f"the subcircuit {INVERTERS} has no ground port VGND",
+                 id="ground named otherwise"),
+    pytest.param("VDD", "VSS", (), {"pmos": "VPB", "nmos": "VNB"}, "no input or output direction for VPB",
+                 id="body pins not named"),
+    pytest.param("VDD", "VSS", ("VB",), {"pmos": "VB", "nmos": "VB"},
+                 f"the body port VB of {INVERTERS} is the bulk of both an NMOS and a PMOS",
+                 id="one body pin under both types"),
+    pytest.param("VDD", "VSS", ("VB",), {"extra": ("VB",)}, f"the body port VB of {INVERTERS} is the bulk of no device",
+                 id="body pin under no device"),
+    pytest.param("VPWR", "VGND", (), {"names": {"VDD": "VPWR", "VSS": "VGND", "A": "VDD"}},
+                 f"the signal port VDD of {INVERTERS} would take the supply node vdd", id="signal named VDD"),
+])
+def test_supplies_the_run_cannot_place_stop(table, tmp_path, capsys, power, ground, body, netlist, message):
+    rules_file = supplies_table(table, tmp_path / "rules", power, ground, body)
+    folder = inverters(tmp_path / "netlists", **netlist)
+    out = tmp_path / "loads.json"
+    assert pin_load.main(command(rules_file, folder, out, tmp_path / "runs", (INVERTERS,))) == 2
+    error = capsys.readouterr().err
+    assert message in error and f"{INVERTERS}.spice" in error, error
+    assert not out.exists()

@@ -70,8 +70,9 @@ def table(tmp_path_factory):
                            f"[profile.frill.dual_rail]\n{entries}")
 
 
-def lef(path, cells):
-    """Macros of the case cells, each pin a Metal1 rectangle on its own track."""
+def lef(path, cells, supplies=("VDD", "VSS"), body=()):
+    """Macros of the case cells, each pin a Metal1 rectangle on its own track, with the power and ground
+    pins named as given, and body pins with no USE, as in a LEF that says nothing of them."""
     text = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     for name in cells:
         inputs, outputs = (CELLS | INTERNAL_CELLS)[name]
@@ -83,9 +84,10 @@ def lef(path, cells):
             x = 0.48 * index
             text += (f"  PIN {pin}\n    DIRECTION {direction} ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"
                      f"        RECT {x - 0.15:.2f} 1.57 {x + 0.15:.2f} 1.79 ;\n    END\n  END {pin}\n")
-        for pin, use, y in (("VDD", "POWER", 4.62), ("VSS", "GROUND", 0.0)):
+        for pin, use, y in ((supplies[0], "POWER", 4.62), (supplies[1], "GROUND", 0.0)):
             text += (f"  PIN {pin}\n    DIRECTION INOUT ;\n    USE {use} ;\n    PORT\n      LAYER Metal1 ;\n"
                      f"        RECT 0.00 {y - 0.13:.2f} {width:.2f} {y + 0.13:.2f} ;\n    END\n  END {pin}\n")
+        text += "".join(f"  PIN {pin}\n    DIRECTION INOUT ;\n  END {pin}\n" for pin in body)
         text += f"END {name}\n\n"
     path.write_text(text + "END LIBRARY\n")
     return path
@@ -763,8 +765,8 @@ def case_cell(kit, name, source=INTERNAL):
         inputs_ = [pin for pin, kind in cell.directions.items() if kind == "I"]
         outputs = [pin for pin, kind in cell.directions.items() if kind == "O"]
     directions = {pin: "INPUT" for pin in inputs_} | {pin: "OUTPUT" for pin in outputs}
-    macro = qa_inputs.Macro(1.0, 4.62, set(directions), directions, {"VDD": 1, "VSS": 0})
-    return pairing.Cell(cell, library, kit, macro, SWING)
+    macro = qa_inputs.Macro(1.0, 4.62, set(directions), directions)
+    return pairing.Cell(cell, library, kit, macro, SWING, *pairing.rails(rules.load()))
 
 
 def with_directions(folder):
@@ -1007,3 +1009,130 @@ def test_negative_measured_load_stops(tmp_path, table, balanced_rows):
     rows = {key: -farad for key, farad in rows.items()}
     run, report = deck(tmp_path, table, ["case_pair"], measured=loads_json(tmp_path / "loads.json", rows))
     assert run.returncode == 2, run.stdout
+
+
+# supplies named otherwise, body pins, and sizes under a scale
+
+SUPPLIES = 'power = ["VDD"]\nground = ["VSS"]\nbody = []\n'
+RENAMED = {"VDD": "VPWR", "VSS": "VGND"}
+SCALED = CASES / "pairing" / "cells_scaled.cdl"
+ALL_CELLS = CELLS | INTERNAL_CELLS
+
+
+def profile_copy(folder, table, power="VDD", ground="VSS", body=()):
+    text = table.read_text()
+    assert SUPPLIES in text
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "template.toml"
+    path.write_text(text.replace(SUPPLIES, f'power = ["{power}"]\nground = ["{ground}"]\nbody = '
+                                           f'{json.dumps(list(body))}\n'))
+    return path
+
+
+def renamed(folder, source, names):
+    """A copy of a case netlist with its supply nets named otherwise."""
+    text = source.read_text()
+    for old, new in names.items():
+        text = re.sub(rf"\b{old}\b", new, text)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / source.name
+    path.write_text(text)
+    return path
+
+
+def with_body_ports(folder, source, pmos="VPB", nmos="VNB"):
+    """A copy of a case netlist in which the bulk of every PMOS is the port pmos and of every NMOS the
+    port nmos, instead of the supplies."""
+    lines = []
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line += " " + " ".join(dict.fromkeys((pmos, nmos)))
+        elif len(words) > 5 and words[0][0] in "XM" and words[5] in ("sg13_lv_pmos", "sg13_lv_nmos"):
+            words[4] = pmos if words[5] == "sg13_lv_pmos" else nmos
+            line = " ".join(words)
+        lines.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / source.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def assert_same(first, second, names=None):
+    """The same findings, their texts read with the supplies named back, and the same loads."""
+    def records(found):
+        items = []
+        for item in found["findings"]:
+            text = item["text"]
+            for old, new in (names or {}).items():
+                text = text.replace(new, old)
+            items.append((item["cell"], item["rule"], item["value"], item["limit"], item.get("pin"), text))
+        return sorted(items, key=str)
+
+    assert records(first) == records(second)
+    rows, others = pairs_of(first), pairs_of(second)
+    assert sorted(rows) == sorted(others)
+    for key, row in rows.items():
+        for side in ("true_F", "complement_F"):
+            assert others[key][side] == pytest.approx(row[side], rel=1e-9, abs=0), (key, side)
+        assert others[key]["ratio"] == row["ratio"], key
+
+
+@pytest.mark.parametrize("source", [SPICE, CDL], ids=["spice", "cdl"])
+def test_other_supply_names_give_the_same_findings(tmp_path, table, source):
+    plain = result(tmp_path / "plain", table, ALL_CELLS, [source, INTERNAL])
+    assert plain["findings"] and len(plain["pairs"]) == 11
+    netlists = [renamed(tmp_path / "netlists", path, RENAMED) for path in (source, INTERNAL)]
+    other = result(tmp_path / "other", profile_copy(tmp_path / "rules", table, "VPWR", "VGND"), netlists=netlists,
+                   lef_files=[lef(tmp_path / "other.lef", ALL_CELLS, ("VPWR", "VGND"))])
+    assert_same(plain, other, RENAMED)
+
+
+@pytest.mark.parametrize("source", [SPICE, CDL], ids=["spice", "cdl"])
+def test_body_pins_give_the_same_loads(tmp_path, table, source):
+    # every bulk on its own port: a PMOS's sits at the power level and an NMOS's at the ground level
+    plain = result(tmp_path / "plain", table, ALL_CELLS, [source, INTERNAL])
+    netlists = [with_body_ports(tmp_path / "netlists", path) for path in (source, INTERNAL)]
+    body = result(tmp_path / "body", profile_copy(tmp_path / "rules", table, body=("VPB", "VNB")), netlists=netlists,
+                  lef_files=[lef(tmp_path / "body.lef", ALL_CELLS, body=("VPB", "VNB"))])
+    assert_same(plain, body)
+
+
+@pytest.mark.parametrize("power, ground, body, pmos, nmos, message", [
+    pytest.param("VPWR", "VGND", (), "VDD", "VSS", "has no power pin VPWR of [profile.frill.supplies]",
+                 id="neither supply named"),
+    pytest.param("VDD", "VGND", (), "VDD", "VSS", "has no ground pin VGND of [profile.frill.supplies]",
+                 id="ground named otherwise"),
+    pytest.param("VDD", "VSS", (), "VPB", "VNB", "in case_pair is no supply or body pin of the profile",
+                 id="body pins not named"),
+    pytest.param("VDD", "VSS", ("VB",), "VB", "VB", "the body pin VB of case_pair is the bulk of both an NMOS and a "
+                 "PMOS", id="one body pin under both types"),
+])
+def test_supplies_the_deck_cannot_place_stop(tmp_path, table, power, ground, body, pmos, nmos, message):
+    netlist_file = with_body_ports(tmp_path / "netlists", SPICE, pmos, nmos) if pmos != "VDD" else SPICE
+    run, report = deck(tmp_path, profile_copy(tmp_path / "rules", table, power, ground, body), ["case_pair"],
+                       [netlist_file])
+    assert run.returncode == 2 and message in run.stderr, run.stderr
+    assert str(netlist_file) in run.stderr
+    assert not report.exists()
+
+
+def test_scale_gives_the_same_loads(tmp_path, table):
+    plain = result(tmp_path / "plain", table, CELLS, [CDL])
+    scaled = result(tmp_path / "scaled", table, CELLS, [SCALED])
+    assert_same(plain, scaled)
+    rows = pairs_of(scaled)
+    for (cell, pin), farad in hand_loads("cdl", True, True).items():
+        assert rows[cell, pin, pin + "B"]["true_F"] == pytest.approx(farad, rel=1e-4, abs=0), (cell, pin)
+
+
+def test_sizes_in_microns_without_a_scale_stop(tmp_path, table):
+    # read as metres, the channels would be a million times too wide and long, and so the loads
+    path = tmp_path / "microns.cdl"
+    text = SCALED.read_text()
+    assert ".option scale=1u\n" in text
+    path.write_text(text.replace(".option scale=1u\n", ""))
+    run, report = deck(tmp_path, table, ["case_pair"], [path])
+    assert run.returncode == 2, run.stdout
+    assert f"{path}:6: MN0 has w=0.25, which is 0.25 m with a scale of 1, outside 1e-08 to 0.001 m" in run.stderr
+    assert not report.exists()

@@ -61,12 +61,15 @@ def expect(*items):
     return sorted(((rule, rounded(value), rounded(limit)) for rule, value, limit in items), key=str)
 
 
-def lef(path, macros, pins=("A", "AB")):
-    """Macros of a size, each with the synthetic cell's signal pins."""
+def lef(path, macros, pins=("A", "AB"), supplies=(), body=()):
+    """Macros of a size, each with the synthetic cell's signal pins, and supply pins as (name, USE) and
+    body pins where given. A body pin carries no USE, as in a LEF that says nothing of it."""
     text = "VERSION 5.8 ;\n"
     for name, (width, height) in macros.items():
         text += f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\n"
         text += "".join(f"  PIN {pin}\n    USE SIGNAL ;\n  END {pin}\n" for pin in pins)
+        text += "".join(f"  PIN {pin}\n    USE {use} ;\n  END {pin}\n" for pin, use in supplies)
+        text += "".join(f"  PIN {pin}\n    DIRECTION INOUT ;\n  END {pin}\n" for pin in body)
         text += f"END {name}\n"
     path.write_text(text + "END LIBRARY\n")
     return path
@@ -620,3 +623,156 @@ def test_layout_pin_missing_from_the_lef(tmp_path, table, profile):
     found = check(tmp_path, TemplateCell(), table, profile, [library])
     assert [(item["rule"], item["text"]) for item in found] == [
         ("pin_access", "pin AB of the layout is not a signal pin of the LEF")]
+
+
+# supplies named otherwise, body pins and a Metal1 track offset
+
+SUPPLIES = 'power = ["VDD"]\nground = ["VSS"]\nbody = []\n'
+RENAMED = {"VDD": "VPWR", "VSS": "VGND"}
+
+
+def variant(folder, table, *edits):
+    """A copy of the module's rule table with each (old, new) replaced."""
+    text = table.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "template.toml"
+    path.write_text(text)
+    return path
+
+
+def supplies(power="VDD", ground="VSS", body=()):
+    return (SUPPLIES, f'power = ["{power}"]\nground = ["{ground}"]\nbody = {json.dumps(list(body))}\n')
+
+
+def records(found, names=None):
+    """Each finding without its text's supply names, so that two namings compare."""
+    found = sorted(found, key=lambda item: (item["rule"], item["y"], item["x"]))
+    for item in found:
+        for old, new in (names or {}).items():
+            item["text"] = item["text"].replace(new, old)
+    return [(item["rule"], item["value"], item["limit"], item["x"], item["y"], item["text"]) for item in found]
+
+
+@pytest.mark.parametrize("build", [
+    pytest.param(lambda: TemplateCell(), id="clean"),
+    pytest.param(lambda: TemplateCell().move("vdd", top=4745), id="VDD 5 nm narrow"),
+    pytest.param(lambda: TemplateCell().move("vss", dy=5), id="VSS 5 nm up"),
+    pytest.param(lambda: TemplateCell().remove("vdd"), id="no VDD"),
+    pytest.param(lambda: TemplateCell().move("A", dy=10), id="A 10 nm up"),
+    pytest.param(lambda: TemplateCell().move("AB", dy=420), id="AB on track 6"),
+])
+def test_other_supply_names_give_the_same_findings(tmp_path, table, profile, build):
+    macros = {NAME: (2.4, 4.62)}
+    for folder in ("plain", "renamed"):
+        (tmp_path / folder).mkdir()
+    plain = check(tmp_path / "plain", build(), table, profile,
+                  [lef(tmp_path / "plain.lef", macros, supplies=(("VDD", "POWER"), ("VSS", "GROUND")))])
+    cell = build()
+    for feature, name in (("vdd", "VPWR"), ("vss", "VGND")):
+        if feature in cell.features:
+            cell.relabel(feature, name)
+    renamed = check(tmp_path / "renamed", cell, variant(tmp_path / "rules", table, supplies("VPWR", "VGND")),
+                    profile, [lef(tmp_path / "renamed.lef", macros, supplies=(("VPWR", "POWER"), ("VGND", "GROUND")))])
+    assert records(renamed, RENAMED) == records(plain)
+
+
+def test_supply_names_absent_from_the_cell(tmp_path, table, profile):
+    # the cell says VDD and VSS where the profile says VPWR and VGND: both rails are found, and the
+    # labels that the profile does not name are taken for signal pins
+    found = check(tmp_path, TemplateCell(), variant(tmp_path / "rules", table, supplies("VPWR", "VGND")), profile)
+    rails = [(item["rule"], item["y"], item["text"]) for item in found if item["rule"] == "rail_pin"]
+    assert sorted(rails) == [("rail_pin", 0.0, "the bottom rail carries no label VGND, only VSS"),
+                             ("rail_pin", 4.62, "the top rail carries no label VPWR, only VDD")]
+    assert sorted(item["text"].split()[1] for item in found if item["rule"] == "pin_access") == ["VDD", "VSS"]
+
+
+# the VDD rail spans 4.49 to 4.75 um and 0 to 2.4 um; a label one grid step off it misses
+@pytest.mark.parametrize("x, y, on_rail", [
+    (1200, 4490, True), (1200, 4485, False), (1200, 4750, True), (1200, 4755, False),
+    (0, 4620, True), (-5, 4620, False), (2400, 4620, True), (2405, 4620, False),
+])
+def test_supply_label_on_its_rail(tmp_path, table, profile, x, y, on_rail):
+    cell = TemplateCell().relabel("vdd", None).add("vdd_label", (), [x, y, x, y], "VDD")
+    found = check(tmp_path, cell, table, profile)
+    expected = [] if on_rail else [("rail_pin", None, None, 1.2, 4.62,
+                                    "the top rail carries no label VDD; VDD is labelled off the rail")]
+    assert records(found) == expected
+
+
+@pytest.mark.parametrize("build, texts", [
+    pytest.param(lambda: TemplateCell().relabel("vdd", "VSS").relabel("vss", "VDD"),
+                 ["the bottom rail carries no label VSS, only VDD; VSS is labelled off the rail",
+                  "the top rail carries no label VDD, only VSS; VDD is labelled off the rail"], id="rails swapped"),
+    pytest.param(lambda: TemplateCell().relabel("vss", None), ["the bottom rail carries no label VSS"],
+                 id="no VSS label"),
+    pytest.param(lambda: TemplateCell().relabel("vdd", "VDDA"), ["the top rail carries no label VDD, only VDDA"],
+                 id="VDD named otherwise"),
+])
+def test_rail_without_its_supply_label(tmp_path, table, profile, build, texts):
+    found = check(tmp_path, build(), table, profile)
+    assert sorted(item["text"] for item in found if item["rule"] == "rail_pin") == texts
+    assert all(item["value"] is None for item in found if item["rule"] == "rail_pin")
+
+
+BODY = ("VPB", "VNB")
+
+
+def with_body_pins():
+    metal = ("metal1", "pin")
+    return TemplateCell().add("vpb", metal, [300, 2600, 400, 2700], "VPB").add("vnb", metal, [300, 600, 400, 700], "VNB")
+
+
+@pytest.mark.parametrize("body, expected", [
+    pytest.param(BODY, [], id="named as body pins"),
+    # 0.1 um squares off every track, which no landing fits
+    pytest.param((), [("pin_access", "VNB"), ("pin_access", "VPB")], id="not named"),
+])
+def test_body_pins_are_no_signals(tmp_path, table, profile, body, expected):
+    rules_file = variant(tmp_path / "rules", table, supplies(body=body))
+    library = lef(tmp_path / "case.lef", {NAME: (2.4, 4.62)}, supplies=(("VDD", "POWER"), ("VSS", "GROUND")),
+                  body=BODY)
+    found = check(tmp_path, with_body_pins(), rules_file, profile, [library])
+    assert sorted((item["rule"], item["text"].split()[1]) for item in found) == expected
+
+
+# tracks at 0.21 + 0.42 k: eleven of them from 0.21 to 4.41 um, and a landing on the first or the last
+# would touch its rail (0.21 - 0.105 < 0.13), so the signal tracks are 1 to 9
+OFFSET = [("tracks = 12\nrail_width = 0.26\n", "tracks = 11\noffset = 0.21\nrail_width = 0.26\n"),
+          ("outer_tracks = [1, 10]", "outer_tracks = [1, 9]")]
+
+
+def offset_cell(dy=210):
+    """A on track 4 (1.89 um) and AB on track 5 (2.31 um) of the offset tracks, A moved by dy - 210 nm."""
+    return TemplateCell().move("A", dy=dy).move("AB", dy=210)
+
+
+@pytest.mark.parametrize("offset, build, expected", [
+    pytest.param(True, lambda: offset_cell(), [], id="offset tracks, pins on them"),
+    pytest.param(True, lambda: offset_cell(215), [], id="offset tracks, A 5 nm up"),
+    pytest.param(True, lambda: offset_cell(220), [("pin_access", -0.005, 0)], id="offset tracks, A 10 nm up"),
+    pytest.param(True, lambda: offset_cell(205), [], id="offset tracks, A 5 nm down"),
+    pytest.param(True, lambda: offset_cell(200), [("pin_access", -0.005, 0)], id="offset tracks, A 10 nm down"),
+    # 0.21 um off every track, the landing sticks out by 0.21 - 0.005 um
+    pytest.param(False, lambda: offset_cell(), [("pin_access", -0.205, 0)] * 2, id="no offset, pins on offset tracks"),
+    pytest.param(True, lambda: TemplateCell(), [("pin_access", -0.205, 0)] * 2, id="offset tracks, pins at pitch * k"),
+    pytest.param(False, lambda: TemplateCell(), [], id="no offset, pins at pitch * k"),
+    # tracks 1 and 2 are at 0.63 and 1.05 um: a turned landing is refused on the outer track 1 only
+    pytest.param(True, lambda: TemplateCell().move("A", left=1570, bottom=480, right=1790, top=780).move(
+        "AB", bottom=940, top=1160), [("pin_access", -0.035, 0)], id="offset tracks, A upright on outer track 1"),
+    pytest.param(True, lambda: TemplateCell().move("A", left=1570, bottom=900, right=1790, top=1200).move(
+        "AB", bottom=520, top=740), [], id="offset tracks, A upright on track 2, AB along on outer track 1"),
+])
+def test_metal1_track_offset(tmp_path, table, profile, offset, build, expected):
+    rules_file = variant(tmp_path / "rules", table, *OFFSET) if offset else table
+    assert summary(check(tmp_path, build(), rules_file, profile)) == expect(*expected)
+
+
+def test_offset_tracks_pair_by_their_own_numbers(tmp_path, table, profile):
+    # AB two offset tracks above A (2.73 um): pair_tracks counts tracks of the offset grid
+    cell = offset_cell().move("AB", dy=420)
+    found = check(tmp_path, cell, variant(tmp_path / "rules", table, *OFFSET), profile)
+    assert [(item["rule"], item["value"], item["text"]) for item in found] == [
+        ("pair_tracks", 2, "pair A/AB on tracks [4] and [6], 2 apart")]

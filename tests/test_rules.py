@@ -4,6 +4,7 @@ import pytest
 
 from conftest import edited_template
 from frill import rules, tech
+from frill.views import flow
 
 
 def test_template_holds_the_r1_rail(template):
@@ -151,3 +152,74 @@ def test_bad_supplies_or_devices_fail(tmp_path, old, new, message):
     path = edited_template(tmp_path, old, new)
     with pytest.raises(rules.RuleTableError, match=message):
         rules.load(path)
+
+
+# the Metal1 track offset
+
+OFFSET = ("tracks = 12\nrail_width = 0.26\n", "tracks = 11\noffset = 0.21\nrail_width = 0.26\n")
+
+
+def offset_table(tmp_path, *edits):
+    text = rules.DEFAULT.read_text()
+    for old, new in (OFFSET, ("outer_tracks = [1, 10]", "outer_tracks = [1, 9]")) + edits:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    return path
+
+
+def test_tracks_without_an_offset(template):
+    assert template.track_y(0) == 0 and template.track_y(11) == pytest.approx(4.62)
+    assert template.signal_tracks == list(range(1, 11))
+    assert rules.load(None, "sg13g2_stdcell", rules.PROFILE).signal_tracks == list(range(1, 9))
+
+
+def test_tracks_at_an_offset(tmp_path):
+    # 0.21 + 0.42 k for k = 0 to 10; a 0.21 um landing on track 0 spans 0.105 to 0.315 um and touches
+    # the 0.26 um rail (up to 0.13 um), as one on track 10 does at the top
+    template = rules.load(offset_table(tmp_path))
+    assert [template.track_y(k) for k in (0, 1, 10)] == pytest.approx([0.21, 0.63, 4.41])
+    assert template.signal_tracks == list(range(1, 10))
+
+
+# track 0 at 0.21 um takes a landing from 0.105 um up, so it is a signal track only under a rail that
+# ends below 0.105 um
+@pytest.mark.parametrize("rail, first", [("0.20", 0), ("0.21", 1), ("0.22", 1)])
+def test_signal_tracks_clear_the_rail(tmp_path, rail, first):
+    edit = ("rail_width = 0.26\n", f"rail_width = {rail}\n")
+    template = rules.load(offset_table(tmp_path, edit))
+    assert template.signal_tracks == list(range(first, 11 - first))
+
+
+@pytest.mark.parametrize("edits, message", [
+    pytest.param([("offset = 0.21", "offset = 0.205")], "offset 0.205 is neither 0 nor half the pitch",
+                 id="5 nm under half a pitch"),
+    pytest.param([("offset = 0.21", "offset = 0.215")], "offset 0.215 is neither 0 nor half the pitch",
+                 id="5 nm over half a pitch"),
+    pytest.param([("offset = 0.21", "offset = 0.42")], "offset 0.42 is neither 0 nor half the pitch",
+                 id="a whole pitch"),
+    pytest.param([("tracks = 11", "tracks = 12")], "is not 11 Metal1 pitches of 0.42 and twice the offset 0.21",
+                 id="one track too many"),
+    pytest.param([("tracks = 11", "tracks = 10")], "is not 9 Metal1 pitches of 0.42 and twice the offset 0.21",
+                 id="one track too few"),
+    pytest.param([("offset = 0.21", "offset = -0.21")], "offset = -0.21 is not a length or 0", id="negative"),
+    pytest.param([("offset = 0.21", 'offset = "half"')], "offset = 'half' is not a length or 0", id="a word"),
+    pytest.param([("outer_tracks = [1, 9]", "outer_tracks = [0, 9]")], r"are not all signal tracks \(1 to 9\)",
+                 id="outer track under the rail"),
+])
+def test_bad_offset_fails(tmp_path, edits, message):
+    path = offset_table(tmp_path, *edits)
+    with pytest.raises(rules.RuleTableError, match=message) as caught:
+        rules.load(path)
+    assert str(path) in str(caught.value)
+
+
+def test_flow_tracks_follow_the_offset(tmp_path, template):
+    # our own tracks start at 0; a profile's offset moves Metal1 alone
+    layers = flow.routing_layers(rules.expand(template["kit"]["technology_lef"]))
+    assert "Metal1 Y 0 0.42\n" in flow.tracks_info(template, layers)
+    moved = flow.tracks_info(rules.load(offset_table(tmp_path)), layers)
+    assert "Metal1 Y 0.21 0.42\n" in moved and "Metal2 X 0.24 0.48\n" in moved
+    assert moved.replace("Metal1 Y 0.21", "Metal1 Y 0").replace("Metal2 Y 0.21", "Metal2 Y 0") == \
+        flow.tracks_info(template, layers)

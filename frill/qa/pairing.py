@@ -51,6 +51,24 @@ def limits(template):
     return found
 
 
+def rails(template):
+    """({pin: 1 for power, 0 for ground}, {body pins}) of the profile."""
+    levels, body = rules.supplies(template)
+    return {name: 1 if high else 0 for name, high in levels.items()}, set(body)
+
+
+def supply_ports(cell, supplies, template):
+    """A subcircuit that holds devices must have a power and a ground pin of the profile."""
+    if not cell.devices and not cell.instances:
+        return
+    for level, kind in ((1, "power"), (0, "ground")):
+        names = [pin for pin, value in supplies.items() if value == level]
+        if not set(names) & set(cell.ports):
+            raise QAError(f"{cell.path}: subcircuit {cell.name} has no {kind} pin {' or '.join(names)} of "
+                          f"[profile.{template.profile}.supplies] in {template.path} (its pins are "
+                          f"{' '.join(cell.ports)})")
+
+
 def states(groups):
     """Every legal state of the given input groups: a pair takes (1, 0) and (0, 1), a single pin 0 and 1."""
     found = [{}]
@@ -63,16 +81,22 @@ def states(groups):
 class Cell:
     """One subcircuit with its devices' charge models, settled at switch level and in volts."""
 
-    def __init__(self, cell, library, device_models, macro, swing):
+    def __init__(self, cell, library, device_models, macro, swing, supplies, body):
         self.name = cell.name
         self.devices, self.capacitors = netlist.flatten(cell, library)
         self.physics = {device.name: models.physics(device_models[device.model], device) for device in self.devices}
         polarity = {name: model.is_pmos for name, model in device_models.items()}
         self.network = restoration.graph(self.devices, polarity)
         self.swing = swing
-        self.supplies = {pin: level for pin, level in macro.supplies.items() if pin in cell.ports}
-        self.inputs = [pin for pin in cell.ports if macro.directions.get(pin) == "INPUT"]
-        self.stops = set(self.supplies) | set(self.inputs)
+        self.supplies = {pin: level for pin, level in supplies.items() if pin in cell.ports}
+        self.inputs = [pin for pin in cell.ports if pin not in set(supplies) | set(body)
+                       and macro.directions.get(pin) == "INPUT"]
+        self.body = self.body_levels(cell, body)
+        self.stops = set(self.supplies) | set(self.inputs) | set(self.body)
+        for device in self.devices:
+            if self.rail(device.bulk) is None:
+                raise QAError(f"{cell.path}: the bulk {device.bulk} of {device.name} in {cell.name} is no supply "
+                              "or body pin of the profile")
         self.limit = restoration.SETTLE_PASSES * (len(self.network) + 1)
         self.touching, self.wired = {}, {}
         for device in self.devices:
@@ -126,8 +150,20 @@ class Cell:
                 return found
         raise QAError(f"{self.name}: the levels of a state did not settle in {self.limit} passes")
 
+    def body_levels(self, cell, body):
+        """{body pin: 1 or 0}: a body pin sits at the power level under a PMOS and at the ground level under an
+        NMOS, as a block ties it."""
+        found = {}
+        for device in self.devices:
+            if device.bulk in body:
+                level = 1 if self.physics[device.name].pmos else 0
+                if found.setdefault(device.bulk, level) != level:
+                    raise QAError(f"{cell.path}: the body pin {device.bulk} of {cell.name} is the bulk of both an "
+                                  "NMOS and a PMOS, so its level is unknown")
+        return found
+
     def rail(self, net):
-        level = self.supplies.get(net)
+        level = self.supplies.get(net, self.body.get(net))
         return None if level is None else level * self.swing
 
     def reach(self, pin, conducting):
@@ -309,14 +345,14 @@ def output_load(cell, pin, state):
     return sum(loads) / len(loads)
 
 
-def pin_loads(cell, library, device_models, macro, pairs, swing):
+def pin_loads(cell, library, device_models, macro, pairs, swing, supplies, body):
     """{pin: F} of every pin of a listed pair, the mean over the legal states of the other inputs: an input
     by the charge it gives over its swing, an output by its small-signal load at its level."""
     found = {}
     wanted = {pin for pair in pairs for pin in pair} & macro.pins & set(cell.ports)
     if not wanted:
         return found
-    model = Cell(cell, library, device_models, macro, swing)
+    model = Cell(cell, library, device_models, macro, swing, supplies, body)
     groups = [tuple(pair) for pair in pairs if all(pin in model.inputs for pin in pair)]
     grouped = {pin for group in groups for pin in group}
     groups += [(pin,) for pin in model.inputs if pin not in grouped]
@@ -383,6 +419,8 @@ def run(template, lef_files, netlist_files, measured=None):
     library = netlist.read(netlist_files, set(device_models))
     ngspice = measured_loads(measured) if measured else None
     listed = template["dual_rail"]
+    supplies, body = rails(template)
+    reserved = set(supplies) | body
     findings, table = [], []
     for name in sorted(macros):
         if name not in listed:
@@ -393,15 +431,16 @@ def run(template, lef_files, netlist_files, measured=None):
         if cell is None:
             findings.append(finding("pair_pins", name, f"no netlist holds a subcircuit {name}"))
             continue
-        pins = set(macros[name].pins)
-        ports = set(cell.ports)
+        supply_ports(cell, supplies, template)
+        pins = set(macros[name].pins) - reserved
+        ports = set(cell.ports) - reserved
         paired = {pin for pair in pairs for pin in pair}
         for pin in sorted((pins | ports) - paired):
             partners = [pin + suffix for suffix in SUFFIXES if pin + suffix in (pins | ports) - paired]
             if partners:
                 findings.append(finding("pair_unlisted", name, f"{pin} and {partners[0]} look like a pair, and "
                                                                "the profile lists no pair of them", pin=pin))
-        net_load = pin_loads(cell, library, device_models, macros[name], pairs, limit["swing"])
+        net_load = pin_loads(cell, library, device_models, macros[name], pairs, limit["swing"], supplies, body)
         for true, complement in pairs:
             missing = [(pin, where) for pin in (true, complement) for where, names in (("LEF", pins),
                                                                                        ("netlist", ports))

@@ -10,7 +10,7 @@ import shlex
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from frill import rules, spice
@@ -18,7 +18,8 @@ from frill import rules, spice
 CORNER = "tt_1p20V_25C"
 BUILD = rules.ROOT / "build" / "qa" / "pin_load"
 SCHEMATICS = rules.ROOT / "cells"
-SUPPLIES = ("VDD", "VSS")
+# the decks' nodes of the supplies
+HIGH, LOW = "vdd", "0"
 
 # charge over swing: the fastest slew of the Liberty tables, 1 fF on the outputs
 SLEW_NS = 0.02
@@ -71,6 +72,23 @@ class Netlist:
     ports: list
     inputs: list
     outputs: list
+    rails: dict = field(default_factory=dict)     # supply and body port: its node, HIGH or LOW
+
+
+@dataclass(frozen=True)
+class Rails:
+    """The profile's supply pins by level, its body pins and the type of each device subcircuit."""
+    power: tuple
+    ground: tuple
+    body: tuple
+    devices: dict       # subcircuit: True for a PMOS
+
+    @classmethod
+    def of(cls, template):
+        levels, body = rules.supplies(template)
+        return cls(tuple(name for name, high in levels.items() if high),
+                   tuple(name for name, high in levels.items() if not high), tuple(body),
+                   rules.device_types(template))
 
 
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
@@ -123,8 +141,9 @@ def check_element(words, where):
         raise LoadError(f"{where}: cannot read the parameters of {words[0]}")
 
 
-def read_netlist(path, cell, schematics=SCHEMATICS):
-    """The cell's subcircuit: its ports and their directions, after a check of every line."""
+def read_netlist(path, cell, rails, schematics=SCHEMATICS):
+    """The cell's subcircuit: its ports and their directions, and the node of each supply and body pin,
+    after a check of every line."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -136,6 +155,7 @@ def read_netlist(path, cell, schematics=SCHEMATICS):
         raise LoadError(f"{path}: the netlist is empty")
 
     ports, directions, inside, seen = None, None, None, False
+    bulks = {}
     for number, words in logical_lines(text):
         where = f"{path}:{number}"
         head = words[0].lower()
@@ -161,23 +181,47 @@ def read_netlist(path, cell, schematics=SCHEMATICS):
             raise LoadError(f"{where}: {words[0]!r} outside any subcircuit")
         else:
             check_element(words, where)
+            if inside == cell.lower():
+                bulk_of(words, rails, bulks)
     if inside is not None:
         raise LoadError(f"{path}: the subcircuit {inside} has no .ends")
     if not seen:
         raise LoadError(f"{path}: no subcircuit {cell}")
 
-    missing = [supply for supply in SUPPLIES if supply not in ports]
-    if missing:
-        raise LoadError(f"{path}: the subcircuit {cell} has no port {missing[0]}")
+    nodes = {}
+    for names, rail, kind in ((rails.power, HIGH, "power"), (rails.ground, LOW, "ground")):
+        if not set(names) & set(ports):
+            raise LoadError(f"{path}: the subcircuit {cell} has no {kind} port {' or '.join(names)}")
+        nodes.update({name: rail for name in names if name in ports})
+    for name in rails.body:
+        if name not in ports:
+            continue
+        if len(bulks.get(name, ())) != 1:
+            raise LoadError(f"{path}: the body port {name} of {cell} is the bulk of "
+                            f"{'both an NMOS and a PMOS' if bulks.get(name) else 'no device'}, so its level is unknown")
+        nodes[name] = HIGH if bulks[name] == {True} else LOW
     if directions is None:
         directions = schematic_directions(Path(schematics) / f"{cell}.cdl", path)
-    signals = [port for port in ports if port not in SUPPLIES]
+    signals = [port for port in ports if port not in nodes]
+    clash = [pin for pin in signals if node(pin) in (HIGH, LOW)]
+    if clash:
+        raise LoadError(f"{path}: the signal port {clash[0]} of {cell} would take the supply node {node(clash[0])}")
     undirected = [pin for pin in signals if directions.get(pin) not in ("input", "output")]
     if undirected:
         raise LoadError(f"{path}: no input or output direction for {undirected[0]} of {cell}")
     inputs = [pin for pin in signals if directions[pin] == "input"]
     outputs = [pin for pin in signals if directions[pin] == "output"]
-    return Netlist(path, cell, ports, inputs, outputs)
+    return Netlist(path, cell, ports, inputs, outputs, nodes)
+
+
+def bulk_of(words, rails, bulks):
+    """Note the type of a device of the profile whose bulk is a body pin."""
+    positional = [word for word in words if "=" not in word]
+    if words[0][0].lower() not in "mx" or len(positional) != 6 or positional[-1] not in rails.devices:
+        return
+    bulk = positional[4]
+    if bulk in rails.body:
+        bulks.setdefault(bulk, set()).add(rails.devices[positional[-1]])
 
 
 def schematic_directions(schematic, netlist):
@@ -264,14 +308,14 @@ def plan(netlist, pairs):
 # decks
 
 def node(pin):
-    return {"VDD": "vdd", "VSS": "0"}.get(pin, pin.lower())
+    return pin.lower()
 
 
 def header(run, netlist, corner, models):
     # gear integration: the trapezoidal rule rings on a plain inverter pair, which shows as a tail
     lines = [f"* frill pin load {run.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
-             ".option method=gear", f".include {netlist.path.resolve()}", "", f"vdd vdd 0 {corner.vdd:g}"]
-    lines.append(f"xdut {' '.join(node(port) for port in netlist.ports)} {netlist.cell}")
+             ".option method=gear", f".include {netlist.path.resolve()}", "", f"vdd {HIGH} {LOW} {corner.vdd:g}"]
+    lines.append(f"xdut {' '.join(netlist.rails.get(port, node(port)) for port in netlist.ports)} {netlist.cell}")
     return lines
 
 
@@ -447,12 +491,13 @@ def run_all(options):
     except rules.RuleTableError as error:
         raise LoadError(str(error)) from None
     window = window_of(template)
+    rails = Rails.of(template)
 
     netlists = {}
     for cell, pairs in listed.items():
         if not pairs:
             continue
-        netlist = read_netlist(Path(options.netlists) / f"{cell}.spice", cell)
+        netlist = read_netlist(Path(options.netlists) / f"{cell}.spice", cell, rails)
         missing = [pin for pair in pairs for pin in pair if pin not in netlist.ports]
         if missing:
             raise LoadError(f"{netlist.path}: {cell} has no port {missing[0]} of its listed pairs")

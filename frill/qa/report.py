@@ -17,9 +17,12 @@ REASONS = {
                   "placed in a row.",
         "width": "The cell must be a whole number of sites wide, with the LEF equal to the layout, or placement "
                  "leaves gaps or overlaps.",
-        "rail_width": "The VDD and VSS rails must have the template's width, or the rails of abutted cells "
-                      "step or fail to join.",
+        "rail_width": "The power and ground rails must have the template's width, or the rails of abutted "
+                      "cells step or fail to join.",
         "rail_centre": "A rail must be centred on its cell edge, so that the rails of flipped rows line up.",
+        "rail_pin": "The top rail must carry the label of a power pin of the profile and the bottom rail that of "
+                    "a ground pin, or the cell's supplies are named otherwise than the profile says and the LEF "
+                    "and netlists cannot be tied to the rails.",
         "pin_access": "A router reaches a pin through a Via1 landing centred on a Metal2 and Metal1 track "
                       "crossing inside the pin, and a pin with no such landing cannot be reached on the grid.",
         "pair_tracks": "The two pins of a dual-rail pair must land on neighbouring Metal1 tracks, so that the "

@@ -9,7 +9,8 @@ from frill.qa import Finding, QAError, inputs
 
 DECK = "template"
 REQUIRED = rules.PROFILE
-POWER, GROUND = "VDD", "VSS"
+# the power rail runs along the top edge, the ground rail along the bottom one
+TOP, BOTTOM = "top", "bottom"
 
 
 class Cell:
@@ -33,6 +34,10 @@ class Cell:
                     self.labels.append((text.string, text.position()))
         boundary = self.region("boundary")
         self.box = None if boundary.is_empty() else boundary.bbox()
+        levels, body = rules.supplies(template)
+        self.rail_names = {TOP: [name for name, high in levels.items() if high],
+                           BOTTOM: [name for name, high in levels.items() if not high]}
+        self.reserved = set(levels) | set(body)
 
     def region(self, role):
         return self.regions.get(role, db.Region()).merged()
@@ -96,17 +101,18 @@ def band(metal, left, right, centre, reach):
 
 
 def rail_bands(cell):
-    box, template = cell.box, cell.template
+    box = cell.box
     reach = box.height() // 2
-    return {name: band(cell.region("metal1"), box.left, box.right, edge, reach)
-            for name, edge in ((GROUND, box.bottom), (POWER, box.top))}
+    return {side: band(cell.region("metal1"), box.left, box.right, edge, reach)
+            for side, edge in ((BOTTOM, box.bottom), (TOP, box.top))}
 
 
 def rails(cell):
     found, box = [], cell.box
     width = cell.units(cell.template["metal1"]["rail_width"])
-    for name, edge in ((GROUND, box.bottom), (POWER, box.top)):
-        span = rail_bands(cell)[name]
+    for side, edge in ((BOTTOM, box.bottom), (TOP, box.top)):
+        name = " or ".join(cell.rail_names[side])
+        span = rail_bands(cell)[side]
         if span is None:
             found.append(cell.finding("rail_width", box.center().x, edge, None, width,
                                       f"no {name} rail: Metal1 never covers the whole width near the edge"))
@@ -120,7 +126,26 @@ def rails(cell):
             found.append(cell.finding("rail_centre", box.center().x, (bottom + top) // 2,
                                       round((bottom + top) / 2 * cell.dbu, 6), cell.um(edge), f"the {name} rail is centred at "
                                       f"{cell.um(bottom + top) / 2:g} um, not on the edge", place))
+        found += rail_pin(cell, side, span)
     return found
+
+
+def rail_pin(cell, side, span):
+    """The rail must carry the label of one of the profile's supply pins of its side."""
+    box, names = cell.box, cell.rail_names[side]
+    bottom, top = span
+    on_rail = [name for name, position in cell.labels
+               if box.left <= position.x <= box.right and bottom <= position.y <= top]
+    if set(on_rail) & set(names):
+        return []
+    elsewhere = sorted({name for name, _ in cell.labels if name in names})
+    text = f"the {side} rail carries no label {' or '.join(names)}"
+    if on_rail:
+        text += f", only {', '.join(sorted(set(on_rail)))}"
+    if elsewhere:
+        text += f"; {', '.join(elsewhere)} is labelled off the rail"
+    return [cell.finding("rail_pin", box.center().x, (bottom + top) // 2, None, None, text,
+                         (box.left, bottom, box.right, top))]
 
 
 # pins and tracks
@@ -130,7 +155,7 @@ def pins(cell):
     shapes = cell.region("pin")
     found = {}
     for name, position in cell.labels:
-        if name in (POWER, GROUND):
+        if name in cell.reserved:
             continue
         probe = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
         found.setdefault(name, db.Region())
@@ -162,14 +187,13 @@ def access(cell, shape):
     """{track k: best margin} over the track crossings in the pin shape's reach."""
     template = cell.template
     step = cell.units(template["kit"]["grid"])
-    pitch_y, tracks = cell.units(template["metal1"]["pitch"]), template["metal1"]["tracks"]
     pitch_x, offset = cell.units(template["metal2"]["pitch"]), cell.units(template["metal2"]["offset"])
     along, across = cell.units(template["access"]["landing_along"]), cell.units(template["access"]["landing_across"])
     outer = set(template["access"]["outer_tracks"])
     bbox, origin = shape.bbox(), cell.box
     best = {}
-    for k in range(1, tracks - 1):
-        y = origin.bottom + pitch_y * k
+    for k in template.signal_tracks:
+        y = origin.bottom + cell.units(template.track_y(k))
         if not bbox.bottom - along <= y <= bbox.top + along:
             continue
         first = -(-(bbox.left - along - origin.left - offset) // pitch_x)
@@ -191,10 +215,11 @@ def pin_rules(cell, macros):
     tracks = {}
     shapes = pins(cell)
     if macros and cell.name in macros:
-        for name in sorted(macros[cell.name].pins - set(shapes)):
+        signals = macros[cell.name].pins - cell.reserved
+        for name in sorted(signals - set(shapes)):
             found.append(cell.finding("pin_access", cell.box.left, cell.box.bottom, None, 0,
                                       f"pin {name} of the LEF has no label in the layout"))
-        for name in sorted(set(shapes) - macros[cell.name].pins):
+        for name in sorted(set(shapes) - signals):
             bbox = shapes[name].bbox() if not shapes[name].is_empty() else cell.box
             found.append(cell.finding("pin_access", bbox.center().x, bbox.center().y, None, 0,
                                       f"pin {name} of the layout is not a signal pin of the LEF"))

@@ -74,6 +74,11 @@ class TemplateCell:
         del self.features[feature]
         return self
 
+    def relabel(self, feature, label):
+        roles, box, _ = self.features[feature]
+        self.features[feature] = (roles, box, label)
+        return self
+
     def box(self, feature):
         return list(self.features[feature][1])
 
