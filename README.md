@@ -48,15 +48,16 @@ The decks are the product. Each one reads only a library's own files and one pro
 
     python -m frill.qa template --profile NAME [--rules FILE] --gds FILE... [--lef FILE...] --report DIR
 
-`--rules` defaults to `rules/template.toml`. A profile is `[profile.NAME]` of that file. It gives the row, the Metal1 and Metal2 tracks, the Via1 landing, the well and implant heights, the edge clearances, the layers by the kit's names, the tap cell and every cell of the library with its dual-rail pin pairs. A profile length may name a kit rule (`pactiv_nwell = "NW.c"`), whose value is read from the kit's DRC table. `[profile.frill]` is the template that our cells are drawn to, and `[profile.sg13g2_stdcell]` describes the kit's own standard cells.
+`--rules` defaults to `rules/template.toml`. A profile is `[profile.NAME]` of that file. It gives the row, the Metal1 and Metal2 tracks, the Via1 landing, the well and implant heights, the edge clearances, the layers by the kit's names, the supply and body pins, the device subcircuits by type, the tap cell and every cell of the library with its dual-rail pin pairs. A profile length may name a kit rule (`pactiv_nwell = "NW.c"`), whose value is read from the kit's DRC table. `[profile.frill]` is the template that our cells are drawn to, and `[profile.sg13g2_stdcell]` describes the kit's own standard cells.
 
 Every top cell of every GDS is checked as a cell of the library, or, where it places cells of the library, as a block. The deck writes `DIR/template.lyrdb`, which opens in KLayout's marker browser, `DIR/template.json`, a list of findings with rule, cell, place in um, measured value and limit, and `DIR/template.md`. It exits with 0 when it finds nothing, 1 with findings and 2 when it cannot run. A missing, empty or garbled GDS, LEF or rule table, a cell that the profile does not list, or a GDS layer that the profile does not name stops it with a message naming the file, and no report is written.
 
 | Rule | Measured | Limit from the profile |
 |---|---|---|
 | `height`, `width` | the prBoundary box, and the LEF SIZE where a LEF is given | the row height, a whole number of sites, LEF equal to layout |
-| `rail_width`, `rail_centre` | the band where Metal1 covers the whole cell width, at the top (VDD) and bottom (VSS) edge | the rail width, centred on the edge |
-| `pin_access` | each signal pin: the best margin of a Via1 landing centred on a Metal2 and Metal1 track crossing inside the pin shape, the turned landing too except on the outer tracks (R1 of `doc/design_review.rst`) | not negative |
+| `rail_width`, `rail_centre` | the band where Metal1 covers the whole cell width, at the top (power) and bottom (ground) edge | the rail width, centred on the edge |
+| `rail_pin` | the labels on each rail | a label of a power pin of the profile on the top rail and of a ground pin on the bottom rail |
+| `pin_access` | each signal pin (every labelled pin but the profile's supply and body pins): the best margin of a Via1 landing centred on a Metal2 and Metal1 track crossing inside the pin shape, the turned landing too except on the outer tracks (R1 of `doc/design_review.rst`) | not negative |
 | `pair_tracks` | the Metal1 tracks where each pin of a listed pair has a landing | two of them next to each other |
 | `nwell`, `psd` | the NWell and pSD edges, pSD of every cell but the tap | the template's heights, the NWell overhang and the full cell width |
 | `tap_implant` | pSD of the tap cell | the inset from every edge |
@@ -64,13 +65,15 @@ Every top cell of every GDS is checked as a cell of the library, or, where it pl
 | `pactiv_psd`, `pgate_psd`, `pactiv_nwell` | PMOS diffusion and gate inside the cell's own pSD and NWell (D1) | pSD.c, pSD.i and NW.c |
 | `tap_pitch` | in a placed block, the farthest point of each logic cell from a tap of its row | the tap pitch |
 
+A new library's profile names its supply pins in `[profile.NAME.supplies]`. `power` and `ground` list them (VDD and VSS for ours, VPWR and VGND for a library that names them so), and every deck takes the rails and supplies from there, never from a pin's `*.PININFO` direction or the LEF's `USE`. `body` lists body pins (VPB and VNB, say). They are neither signals nor supplies, and the pairing deck and `pin_load` take each at the power level where it is the bulk of a PMOS and at the ground level under an NMOS, as a block ties them. `[profile.NAME.devices]` gives every MOS device subcircuit of the netlists its type (`sg13_lv_nmos = "nmos"`), which is all that the restoration deck needs of a device, and a subcircuit that it does not type stops the deck. `[profile.NAME.metal1] offset` puts the Metal1 tracks at offset + pitch * k, and is 0 when left out, as for ours and the kit's. Rows are flipped about their rails, so the offset must be 0 or half the pitch and the row height twice the offset plus tracks - 1 pitches. The rails are centred on the cell edges at any offset, and a signal track is one on which a Via1 landing clears both rails. A 4.62 um row with tracks from 0.21 um, for example, gives `offset = 0.21` and `tracks = 11`, and under 0.26 um rails its signal tracks are 1 to 9.
+
 The pairing deck reads the LEF and SPICE or CDL netlists, with or without wiring capacitors and with or without AD, AS, PD and PS:
 
     python -m frill.qa pairing --profile NAME [--rules FILE] --lef FILE... --netlist FILE... [--gds FILE...] [--measured FILE] --report DIR
 
-It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of an input is the charge it gives over its swing, the mean of its rising and falling edges and of the legal states of the other inputs, and the load of an output is its small-signal capacitance at its level. In each state the cell is settled at switch level, as the restoration deck does it, so a channel gated by a net made inside the cell turns on wherever that net is high, and then in volts. A channel passes the level that turns it on in full and the other level only as far as its threshold at that level lets it, so a net that an NMOS passes rises to VDD less a threshold (0.763 V in the XOR3's tree, where ngspice gives 0.774 V) and one that a PMOS passes falls to a threshold above VSS. An input moves the nets it reaches through channels that are on in both of its states, and it supplies each of them up to the level it can pass, a restorer supplying the rest. Every gate on a moving net draws the charge of the charge-sheet surface-potential equation between its two levels, with its channel at the level of its diffusions. Flat band, doping, the surface potential of inversion, the body factor, the quantum-mechanical correction, the charge area (`lap`, `dlq`, `dwq`), the overlaps (`lov`, `novo`), the outer fringe (`cfrw`) and the junctions come from the kit's PSP cards and the corner's `.params` (`[kit] models`, section `typical`, and the card of each device in `[kit.devices]`) by PSP 103's own geometry scaling, at the card's reference temperature of 27 C. For the extracted 0.13 um NMOS the charge length is 37.4 nm, which is why the drawn W*L*Cox gave 1.7 to 2.2 times the gate charge that ngspice draws. Wiring, overlaps and fringe count by how far their two ends move apart, so wiring to the complement of an input counts twice, and a net that nothing drives keeps its charge and follows the nets it couples to. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller. A pass input's load is right in the mean and not edge by edge: on the rising edge the deck is 30% to 60% above ngspice, because the keeper helps earlier, and below it on the falling edge, which has no contention charge against the restorer.
+It writes `pairing.json` and `pairing.md`, and `pairing.lyrdb` where a GDS is given, with the same exit status. It reads a netlist's `.option scale`, so a CDL with sizes in microns under `.option scale=1u` gives the same loads as one in SI units, and a width or length that comes out outside 10 nm to 1 mm (a width in microns without a scale) stops the deck with a message. A device parameter that is not a number (`topography=normal`) is skipped, unless it is W or L. The supply levels come from the profile, never from the LEF's `USE`, and a subcircuit that holds devices but no power or ground pin of the profile stops the deck. Pairs come only from the profile's `dual_rail` list. A LEF macro with no entry (`pair_entry`), a listed pin that the LEF or the netlist lacks (`pair_pins`), and an unlisted pin beside one named as its complement (P beside PB or P_N, `pair_unlisted`) are findings. The load of an input is the charge it gives over its swing, the mean of its rising and falling edges and of the legal states of the other inputs, and the load of an output is its small-signal capacitance at its level. In each state the cell is settled at switch level, as the restoration deck does it, so a channel gated by a net made inside the cell turns on wherever that net is high, and then in volts. A channel passes the level that turns it on in full and the other level only as far as its threshold at that level lets it, so a net that an NMOS passes rises to VDD less a threshold (0.763 V in the XOR3's tree, where ngspice gives 0.774 V) and one that a PMOS passes falls to a threshold above VSS. An input moves the nets it reaches through channels that are on in both of its states, and it supplies each of them up to the level it can pass, a restorer supplying the rest. Every gate on a moving net draws the charge of the charge-sheet surface-potential equation between its two levels, with its channel at the level of its diffusions. Flat band, doping, the surface potential of inversion, the body factor, the quantum-mechanical correction, the charge area (`lap`, `dlq`, `dwq`), the overlaps (`lov`, `novo`), the outer fringe (`cfrw`) and the junctions come from the kit's PSP cards and the corner's `.params` (`[kit] models`, section `typical`, and the card of each device in `[kit.devices]`) by PSP 103's own geometry scaling, at the card's reference temperature of 27 C. For the extracted 0.13 um NMOS the charge length is 37.4 nm, which is why the drawn W*L*Cox gave 1.7 to 2.2 times the gate charge that ngspice draws. Wiring, overlaps and fringe count by how far their two ends move apart, so wiring to the complement of an input counts twice, and a net that nothing drives keeps its charge and follows the nets it couples to. `pair_load` fires where the larger load of a pair is more than `ratio` (1.10) times the smaller. A pass input's load is right in the mean and not edge by edge: on the rising edge the deck is 30% to 60% above ngspice, because the keeper helps earlier, and below it on the falling edge, which has no contention charge against the restorer.
 
-`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. The pair rises, is held for `window_ns` of `[profile.NAME.pairing]` (2 ns) and falls again, and each edge's charge is taken over that window from the start of its ramp. The window is fixed because a node that an NMOS passes high creeps up in subthreshold, and its charge never settles. For every input, `pin_load.json` and the printed lines give the tail, the current still flowing at the end of the window in fF per ns, worst over states and edges. It is reported and not judged. A pin that draws under 1 aF, a figure that is not finite, a window shorter than the input ramp, a profile without `window_ns` or an unreadable netlist stops the run with exit status 2, and nothing is written. The window comes from runs of the clean `frill_xor3_dcvspgb_1` with 20 ns between edges (2026-12-23). From 2 ns on, every input's current times the time since its edge stays within 25% of its value at 20 ns, so the edge is over and what still flows is creep, and any window from 1 to 10 ns moves the load of C by -0.6% to +1.3%. At 2 ns the tails of the XOR3 are 0.003 to 0.021 fF/ns (0.18% to 0.31% of the load per ns), and with the planted no-keeper fault C and CB carry 0.28 fF/ns (about 5%). Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair. In `make qa` on 2026-12-23 every pin of `frill_xor3_dcvspgb_1` lay within 9% of its ngspice figure (C 8.3% above, X 1.8% below), where the deck's earlier estimate put AB, C and CB 28% to 41% above it.
+`python -m frill.qa.pin_load` measures the same pins in ngspice at tt, sharing no code with the deck: an input by charge over swing with its pair switching together and the other inputs at each legal state in turn, an output by a small-signal analysis with an ideal source at its DC level. The pair rises, is held for `window_ns` of `[profile.NAME.pairing]` (2 ns) and falls again, and each edge's charge is taken over that window from the start of its ramp. The window is fixed because a node that an NMOS passes high creeps up in subthreshold, and its charge never settles. For every input, `pin_load.json` and the printed lines give the tail, the current still flowing at the end of the window in fF per ns, worst over states and edges. It is reported and not judged. A pin that draws under 1 aF, a figure that is not finite, a window shorter than the input ramp, a profile without `window_ns` or an unreadable netlist stops the run with exit status 2, and nothing is written. The window comes from runs of the clean `frill_xor3_dcvspgb_1` with 20 ns between edges (2026-12-23). From 2 ns on, every input's current times the time since its edge stays within 25% of its value at 20 ns, so the edge is over and what still flows is creep, and any window from 1 to 10 ns moves the load of C by -0.6% to +1.3%. At 2 ns the tails of the XOR3 are 0.003 to 0.021 fF/ns (0.18% to 0.31% of the load per ns), and with the planted no-keeper fault C and CB carry 0.28 fF/ns (about 5%). Given its file with `--measured`, the deck adds a `pair_agreement` finding wherever the ngspice ratio gives the other verdict or a load lies more than `band` (25%) from its ngspice figure, and the report gives both loads and ratios of every pair. In `make qa` on 2026-12-23 every pin of `frill_xor3_dcvspgb_1` lay within 9% of its ngspice figure (C 8.3% above, X 1.8% below), where the deck's earlier estimate put AB, C and CB 28% to 41% above it. Its supply and body nodes come from the profile as in the deck, and a missing power or ground port, or a body pin that is the bulk of both an NMOS and a PMOS or of no device, stops the run.
 
 The restoration deck reads LVS netlists, with pin directions from their `*.PININFO` lines:
 
