@@ -59,8 +59,7 @@ def main(argv):
     try:
         profile = inputs.profile(options.rules, options.profile, module.REQUIRED)
         if options.deck == "restoration":
-            cells, findings, notes, nets, _ = module.run(profile, options.netlist)
-            extra = {"nets": nets}
+            cells, findings, notes, extra, _ = module.run(profile, options.netlist)
         elif options.deck == "pairing":
             cells, findings, notes, pairs = module.run(profile, options.lef, options.netlist, options.measured)
             if options.gds:

@@ -65,6 +65,15 @@ REASONS = {
                       "settles at neither level.",
         "restorer": "A PMOS pull-up on a pass node is none of the restorers that the deck knows, so the node's "
                     "level rests on a device that the deck cannot judge.",
+        "floating": "A net that gates a device is joined to no supply or input in a legal state, as the storage "
+                    "node of a latch without a keeper is, so it keeps its level only as charge. Leakage moves it "
+                    "until the PMOS that a high gates, or the NMOS that a low gates, turns partly on.",
+        "undecided": "A net that gates a device settles at no level in a legal state, because its loop holds "
+                     "neither level or the state never settles, so the deck could not judge the devices that "
+                     "it gates there and the cell is not judged in full.",
+        "undecided_output": "An output settles at no level in a legal state: nothing drives it (a disabled "
+                            "tristate output does this by design), it is held only as charge, or its loop holds "
+                            "neither level. Whatever the output drives sees no defined level in that state.",
     },
 }
 
@@ -123,12 +132,32 @@ def write(folder, deck, profile, cells, findings, command, notes=(), reasons=Non
         text = text.rstrip("\n") + "\n\n" + pair_table(pairs)
     if extra and extra.get("nets"):
         text = text.rstrip("\n") + "\n\n" + restorer_table(extra["nets"])
+    if extra and extra.get("coverage"):
+        text = text.rstrip("\n") + coverage_table(extra["coverage"])
     (folder / f"{deck}.md").write_text(text)
 
 
 def restorer_table(nets):
     lines = ["| Cell | Net driven by an NMOS pass device | Restored by |", "| --- | --- | --- |"]
     lines += [f"| `{row['cell']}` | {row['net']} | {row['restorer']} |" for row in nets]
+    return "\n".join(lines) + "\n"
+
+
+def coverage_table(cells):
+    """The cells whose nets took more than a plain settle, or that were not judged in full."""
+    rows = [row for row in cells if row["vectors_tried"] or row["held_as_charge"] or row["undecided"]]
+    if not rows:
+        return "\n"
+    names = lambda nets: ", ".join(nets) or "none"
+    verdict = lambda row: "judged in full" if row["judged_in_full"] else "not judged in full"
+    lines = ["", "", "These cells had nets without a level until each level that they can hold was tried, or were "
+             "not judged in full. Every other cell settled in every vector.", "",
+             "| Cell | Vectors | Vectors settled by trying levels | States judged | Nets settled by trying levels | "
+             "Held only as charge | Undecided nets | Undecided vectors | Verdict |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines += [f"| `{row['cell']}` | {row['vectors']} | {row['vectors_tried']} | {row['states']} | "
+              f"{names(row['settled_by_trying'])} | {names(row['held_as_charge'])} | {names(row['undecided'])} | "
+              f"{len(row['undecided_vectors'])} | {verdict(row)} |" for row in rows]
     return "\n".join(lines) + "\n"
 
 

@@ -195,6 +195,23 @@ def read_netlists(paths, devices):
     return found
 
 
+def override(cells, supplies, body):
+    """Take the profile's supply pins as supplies whatever their *.PININFO direction says, and return each
+    direction overridden as (cell, pin, direction). This run does not bias body pins, so a cell with one
+    stops it."""
+    found = []
+    for name, cell in cells.items():
+        wells = [pin for pin in cell.ports if pin in body]
+        if wells:
+            raise CheckError(f"{cell.path}: {wells[0]} of {name} is a body pin, which this run cannot bias")
+        for pin in cell.ports:
+            if pin in supplies:
+                if cell.directions.get(pin, "B") != "B":
+                    found.append((name, pin, cell.directions[pin]))
+                cell.directions[pin] = "B"
+    return found
+
+
 def polarities(kit, devices):
     """{device subcircuit: True for a PMOS}, from the type of its model card in the kit's model files."""
     folder = kit.ngspice / "models"
@@ -699,7 +716,9 @@ def run_all(options):
     polarity = polarities(kit, devices)
 
     cells = read_netlists(options.netlist, set(devices))
+    overridden = override(cells, supplies, rules.supplies(template)[1])
     loads = read_netlists([options.load], set(devices))
+    override(loads, supplies, ())
     if LOAD_CELL not in loads:
         raise CheckError(f"{options.load}: no subcircuit {LOAD_CELL}")
     load = loads[LOAD_CELL]
@@ -758,7 +777,8 @@ def run_all(options):
     summary = {"judged": len(nets), "agree": sum(entry["agrees"] for entry in nets),
                "disagreements": len(disagreements), "not_judged": len(skipped)}
     found = {"corner": corner.name, "limits": limits, "deck": str(options.deck), "summary": summary,
-             "cells": table, "nets": nets, "not_judged": skipped, "disagreements": disagreements}
+             "cells": table, "nets": nets, "not_judged": skipped, "disagreements": disagreements,
+             "overrides": [{"cell": cell, "pin": pin, "pininfo": given} for cell, pin, given in overridden]}
     return found, len(runs)
 
 
@@ -819,6 +839,9 @@ def main(argv):
         print(f"disagreement: {entry['cell']} {entry['net']} ({entry['level']}): ngspice {entry['verdict']}, "
               f"deck {entry['deck']}" + (f", worst ratio {entry['ratio']:.3g} with {entry['vector']}"
                                          if entry["ratio"] is not None else ""))
+
+    for entry in found["overrides"]:
+        print(f"{entry['cell']}: {entry['pin']} is {entry['pininfo']} in *.PININFO and was taken as a supply")
 
     # a net that is not judged is neither an agreement nor a disagreement, and leaves the exit status alone
     summary = found["summary"]

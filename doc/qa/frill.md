@@ -25,6 +25,7 @@ Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 `python -m frill.qa restoration --profile frill --netlist build/qa/netlists/frill_inv_1.spice build/qa/netlists/frill_buf_1.spice build/qa/netlists/frill_tap_1.spice build/qa/netlists/frill_fill_1.spice build/qa/netlists/frill_fill_2.spice build/qa/netlists/frill_fill_4.spice build/qa/netlists/frill_xor3_dcvspgb_1.spice --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
 
 16 legal vectors were evaluated over 7 cells.
+Every net that gates a device or is an output settled at a level in every vector and state.
 
 | Cell | Net driven by an NMOS pass device | Restored by |
 | --- | --- | --- |

@@ -148,7 +148,53 @@
 
 ## Restoration deck, profile sg13g2_stdcell
 
-`python -m frill.qa restoration --profile sg13g2_stdcell --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell` checked 84 cells and found 0 findings in 0 of them.
+`python -m frill.qa restoration --profile sg13g2_stdcell --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --report build/qa/sg13g2_stdcell` checked 84 cells and found 6 findings in 6 of them.
 
 733 legal vectors were evaluated over 84 cells.
+In 115 vectors of 19 cells some nets had no level until each level that they can hold was tried, which settled 94 nets and gave 388 states to judge in those cells.
+6 nets of 6 cells settled at no level in 12 vectors, so those cells were not judged in full: sg13g2_ebufn_2 (Z); sg13g2_ebufn_4 (Z); sg13g2_ebufn_8 (Z); sg13g2_einvn_2 (Z); sg13g2_einvn_4 (Z); sg13g2_einvn_8 (Z).
+217 nets of 61 cells float in some state, but they gate nothing and are no output, so they need no level.
 No net of these cells takes a high through an NMOS channel, so no restorer is listed.
+
+| Rule | Findings | Cells | Why it fires |
+| --- | --- | --- | --- |
+| undecided_output | 6 | 6 | An output settles at no level in a legal state: nothing drives it (a disabled tristate output does this by design), it is held only as charge, or its loop holds neither level. Whatever the output drives sees no defined level in that state. |
+
+| Cell | Rule | Place (um) | Measured | Limit | Finding |
+| --- | --- | --- | --- | --- | --- |
+| `sg13g2_ebufn_2` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+| `sg13g2_ebufn_4` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+| `sg13g2_ebufn_8` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+| `sg13g2_einvn_2` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+| `sg13g2_einvn_4` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+| `sg13g2_einvn_8` | undecided_output | 0, 0 | none | none | Z settles at no level with A=0 TE_B=1, because no conducting channel joins it to a supply or an input, and it is an output |
+
+These cells had nets without a level until each level that they can hold was tried, or were not judged in full. Every other cell settled in every vector.
+
+| Cell | Vectors | Vectors settled by trying levels | States judged | Nets settled by trying levels | Held only as charge | Undecided nets | Undecided vectors | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `sg13g2_dfrbp_1` | 8 | 4 | 12 | Q, Q_N, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_dfrbp_2` | 8 | 4 | 12 | Q, Q_N, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_dfrbpq_1` | 8 | 4 | 12 | Q, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_dfrbpq_2` | 8 | 4 | 12 | Q, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_dlhq_1` | 4 | 2 | 6 | Q, qint, qint_b | none | none | 0 | judged in full |
+| `sg13g2_dlhr_1` | 8 | 2 | 10 | Q, Q_N, qint, qint_b, qintn_b | none | none | 0 | judged in full |
+| `sg13g2_dlhrq_1` | 8 | 2 | 10 | Q, qint, qint_b | none | none | 0 | judged in full |
+| `sg13g2_dllr_1` | 8 | 2 | 10 | Q, Q_N, qint, qint_b, qintn_b | none | none | 0 | judged in full |
+| `sg13g2_dllrq_1` | 8 | 2 | 10 | Q, qint, qint_b | none | none | 0 | judged in full |
+| `sg13g2_ebufn_2` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_ebufn_4` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_ebufn_8` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_einvn_2` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_einvn_4` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_einvn_8` | 4 | 0 | 4 | none | none | Z | 2 | not judged in full |
+| `sg13g2_lgcp_1` | 4 | 2 | 6 | GCLK, int_GATE, net1, net3 | none | none | 0 | judged in full |
+| `sg13g2_sdfbbp_1` | 64 | 16 | 80 | DbLatchM, DbbLatch2, DbbTG, Q, Q_N, pre_q, pre_qb | none | none | 0 | judged in full |
+| `sg13g2_sdfrbp_1` | 32 | 16 | 48 | Q, Q_N, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_sdfrbp_2` | 32 | 16 | 48 | Q, Q_N, net1, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_sdfrbpq_1` | 32 | 16 | 48 | Q, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_sdfrbpq_2` | 32 | 16 | 48 | Q, net2, net4, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_sighold` | 1 | 1 | 2 | SH, net1 | none | none | 0 | judged in full |
+| `sg13g2_slgcp_1` | 8 | 4 | 12 | GCLK, int_GATE, net5, net6 | none | none | 0 | judged in full |
+| `sg13g2_tiehi` | 1 | 1 | 1 | L_HI, net1, net2, net3 | none | none | 0 | judged in full |
+| `sg13g2_tielo` | 1 | 1 | 1 | L_LO, net1, net2, net3 | none | none | 0 | judged in full |
