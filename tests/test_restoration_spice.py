@@ -399,3 +399,19 @@ def test_missing_model_file_stops_the_run(template, table, verdicts, tmp_path, c
     assert check.main(command(table, CASE_FILES[:1], verdicts, out, tmp_path / "runs")) == 2
     assert spice.MODELS in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("rule", ["contention", "floating", "undecided", "undecided_output"])
+@pytest.mark.parametrize("listed", [True, False])
+def test_deck_net_at_no_level_agrees_with_no_verdict(tmp_path, rule, listed):
+    # a net that the deck also lists as restored in another vector still takes the finding's kind
+    nets = [{"cell": "case", "net": "S"}] if listed else []
+    findings = [{"cell": "case", "rule": rule, "pin": "S"}, {"cell": "case", "rule": "weak_high", "pin": "T"},
+                {"cell": "case", "rule": rule, "pin": "T"}]
+    path = tmp_path / "restoration.json"
+    path.write_text(json.dumps({"deck": "restoration", "cells": ["case"], "nets": nets, "findings": findings}))
+    verdicts, _ = check.deck_verdicts(path)
+    assert [check.deck_verdict(verdicts, "case", "S", level) for level in (check.HIGH, check.LOW)] == [rule, rule]
+    assert check.deck_verdict(verdicts, "case", "T", check.HIGH) == check.FLAGGED
+    assert check.deck_verdict(verdicts, "case", "T", check.LOW) == rule
+    assert check.deck_verdict(verdicts, "case", "U", check.HIGH) == check.CLEAN

@@ -619,6 +619,10 @@ def verdict(ratio, limits):
 
 # the deck's verdicts
 
+# findings of the deck that leave a net at no level, or at one held only as charge
+UNSETTLED = ("contention", "floating", "undecided", "undecided_output")
+
+
 def deck_verdicts(path):
     """({(cell, net, level): verdict}, cells judged), from the deck's restoration.json."""
     path = Path(path)
@@ -641,15 +645,18 @@ def deck_verdicts(path):
     for entry in report["findings"]:
         if entry.get("rule") in weak:
             found[entry["cell"], entry.get("pin"), weak[entry["rule"]]] = FLAGGED
-        elif entry.get("rule") == "contention":
+        elif entry.get("rule") in UNSETTLED:
+            # the deck gave the net no level of its own in some vector, so no ngspice verdict agrees with it
             for level in (HIGH, LOW):
-                found.setdefault((entry["cell"], entry.get("pin"), level), "contention")
+                key = (entry["cell"], entry.get("pin"), level)
+                if found.get(key) != FLAGGED:
+                    found[key] = entry["rule"]
     return found, set(report["cells"])
 
 
 def deck_verdict(verdicts, cell, net, level):
     """A net that the deck neither flags nor lists is clean too. The deck judges every net of a cell in
-    every vector and stops on a vector that does not settle, but it lists only the nets that NMOS
+    every vector and reports a net that settles at no level, but it lists only the nets that NMOS
     channels alone pass a high to."""
     return verdicts.get((cell, net, level), CLEAN)
 

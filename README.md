@@ -79,7 +79,23 @@ The restoration deck reads LVS netlists, with pin directions from their `*.PININ
 
     python -m frill.qa restoration --profile NAME [--rules FILE] --netlist FILE... --report DIR
 
-It writes `restoration.json` and `restoration.md`. Each netlist becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), the supplies named in `[profile.NAME.restoration]` and the inputs being full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off. A net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. A weak high at a PMOS gate or an output pin (`weak_high`), a weak low at an NMOS gate or an output pin (`weak_low`) and a net joined to both levels at once (`contention`) are findings, each with its vector. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`.
+It writes `restoration.json` and `restoration.md`. Every subcircuit of the netlists is judged as a cell of its own, so a cell that a spare-cell macro places is judged alone and again, opened up, inside the macro. Each cell becomes a networkx graph with the nets as nodes and each MOS channel as an edge with its type and gate net. The deck needs nothing of a device but its type, which it takes from `[profile.NAME.devices]`, so it reads no model file. Every legal vector is applied to the inputs (the listed pairs complementary, the other inputs free), with the supplies of `[profile.NAME.supplies]` and the inputs at full swing. Each net is then settled by switch-level evaluation, repeated until no level changes, so that a keeper or a feedback PMOS counts only once its gate is driven. A channel whose gate is undecided is taken as off.
+
+A storage loop (cross-coupled inverters, a latch's feedback through a clocked inverter or a transmission gate, a keeper) keeps no level in a vector that does not write it. Every net that gates a device and still has no level is therefore tried at low and then at high, upstream nets first, and each level that the cell does not drive the other way becomes a state of its own, so a latch or a flip-flop is judged in both of its states. A tried net that no channel drives keeps its level only as charge, unless a diode-connected device joins it to a supply at that level, as in the kit's tie cells. The search is bounded by count. It tries at most 10 nets in one vector (1024 states), and a cell that needs more stops the deck with a message naming the cell, the vector and the nets. A loop that holds neither level, such as a ring oscillator, leaves its nets undecided.
+
+In each state a net is strong-high when conducting PMOS channels alone join it to a supply or an input that is high, and weak-high when it is high only through paths that hold an NMOS, and the same holds for low with the types swapped. The findings below each give their vector and the levels tried.
+
+| Rule | Fires on |
+|---|---|
+| `weak_high`, `weak_low` | a weak high at a PMOS gate or an output pin, a weak low at an NMOS gate or an output pin |
+| `contention` | a net joined to both levels at once |
+| `floating` | a net held only as charge, high at a PMOS gate or low at an NMOS gate (the storage node of a latch without a keeper) |
+| `undecided_output` | an output with no level (a disabled tristate output, by design) |
+| `undecided` | a gate net whose loop holds neither level, or a vector that never settles |
+
+For every cell that needed levels tried or was not judged in full, the report gives its vectors, the vectors settled by trying levels, the states judged, the nets settled that way, the nets held as charge and the nets and vectors still undecided. A cell with an undecided net is marked as not judged in full. A net that gates nothing and is no output (a stack node) needs no level and is only counted. Every clean net that an NMOS channel passes a high to is listed with its restorer: a cross-coupled PMOS pair, a feedback PMOS from an inverter, a PMOS pass device beside the NMOS ones (a transmission gate or a DPL tree), or a static pull-up gated by an input. A PMOS pull-up that is none of these is a `restorer` finding. The profile's supplies are supplies whatever a pin's `*.PININFO` direction says, so a CDL that marks VDD and VSS as inputs gives the same verdicts as one that marks them as supplies, and the report notes each direction that it overrode. A body pin that reaches a channel's drain or source, and a device subcircuit that the profile does not type, stop the deck with a message. The extracted netlists of our cells carry no `*.PININFO`, so `make` copies each with its schematic's line into `build/qa/netlists/`.
+
+In `make qa` on 2026-12-23 the deck tried levels in 115 of the kit's 733 vectors. They lie in its 16 latches, flip-flops and clock gates, in `sg13g2_sighold` and in the two tie cells. Trying levels settled 94 nets and turned those 19 cells' 275 vectors into 388 states, and every one of the 19 was judged in full with no finding. The six tristate cells (`sg13g2_ebufn_*`, `sg13g2_einvn_*`) leave Z undecided while TE_B is high (12 vectors), and these are the kit's only restoration findings. Our own cells settle in every vector without trying a level.
 
 `python -m frill.qa.restoration_spice` checks the deck's verdicts in ngspice at tt, 1.20 V and 25 C, sharing no code with the deck's graph:
 
@@ -87,9 +103,9 @@ It writes `restoration.json` and `restoration.md`. Each netlist becomes a networ
 
 Its own switch-level pass picks the candidates. A net is a candidate for a high when, in some legal vector, a path of conducting channels that holds at least one NMOS joins it to a high supply or input, whatever else drives it too, so q and qb of the XOR3 are candidates although the keeper also drives them. The same holds for a low through a PMOS. A candidate that gates a PMOS (an NMOS for a low) or is an output pin is simulated in every legal vector that puts it at that level, one ngspice run per vector in its own folder under `build/qa/restoration_spice/`. A run holds two copies of the cell, every output of each loaded with the extracted `frill_inv_1`, and the second copy has the candidate held at its rail by an ideal source. Both judged figures are the current through the PMOS devices that the net gates (NMOS for a low), with the load inverter's where the net is an output, once in the operating point and once `settle_ns` (5 ns) after the input edge from the nearest vector in which the net sits at the other level. Each is divided by the same figure of the clamped copy, and the greater ratio over both figures and all vectors gives the verdict. A net is flagged at `flagged` (10) times or more and clean at `clean` (2) times or less, and a ratio in between is undecided, which fails. The whole supply current at 5 ns is recorded with its greatest ratio and is not judged, because the keeper of a restored tree is still recharging its internal nodes then. In `make qa` on 2026-12-23 it read 15.5 times the clamped cell for q of our XOR3 (A=1 B=1 C=1) and 7.47 times for qb, while the PMOS that q and qb gate carried 1.00 times their clamped current in DC and 0.92 to 0.97 times at 5 ns, so both are clean, as the deck says (`doc/qa/frill.md`).
 
-A candidate that gates no device and is no output (p and pb of the XOR3), or that gates only devices of its own type (the gate of an NMOS pass device, left to the planned `weak_pass_gate` rule), is not simulated and is reported as not judged with its reason. It counts neither as clean nor as an agreement with the deck. Each cell gets one line of its nets by verdict (`frill_xor3_dcvspgb_1: ngspice clean q, qb; not judged p, pb`), and the last line counts the nets judged, agreeing and disagreeing and names those not judged. Every judged verdict is compared with the deck's report, which gives flagged for a `weak_high` or `weak_low` finding and clean for any other net, because the deck judges every net of the cell. The run prints and keeps every disagreement and exits 1 on one, an undecided net included. A not-judged net leaves the exit status as it is, so 0 says that every judged net agrees and says nothing of the others. It exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, run on 2026-12-23), q and qb are flagged by the deck and by ngspice at 224 times in DC and 5.5e4 to 7.5e4 times 5 ns after the edge.
+A candidate that gates no device and is no output (p and pb of the XOR3), or that gates only devices of its own type (the gate of an NMOS pass device, left to the planned `weak_pass_gate` rule), is not simulated and is reported as not judged with its reason. It counts neither as clean nor as an agreement with the deck. Each cell gets one line of its nets by verdict (`frill_xor3_dcvspgb_1: ngspice clean q, qb; not judged p, pb`), and the last line counts the nets judged, agreeing and disagreeing and names those not judged. Every judged verdict is compared with the deck's report, which gives flagged for a `weak_high` or `weak_low` finding, the finding's own kind for a net that the deck left at no level or at one held as charge (`contention`, `floating`, `undecided`, `undecided_output`), which no ngspice verdict agrees with, and clean for any other net, because the deck judges every net of the cell. The profile's supplies are supplies whatever `*.PININFO` says, and a cell with a body pin stops the run, because it does not bias one. The check has no storage-loop search of its own and judges only cells that no other cell places, which is enough for our library and not for a library with latches (`todo:restoration_spice_storage`). The run prints and keeps every disagreement and exits 1 on one, an undecided net included. A not-judged net leaves the exit status as it is, so 0 says that every judged net agrees and says nothing of the others. It exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, run on 2026-12-23), q and qb are flagged by the deck and by ngspice at 224 times in DC and 5.5e4 to 7.5e4 times 5 ns after the edge.
 
-`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. Each report gives, for every rule that fires, what it measures and why that matters to a user of the library, and a profile's `reasons` table adds the cause found on its own library. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.54 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors, against a goal of 30 s each, and 0.05 s and 0.01 s (16 vectors) for our 7 cells.
+`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. Each report gives, for every rule that fires, what it measures and why that matters to a user of the library, and a profile's `reasons` table adds the cause found on its own library. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.62 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors (846 states), against a goal of 30 s each, and 0.06 s and under 0.01 s (16 vectors) for our 7 cells.
 
 ## Characterisation
 
