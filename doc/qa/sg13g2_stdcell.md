@@ -158,7 +158,7 @@ No net of these cells takes a high through an NMOS channel, so no restorer is li
 
 | Rule | Findings | Cells | Why it fires |
 | --- | --- | --- | --- |
-| undecided_output | 6 | 6 | An output settles at no level in a legal state: nothing drives it (a disabled tristate output does this by design), it is held only as charge, or its loop holds neither level. Whatever the output drives sees no defined level in that state. |
+| undecided_output | 6 | 6 | An output settles at no level in a legal state: nothing drives it (a disabled tristate output does this by design), it is held only as charge, or its loop holds neither level. Whatever the output drives sees no defined level in that state. The tristate buffers and inverters (sg13g2_ebufn_2/4/8, sg13g2_einvn_2/4/8) leave Z undriven while TE_B is high, as a tristate output is meant to, so a bus that they share needs a keeper such as sg13g2_sighold. |
 
 | Cell | Rule | Place (um) | Measured | Limit | Finding |
 | --- | --- | --- | --- | --- | --- |
