@@ -1,1 +1,1 @@
-"""Sizing study of frill_xor3_dcvspgb_1 on the fixed-driver bench."""
+"""Sizing study of the XOR3 cells on the fixed-driver bench."""

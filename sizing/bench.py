@@ -1,6 +1,6 @@
-"""Fixed-driver bench of frill_xor3_dcvspgb_1: decks, ngspice runs and their measurements."""
+"""Fixed-driver bench of the XOR3 cells: decks, ngspice runs and their measurements."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
@@ -10,23 +10,13 @@ from frill import spice
 from frill.spice import Corner, Kit, SpiceError, Waves, check_log, corners, kit  # noqa: F401
 from frill.spice import read_waves as read_output
 
+from sizing.family import Size, um
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 DECK = Path(__file__).with_name("bench.sp")
 
-CELL = "frill_xor3_dcvspgb_1"
 DRIVER = "frill_inv_1"
-
-# device groups of the cell, swept as one width each
-GROUPS = {
-    "pass": ("sg13_lv_nmos", ("MT1", "MT2", "MT3", "MT4", "MT5", "MT6", "MT7", "MT8")),
-    "keeper": ("sg13_lv_pmos", ("MK1", "MK2")),
-    "buffer_n": ("sg13_lv_nmos", ("MNX", "MNXB")),
-    "buffer_p": ("sg13_lv_pmos", ("MPX", "MPXB")),
-}
-
-# output buffer PMOS width over NMOS width
-BUFFER_RATIO = (3, 2)
 
 INPUTS = ("A", "B", "C")
 OUTPUTS = ("X", "XB")
@@ -49,55 +39,44 @@ MOVING = 0.01
 StudyError = SpiceError
 
 
-@dataclass(frozen=True, order=True)
-class Size:
-    """Widths in nm of the pass devices, the keepers and the buffer NMOS."""
-    passes: int
-    keeper: int
-    buffer: int
-
-    @property
-    def buffer_p(self):
-        return self.buffer * BUFFER_RATIO[0] // BUFFER_RATIO[1]
-
-    def width(self, group):
-        return {"pass": self.passes, "keeper": self.keeper, "buffer_n": self.buffer,
-                "buffer_p": self.buffer_p}[group]
-
-    @property
-    def label(self):
-        return f"p{self.passes:04d}_k{self.keeper:04d}_n{self.buffer:04d}"
-
-
-def um(nm):
-    return f"{nm / 1000:.3f}"
-
-
 class Cell:
-    """The cell and driver schematics, read from cells/, with the widths of the cell set by group."""
+    """A family's cell and the driver, read from cells/, with the widths of the cell set by group."""
 
-    def __init__(self, cells=CELLS):
+    def __init__(self, family, cells=CELLS):
+        self.family = family
+        name = family.cell
         try:
-            self.cell = cdl.read(Path(cells) / f"{CELL}.cdl", CELL)
+            self.cell = cdl.read(Path(cells) / f"{name}.cdl", name)
             self.driver = cdl.read(Path(cells) / f"{DRIVER}.cdl", DRIVER)
         except cdl.SchematicError as error:
             raise StudyError(str(error)) from None
         self.group = {}
-        for group, (model, names) in GROUPS.items():
-            for name in names:
-                device = self.cell.devices.get(name)
+        for group, (model, names) in family.groups.items():
+            for device_name in names:
+                device = self.cell.devices.get(device_name)
                 if device is None or device.model != model:
-                    raise StudyError(f"{CELL}: no {model} {name} for the {group} group")
-                self.group[name] = group
+                    raise StudyError(f"{name}: no {model} {device_name} for the {group} group")
+                self.group[device_name] = group
         extra = sorted(set(self.cell.devices) - set(self.group))
         if extra:
-            raise StudyError(f"{CELL}: device {extra[0]} is in no sizing group")
+            raise StudyError(f"{name}: device {extra[0]} is in no sizing group")
+        nets = {net.lower() for device in self.cell.devices.values()
+                for net in (device.drain, device.gate, device.source)}
+        missing = [net for net, *_ in family.tree if net not in nets]
+        if missing:
+            raise StudyError(f"{name}: no tree net {missing[0].upper()} in the schematic")
+
+    def own(self, size):
+        if size.family != self.family.name:
+            raise StudyError(f"a {size.family} size given to {self.family.cell}")
 
     def area(self, size):
         """Total channel width in um."""
+        self.own(size)
         return sum(size.width(self.group[name]) for name in self.cell.devices) / 1000
 
     def subcircuits(self, size):
+        self.own(size)
         # the kit's devices are subcircuits, so the CDL's M cards become X cards
         text = []
         for circuit, widths in ((self.driver, None), (self.cell, size)):
@@ -204,18 +183,22 @@ def deck(run, cell):
     return Template(DECK.read_text()).substitute(
         run=run.name, process=run.corner.process, temp=f"{run.corner.temp:g}", vdd=f"{run.corner.vdd:g}",
         subcircuits=cell.subcircuits(run.size), sources=sources(run), drivers="\n".join(drivers),
-        cell_nodes=nodes(cell.cell.ports, cell_map), cell=CELL, load=run.load, step=STEP, stop=STOP,
-        vectors=" ".join(VECTORS))
+        cell_nodes=nodes(cell.cell.ports, cell_map), cell=cell.family.cell, load=run.load, step=STEP, stop=STOP,
+        vectors=" ".join(vectors(cell.family)))
 
 
-def read_waves(name, path):
-    return read_output(name, path, VECTORS, STOP * 1e-12)
+def vectors(family):
+    return VECTORS + [f"v(xcell.{net})" for net, *_ in family.tree]
+
+
+def read_waves(name, path, wanted=VECTORS):
+    return read_output(name, path, wanted, STOP * 1e-12)
 
 
 def simulate(run, cell, kit, build):
     """Run one deck in its own folder and return its measurements."""
     folder = spice.run(run.name, Path(build) / run.name, deck(run, cell), kit)
-    return measure(run, read_waves(run.name, folder / "waves.txt"))
+    return measure(run, read_waves(run.name, folder / "waves.txt", vectors(cell.family)), cell.family.tree)
 
 
 @dataclass(frozen=True)
@@ -225,6 +208,14 @@ class Settle:
     output: str
     error: float
     moving: bool = False  # still closing on the rail at the end of the step
+
+
+@dataclass(frozen=True)
+class Level:
+    """Where a tree net that should be high ends before an edge, in V."""
+    state: int
+    net: str
+    volts: float
 
 
 @dataclass(frozen=True)
@@ -241,10 +232,17 @@ class Result:
     run: Run
     settles: list
     arcs: list
+    levels: list = field(default_factory=list)
 
     @property
     def worst_settle(self):
         return max(self.settles, key=lambda settle: settle.error)
+
+    @property
+    def lowest_level(self):
+        if not self.levels:
+            raise StudyError(f"run {self.run.name}: no tree net was measured")
+        return min(self.levels, key=lambda level: level.volts)
 
     @property
     def legal(self):
@@ -260,16 +258,19 @@ class Result:
         return sum(per_edge.values()) / len(per_edge)
 
 
-def measure(run, waves):
+def measure(run, waves, tree=()):
     vdd, half = run.corner.vdd, run.corner.vdd / 2
-    settles = []
+    settles, levels = [], []
     for state, time in [(0, EDGES[0].start)] + [(edge.after, edge.start + PERIOD) for edge in EDGES]:
         for output in OUTPUTS:
             rail = vdd * (parity(state) == (output == "X"))
             error, earlier = (abs(waves.at(f"v({output.lower()})", at * 1e-12) - rail) / vdd
                               for at in (time, time - LOOKBACK))
             settles.append(Settle(state, output, error, earlier - error > MOVING))
-    result = Result(run, settles, [])
+        for net, bits, odd in tree:
+            if parity(state & bits) == odd:
+                levels.append(Level(state, net.upper(), waves.at(f"v(xcell.{net})", time * 1e-12)))
+    result = Result(run, settles, [], levels)
     if not result.legal:
         return result
 

@@ -1,4 +1,4 @@
-* Frill sizing bench ${run}: frill_xor3_dcvspgb_1 behind frill_inv_1 drivers
+* Frill sizing bench ${run}: ${cell} behind frill_inv_1 drivers
 .lib cornerMOSlv.lib mos_${process}
 .temp ${temp}
 

@@ -1,4 +1,4 @@
-# Sizing study of frill_xor3_dcvspgb_1: failures, limits, choice and an independent check of the chosen size
+# Sizing study of the XOR3 families: failures, limits, choice and independent checks of its figures
 
 import os
 import re
@@ -12,11 +12,20 @@ from conftest import CASES
 from frill import spice
 from sizing import __main__ as command
 from sizing import bench, study
-from sizing.bench import EDGES, PERIOD, RAMP, Arc, Result, Run, Settle, Size, StudyError
+from sizing.bench import EDGES, PERIOD, RAMP, Arc, Result, Run, Settle, StudyError
+from sizing.family import COLD, CPL, DCVSPGB, FAMILIES, size
 
 KIT, CORNERS = bench.corners()
 TT = study.typical(CORNERS)
 DOC = bench.ROOT / "doc" / "sizing.md"
+
+
+def dcvspgb(passes, keeper, buffer):
+    return size("dcvspgb", {"pass": passes, "keeper": keeper, "buffer_n": buffer})
+
+
+def cpl(passes, inverter_n, inverter_p):
+    return size("cpl", {"pass": passes, "inverter_n": inverter_n, "inverter_p": inverter_p})
 
 
 def fake_kit(tmp_path, sections=("mos_tt", "mos_ss"), models=True):
@@ -56,9 +65,9 @@ def test_ngspice_error_names_the_run(tmp_path, monkeypatch):
     # the fake kit has empty model sections and no OSDI libraries, so ngspice fails
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
     kit = bench.kit(KIT, CORNERS)
-    run = Run(Size(300, 150, 250), TT, 10)
+    run = Run(dcvspgb(300, 150, 250), TT, 10)
     with pytest.raises(StudyError, match=f"run {run.name}: ngspice failed"):
-        bench.simulate(run, bench.Cell(), kit, tmp_path / "build")
+        bench.simulate(run, bench.Cell(DCVSPGB), kit, tmp_path / "build")
 
 
 # ngspice output
@@ -96,17 +105,23 @@ def test_missing_and_empty_output(tmp_path):
 
 # synthetic waveforms for the limits
 
-def ideal_waves(run, settle=None):
+def ideal_waves(run, settle=None, tree=None):
     """Inputs as the bench drives them and outputs switching 100 ps after each edge.
 
     settle = (output, edge number, fraction of VDD) moves where that output ends after that edge.
+    tree = {(net, edge number): fraction of VDD} moves where a tree net ends after that edge. Tree nets
+    that should be high end at 0.6 VDD otherwise.
     """
+    family = FAMILIES[run.size.family]
     vdd, points = run.corner.vdd, {}
     state_levels = []
     for number, state in enumerate([0] + [edge.after for edge in EDGES]):
-        levels = {"X": vdd * bench.parity(state), "XB": vdd * (1 - bench.parity(state))}
+        levels = {"v(x)": vdd * bench.parity(state), "v(xb)": vdd * (1 - bench.parity(state))}
         if settle and settle[1] == number - 1:
-            levels[settle[0]] = vdd * settle[2]
+            levels[f"v({settle[0].lower()})"] = vdd * settle[2]
+        for net, bits, odd in family.tree:
+            high = bench.parity(state & bits) == odd
+            levels[f"v(xcell.{net})"] = vdd * (tree or {}).get((net, number - 1), 0.6 if high else 0.0)
         state_levels.append(levels)
 
     def inputs(state):
@@ -118,8 +133,7 @@ def ideal_waves(run, settle=None):
         return values
 
     def sample(time, state, levels):
-        points[time] = dict(inputs(state), **{f"v({output.lower()})": level for output, level in levels.items()},
-                            **{"i(vdd)": -1e-5})
+        points[time] = dict(inputs(state), **levels, **{"i(vdd)": -1e-5})
 
     sample(0, 0, state_levels[0])
     for number, edge in enumerate(EDGES):
@@ -130,7 +144,7 @@ def ideal_waves(run, settle=None):
         sample(edge.start + 120, edge.after, after)
     sample(bench.STOP, EDGES[-1].after, state_levels[-1])
     times = sorted(points)
-    columns = {vector: [points[time][vector] for time in times] for vector in bench.VECTORS}
+    columns = {vector: [points[time][vector] for time in times] for vector in bench.vectors(family)}
     return bench.Waves("ideal", [time * 1e-12 for time in times], columns)
 
 
@@ -145,7 +159,7 @@ def high_edge():
     ("XB", 0.09, True),
 ])
 def test_settle_band(output, level, legal):
-    run = Run(Size(300, 150, 250), TT, 10)
+    run = Run(dcvspgb(300, 150, 250), TT, 10)
     result = bench.measure(run, ideal_waves(run, (output, high_edge(), level)))
     assert result.legal is legal
     assert result.worst_settle.output == output
@@ -155,7 +169,7 @@ def test_settle_band(output, level, legal):
 
 
 def test_slewing_output_is_flagged():
-    run = Run(Size(300, 150, 250), TT, 10)
+    run = Run(dcvspgb(300, 150, 250), TT, 10)
     number = high_edge()
     waves = ideal_waves(run, ("X", number, 0.89))
     # X still on its way up at the end of the step: half way 120 ps after the edge, 0.89 VDD at its end
@@ -167,7 +181,7 @@ def test_slewing_output_is_flagged():
 
 
 def test_ideal_delay_and_energy():
-    run = Run(Size(300, 150, 250), TT, 10)
+    run = Run(dcvspgb(300, 150, 250), TT, 10)
     result = bench.measure(run, ideal_waves(run))
     # the ramp crosses half way 25 ps in, the output 110 ps in
     # in ps and fJ, because approx allows 1e-12 absolute
@@ -205,31 +219,31 @@ def test_worst_settle_in_both_orders(errors):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_least_area_in_both_orders(reverse):
-    entries = [fake_entry(Size(300, 150, 250), 5.0, 105), fake_entry(Size(400, 150, 250), 6.0, 100)]
+    entries = [fake_entry(dcvspgb(300, 150, 250), 5.0, 105), fake_entry(dcvspgb(400, 150, 250), 6.0, 100)]
     chosen, fastest = study.choose(entries[::-1] if reverse else entries, TT.name)
     assert chosen.area == 5.0 and fastest * 1e12 == pytest.approx(100, abs=1e-6)
 
 
 @pytest.mark.parametrize("delay, chosen_area", [(111, 9.0), (109, 5.0)])
 def test_delay_margin(delay, chosen_area):
-    entries = [fake_entry(Size(1000, 150, 250), 9.0, 100), fake_entry(Size(300, 150, 250), 5.0, delay)]
+    entries = [fake_entry(dcvspgb(1000, 150, 250), 9.0, 100), fake_entry(dcvspgb(300, 150, 250), 5.0, delay)]
     assert study.choose(entries, TT.name)[0].area == chosen_area
 
 
 def test_illegal_sizes_are_not_chosen():
-    entries = [fake_entry(Size(300, 150, 250), 5.0, 90, error=0.11), fake_entry(Size(400, 150, 250), 6.0, 100)]
+    entries = [fake_entry(dcvspgb(300, 150, 250), 5.0, 90, error=0.11), fake_entry(dcvspgb(400, 150, 250), 6.0, 100)]
     assert study.choose(entries, TT.name)[0].area == 6.0
 
 
 def test_every_size_illegal_fails():
-    entries = [fake_entry(Size(300, 150, 250), 5.0, 100, error=0.11),
-               fake_entry(Size(400, 150, 250), 6.0, 100, error=0.5)]
+    entries = [fake_entry(dcvspgb(300, 150, 250), 5.0, 100, error=0.11),
+               fake_entry(dcvspgb(400, 150, 250), 6.0, 100, error=0.5)]
     with pytest.raises(StudyError, match="every one of the 2 sizes is illegal"):
         study.choose(entries, TT.name)
 
 
 def test_one_illegal_corner_makes_the_size_illegal():
-    entry = fake_entry(Size(300, 150, 250), 5.0, 100)
+    entry = fake_entry(dcvspgb(300, 150, 250), 5.0, 100)
     entry.results[CORNERS[-1].name, study.LOADS[-1]] = fake_result(None, [100], [0.11])
     assert not entry.legal
 
@@ -242,24 +256,29 @@ def test_walk_takes_every_edge_once():
 
 # the chosen size against an independent deck and a hand calculation
 
-def chosen_size():
+def section(family):
     assert DOC.is_file(), f"{DOC} is missing, so the chosen size cannot be checked"
-    text = DOC.read_text()
+    found = study.sections(DOC.read_text())
+    assert family.cell in found, f"{DOC} has no section for {family.cell}"
+    return found[family.cell]
+
+
+def chosen_size(family):
+    text = section(family)
     widths = {}
-    for label, group in (("pass devices", "pass"), ("keepers", "keeper"), ("buffer NMOS", "buffer_n"),
-                         ("buffer PMOS", "buffer_p")):
+    for group, (label, _) in family.labels.items():
         match = re.search(rf"^\| {label} \|[^|]*\|[^|]*\| ([0-9.]+) \|", text, re.M)
-        assert match, f"{DOC} has no chosen width for the {label}"
+        assert match, f"{DOC} has no chosen width for the {label} of {family.cell}"
         widths[group] = round(float(match[1]) * 1000)
-    size = Size(widths["pass"], widths["keeper"], widths["buffer_n"])
-    assert size.buffer_p == widths["buffer_p"]
-    return size, text
+    found = size(family.name, {group: widths[group] for group in family.sweep})
+    assert {group: found.width(group) for group in family.groups} == widths
+    return found, text
 
 
 def recorded(text, corner, load):
-    section = text[text.index("## Chosen size"):]
-    section = section[:section.index("\n## ", 1)]
-    match = re.search(rf"^\| {corner} \| {load} \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$", section, re.M)
+    part = text[text.index("## Chosen size"):]
+    part = part[:part.index("\n## ", 1)]
+    match = re.search(rf"^\| {corner} \| {load} \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$", part, re.M)
     assert match, f"{DOC} has no figures for {corner} at {load} fF"
     return [float(value) for value in match.groups()]
 
@@ -271,8 +290,8 @@ def independent(tmp_path, kit, size, corner, load):
     shutil.copy(kit.init, folder)
     (folder / "params.sp").write_text(
         f".lib cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp:g}\n"
-        f".param supply={corner.vdd:g} wpass={size.passes}n wkeep={size.keeper}n wbn={size.buffer}n "
-        f"wbp={size.buffer_p}n load={load}f\n")
+        f".param supply={corner.vdd:g} wpass={size.width('pass')}n wkeep={size.width('keeper')}n "
+        f"wbn={size.width('buffer_n')}n wbp={size.width('buffer_p')}n load={load}f\n")
     done = subprocess.run(["ngspice", "-b", "sizing_check.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -290,8 +309,8 @@ def arc(result, rising_input, output):
 
 
 def test_chosen_size_against_independent_deck(tmp_path):
-    size, text = chosen_size()
-    kit, cell = bench.kit(KIT, CORNERS), bench.Cell()
+    size, text = chosen_size(DCVSPGB)
+    kit, cell = bench.kit(KIT, CORNERS), bench.Cell(DCVSPGB)
     results = {load: bench.simulate(Run(size, TT, load), cell, kit, tmp_path / "build") for load in study.LOADS}
 
     # the committed figures are this simulation's
@@ -329,17 +348,21 @@ def test_chosen_size_against_independent_deck(tmp_path):
     assert extra * 1e15 == pytest.approx(hand * 1e15, rel=0.03)
 
 
+SCHEMATIC_GROUPS = {
+    "dcvspgb": {"pass": [f"MT{n}" for n in range(1, 9)], "keeper": ["MK1", "MK2"], "buffer_n": ["MNX", "MNXB"],
+                "buffer_p": ["MPX", "MPXB"]},
+    "cpl": {"pass": [f"MT{n}" for n in range(1, 9)], "inverter_n": ["MNX", "MNXB"], "inverter_p": ["MPX", "MPXB"]},
+}
+
+
 def test_schematic_holds_the_chosen_size():
     # the widths written into the CDL by hand are the study's choice
     from frill.layout import cdl
-    size, _ = chosen_size()
+    found, _ = chosen_size(DCVSPGB)
     schematic = cdl.read(bench.ROOT / "cells" / "frill_xor3_dcvspgb_1.cdl")
-    groups = {"pass": [f"MT{n}" for n in range(1, 9)], "keeper": ["MK1", "MK2"],
-              "buffer_n": ["MNX", "MNXB"], "buffer_p": ["MPX", "MPXB"]}
-    wanted = {"pass": size.passes, "keeper": size.keeper, "buffer_n": size.buffer, "buffer_p": size.buffer_p}
-    for group, names in groups.items():
+    for group, names in SCHEMATIC_GROUPS["dcvspgb"].items():
         for name in names:
-            assert round(schematic.device(name).w * 1000) == wanted[group], name
+            assert round(schematic.device(name).w * 1000) == found.width(group), name
 
 
 # R5: the true rail late by the skew of the block's input pairs
@@ -353,7 +376,7 @@ def ramp_starts(text, rail):
 
 @pytest.mark.parametrize("late", [(13.5, 24.0), (24.0, 13.5)])
 def test_true_rail_late_by_its_own_edge(late):
-    size = Size(400, 300, 300)
+    size = dcvspgb(400, 300, 300)
     text = bench.sources(Run(size, TT, 10, late))
     on_time = bench.sources(Run(size, TT, 10))
     for bit, name in enumerate(bench.INPUTS):
@@ -387,3 +410,299 @@ def test_true_rail_early_stops_the_skew(monkeypatch, figures):
     monkeypatch.setattr(study, "skew", lambda library: figures)
     with pytest.raises(StudyError, match="not the late one"):
         study.true_rail_late(CORNERS)
+
+
+# families
+
+def test_default_family_is_dcvspgb(tmp_path, monkeypatch):
+    seen = []
+
+    def stop(family):
+        seen.append(family)
+        raise StudyError("stopped before the sweep")
+
+    monkeypatch.setattr(study, "sizes", stop)
+    arguments = ["--jobs", "1", "--out", str(tmp_path / "sizing.md"), "--build", str(tmp_path / "build")]
+    assert command.main(arguments) == 1
+    assert command.main(["--family", "cpl"] + arguments) == 1
+    assert seen == [DCVSPGB, CPL]
+    assert not (tmp_path / "sizing.md").exists()
+
+
+@pytest.mark.parametrize("name", ["nokit", "CPL", "", "cpl "])
+def test_unknown_family_fails(tmp_path, capsys, name):
+    out = tmp_path / "sizing.md"
+    with pytest.raises(SystemExit) as stop:
+        command.main(["--family", name, "--out", str(out), "--build", str(tmp_path / "build")])
+    assert stop.value.code == 2
+    assert f"no sizing family {name!r}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_needs_every_swept_group():
+    with pytest.raises(StudyError, match="a cpl size needs the widths of pass, inverter_n, inverter_p"):
+        size("cpl", {"pass": 400, "inverter_n": 600})
+    with pytest.raises(StudyError, match="a cpl size needs"):
+        size("cpl", {"pass": 400, "keeper": 300, "buffer_n": 300})
+
+
+def test_run_names_differ_by_family():
+    assert Run(dcvspgb(400, 300, 300), TT, 10).name == "p0400_k0300_n0300_tt_1p20V_25C_10f"
+    assert Run(cpl(400, 600, 300), COLD, 50).name == "p0400_in0600_ip0300_ss_1p08V_m40C_50f"
+
+
+def test_cpl_groups_are_swept_apart():
+    found = study.sizes(CPL)
+    steps = {group: count for group, (_, _, _, count) in CPL.sweep.items()}
+    assert len(found) == steps["pass"] * steps["inverter_n"] * steps["inverter_p"]
+    pairs = {(entry.width("inverter_n"), entry.width("inverter_p")) for entry in found}
+    assert len(pairs) == steps["inverter_n"] * steps["inverter_p"]
+    widths = [entry.width(group) for entry in found for group in CPL.groups]
+    assert min(widths) == 300 and all(width % 5 == 0 for width in widths)
+
+
+def test_cell_takes_only_its_own_sizes(tmp_path):
+    cell = bench.Cell(CPL)
+    assert cell.area(cpl(400, 600, 300)) == pytest.approx(8 * 0.4 + 2 * 0.6 + 2 * 0.3, rel=1e-9, abs=0)
+    with pytest.raises(StudyError, match="a dcvspgb size given to frill_xor3_cpl_1"):
+        cell.subcircuits(dcvspgb(400, 300, 300))
+
+
+def cpl_schematic(tmp_path, *changes):
+    text = (bench.CELLS / "frill_xor3_cpl_1.cdl").read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    (tmp_path / "frill_xor3_cpl_1.cdl").write_text(text)
+    shutil.copy(bench.CELLS / "frill_inv_1.cdl", tmp_path)
+    return tmp_path
+
+
+def test_schematic_without_a_tree_net_stops_the_study(tmp_path):
+    cells = cpl_schematic(tmp_path, ("MT5 Q A", "MT5 QQ A"), ("MT6 Q AB", "MT6 QQ AB"), ("XB Q VSS", "XB QQ VSS"),
+                          ("XB Q VDD", "XB QQ VDD"))
+    with pytest.raises(StudyError, match="frill_xor3_cpl_1: no tree net Q in the schematic"):
+        bench.Cell(CPL, cells)
+
+
+def test_schematic_with_a_keeper_stops_the_cpl_study(tmp_path):
+    cells = cpl_schematic(tmp_path, (".ENDS", "MK1 Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u\n.ENDS"))
+    with pytest.raises(StudyError, match="frill_xor3_cpl_1: device MK1 is in no sizing group"):
+        bench.Cell(CPL, cells)
+
+
+# the cold corner
+
+def test_cold_corner_only_for_cpl():
+    assert study.study_corners(CPL, CORNERS) == CORNERS + [COLD]
+    assert study.study_corners(DCVSPGB, CORNERS) == CORNERS
+    assert (COLD.process, COLD.vdd, COLD.temp) == ("ss", 1.08, -40)
+
+
+@pytest.mark.parametrize("output, level, legal", [
+    ("X", 0.89, False),   # 1% outside the band under VDD
+    ("X", 0.91, True),
+    ("XB", 0.11, False),  # 1% outside the band over ground
+    ("XB", 0.09, True),
+])
+def test_cold_settle_band(output, level, legal):
+    run = Run(cpl(400, 600, 300), COLD, 10)
+    result = bench.measure(run, ideal_waves(run, (output, high_edge(), level)), CPL.tree)
+    assert result.legal is legal
+    assert result.worst_settle.output == output
+    assert result.worst_settle.error == pytest.approx(1 - level if output == "X" else level, rel=1e-9, abs=0)
+
+
+def cold_entry(size, area, delay, cold_error):
+    entry = fake_entry(size, area, delay)
+    for load in study.LOADS:
+        entry.results[COLD.name, load] = fake_result(Run(size, COLD, load), [delay * 3], [cold_error])
+    return entry
+
+
+@pytest.mark.parametrize("cold_error, chosen_area", [(0.11, 9.0), (0.09, 3.0)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cold_corner_decides_legality(cold_error, chosen_area, reverse):
+    entries = [cold_entry(cpl(300, 300, 300), 3.0, 100, cold_error), cold_entry(cpl(1000, 1200, 300), 9.0, 100, 0.0)]
+    assert study.choose(entries[::-1] if reverse else entries, TT.name)[0].area == chosen_area
+
+
+def test_every_size_illegal_names_the_closest():
+    entries = [cold_entry(cpl(300, 300, 300), 3.0, 100, 0.5), cold_entry(cpl(1000, 1200, 300), 9.0, 100, 0.2)]
+    with pytest.raises(StudyError, match=r"every one of the 2 sizes is illegal.*closest is pass 1.000, "
+                                         r"inverter 1.200/0.300 um, with X 20% off at ABC = 000 at ss_1p08V_m40C"):
+        study.choose(entries, TT.name)
+
+
+def edge_after(p, q):
+    """The number of the first edge after which P and Q are at the given levels."""
+    return next(number for number, edge in enumerate(EDGES)
+                if (bench.parity(edge.after & 0b110), bench.parity(edge.after)) == (p, q))
+
+
+@pytest.mark.parametrize("levels", [(0.45, 0.50), (0.50, 0.45)])
+def test_lowest_tree_level_in_both_orders(levels):
+    run = Run(cpl(400, 600, 300), COLD, 10)
+    q_edge, p_edge = edge_after(0, 1), edge_after(1, 0)
+    # QB is low after the Q edge, so its 0.02 VDD is no high level at all
+    tree = {("q", q_edge): levels[0], ("p", p_edge): levels[1], ("qb", q_edge): 0.02}
+    lowest = bench.measure(run, ideal_waves(run, tree=tree), CPL.tree).lowest_level
+    low = min(levels)
+    assert lowest.volts == pytest.approx(low * COLD.vdd, rel=1e-9, abs=0)
+    assert lowest.net == ("Q" if levels[0] == low else "P")
+    assert lowest.state == EDGES[q_edge if levels[0] == low else p_edge].after
+
+
+def test_tree_levels_count_only_high_nets():
+    run = Run(cpl(400, 600, 300), COLD, 10)
+    result = bench.measure(run, ideal_waves(run), CPL.tree)
+    # two of P, PB, Q and QB are high in every state, at every step end
+    assert len(result.levels) == 2 * (len(EDGES) + 1)
+    assert result.lowest_level.volts == pytest.approx(0.6 * COLD.vdd, rel=1e-9, abs=0)
+
+
+def test_run_without_tree_levels_has_no_lowest_level():
+    run = Run(dcvspgb(400, 300, 300), TT, 10)
+    with pytest.raises(StudyError, match="no tree net was measured"):
+        bench.measure(run, ideal_waves(run)).lowest_level
+
+
+def test_missing_tree_vector_stops_the_run(tmp_path):
+    run = Run(cpl(400, 600, 300), COLD, 10)
+    waves = ideal_waves(run)
+    vectors = [vector for vector in bench.vectors(CPL) if vector != "v(xcell.qb)"]
+    lines = [" ".join(["time"] + vectors)]
+    for index, time in enumerate(waves.time):
+        lines.append(" ".join([f"{time:.6e}"] + [f"{waves.columns[vector][index]:.6e}" for vector in vectors]))
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match="run short: .*:1: unexpected vectors"):
+        bench.read_waves("short", tmp_path / "waves.txt", bench.vectors(CPL))
+
+
+# the cold figures against an independent deck
+
+def cold_check(tmp_path, kit, found, load):
+    folder = tmp_path / f"check_cpl_{load}f"
+    folder.mkdir()
+    shutil.copy(CASES / "sizing_check_cpl.sp", folder)
+    shutil.copy(kit.init, folder)
+    (folder / "params.sp").write_text(
+        f".lib cornerMOSlv.lib mos_{COLD.process}\n.temp {COLD.temp:g}\n"
+        f".param supply={COLD.vdd:g} wpass={found.width('pass')}n wn={found.width('inverter_n')}n "
+        f"wp={found.width('inverter_p')}n load={load}f\n")
+    done = subprocess.run(["ngspice", "-b", "sizing_check_cpl.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    names = ("x_c_high", "xb_c_high", "p_c_high", "q_c_high", "x_c_low", "xb_c_low", "pb_c_low", "qb_c_low")
+    missing = [name for name in names if name not in figures]
+    assert not missing, f"the check deck measured no {missing[0]}"
+    return {name: float(figures[name]) for name in names}
+
+
+# one size that switches at the cold corner and the schematic's first widths, which do not
+@pytest.mark.parametrize("widths", [(10000, 5000, 300), (400, 600, 300)])
+def test_cold_levels_against_independent_deck(tmp_path, widths):
+    found = cpl(*widths)
+    kit = bench.kit(KIT, [COLD])
+    result = bench.simulate(Run(found, COLD, 10), bench.Cell(CPL), kit, tmp_path / "build")
+    check = cold_check(tmp_path, kit, found, 10)
+
+    # the first two edges of the walk are C rising and falling from ABC = 000
+    assert [(edge.input, edge.before, edge.after) for edge in EDGES[:2]] == [(2, 0, 4), (2, 4, 0)]
+    settles = {(settle.state, settle.output): settle.error for settle in result.settles[2:6]}
+    levels = {(level.state, level.net): level.volts for level in result.levels[2:6]}
+    vdd = COLD.vdd
+    expected_settles = {(4, "X"): (vdd - check["x_c_high"]) / vdd, (4, "XB"): check["xb_c_high"] / vdd,
+                        (0, "X"): check["x_c_low"] / vdd, (0, "XB"): (vdd - check["xb_c_low"]) / vdd}
+    expected_levels = {(4, "P"): check["p_c_high"], (4, "Q"): check["q_c_high"],
+                       (0, "PB"): check["pb_c_low"], (0, "QB"): check["qb_c_low"]}
+    assert settles.keys() == expected_settles.keys() and levels.keys() == expected_levels.keys()
+    for key, error in expected_settles.items():
+        assert settles[key] == pytest.approx(abs(error), rel=0, abs=0.002), key
+    for key, volts in expected_levels.items():
+        assert levels[key] == pytest.approx(volts, rel=0.005, abs=0), key
+
+    # the tree level is well away from both rails, so a swapped net or a halved level would show
+    assert all(0.3 * vdd < volts < 0.8 * vdd for volts in expected_levels.values())
+
+
+# one section of doc/sizing.md per family
+
+def generated(cell, body="Figures.\n"):
+    return (f"<!-- Generated by `python3 -m sizing` on 2026-12-01 00:00. Rerun it rather than edit this file. -->\n"
+            f"# Sizing of {cell}\n\n{body}\n")
+
+
+def test_committed_report_merges_unchanged():
+    text = DOC.read_text()
+    found = study.sections(text)
+    assert list(found)[0] == DCVSPGB.cell
+    for cell, part in found.items():
+        assert study.merge(text, cell, part) == text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sections_keep_the_family_order(reverse):
+    first, second = generated(DCVSPGB.cell), generated(CPL.cell)
+    if reverse:
+        text = study.merge(study.merge("", CPL.cell, second), DCVSPGB.cell, first)
+    else:
+        text = study.merge(study.merge("", DCVSPGB.cell, first), CPL.cell, second)
+    assert text == first + second
+    rewritten = study.merge(text, CPL.cell, generated(CPL.cell, "Other figures.\n"))
+    assert rewritten == first + generated(CPL.cell, "Other figures.\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# Sizing notes\n\n" + generated("frill_xor3_cpl_1"), "does not begin with a generated section"),
+    ("Figures.\n", "does not begin with a generated section"),
+    (generated("frill_xor3_cpl_1") * 2, "two sections for frill_xor3_cpl_1"),
+    (generated("frill_xor3_nokit_1"), "section for frill_xor3_nokit_1, which is no sizing family"),
+])
+def test_garbled_report_is_not_merged(text, message):
+    with pytest.raises(StudyError, match=message):
+        study.merge(text, DCVSPGB.cell, generated(DCVSPGB.cell))
+
+
+def test_garbled_report_stops_the_study_before_the_sweep(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "sizing.md"
+    out.write_text("Figures.\n")
+    monkeypatch.setattr(study, "sweep", lambda *args, **kwargs: pytest.fail("the sweep ran"))
+    assert command.main(["--family", "cpl", "--out", str(out), "--build", str(tmp_path / "build")]) == 1
+    assert "does not begin with a generated section" in capsys.readouterr().err
+    assert out.read_text() == "Figures.\n"
+
+
+# the CPL choice
+
+CPL_MISS = ("no size of frill_xor3_cpl_1 is legal, because none ends every 2 ns step within 10% of a rail at "
+            "ss_1p08V_m40C, so doc/sizing.md has no CPL section and the schematic keeps its widths from before sizing")
+
+
+@pytest.mark.xfail(strict=True, reason=CPL_MISS)
+def test_cpl_schematic_holds_the_chosen_size():
+    from frill.layout import cdl
+    found, _ = chosen_size(CPL)
+    schematic = cdl.read(bench.ROOT / "cells" / "frill_xor3_cpl_1.cdl")
+    for group, names in SCHEMATIC_GROUPS["cpl"].items():
+        for name in names:
+            assert round(schematic.device(name).w * 1000) == found.width(group), name
+
+
+@pytest.mark.xfail(strict=True, reason=CPL_MISS)
+def test_cpl_cold_margin_is_the_bench_figure(tmp_path):
+    found, text = chosen_size(CPL)
+    kit = bench.kit(KIT, [COLD])
+    for load in study.LOADS:
+        match = re.search(rf"^\| {COLD.name} \| {load} \| (X|XB) at ABC = ([01]{{3}}) \| ([0-9.]+) \| ([-0-9.]+) \| "
+                          rf"(P|PB|Q|QB) at ABC = ([01]{{3}}) \| ([0-9.]+) \|", text, re.M)
+        assert match, f"{DOC} has no cold margin at {load} fF"
+        output, output_state, error, left, net, net_state, volts = match.groups()
+        result = bench.simulate(Run(found, COLD, load), bench.Cell(CPL), kit, tmp_path / "build")
+        worst, lowest = result.worst_settle, result.lowest_level
+        assert (worst.output, bench.inputs_text(worst.state)) == (output, f"ABC = {output_state}")
+        assert worst.error * 100 == pytest.approx(float(error), rel=0, abs=0.05)
+        assert float(left) == pytest.approx(study.BAND * 100 - float(error), rel=0, abs=0.051)
+        assert (lowest.net, bench.inputs_text(lowest.state)) == (net, f"ABC = {net_state}")
+        assert lowest.volts == pytest.approx(float(volts), rel=0, abs=0.0005)
