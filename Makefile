@@ -59,7 +59,10 @@ $(BENCH_RESULT): benches/pass_inputs.sp benches/pass_inputs.py build/extracted/s
 	signoff sim signoff/frill.toml pass_inputs -j $(JOBS) --out build/bench/sim > build/bench/sim.log 2>&1 || test $$? -eq 1 || { tail -20 build/bench/sim.log; exit 1; }
 	$(PYTHON) -m benches.pass_inputs --result build/bench/sim/spec/values.csv $@ || { tail -20 build/bench/sim.log; exit 1; }
 
-build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES) $(BENCH_RESULT)
+# the restoration deck's ngspice check of make qa-frill, whose static currents the datasheet gives too
+RESTORATION := build/qa/frill/restoration_spice.json
+
+build/doc/datasheet.md: $(wildcard lib/*.lib) $(LEF) $(GDS) $(SOURCES) $(BENCH_RESULT) $(RESTORATION)
 	$(PYTHON) -m frill.views.datasheet build/doc $(CELLS)
 
 # wiring resistance from the layout, with the worst net simulated; stands in for rc:extraction of signoff/pending
@@ -101,19 +104,26 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 # pin directions
 LVS_NETLISTS := $(CELLS:%=build/qa/netlists/%.spice)
 
-# a finding passes only as a listed miss of signoff/pending (qa:DECK:CELL:RULE[:PIN]), checked by frill.qa.listed
-qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp $(LVS_NETLISTS)
-	rm -rf build/qa/frill
+$(RESTORATION): $(LVS_NETLISTS) build/extracted/stamp $(SOURCES)
+	mkdir -p $(@D)
+	rm -f $(@D)/restoration.json $(@D)/restoration.md
+	$(PYTHON) -m frill.qa restoration --profile frill --netlist $(LVS_NETLISTS) --report $(@D) || test $$? -eq 1
+	$(PYTHON) -m frill.qa.restoration_spice --profile frill --netlist $(LVS_NETLISTS) --deck $(@D)/restoration.json \
+	  --out $@ --jobs $(JOBS) || test $$? -eq 1
+
+# a finding passes only as an expected finding of the profile, confirmed by ngspice, or as a listed miss of
+# signoff/pending (qa:DECK:CELL:RULE[:PIN]), checked by frill.qa.listed
+QA_REPORTS := $(foreach deck,template pairing,$(addprefix build/qa/frill/$(deck),.json .md .lyrdb)) build/qa/frill/pin_load.json
+
+qa-frill: $(GDS) $(LEF) build/block/parity9.gds build/extracted/stamp $(RESTORATION)
+	rm -f $(QA_REPORTS)
 	$(PYTHON) -m frill.qa template --profile frill --gds $(GDS) build/block/parity9.gds --lef $(LEF) \
 	  --report build/qa/frill || test $$? -eq 1
 	$(PYTHON) -m frill.qa.pin_load --profile frill --netlists build/extracted --cells $(CELLS) \
 	  --out build/qa/frill/pin_load.json --jobs $(JOBS)
 	$(PYTHON) -m frill.qa pairing --profile frill --lef $(LEF) --netlist $(EXTRACTED) --gds $(GDS) \
 	  --measured build/qa/frill/pin_load.json --report build/qa/frill || test $$? -eq 1
-	$(PYTHON) -m frill.qa restoration --profile frill --netlist $(LVS_NETLISTS) --report build/qa/frill || test $$? -eq 1
-	$(PYTHON) -m frill.qa.restoration_spice --profile frill --netlist $(LVS_NETLISTS) --deck build/qa/frill/restoration.json \
-	  --out build/qa/frill/restoration_spice.json --jobs $(JOBS) || test $$? -eq 1
-	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending
+	$(PYTHON) -m frill.qa.listed build/qa/frill signoff/pending --profile frill
 
 build/qa/netlists/%.spice: build/extracted/stamp cells/%.cdl
 	mkdir -p $(@D)

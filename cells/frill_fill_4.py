@@ -1,6 +1,7 @@
 # frill_fill_4: rails, NWell and pSD, continuous with the logic cells beside it
 
 LEF_CLASS = "CORE SPACER"
+DONT_USE = "filler, placed by the flow in the gaps of a row"
 
 
 def draw(cell):

@@ -2,6 +2,7 @@
 # Implants stay implant_inset inside every edge, so taps in neighbouring rows never meet at a corner.
 
 LEF_CLASS = "CORE WELLTAP"
+DONT_USE = "well tap, placed by the flow in columns at the tap pitch"
 
 
 def draw(cell):

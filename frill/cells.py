@@ -29,6 +29,7 @@ class Cell:
     pairs: list = field(default_factory=list)        # input [true, complement] pairs
     area: float = 0.0
     kind: str = "CORE"
+    dont_use: str = ""                               # why synthesis must not pick the cell, or empty
 
     @property
     def logic(self):
@@ -93,4 +94,19 @@ def read(name, template, folder=CELLS):
         raise CellError(f"{name}: a dual-rail pair mixes an input and an output")
     input_pairs = [list(pair) for pair in pairs if pair[0] in inputs]
     return Cell(name, schematic.ports, inputs, outputs, {output: functions[output] for output in outputs},
-                trees, input_pairs, kind=getattr(script, "LEF_CLASS", "CORE"))
+                trees, input_pairs, kind=getattr(script, "LEF_CLASS", "CORE"),
+                dont_use=dont_use(script, folder / f"{name}.py", outputs))
+
+
+def dont_use(script, path, outputs):
+    """The reason of the script's DONT_USE. The Liberty writes it beside dont_use in a comment, so it must be one
+    line that cannot close the comment. A cell with no output must give one, because synthesis has no use
+    for it."""
+    if not hasattr(script, "DONT_USE"):
+        if not outputs:
+            raise CellError(f"{path}: a cell with no output needs DONT_USE, the reason why synthesis must not pick it")
+        return ""
+    reason = script.DONT_USE
+    if not isinstance(reason, str) or not reason.strip() or "*/" in reason or "\n" in reason:
+        raise CellError(f"{path}: DONT_USE = {reason!r} is not a reason on one line")
+    return " ".join(reason.split())

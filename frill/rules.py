@@ -1,6 +1,7 @@
 """The cell template of rules/template.toml and the kit's own rule values."""
 
 import json
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -40,6 +41,11 @@ OPTIONAL = [("metal1", "offset", OFFSET), ("wells", "psd_overhang", OFFSET),
             ("restoration", "clean", NUMBER), ("restoration", "settle_ns", NUMBER)]
 # tables whose keys are the library's own (cells, rules, device subcircuits)
 FREE = ("dual_rail", "reasons", "devices")
+# [[profile.NAME.expected]]: a finding that is a deck's intended result on a cell. Only the restoration deck's
+# weak levels can be expected, because their figure, the DC current through the devices that the net gates in
+# python -m frill.qa.restoration_spice, is the one that the table holds.
+EXPECTED = {"deck": TEXT, "cell": TEXT, "rule": TEXT, "pin": TEXT, "reason": TEXT, "static_na": NUMBER, "run": TEXT}
+EXPECTED_RULES = {"restoration": ("weak_high", "weak_low")}
 TAPS = {"taps": {"cell": TEXT, "pitch_sites": COUNT, "implant_inset": LENGTH}}
 # the template that the library's own cells are drawn to
 REQUIRED = PROFILE | TAPS
@@ -144,7 +150,7 @@ def signal_tracks(data):
 
 
 def _fits(value, kind):
-    length = isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+    length = isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
     return {
         LENGTH: length,
         NUMBER: length,
@@ -178,7 +184,7 @@ def _unknown(path, profiles, profile):
     for table, key, _ in OPTIONAL:
         known.setdefault(table, set()).add(key)
     for table, value in profiles[profile].items():
-        if table in FREE:
+        if table in FREE or table == "expected":
             continue
         if table not in known:
             raise RuleTableError(f"{path}: [profile.{profile}.{table}] is not a table of a profile")
@@ -221,12 +227,53 @@ def _check(path, data, profile, required):
     if odd:
         raise RuleTableError(f"{path}: [profile.{profile}.devices] {odd[0]} = {devices[odd[0]]!r} is not "
                              f"{' or '.join(DEVICE_TYPES)}")
+    _expected(path, data, profile)
     signals = signal_tracks(data)
     if not signals:
         raise RuleTableError(f"{path}: [profile.{profile}.metal1] every Metal1 track lies under a rail")
     if any(track not in signals for track in data["access"]["outer_tracks"]):
         raise RuleTableError(f"{path}: [profile.{profile}.access] outer_tracks {data['access']['outer_tracks']} "
                              f"are not all signal tracks ({signals[0]} to {signals[-1]})")
+
+
+def _expected(path, data, profile):
+    entries = data.get("expected", [])
+    where = f"{path}: [[profile.{profile}.expected]]"
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise RuleTableError(f"{where} is not an array of tables")
+    cells = data.get("dual_rail") if isinstance(data.get("dual_rail"), dict) else {}
+    seen = set()
+    for number, entry in enumerate(entries, 1):
+        place = f"{where} entry {number}"
+        for key in entry:
+            if key not in EXPECTED:
+                raise RuleTableError(f"{place} has an unknown key {key}")
+        for key, kind in EXPECTED.items():
+            if key not in entry:
+                raise RuleTableError(f"{place} has no {key}")
+            if not _fits(entry[key], kind):
+                raise RuleTableError(f"{place} {key} = {entry[key]!r} is not a {kind}")
+        if entry["rule"] not in EXPECTED_RULES.get(entry["deck"], ()):
+            allowed = ", ".join(f"{rule} of the {deck} deck" for deck, names in EXPECTED_RULES.items()
+                                for rule in names)
+            raise RuleTableError(f"{place} expects {entry['rule']} of the {entry['deck']} deck; only {allowed} "
+                                 "can be expected")
+        if entry["cell"] not in cells:
+            raise RuleTableError(f"{place} names {entry['cell']}, which [profile.{profile}.dual_rail] does not list")
+        key = expected_key(entry)
+        if key in seen:
+            raise RuleTableError(f"{place} repeats {key}")
+        seen.add(key)
+
+
+def expected_key(entry):
+    """The finding's key, as signoff/pending writes it: qa:DECK:CELL:RULE:PIN."""
+    return f"qa:{entry['deck']}:{entry['cell']}:{entry['rule']}:{entry['pin']}"
+
+
+def expected(template):
+    """The expected findings of the profile, as the rule table lists them (checked when it was loaded)."""
+    return [dict(entry) for entry in template.data.get("expected", [])]
 
 
 def load(path=None, profile="frill", required=REQUIRED):

@@ -470,3 +470,61 @@ def test_digest_of_a_missing_or_outside_input_fails(tmp_path, monkeypatch):
     outside.write_text("")
     with pytest.raises(provenance.ProvenanceError, match="outside the repository"):
         provenance.digest([outside])
+
+
+# dont_use
+
+def copied_cell(tmp_path, name, change=None):
+    """A copy of a cell's schematic and script, the script edited by change(text)."""
+    for suffix in ("cdl", "py"):
+        text = (rules.ROOT / "cells" / f"{name}.{suffix}").read_text()
+        (tmp_path / f"{name}.{suffix}").write_text(change(text) if change and suffix == "py" else text)
+    return tmp_path
+
+
+def written(cell, logic=True):
+    """The cell's Liberty text, alone and in a library of its own."""
+    if logic:
+        caps = {pin: type("Capacitance", (), {"mean": 0.001, "rise": 0.001, "fall": 0.001}) for pin in cell.inputs}
+        leak = {state: 10.0 for state in ("!A", "A")}
+    else:
+        caps, leak = {}, {}
+    text = "\n".join(char_liberty.cell_text(cell, [], caps, leak))
+    return text, "library (x) {\n" + text + "\n}\n"
+
+
+def test_dont_use_reason_goes_into_the_liberty(tmp_path):
+    reason = "q and qb reach VDD through NMOS alone, so the output PMOS leak"
+    folder = copied_cell(tmp_path, "frill_inv_1", lambda text: text + f"\nDONT_USE = {reason!r}\n")
+    cell = char.describe("frill_inv_1", TEMPLATE, LEF, folder)
+    assert cell.dont_use == reason
+    text, library = written(cell)
+    assert f"    dont_use : true; /* {reason} */" in text.splitlines()
+    (tmp_path / "x.lib").write_text(library)
+    assert liberty.read(tmp_path / "x.lib").find("cell", "frill_inv_1").attributes["dont_use"] == "true"
+
+
+def test_logic_cell_without_dont_use_is_usable(inverter):
+    assert inverter.dont_use == ""
+    assert "dont_use" not in written(inverter)[0]
+
+
+@pytest.mark.parametrize("name, kind", [("frill_tap_1", "well tap"), ("frill_fill_2", "filler")])
+def test_tap_and_fill_take_the_same_mechanism(name, kind):
+    cell = char.describe(name, TEMPLATE, LEF)
+    assert cell.dont_use.startswith(kind)
+    lines = written(cell, logic=False)[0].splitlines()
+    assert f"    dont_use : true; /* {cell.dont_use} */" in lines and "    dont_touch : true;" in lines
+
+
+@pytest.mark.parametrize("value", ["3", "''", "'   '", "None", "'a */ b'", "'two\\nlines'", "['a reason']"])
+def test_bad_dont_use_fails(tmp_path, value):
+    folder = copied_cell(tmp_path, "frill_inv_1", lambda text: text + f"\nDONT_USE = {value}\n")
+    with pytest.raises(char.CharError, match="DONT_USE = .* is not a reason on one line"):
+        char.describe("frill_inv_1", TEMPLATE, LEF, folder)
+
+
+def test_cell_without_output_needs_a_reason(tmp_path):
+    folder = copied_cell(tmp_path, "frill_tap_1", lambda text: re.sub(r"\nDONT_USE = .*\n", "\n", text))
+    with pytest.raises(char.CharError, match="a cell with no output needs DONT_USE"):
+        char.describe("frill_tap_1", TEMPLATE, LEF, folder)

@@ -1,3 +1,4 @@
+import json
 import os
 
 import pytest
@@ -223,3 +224,72 @@ def test_flow_tracks_follow_the_offset(tmp_path, template):
     assert "Metal1 Y 0.21 0.42\n" in moved and "Metal2 X 0.24 0.48\n" in moved
     assert moved.replace("Metal1 Y 0.21", "Metal1 Y 0").replace("Metal2 Y 0.21", "Metal2 Y 0") == \
         flow.tracks_info(template, layers)
+
+
+# expected findings
+
+KIT_PROFILE = "# The kit's own standard cells (sg13g2_stdcell) as delivered"
+ENTRY = {"deck": "restoration", "cell": "frill_xor3_dcvspgb_1", "rule": "weak_high", "pin": "q",
+         "reason": "the paper's CPL gate", "static_na": 4.7, "run": "make qa-frill"}
+
+
+def toml_value(value):
+    """A TOML value: text as a string, unless it starts with raw: (raw:inf is the float inf)."""
+    if isinstance(value, str):
+        return value[4:].strip() if value.startswith("raw:") else json.dumps(value)
+    return repr(value)
+
+
+def expected_table(tmp_path, *entries):
+    """The rule table with expected findings added to the frill profile."""
+    text = "".join("[[profile.frill.expected]]\n" + "".join(f"{key} = {toml_value(value)}\n"
+                                                           for key, value in entry.items()) + "\n"
+                   for entry in entries)
+    return edited_template(tmp_path, KIT_PROFILE, text + KIT_PROFILE)
+
+
+def test_expected_findings_read(tmp_path):
+    other = dict(ENTRY, pin="qb", static_na=4)
+    template = rules.load(expected_table(tmp_path, ENTRY, other))
+    found = [entry for entry in rules.expected(template) if entry["cell"] == "frill_xor3_dcvspgb_1"]
+    assert found == [ENTRY, other]
+    assert rules.expected_key(ENTRY) == "qa:restoration:frill_xor3_dcvspgb_1:weak_high:q"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"note": "more"}, "has an unknown key note"),
+    ({"reason": None}, "has no reason"),
+    ({"reason": ""}, "reason = '' is not a text"),
+    ({"reason": "raw: 3"}, "reason = 3 is not a text"),
+    ({"static_na": None}, "has no static_na"),
+    ({"static_na": 0}, "static_na = 0 is not a positive number"),
+    ({"static_na": -4.7}, "static_na = -4.7 is not a positive number"),
+    ({"static_na": "raw:nan"}, "static_na = nan is not a positive number"),
+    ({"static_na": "raw:inf"}, "static_na = inf is not a positive number"),
+    ({"static_na": "4.7"}, "static_na = '4.7' is not a positive number"),
+    ({"run": None}, "has no run"),
+    ({"pin": None}, "has no pin"),
+    ({"deck": None}, "has no deck"),
+    ({"cell": "frill_case"}, r"names frill_case, which \[profile.frill.dual_rail\] does not list"),
+    ({"deck": "pairing", "rule": "pair_load"}, "expects pair_load of the pairing deck; only weak_high"),
+    ({"rule": "contention"}, "expects contention of the restoration deck; only weak_high"),
+    ({"deck": "restoration_spice", "rule": "disagreement"}, "expects disagreement of the restoration_spice deck"),
+])
+def test_bad_expected_finding_fails(tmp_path, change, message):
+    entry = {key: value for key, value in (ENTRY | change).items() if value is not None}
+    path = expected_table(tmp_path, entry)
+    with pytest.raises(rules.RuleTableError, match=message) as caught:
+        rules.load(path)
+    assert str(path) in str(caught.value) and "[[profile.frill.expected]] entry" in str(caught.value)
+
+
+def test_expected_finding_twice_fails(tmp_path):
+    with pytest.raises(rules.RuleTableError, match="repeats qa:restoration:frill_xor3_dcvspgb_1:weak_high:q"):
+        rules.load(expected_table(tmp_path, ENTRY, dict(ENTRY, reason="again")))
+    assert rules.load(expected_table(tmp_path, ENTRY, dict(ENTRY, rule="weak_low")))
+
+
+def test_expected_table_must_be_an_array(tmp_path):
+    path = edited_template(tmp_path, KIT_PROFILE, '[profile.frill.expected]\ncell = "frill_inv_1"\n\n' + KIT_PROFILE)
+    with pytest.raises(rules.RuleTableError, match="is not an array of tables"):
+        rules.load(path)

@@ -81,8 +81,10 @@ def header(name, corner, source):
 
 def cell_text(cell, arcs, capacitance, leakage):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+    if cell.dont_use:
+        lines.append(f"    dont_use : true; /* {cell.dont_use} */")
     if not cell.logic:
-        lines += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
+        lines += ["    cell_leakage_power : 0;", "    dont_touch : true;"]
         if cell.kind == "CORE SPACER":
             lines.append("    is_filler_cell : true;")
         return lines + ["  }"]

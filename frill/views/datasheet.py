@@ -1,5 +1,6 @@
 """doc/datasheet.md from the committed Liberty files and LEF, with a picture of each layout."""
 
+import itertools
 import json
 import math
 import os
@@ -14,9 +15,20 @@ ROOT = rules.ROOT
 SOURCE = "python -m frill.views.datasheet"
 XOR3 = "frill_xor3_dcvspgb_1"
 BENCH_RESULT = ROOT / "build" / "bench" / "pass_inputs.json"
+RESTORATION_RESULT = ROOT / "build" / "qa" / "frill" / "restoration_spice.json"
+RESTORATION_RUN = "python -m frill.qa.restoration_spice"
+# the XOR3 function as the cell scripts write it, and the kit's cell that does it in two
+XOR3_FUNCTION = "A ^ B ^ C"
+KIT_CELL = "sg13g2_xor2_1"
+KIT_LIBERTY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{process}_{conditions}.lib"
+KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
 class BenchResultError(Exception):
+    pass
+
+
+class ResultError(Exception):
     pass
 
 
@@ -56,6 +68,297 @@ def read_bench(path, corners):
                for number in numbers):
         raise BenchResultError(f"{path}: a limit or figure is missing or not a number")
     return found
+
+
+def read_restoration(path, names):
+    """The written result of python -m frill.qa.restoration_spice, holding every cell of the datasheet, with the
+    DC figures of every judged net present and finite."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except OSError:
+        raise ResultError(f"{path}: no result of {RESTORATION_RUN}; run make qa-frill") from None
+    except ValueError as error:
+        raise ResultError(f"{path}: not JSON ({error})") from None
+
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
+
+    try:
+        checked = {cell["cell"] for cell in found["cells"]}
+        for net in found["nets"]:
+            if not all(isinstance(net[key], str) for key in ("cell", "net", "level", "verdict")):
+                raise TypeError("a net without its cell, name, level or verdict")
+            pairs = [net["dc"], net["settled"]] + [vector["dc"] for vector in net["vectors"]]
+            if not net["vectors"] or not all(number(pair["free"]) and number(pair["clamped"]) for pair in pairs):
+                raise TypeError(f"no DC figures for {net['net']} of {net['cell']}")
+        if not isinstance(found["corner"], str):
+            raise TypeError("no corner")
+    except (KeyError, TypeError) as error:
+        raise ResultError(f"{path}: not a result of {RESTORATION_RUN} ({error})") from None
+    missing = [name for name in names if name not in checked]
+    if missing:
+        raise ResultError(f"{path}: no verdicts for {missing[0]}; run make qa-frill")
+    return found
+
+
+def judged_nets(result, cell):
+    """The judged nets of a cell that are driven high, each with its greatest DC current over its vectors (A)."""
+    found = []
+    for net in result["nets"]:
+        if net["cell"] == cell and net["level"] == "high":
+            found.append(dict(net, static=max(vector["dc"]["free"] for vector in net["vectors"])))
+    return found
+
+
+def static_section(result, cell, library):
+    """The nets of a cell that ngspice flags, with the current through the PMOS that each gates, and the greatest
+    of them as power beside the Liberty's leakage at the same corner."""
+    nets = judged_nets(result, cell)
+    flagged = [net for net in nets if net["verdict"] == "flagged"]
+    if not flagged:
+        return []
+    names = " and ".join(net["net"] for net in flagged)
+    vdd = library.number("nom_voltage")
+    greatest = max(net["static"] for net in flagged)
+    leakage = library.find("cell", cell).number("cell_leakage_power")
+    lines = ["", f"ngspice flags {names}: each is pulled high through NMOS channels alone and stays below VDD, so "
+             f"the PMOS that it gates stays partly on. The currents below come from `{RESTORATION_RUN}` in "
+             f"`make qa-frill` at {result['corner']}, in the vector in which the net does worst. The clamped "
+             "figure is the same PMOS with the net held at VDD, and the static current is the greatest DC current "
+             f"over every vector that drives the net high. At {vdd:g} V, {greatest * 1e9:.3g} nA is "
+             f"{greatest * vdd * 1e12:.1f} pW, and the Liberty's leakage at {result['corner']}, the mean of every "
+             f"legal input state, is {leakage:.1f} pW.", "",
+             "| Net | Gates | Worst vector | DC (nA) | DC clamped (nA) | "
+             f"{result['limits']['settle_ns']:g} ns after the edge (nA) | Static current (nA) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for net in flagged:
+        lines.append(f"| {net['net']} | {', '.join(net['devices'])} | {net['vector']} | {net['dc']['free'] * 1e9:.3g} | "
+                     f"{net['dc']['clamped'] * 1e9:.3g} | {net['settled']['free'] * 1e9:.3g} | "
+                     f"{net['static'] * 1e9:.3g} |")
+    return lines
+
+
+def kit_path(corner):
+    """The kit's Liberty file of a corner named process_conditions (tt_1p20V_25C)."""
+    process, _, conditions = corner.partition("_")
+    if process not in KIT_PROCESS or not conditions:
+        raise ResultError(f"the kit has no Liberty file for the corner {corner}")
+    return KIT_LIBERTY.format(process=KIT_PROCESS[process], conditions=conditions)
+
+
+def read_kits(corners):
+    """{corner name: the kit's Liberty library} for our corners, each at the corner's supply and temperature."""
+    kits = {}
+    for corner in corners:
+        kits[corner.name] = liberty.read(rules.expand(kit_path(corner.name)))
+        stated = (kits[corner.name].number("nom_voltage"), kits[corner.name].number("nom_temperature"))
+        if stated != (corner.vdd, corner.temp):
+            raise ResultError(f"{kit_path(corner.name)} is at {stated[0]:g} V and {stated[1]:g} C, not at "
+                              f"{corner.name}")
+    return kits
+
+
+def interpolate(group, slew, load):
+    """A table's value at one input slew and load, straight-line between its points and never beyond them."""
+    first, second, rows = group.table()
+
+    def span(axis, value, what):
+        if not axis[0] <= value <= axis[-1] or len(axis) < 2:
+            raise liberty.LibertyError(f"{group.kind}: the {what} {value:g} lies outside the table's "
+                                       f"{axis[0]:g} to {axis[-1]:g}")
+        at = min(max(index for index, point in enumerate(axis) if point <= value), len(axis) - 2)
+        return at, (value - axis[at]) / (axis[at + 1] - axis[at])
+
+    row, across = span(first, slew, "input slew")
+    column, along = span(second, load, "load")
+    low = rows[row][column] + (rows[row][column + 1] - rows[row][column]) * along
+    high = rows[row + 1][column] + (rows[row + 1][column + 1] - rows[row + 1][column]) * along
+    return low + (high - low) * across
+
+
+def conditioned(pin, kind, related):
+    """The groups of one kind that the kit gives for a related pin in each state of the other inputs."""
+    found = [group for group in pin.all(kind) if group.attributes.get("related_pin") == related
+             and group.attributes.get("when")]
+    if not found:
+        raise liberty.LibertyError(f"pin {pin.args[0]} has no {kind} from {related} with a when")
+    return found
+
+
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+class Stage:
+    """One kit cell in each of its side states, as its Liberty gives them with a when condition."""
+
+    def __init__(self, cell, output="X"):
+        self.cell, self.output = cell, cell.find("pin", output)
+
+    def capacitance(self, pin):
+        return self.cell.find("pin", pin).number("capacitance")
+
+    def arcs(self, pin, slew, load):
+        """(input edge, output edge, delay, output slew) in ns of every side state and output edge."""
+        found = []
+        for group in conditioned(self.output, "timing", pin):
+            sense = group.attributes.get("timing_sense")
+            if sense not in ("positive_unate", "negative_unate"):
+                raise liberty.LibertyError(f"pin {self.output.args[0]} from {pin} when {group.attributes['when']} "
+                                           f"is {sense}, not unate")
+            for edge in ("rise", "fall"):
+                given = edge if sense == "positive_unate" else OPPOSITE[edge]
+                found.append((given, edge, interpolate(group.all(f"cell_{edge}")[0], slew, load),
+                              interpolate(group.all(f"{edge}_transition")[0], slew, load)))
+        return found
+
+    def energy(self, pin, slew, load):
+        """The mean over side states of the mean of the rising and falling energy."""
+        groups = conditioned(self.output, "internal_power", pin)
+        return sum((interpolate(group.all("rise_power")[0], slew, load)
+                    + interpolate(group.all("fall_power")[0], slew, load)) / 2 for group in groups) / len(groups)
+
+
+def chain(cell, slew, load):
+    """Worst delay (ns) and mean energy of an input event (pJ) of two kit XOR2 cells in series, for each way of
+    wiring the second: {inner: figures}, where inner is the pin that takes the first cell's X. The first cell
+    takes two inputs at the given slew and drives the second's inner pin, whose capacitance is its load. The
+    second takes the first's output slew on inner and the third input at the given slew on its other pin, and
+    drives the given load. A path joins an arc of the first cell to every arc of the second that its output
+    edge starts."""
+    stage = Stage(cell)
+    found = {}
+    for inner, outer in (("A", "B"), ("B", "A")):
+        inside = stage.capacitance(inner)
+        delays, energies = [], []
+        for pin in ("A", "B"):
+            first = stage.arcs(pin, slew, inside)
+            for _, edge, delay, passed in first:
+                delays += [delay + later for given, _, later, _ in stage.arcs(inner, passed, load) if given == edge]
+            passed = sum(arc[3] for arc in first) / len(first)
+            energies.append(stage.energy(pin, slew, inside) + stage.energy(inner, passed, load))
+        delays += [delay for _, _, delay, _ in stage.arcs(outer, slew, load)]
+        energies.append(stage.energy(outer, slew, load))
+        found[inner] = (max(delays), sum(energies) / len(energies))
+    return found
+
+
+def states(text):
+    """{pin: level} of a when condition that is a conjunction of pins and negated pins (!A&B&X)."""
+    found = {}
+    for word in text.replace(" ", "").split("&"):
+        name = word.lstrip("!")
+        if not name.isidentifier() or len(word) - len(name) > 1 or name in found:
+            raise liberty.LibertyError(f"cannot read the when condition {text!r}")
+        found[name] = 0 if word.startswith("!") else 1
+    return found
+
+
+def path_leakage(cell, inner):
+    """(mean, greatest, the state of the greatest) leakage in pW of two kit XOR2 cells in series over the 8 input
+    states, each cell in the state that the path gives it: the second takes the first's X on inner."""
+    table = [(states(group.attributes.get("when", "")), group.number("value")) for group in cell.all("leakage_power")]
+    outer = "B" if inner == "A" else "A"
+
+    def leak(levels):
+        found = [value for condition, value in table if all(levels.get(pin) == level for pin, level in condition.items())]
+        if len(found) != 1:
+            raise liberty.LibertyError(f"{cell.args[0]}: {len(found)} leakage states match {levels}")
+        return found[0]
+
+    sums = {}
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        inside = a ^ b
+        sums[a, b, c] = leak({"A": a, "B": b, "X": inside}) + leak({inner: inside, outer: c, "X": inside ^ c})
+    worst = max(sums, key=lambda state: (sums[state], state))
+    return sum(sums.values()) / len(sums), sums[worst], worst
+
+
+def own_figures(library, cell):
+    """Worst delay over every arc (ps), mean energy of an input event (fJ) and leakage (pW) of one of our cells.
+    An input event is one input group switching, and its energy is that of every output that it moves."""
+    group = library.find("cell", cell.name)
+    delays, events = [], []
+    for output in cell.outputs:
+        for timing in group.find("pin", output).all("timing"):
+            delays += [timing.all(kind)[0].middle() for kind in ("cell_rise", "cell_fall")]
+    for pins in cell.groups:
+        energy = 0.0
+        for output in cell.outputs:
+            powers = [power for power in group.find("pin", output).all("internal_power")
+                      if power.attributes.get("related_pin") == pins[0]]
+            if len(powers) != 1:
+                raise liberty.LibertyError(f"{cell.name}: {len(powers)} internal_power groups from {pins[0]} to {output}")
+            energy += (powers[0].all("rise_power")[0].middle() + powers[0].all("fall_power")[0].middle()) / 2
+        events.append(energy)
+    return max(delays) * 1e3, sum(events) / len(events) * 1e3, group.number("cell_leakage_power")
+
+
+def comparison(cells, libraries, kits, result):
+    """Our XOR3 cells beside two of the kit's XOR2 in series."""
+    xor3 = [cell for cell in cells if cell.functions.get("X", "").replace(" ", "") == XOR3_FUNCTION.replace(" ", "")]
+    if not xor3:
+        return []
+    corners = list(libraries)
+    slew, load = SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2]
+    kit_cells = {corner: kits[corner].find("cell", KIT_CELL) for corner in corners}
+    chains = {corner: chain(kit_cells[corner], slew, load) for corner in corners}
+    # the second cell takes the first one's X on whichever pin gives the slower path at the first corner
+    inner = max(chains[corners[0]], key=lambda pin: (chains[corners[0]][pin][0], pin))
+    files = ", ".join(f"`{kit_path(corner)}`" for corner in corners)
+    lines = ["", "## XOR3 cells beside the kit", "",
+             f"The XOR3 cells are compared here with two `{KIT_CELL}` in series, which is how the kit makes the same "
+             "function. Our figures are those of the cell sections above, and the kit's are read from its own "
+             f"Liberty files ({files}) at the same point, {slew * 1e3:g} ps input slew and {load * 1e3:g} fF load, "
+             "by straight-line interpolation between the points of its tables.", "",
+             "For our cells the delay is the slowest arc, rising or falling, and the energy is that of one input "
+             "pair switching, summed over the outputs that it moves (X and XB each carry half of it) and averaged "
+             "over the three pairs. For the kit, the first cell takes A and B and drives the second cell's "
+             f"{inner} pin, whose capacitance is its load. The second cell takes that output's slew on {inner} and C "
+             f"on its other pin, and drives {load * 1e3:g} fF. Each cell's delay is the slowest of its side states "
+             "and its energy the mean of them, as in our Liberty. The path delay is the slowest sum of an arc of the "
+             "first cell and an arc of the second that the first one's output edge starts, at the first one's "
+             "output slew, or the second cell's own delay from C. The energy of an A or B event is that of both "
+             "cells, the second at the first one's output slew averaged over its side states and edges, that of a "
+             f"C event the second cell's alone, and the three are averaged. {inner} is the pin that gives the "
+             "slower path. Area is twice the kit cell's.", "",
+             "Leakage is the mean over the eight input states. For the kit's pair it is each cell's leakage in the "
+             "state that the path gives it, summed, which comes to twice the cell's own mean because the first "
+             "cell's output is high in half of the states. The static current is the greatest DC current that "
+             f"`{RESTORATION_RUN}` (`make qa-frill`, {result['corner']}) finds through a PMOS gated by one of the "
+             "cell's pass-tree nets, with the ngspice verdict on that net. It was not run on the kit's cells.", ""]
+    head = "| Cell | Area (um2) | " + " | ".join(f"Delay {corner} (ps) | Energy {corner} (fJ)" for corner in corners)
+    head += " | " + " | ".join(f"Leakage {corner} (pW)" for corner in corners) + " | Static current (nA) |"
+    lines += [head, "| --- |" + " --- |" * (1 + 3 * len(corners) + 1)]
+    for cell in xor3:
+        found = {corner: own_figures(libraries[corner], cell) for corner in corners}
+        nets = judged_nets(result, cell.name)
+        if nets:
+            worst = max(nets, key=lambda net: (net["static"], net["net"]))
+            static = f"{worst['static'] * 1e9:.3g} ({worst['net']}, {worst['verdict']})"
+        else:
+            static = "no judged net"
+        lines.append(f"| `{cell.name}` | {cell.area:g} | "
+                     + " | ".join(f"{found[corner][0]:.1f} | {found[corner][1]:.2f}" for corner in corners) + " | "
+                     + " | ".join(f"{found[corner][2]:.1f}" for corner in corners) + f" | {static} |")
+    area = 2 * kit_cells[corners[0]].number("area")
+    leaks = {corner: path_leakage(kit_cells[corner], inner) for corner in corners}
+    lines.append(f"| two `{KIT_CELL}` in series | {area:g} | "
+                 + " | ".join(f"{chains[corner][inner][0] * 1e3:.1f} | {chains[corner][inner][1] * 1e3:.2f}"
+                              for corner in corners) + " | "
+                 + " | ".join(f"{leaks[corner][0]:.1f}" for corner in corners) + " | not run |")
+    lines += ["", "| Kit leakage | " + " | ".join(f"{corner} (pW)" for corner in corners) + " |",
+              "| --- |" + " --- |" * len(corners),
+              f"| one `{KIT_CELL}`, the mean of its four states | "
+              + " | ".join(f"{kit_cells[corner].number('cell_leakage_power'):.1f}" for corner in corners) + " |",
+              f"| two cells, twice that mean | "
+              + " | ".join(f"{2 * kit_cells[corner].number('cell_leakage_power'):.1f}" for corner in corners) + " |",
+              "| the pair in series, the mean over the eight input states | "
+              + " | ".join(f"{leaks[corner][0]:.1f}" for corner in corners) + " |",
+              "| the pair in series, the greatest input state | "
+              + " | ".join(f"{leaks[corner][1]:.1f} (A={leaks[corner][2][0]} B={leaks[corner][2][1]} "
+                           f"C={leaks[corner][2][2]})" for corner in corners) + " |"]
+    return lines
 
 
 def figures(library, cell):
@@ -162,13 +465,14 @@ def picture(name, gds, out):
     view.save_image(str(out), 480, 480)
 
 
-def datasheet(names, libraries, lef_folder, bench_result=None):
+def datasheet(names, libraries, lef_folder, bench_result=None, restoration=None, kits=None):
     template = rules.load()
     cells = [describe(name, template, lef_folder) for name in names]
     corners = list(libraries)
     lines = [f"<!-- Generated by `{SOURCE}` from {', '.join(f'lib/frill_{corner}.lib' for corner in corners)} "
              "and lef/frill.lef" + (f", with the figures of `{bench_result['run']}`" if bench_result is not None else "")
-             + "; do not edit. -->",
+             + (f", the verdicts of `{RESTORATION_RUN}`" if restoration is not None else "")
+             + (" and the kit's Liberty files" if kits else "") + "; do not edit. -->",
              "# Frill datasheet", "",
              "Every figure below is read from the committed Liberty files, which `python -m frill.char` wrote from "
              "ngspice runs on the netlists of `signoff extract`, and every area from the committed `lef/frill.lef`, "
@@ -199,6 +503,8 @@ def datasheet(names, libraries, lef_folder, bench_result=None):
             lines.append(f"| {corner} | {rising:.1f} | {falling:.1f} |")
     for cell in cells:
         lines += ["", f"## {cell.name}", "", f"![{cell.name}](img/{cell.name}.png)", ""]
+        if cell.dont_use:
+            lines += [f"The Liberty marks the cell `dont_use` ({cell.dont_use}), so synthesis never picks it.", ""]
         if not cell.logic:
             lines.append("A cell with no logic: it has an area and no arc, capacitance or leakage figure.")
             continue
@@ -219,6 +525,12 @@ def datasheet(names, libraries, lef_folder, bench_result=None):
             lines.append(f"| {key[0]} to {key[1]} | " + " | ".join(cells_text) + " |")
         lines += ["", "Leakage, the mean of every legal input state: " + ", ".join(
             f"{found[corner][1]:.1f} pW at {corner}" for corner in corners) + "."]
+        if restoration is not None:
+            if restoration["corner"] not in libraries:
+                raise ResultError(f"the restoration verdicts are at {restoration['corner']}, which has no Liberty file")
+            lines += static_section(restoration, cell.name, libraries[restoration["corner"]])
+    if restoration is not None and kits:
+        lines += comparison(cells, libraries, kits, restoration)
     if bench_result is not None:
         lines += pass_inputs(bench_result, corners)
     return "\n".join(lines) + "\n"
@@ -232,7 +544,8 @@ def main(argv):
     _, corners = spice.corners()
     libraries = {corner.name: liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib") for corner in corners}
     result = read_bench(BENCH_RESULT, list(libraries)) if XOR3 in argv[1:] else None
-    text = datasheet(argv[1:], libraries, ROOT / "lef", result)
+    restoration = read_restoration(RESTORATION_RESULT, argv[1:])
+    text = datasheet(argv[1:], libraries, ROOT / "lef", result, restoration, read_kits(corners))
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.md").write_text(text)
     for name in argv[1:]:
@@ -243,7 +556,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, BenchResultError,
+    except (liberty.LibertyError, CharError, rules.RuleTableError, spice.SpiceError, BenchResultError, ResultError,
             lef.AbstractError, OSError) as error:
         print(f"frill.views.datasheet: {error}", file=sys.stderr)
         sys.exit(1)
