@@ -476,7 +476,9 @@ def datasheet(names, libraries, lef_folder, bench_result=None, restoration=None,
              "# Frill datasheet", "",
              "Every figure below is read from the committed Liberty files, which `python -m frill.char` wrote from "
              "ngspice runs on the netlists of `signoff extract`, and every area from the committed `lef/frill.lef`, "
-             "except those of the Pass inputs section, which come from a bench of their own. Delays and "
+             "except those of the Pass inputs section, which come from a bench of their own, the static currents, "
+             "which come from the restoration deck's ngspice check, and the kit's, which come from its own "
+             "Liberty files. Delays and "
              f"energies are at the middle table point, an input slew of {SLEWS[len(SLEWS) // 2] * 1e3:g} ps (20% to 80%) "
              f"and a load of {LOADS[len(LOADS) // 2] * 1e3:g} fF on every output. Energy is the internal energy of a "
              "transition, the mean of the rising and the falling table. Both tables count the mean of what VDD "
