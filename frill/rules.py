@@ -150,7 +150,7 @@ def signal_tracks(data):
 
 
 def _fits(value, kind):
-    length = isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
+    length = isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
     return {
         LENGTH: length,
         NUMBER: length,
@@ -251,7 +251,7 @@ def _expected(path, data, profile):
         for key, kind in EXPECTED.items():
             if key not in entry:
                 raise RuleTableError(f"{place} has no {key}")
-            if not _fits(entry[key], kind):
+            if not _fits(entry[key], kind) or (kind == NUMBER and not math.isfinite(entry[key])):
                 raise RuleTableError(f"{place} {key} = {entry[key]!r} is not a {kind}")
         if entry["rule"] not in EXPECTED_RULES.get(entry["deck"], ()):
             allowed = ", ".join(f"{rule} of the {deck} deck" for deck, names in EXPECTED_RULES.items()
