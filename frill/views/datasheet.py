@@ -488,6 +488,11 @@ def datasheet(names, libraries, lef_folder, bench_result=None, restoration=None,
              "of the event's energy. Pin capacitance is charge over swing on the pin's own rising and falling edges, "
              "at the fastest slew and the lightest load, and the Liberty `capacitance` is the mean of the two. "
              "The pictures are drawn from the cell GDS by KLayout.", "",
+             "The Liberty covers tt_1p20V_25C and ss_1p08V_125C. The cold end of the slow corner (ss, 1.08 V, "
+             "-40 C), where a two-deep NMOS pass node is lowest, is benched and not characterised: "
+             "`benches/cold_CELL.sp` (`signoff sim signoff/frill.toml cold_CELL`) holds every output of each XOR3 cell "
+             "within 10% of its rail in every legal vector there, and no delay, energy or table here covers that "
+             "point.", "",
              "| Cell | Function | Size (um) | Area (um2) |", "| --- | --- | --- | --- |"]
     for cell in cells:
         width, height = lef.size(Path(lef_folder) / lef.LIBRARY, cell.name)

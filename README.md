@@ -105,7 +105,18 @@ Its own switch-level pass picks the candidates. A net is a candidate for a high 
 
 A candidate that gates no device and is no output (p and pb of the XOR3), or that gates only devices of its own type (the gate of an NMOS pass device, left to the planned `weak_pass_gate` rule), is not simulated and is reported as not judged with its reason. It counts neither as clean nor as an agreement with the deck. Each cell gets one line of its nets by verdict (`frill_xor3_dcvspgb_1: ngspice clean q, qb; not judged p, pb`), and the last line counts the nets judged, agreeing and disagreeing and names those not judged. Every judged verdict is compared with the deck's report, which gives flagged for a `weak_high` or `weak_low` finding, the finding's own kind for a net that the deck left at no level or at one held as charge (`contention`, `floating`, `undecided`, `undecided_output`), which no ngspice verdict agrees with, and clean for any other net, because the deck judges every net of the cell. The profile's supplies are supplies whatever `*.PININFO` says, and a cell with a body pin stops the run, because it does not bias one. The check has no storage-loop search of its own and judges only cells that no other cell places, which is enough for our library and not for a library with latches (`todo:restoration_spice_storage`). The run prints and keeps every disagreement and exits 1 on one, an undecided net included. A not-judged net leaves the exit status as it is, so 0 says that every judged net agrees and says nothing of the others. It exits 2 when a netlist, the deck's report or a model file cannot be read or a vector does not converge. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, run on 2026-12-23), q and qb are flagged by the deck and by ngspice at 224 times in DC and 5.5e4 to 7.5e4 times 5 ns after the edge.
 
-`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, where a finding fails the target unless `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`, checked by `frill.qa.listed`), and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. Each report gives, for every rule that fires, what it measures and why that matters to a user of the library, and a profile's `reasons` table adds the cause found on its own library. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.62 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors (846 states), against a goal of 30 s each, and 0.06 s and under 0.01 s (16 vectors) for our 7 cells.
+`make qa` runs the template deck on our cells and the routed `parity9`, the pairing deck and the restoration deck on our extracted netlists, each with its ngspice check, and all three decks on the kit's `sg13g2_stdcell` GDS, LEF and CDL, whose findings are reported and not required to be zero. On our own library `python -m frill.qa.listed build/qa/frill signoff/pending --profile frill` then passes a finding only where the profile expects it or `signoff/pending` lists it as a miss (`qa:DECK:CELL:RULE[:PIN]`). Any other finding fails the target, on any cell, and so does an expected finding or a listed miss that no longer fires, or a key that is both. Each report gives, for every rule that fires, what it measures and why that matters to a user of the library, and a profile's `reasons` table adds the cause found on its own library. `python -m frill.qa.doc` writes `doc/qa/frill.md` and `doc/qa/sg13g2_stdcell.md` from the reports, and `signoff run` holds both equal to the rebuilt ones. `make qa-bench` prints the time of the template and restoration decks on both libraries on one core (`frill.qa.bench`, a benchmark and not a test). On 2026-12-23 it gave a best of three runs of 0.62 s for the template deck on the kit's 84 cells and 0.15 s for the restoration deck over their 733 legal vectors (846 states), against a goal of 30 s each, and 0.06 s and under 0.01 s (16 vectors) for our 7 cells.
+
+A finding that is a deck's intended result on a cell, and not a miss, is listed under `[[profile.NAME.expected]]` of the rule table. The CPL XOR3 is the case in point: its output inverters are driven by q and qb, which only the NMOS tree pulls high, as in the paper's CPL gate, so the restoration deck must flag both and its ngspice check must confirm them.
+
+| Key | Meaning |
+|---|---|
+| `deck`, `cell`, `rule`, `pin` | the finding, `weak_high` or `weak_low` of the restoration deck on a cell of the profile |
+| `reason` | why the cell is drawn so |
+| `static_na` | the DC current in nA through the devices that the net gates, the greatest over the vectors that drive the net to its level in `python -m frill.qa.restoration_spice` |
+| `run` | the run that measured it |
+
+An unknown or missing key, an empty reason, a figure that is not a positive finite number, a cell that the profile does not list or an entry given twice stops every deck that loads the profile. `frill.qa.listed` passes an expected finding only on exactly its cell, rule and pin, where ngspice flags the same net and the measured current lies within 2% of `static_na`, and it prints the two figures side by side, as `doc/qa/frill.md` does under Expected findings. The 2% is our own band, which keeps the tabled figure current whenever the cell changes. With the keeper removed (`tests/faults/xor3_dcvspgb_no_keeper.patch`, in a scratch copy on 2026-12-23) and q and qb of the patched cell listed at 4.70 nA, `make qa-frill` passed and printed 4.696 nA for each. Listing 9.40 nA, the net p, or weak_low on qb made it fail. `tests/test_qa_listed.py` holds the same rule on another cell, another pin of the same cell, another rule on the same pin, and an expected finding that does not fire or that ngspice does not flag, to a failure.
 
 ## Characterisation
 
@@ -133,6 +144,8 @@ Every signal pin carries the antenna data that OpenROAD's `check_antennas` needs
 The template's routing numbers are in `flow/`, for any OpenROAD flow that places these cells. `flow/make_tracks.tcl` puts Metal1 and Metal2 on the template's tracks and the layers above on the pitch and offset of the technology LEF, and is sourced after `initialize_floorplan` in place of a platform's own file. OpenROAD counts track offsets from the die's lower-left corner but places rows on the absolute site grid, so the file takes the template's offsets from that corner, and `tests/test_flow.py` places rows under dies that start at (0, 0), (0.21, 0.21) and (0.5, 0.13) um and finds every pin track on a Metal1 track. `flow/tracks.info` gives the same tracks as the table of layer, direction, offset and pitch that the kit's LibreLane platform reads (it has no header line, because that reader takes every line as a track, and it assumes a die that starts at the origin). A flow's Metal1 follow-pins must be as wide as the cell rails (0.26 um). The kit's LibreLane platform draws 0.44 um (`PDN_RAIL_WIDTH`), which would leave 0.095 um between the rail and a 0.21 um Via1 landing on track 1 or 10, against M1.b of 0.18 um. No LibreLane run was made. `flow/check_outer_via1.tcl` is sourced after detailed routing. It fails the flow if a Via1 on an outer Metal1 track of a `FrillSite` row has any landing but the 0.21 um one of `Via1_XX`, because the router has no per-pin via choice and the tall landing breaks M1.b to the rail. `python -m frill.views.flow` writes all three from the rule table.
 
 The first line of every generated LEF and flow file names its generator and a digest of its sources, which are each cell's script and schematic, the rule table and the `frill` modules that the generator imported (`frill.provenance.digest`). A commit hash would not do, because committing the view changes it. `make update` copies the rebuilt `lef/` and `flow/` files over the committed ones, and `signoff run` holds the two equal.
+
+`doc/datasheet.md` is written by `python -m frill.views.datasheet` from the committed Liberty files and LEF, and from the written results of two runs, the pass-input bench (`build/bench/pass_inputs.json`) and the restoration deck's ngspice check (`build/qa/frill/restoration_spice.json`, which `make doc` and `make qa-frill` share). It imports neither tool. A cell script that sets `DONT_USE = "reason"` gets `dont_use : true; /* reason */` in the Liberty and the same reason in the datasheet, and the tap and fill cells carry theirs in the same way. A DONT_USE that is not one line of text, or a cell with no output and no DONT_USE, stops characterisation. For every net that ngspice flags, the cell's section gives the current through the PMOS that the net gates, in DC free and clamped and 5 ns after the edge, and the greatest DC current over the net's vectors as power beside the Liberty's leakage at tt. The section XOR3 cells beside the kit sets every cell of function A ^ B ^ C beside two `sg13g2_xor2_1` in series, with area, the slowest arc and the mean energy of an input event at both corners, leakage at both corners and the static current at tt. The kit's figures come from its own Liberty files at our middle table point (160 ps, 12 fF) by straight-line interpolation, an estimate from its tables and not a simulation of the pair. The first cell drives the second's pin capacitance, the second takes the first one's output slew, and each takes its slowest side state as our Liberty does. The pair's leakage is each cell's leakage in the state that the path gives it, which comes to twice the cell's mean, and its greatest state is given too. `tests/test_datasheet.py` compares the kit's pair with a hand calculation on a made-up cell whose tables are linear, its leakage state by state, and the static current with ngspice on the CPL test case's PMOS alone, within 5%.
 
 ## Wiring resistance
 
@@ -171,6 +184,17 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so the cell that drives them supplies the current that moves the internal nodes. The Liberty and signoff's own re-simulation drive them from ideal sources, and static timing cannot see the difference, because the net on C does not switch. `benches/pass_inputs.sp` measures it. It is a `[[bench]]` of `signoff/frill.toml`, run by `signoff run` at both corners, with three copies of the cell on the same A, AB, B and BB ramps at the Liberty's middle table point (160 ps input slew, 12 fF on X and XB), each with C low and with C high. The first copy takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1`, as at the root of `parity9`, and the third from `frill_buf_1` and `frill_inv_1`. For every arc from A, AB, B and BB to X and XB, rising and falling, the deck prints the added delay in ps and as a share of the ideal delay, the worst over side states, and the bounce of the static C and CB rails.
 
 The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. The XOR3-driven copy misses both, and the buffer-driven copy, which is how every first-level XOR3 of `parity9` is driven, misses the 5% on every arc, so each of those rows is listed in `signoff/pending` with its figures. The delays in ps are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
+
+## Cold corner
+
+A two-deep NMOS pass node sits lowest at the cold end of the slow corner (ss, 1.08 V, -40 C), so every XOR3 is benched there, and that point is benched and not characterised. `python -m benches.cold` writes `benches/cold_CELL.sp` for each XOR3 from its schematic's ports. The deck walks A, B and C through all eight legal vectors in Gray order and back to the first, one input per edge, holds each vector for 5 ns and reads the outputs at its end. A node that an NMOS passes high creeps up in subthreshold long after the edge, so the time is fixed, as in the restoration check. Two copies of the cell run side by side:
+
+| Copy | A, B and C with their complements from | Stands for |
+|---|---|---|
+| `buf` | `frill_buf_1` on the true rail and `frill_inv_1` on the complement | a first-level XOR3 of `parity9` |
+| `xor` | X and XB of three more cells of the same family, each switched on A by a `frill_buf_1` and `frill_inv_1` pair with B and C held low | the root XOR3 of `parity9` |
+
+X and XB of each copy feed C and CB of one more cell of the family, the heaviest load that `parity9` puts on an XOR3 output (the root itself drives `frill_buf_1`). For each copy and output the deck prints the worst distance from the right rail over the walk in % of VDD, and for each copy the lowest level of the tree node (q or qb) that should be high. It also prints the temperature and supply of the run. The `[[spec]]` rows hold every output within 10% of its rail, the share that signoff's logic check calls settled, and the temperature and supply to exactly -40 C and 1.08 V. They apply at `ss_1p08V_125C` only, with `at = {temp = -40, vdd = 1.08}`, and the tree levels are stretch rows. In `signoff sim signoff/frill.toml cold_frill_xor3_dcvspgb_1` on 2026-12-23, on the extracted netlists, every output of `frill_xor3_dcvspgb_1` came within 0.0044% of its rail and the keeper held the high tree node at 1.0799 V. `tests/test_cold.py` runs the deck's measurements on stand-in cells of known levels and compares the CPL tree level with a run of the lone cell from ideal sources.
 
 ## Test block
 
