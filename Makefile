@@ -157,9 +157,10 @@ update: layout char $(FLOW)
 	cp $(QA_PAGES) doc/qa/
 	cp build/doc/img/*.png doc/img/
 
-# the sizing sweep of frill_xor3_dcvspgb_1 (not run by CI; doc/sizing.md is its committed result)
+# the sizing sweeps of both XOR3 families (not run by CI; doc/sizing.md is their committed result)
 sizing:
-	$(PYTHON) -m sizing --jobs $(JOBS)
+	$(PYTHON) -m sizing --family dcvspgb --jobs $(JOBS)
+	$(PYTHON) -m sizing --family cpl --jobs $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

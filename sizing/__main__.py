@@ -31,6 +31,7 @@ def main(argv=None):
     try:
         kit_name, limits = bench.corners()
         corners = study.study_corners(chosen_family, limits)
+        points = study.points(chosen_family, limits)
         kit = bench.kit(kit_name, corners)
         cell = bench.Cell(chosen_family)
         version = study.ngspice_version()
@@ -41,7 +42,7 @@ def main(argv=None):
         started, began = datetime.now(), time.monotonic()
 
         # sweep
-        runs = [bench.Run(size, corner, load) for size in sizes for corner in corners for load in study.LOADS]
+        runs = study.runs(sizes, points)
         step = max(len(runs) // 20, 1)
 
         def progress(done, total):
@@ -63,7 +64,7 @@ def main(argv=None):
 
         text = study.report({
             "family": chosen_family, "command": command, "date": started.strftime("%Y-%m-%d %H:%M"),
-            "corners": corners, "chosen": chosen, "fastest": fastest, "typical": tt, "cell": cell,
+            "points": points, "chosen": chosen, "fastest": fastest, "typical": tt, "cell": cell,
             "entries": entries, "late": late, "skews": skews, "runs": len(runs),
             "build": Path(args.build).as_posix(), "version": version, "kit": kit_name, "seconds": seconds,
             "jobs": args.jobs})

@@ -109,8 +109,8 @@ class Edge:
         return bool(self.after >> self.input & 1)
 
 
-def walk():
-    """Input edges from state 0 through every input, side state and direction, once each.
+def walk(period=PERIOD):
+    """Input edges from state 0 through every input, side state and direction, once each, period ps apart.
 
     The state is a bit per input (A is bit 0). Every state has three edges out and three in,
     so one closed walk takes all 24 (Hierholzer's algorithm).
@@ -124,7 +124,7 @@ def walk():
         else:
             path.append(stack.pop())
     path.reverse()
-    return [Edge((before ^ after).bit_length() - 1, before, after, PERIOD * number)
+    return [Edge((before ^ after).bit_length() - 1, before, after, period * number)
             for number, (before, after) in enumerate(zip(path, path[1:]), 1)]
 
 
@@ -138,11 +138,20 @@ class Run:
     corner: Corner
     load: int
     late: tuple = ()  # ps the true rail is late by when it rises and when it falls
+    period: int = PERIOD  # ps from one edge to the next
 
     @property
     def name(self):
         late = "_truelate" if self.late else ""
         return f"{self.size.label}_{self.corner.name}_{self.load}f{late}"
+
+    @property
+    def edges(self):
+        return EDGES if self.period == PERIOD else walk(self.period)
+
+    @property
+    def stop(self):
+        return self.period * (len(EDGES) + 1)
 
 
 def pwl(points):
@@ -156,7 +165,7 @@ def sources(run):
         for complement in (False, True):
             levels = {state: vdd * ((state >> bit & 1) == complement) for state in range(8)}
             points = [(0, levels[0])]
-            for edge in EDGES:
+            for edge in run.edges:
                 if edge.input == bit:
                     delay = 0
                     if run.late and not complement:
@@ -183,7 +192,7 @@ def deck(run, cell):
     return Template(DECK.read_text()).substitute(
         run=run.name, process=run.corner.process, temp=f"{run.corner.temp:g}", vdd=f"{run.corner.vdd:g}",
         subcircuits=cell.subcircuits(run.size), sources=sources(run), drivers="\n".join(drivers),
-        cell_nodes=nodes(cell.cell.ports, cell_map), cell=cell.family.cell, load=run.load, step=STEP, stop=STOP,
+        cell_nodes=nodes(cell.cell.ports, cell_map), cell=cell.family.cell, load=run.load, step=STEP, stop=run.stop,
         vectors=" ".join(vectors(cell.family)))
 
 
@@ -191,14 +200,15 @@ def vectors(family):
     return VECTORS + [f"v(xcell.{net})" for net, *_ in family.tree]
 
 
-def read_waves(name, path, wanted=VECTORS):
-    return read_output(name, path, wanted, STOP * 1e-12)
+def read_waves(name, path, wanted=VECTORS, stop=STOP):
+    return read_output(name, path, wanted, stop * 1e-12)
 
 
 def simulate(run, cell, kit, build):
     """Run one deck in its own folder and return its measurements."""
     folder = spice.run(run.name, Path(build) / run.name, deck(run, cell), kit)
-    return measure(run, read_waves(run.name, folder / "waves.txt", vectors(cell.family)), cell.family.tree)
+    return measure(run, read_waves(run.name, folder / "waves.txt", vectors(cell.family), run.stop),
+                   cell.family.tree)
 
 
 @dataclass(frozen=True)
@@ -259,9 +269,9 @@ class Result:
 
 
 def measure(run, waves, tree=()):
-    vdd, half = run.corner.vdd, run.corner.vdd / 2
+    vdd, half, edges = run.corner.vdd, run.corner.vdd / 2, run.edges
     settles, levels = [], []
-    for state, time in [(0, EDGES[0].start)] + [(edge.after, edge.start + PERIOD) for edge in EDGES]:
+    for state, time in [(0, edges[0].start)] + [(edge.after, edge.start + run.period) for edge in edges]:
         for output in OUTPUTS:
             rail = vdd * (parity(state) == (output == "X"))
             error, earlier = (abs(waves.at(f"v({output.lower()})", at * 1e-12) - rail) / vdd
@@ -274,8 +284,8 @@ def measure(run, waves, tree=()):
     if not result.legal:
         return result
 
-    for edge in EDGES:
-        start, stop = edge.start * 1e-12, (edge.start + PERIOD) * 1e-12
+    for edge in edges:
+        start, stop = edge.start * 1e-12, (edge.start + run.period) * 1e-12
         # delays count from the rail that is on time: the complement's driver input rises with the input
         rail = INPUTS[edge.input].lower() + ("b" if run.late else "")
         launch = waves.crossing(f"v(in_{rail})", half, start, start + RAMP * 1e-12, edge.rising == bool(run.late))

@@ -2,12 +2,19 @@
 
 from dataclasses import dataclass, field
 
+from benches import cold
 from frill.spice import Corner, SpiceError
 
 GRID = 5  # nm
 
 # Where a two-deep NMOS pass node is lowest (R4). The Liberty has no such corner, so it is named here.
 COLD = Corner("ss_1p08V_m40C", "ss", 1.08, -40.0)
+
+# The cold corner is benched and not characterised, so a size is legal there when it passes what the cold
+# bench signs off: every output within the band a bench window after each edge. The bench loads X and XB
+# with C and CB of a following XOR3 (about 7 fF), so only the study's 10 fF load is run there.
+COLD_PERIOD = round(cold.WINDOW * 1000)  # ps
+COLD_LOADS = (10,)
 
 PASS_DEVICES = ("MT1", "MT2", "MT3", "MT4", "MT5", "MT6", "MT7", "MT8")
 
@@ -53,7 +60,7 @@ CPL = Family(
     },
     labels={"pass": ("pass devices", "pass devices"), "inverter_n": ("inverter NMOS", "the inverter NMOS"),
             "inverter_p": ("inverter PMOS", "the inverter PMOS")},
-    sweep={"pass": ("p", 300, 2400, 8), "inverter_n": ("in", 300, 3000, 10), "inverter_p": ("ip", 300, 800, 6)},
+    sweep={"pass": ("p", 300, 2400, 8), "inverter_n": ("in", 300, 4200, 14), "inverter_p": ("ip", 300, 800, 6)},
     columns=(("Pass", "{pass}"), ("Inverter N/P", "{inverter_n}/{inverter_p}")),
     # P = B ^ C and Q = A ^ P, so Q is X and QB drives X
     tree=(("p", 0b110, True), ("pb", 0b110, False), ("q", 0b111, True), ("qb", 0b111, False)),

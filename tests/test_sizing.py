@@ -13,7 +13,7 @@ from frill import spice
 from sizing import __main__ as command
 from sizing import bench, study
 from sizing.bench import EDGES, PERIOD, RAMP, Arc, Result, Run, Settle, StudyError
-from sizing.family import COLD, CPL, DCVSPGB, FAMILIES, size
+from sizing.family import COLD, COLD_LOADS, COLD_PERIOD, CPL, DCVSPGB, FAMILIES, size
 
 KIT, CORNERS = bench.corners()
 TT = study.typical(CORNERS)
@@ -112,10 +112,10 @@ def ideal_waves(run, settle=None, tree=None):
     tree = {(net, edge number): fraction of VDD} moves where a tree net ends after that edge. Tree nets
     that should be high end at 0.6 VDD otherwise.
     """
-    family = FAMILIES[run.size.family]
+    family, edges = FAMILIES[run.size.family], run.edges
     vdd, points = run.corner.vdd, {}
     state_levels = []
-    for number, state in enumerate([0] + [edge.after for edge in EDGES]):
+    for number, state in enumerate([0] + [edge.after for edge in edges]):
         levels = {"v(x)": vdd * bench.parity(state), "v(xb)": vdd * (1 - bench.parity(state))}
         if settle and settle[1] == number - 1:
             levels[f"v({settle[0].lower()})"] = vdd * settle[2]
@@ -136,13 +136,13 @@ def ideal_waves(run, settle=None, tree=None):
         points[time] = dict(inputs(state), **levels, **{"i(vdd)": -1e-5})
 
     sample(0, 0, state_levels[0])
-    for number, edge in enumerate(EDGES):
+    for number, edge in enumerate(edges):
         before, after = state_levels[number], state_levels[number + 1]
         sample(edge.start, edge.before, before)
         sample(edge.start + RAMP, edge.after, before)
         sample(edge.start + 100, edge.after, before)
         sample(edge.start + 120, edge.after, after)
-    sample(bench.STOP, EDGES[-1].after, state_levels[-1])
+    sample(run.stop, edges[-1].after, state_levels[-1])
     times = sorted(points)
     columns = {vector: [points[time][vector] for time in times] for vector in bench.vectors(family)}
     return bench.Waves("ideal", [time * 1e-12 for time in times], columns)
@@ -493,10 +493,47 @@ def test_schematic_with_a_keeper_stops_the_cpl_study(tmp_path):
 
 # the cold corner
 
+def cold_run(found, load=COLD_LOADS[0]):
+    return Run(found, COLD, load, period=COLD_PERIOD)
+
+
 def test_cold_corner_only_for_cpl():
     assert study.study_corners(CPL, CORNERS) == CORNERS + [COLD]
     assert study.study_corners(DCVSPGB, CORNERS) == CORNERS
     assert (COLD.process, COLD.vdd, COLD.temp) == ("ss", 1.08, -40)
+
+
+def test_cold_corner_is_judged_as_the_cold_bench():
+    from benches import cold
+    assert COLD_PERIOD == cold.WINDOW * 1000 == 5000
+    assert bench.BAND * 100 == pytest.approx(cold.BAND, rel=1e-9, abs=0)
+    assert (cold.CORNER.split("_")[0], cold.VDD, cold.TEMP) == (COLD.process, COLD.vdd, COLD.temp)
+    # 10 fF is the study's load nearest the block's, C and CB of a following XOR3 (about 7 fF)
+    assert COLD_LOADS == (10,) and min(study.LOADS) == 10
+
+
+def test_runs_of_a_size():
+    found = study.points(CPL, CORNERS)
+    assert [(corner.name, load, period) for corner, load, period in found] == \
+        [(corner.name, load, PERIOD) for corner in CORNERS for load in study.LOADS] + [(COLD.name, 10, 5000)]
+    assert study.points(DCVSPGB, CORNERS) == [(corner, load, PERIOD) for corner in CORNERS for load in study.LOADS]
+    runs = study.runs([cpl(400, 600, 300), cpl(400, 900, 300)], found)
+    assert len(runs) == 2 * len(found) and len({run.name for run in runs}) == len(runs)
+    assert [run.period for run in runs if run.corner == COLD] == [5000, 5000]
+
+
+def test_cold_run_walks_in_steps_of_its_own_period():
+    size = cpl(400, 600, 300)
+    slow, fast = cold_run(size), Run(size, COLD, 10)
+    assert [edge.start for edge in slow.edges] == [5000 * number for number in range(1, len(EDGES) + 1)]
+    assert [(edge.input, edge.before, edge.after) for edge in slow.edges] == \
+        [(edge.input, edge.before, edge.after) for edge in EDGES]
+    assert (slow.stop, fast.stop) == (125000, 50000)
+    for name in ("a", "ab", "c"):
+        assert ramp_starts(bench.sources(slow), name) == pytest.approx(
+            [start * 2.5 for start in ramp_starts(bench.sources(fast), name)], rel=1e-12, abs=0)
+    deck = bench.deck(slow, bench.Cell(CPL))
+    assert re.search(r"^tran 10p 125000p 0 10p$", deck, re.M)
 
 
 @pytest.mark.parametrize("output, level, legal", [
@@ -506,17 +543,37 @@ def test_cold_corner_only_for_cpl():
     ("XB", 0.09, True),
 ])
 def test_cold_settle_band(output, level, legal):
-    run = Run(cpl(400, 600, 300), COLD, 10)
+    run = cold_run(cpl(400, 600, 300))
     result = bench.measure(run, ideal_waves(run, (output, high_edge(), level)), CPL.tree)
     assert result.legal is legal
     assert result.worst_settle.output == output
     assert result.worst_settle.error == pytest.approx(1 - level if output == "X" else level, rel=1e-9, abs=0)
 
 
+def slow_output(run, number, level):
+    """Waves whose X is only half way 2 ns after the given edge and at level (of VDD) when the step ends."""
+    waves = ideal_waves(run, ("X", number, level))
+    start = run.edges[number].start
+    points = sorted(set(waves.time) | {(start + 2000) * 1e-12})
+    columns = {vector: [waves.at(vector, time) for time in points] for vector in waves.columns}
+    columns["v(x)"][points.index((start + 2000) * 1e-12)] = 0.5 * run.corner.vdd
+    return bench.Waves("slow", points, columns)
+
+
+@pytest.mark.parametrize("level, legal", [(0.89, False), (0.91, True)])
+def test_cold_output_is_judged_at_the_end_of_its_5ns_step(level, legal):
+    run = cold_run(cpl(400, 600, 300))
+    number = high_edge()
+    result = bench.measure(run, slow_output(run, number, level), CPL.tree)
+    assert result.legal is legal
+    assert result.worst_settle.state == run.edges[number].after
+    assert result.worst_settle.error == pytest.approx(1 - level, rel=1e-9, abs=0)
+
+
 def cold_entry(size, area, delay, cold_error):
     entry = fake_entry(size, area, delay)
-    for load in study.LOADS:
-        entry.results[COLD.name, load] = fake_result(Run(size, COLD, load), [delay * 3], [cold_error])
+    for load in COLD_LOADS:
+        entry.results[COLD.name, load] = fake_result(cold_run(size, load), [delay * 3], [cold_error])
     return entry
 
 
@@ -542,7 +599,7 @@ def edge_after(p, q):
 
 @pytest.mark.parametrize("levels", [(0.45, 0.50), (0.50, 0.45)])
 def test_lowest_tree_level_in_both_orders(levels):
-    run = Run(cpl(400, 600, 300), COLD, 10)
+    run = cold_run(cpl(400, 600, 300))
     q_edge, p_edge = edge_after(0, 1), edge_after(1, 0)
     # QB is low after the Q edge, so its 0.02 VDD is no high level at all
     tree = {("q", q_edge): levels[0], ("p", p_edge): levels[1], ("qb", q_edge): 0.02}
@@ -554,7 +611,7 @@ def test_lowest_tree_level_in_both_orders(levels):
 
 
 def test_tree_levels_count_only_high_nets():
-    run = Run(cpl(400, 600, 300), COLD, 10)
+    run = cold_run(cpl(400, 600, 300))
     result = bench.measure(run, ideal_waves(run), CPL.tree)
     # two of P, PB, Q and QB are high in every state, at every step end
     assert len(result.levels) == 2 * (len(EDGES) + 1)
@@ -568,7 +625,7 @@ def test_run_without_tree_levels_has_no_lowest_level():
 
 
 def test_missing_tree_vector_stops_the_run(tmp_path):
-    run = Run(cpl(400, 600, 300), COLD, 10)
+    run = cold_run(cpl(400, 600, 300))
     waves = ideal_waves(run)
     vectors = [vector for vector in bench.vectors(CPL) if vector != "v(xcell.qb)"]
     lines = [" ".join(["time"] + vectors)]
@@ -576,7 +633,20 @@ def test_missing_tree_vector_stops_the_run(tmp_path):
         lines.append(" ".join([f"{time:.6e}"] + [f"{waves.columns[vector][index]:.6e}" for vector in vectors]))
     (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(StudyError, match="run short: .*:1: unexpected vectors"):
-        bench.read_waves("short", tmp_path / "waves.txt", bench.vectors(CPL))
+        bench.read_waves("short", tmp_path / "waves.txt", bench.vectors(CPL), run.stop)
+
+
+def test_cold_output_that_stops_early_fails(tmp_path):
+    # a 2 ns walk is too short for a cold run's 5 ns one
+    run = cold_run(cpl(400, 600, 300))
+    waves = ideal_waves(Run(run.size, COLD, 10))
+    vectors = bench.vectors(CPL)
+    lines = [" ".join(["time"] + vectors)]
+    for index, time in enumerate(waves.time):
+        lines.append(" ".join([f"{time:.6e}"] + [f"{waves.columns[vector][index]:.6e}" for vector in vectors]))
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match=r"run early: .*stops at 50.000 ns of 125 ns"):
+        bench.read_waves("early", tmp_path / "waves.txt", vectors, run.stop)
 
 
 # the cold figures against an independent deck
@@ -600,16 +670,17 @@ def cold_check(tmp_path, kit, found, load):
     return {name: float(figures[name]) for name in names}
 
 
-# one size that switches at the cold corner and the schematic's first widths, which do not
+# one size that switches at the cold corner and one that does not
 @pytest.mark.parametrize("widths", [(10000, 5000, 300), (400, 600, 300)])
 def test_cold_levels_against_independent_deck(tmp_path, widths):
     found = cpl(*widths)
     kit = bench.kit(KIT, [COLD])
-    result = bench.simulate(Run(found, COLD, 10), bench.Cell(CPL), kit, tmp_path / "build")
-    check = cold_check(tmp_path, kit, found, 10)
+    result = bench.simulate(cold_run(found), bench.Cell(CPL), kit, tmp_path / "build")
+    check = cold_check(tmp_path, kit, found, COLD_LOADS[0])
 
-    # the first two edges of the walk are C rising and falling from ABC = 000
-    assert [(edge.input, edge.before, edge.after) for edge in EDGES[:2]] == [(2, 0, 4), (2, 4, 0)]
+    # the first two edges of the walk are C rising and falling from ABC = 000, at 5 and 10 ns
+    assert [(edge.input, edge.before, edge.after, edge.start) for edge in cold_run(found).edges[:2]] == \
+        [(2, 0, 4, 5000), (2, 4, 0, 10000)]
     settles = {(settle.state, settle.output): settle.error for settle in result.settles[2:6]}
     levels = {(level.state, level.net): level.volts for level in result.levels[2:6]}
     vdd = COLD.vdd
@@ -676,11 +747,6 @@ def test_garbled_report_stops_the_study_before_the_sweep(tmp_path, monkeypatch, 
 
 # the CPL choice
 
-CPL_MISS = ("no size of frill_xor3_cpl_1 is legal, because none ends every 2 ns step within 10% of a rail at "
-            "ss_1p08V_m40C, so doc/sizing.md has no CPL section and the schematic keeps its widths from before sizing")
-
-
-@pytest.mark.xfail(strict=True, reason=CPL_MISS)
 def test_cpl_schematic_holds_the_chosen_size():
     from frill.layout import cdl
     found, _ = chosen_size(CPL)
@@ -690,17 +756,17 @@ def test_cpl_schematic_holds_the_chosen_size():
             assert round(schematic.device(name).w * 1000) == found.width(group), name
 
 
-@pytest.mark.xfail(strict=True, reason=CPL_MISS)
 def test_cpl_cold_margin_is_the_bench_figure(tmp_path):
     found, text = chosen_size(CPL)
     kit = bench.kit(KIT, [COLD])
-    for load in study.LOADS:
+    for load in COLD_LOADS:
         match = re.search(rf"^\| {COLD.name} \| {load} \| (X|XB) at ABC = ([01]{{3}}) \| ([0-9.]+) \| ([-0-9.]+) \| "
                           rf"(P|PB|Q|QB) at ABC = ([01]{{3}}) \| ([0-9.]+) \|", text, re.M)
         assert match, f"{DOC} has no cold margin at {load} fF"
         output, output_state, error, left, net, net_state, volts = match.groups()
-        result = bench.simulate(Run(found, COLD, load), bench.Cell(CPL), kit, tmp_path / "build")
+        result = bench.simulate(cold_run(found, load), bench.Cell(CPL), kit, tmp_path / "build")
         worst, lowest = result.worst_settle, result.lowest_level
+        assert result.legal
         assert (worst.output, bench.inputs_text(worst.state)) == (output, f"ABC = {output_state}")
         assert worst.error * 100 == pytest.approx(float(error), rel=0, abs=0.05)
         assert float(left) == pytest.approx(study.BAND * 100 - float(error), rel=0, abs=0.051)

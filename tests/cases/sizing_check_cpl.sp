@@ -27,13 +27,13 @@ xpxb xb q vdd vdd sg13_lv_pmos w={wp} l=0.13u
 
 vdd vdd 0 {supply}
 
-* C rises at 2 ns and falls at 4 ns, A and B stay low; each driver inverts its ramp
+* C rises at 5 ns and falls at 10 ns, A and B stay low; each driver inverts its ramp
 vina ina 0 {supply}
 vinab inab 0 0
 vinb inb 0 {supply}
 vinbb inbb 0 0
-vinc inc 0 pwl(0 {supply} 2n {supply} 2.05n 0 4n 0 4.05n {supply})
-vincb incb 0 pwl(0 0 2n 0 2.05n {supply} 4n {supply} 4.05n 0)
+vinc inc 0 pwl(0 {supply} 5n {supply} 5.05n 0 10n 0 10.05n {supply})
+vincb incb 0 pwl(0 0 5n 0 5.05n {supply} 10n {supply} 10.05n 0)
 
 xda ina a vdd 0 check_inv
 xdab inab ab vdd 0 check_inv
@@ -45,18 +45,18 @@ xdut a ab b bb c cb x xb vdd 0 check_cpl
 cx x 0 {load}
 cxb xb 0 {load}
 
-.tran 10p 6n 0 10p
+.tran 10p 15n 0 10p
 
 * C high: X, P and Q should be high
-.measure tran x_c_high find v(x) at=4n
-.measure tran xb_c_high find v(xb) at=4n
-.measure tran p_c_high find v(xdut.p) at=4n
-.measure tran q_c_high find v(xdut.q) at=4n
+.measure tran x_c_high find v(x) at=10n
+.measure tran xb_c_high find v(xb) at=10n
+.measure tran p_c_high find v(xdut.p) at=10n
+.measure tran q_c_high find v(xdut.q) at=10n
 * C low again: XB, PB and QB should be high
-.measure tran x_c_low find v(x) at=6n
-.measure tran xb_c_low find v(xb) at=6n
-.measure tran pb_c_low find v(xdut.pb) at=6n
-.measure tran qb_c_low find v(xdut.qb) at=6n
+.measure tran x_c_low find v(x) at=15n
+.measure tran xb_c_low find v(xb) at=15n
+.measure tran pb_c_low find v(xdut.pb) at=15n
+.measure tran qb_c_low find v(xdut.qb) at=15n
 
 .control
 set num_threads=1
