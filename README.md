@@ -25,7 +25,7 @@ On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Py
     make          # layout, extraction, characterisation and views of every cell, into build/
     make test     # the same, then pytest and signoff run signoff/frill.toml
     make update   # copy the rebuilt LEF, flow files, Liberty, Verilog and datasheet over the committed ones
-    make sizing   # the XOR3 sizing sweep behind doc/sizing.md (not run by CI)
+    make sizing   # the XOR3 sizing sweeps of both families behind doc/sizing.md (not run by CI)
 
 `make` uses the venv that `.ci/run` made (`build/venv/bin/python`) where it exists, and `python3` otherwise. Set `PYTHON` to use another Python with the packages of `requirements.txt`, and `JOBS` to the number of ngspice runs at once (the core count by default).
 
