@@ -3,7 +3,7 @@
 # the venv that .ci/run makes, where it exists
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 JOBS ?= $(shell nproc)
-CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1
+CELLS := frill_inv_1 frill_buf_1 frill_tap_1 frill_fill_1 frill_fill_2 frill_fill_4 frill_xor3_dcvspgb_1 frill_xor3_cpl_1
 SOURCES := $(wildcard frill/*.py frill/*/*.py) rules/template.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import edited_template
 from frill import cells, char, rules
-from frill.layout import CELLS
+from frill.layout import CELLS, _load_script
 from frill.views import lef, verilog
 
 LEF = rules.ROOT / "lef"
@@ -28,6 +28,22 @@ def test_xor3_reads(template):
     assert cell.pairs == [["A", "AB"], ["B", "BB"], ["C", "CB"]]
     assert len(cell.states()) == 8
     assert cell.evaluate(cell.values([1, 1, 0])) == {"X": 0, "XB": 1}
+
+
+def test_cpl_xor3_reads(template):
+    cell = cells.read("frill_xor3_cpl_1", template)
+    assert cell.inputs == ["A", "AB", "B", "BB", "C", "CB"]
+    assert cell.outputs == ["X", "XB"]
+    assert cell.pairs == [["A", "AB"], ["B", "BB"], ["C", "CB"]]
+    for state in cell.states():
+        parity = state["A"] ^ state["B"] ^ state["C"]
+        assert cell.evaluate(state) == {"X": parity, "XB": 1 - parity}
+
+
+def test_cpl_xor3_gives_its_dont_use_reason():
+    script = _load_script(CELLS / "frill_xor3_cpl_1.py")
+    assert isinstance(script.DONT_USE, str) and "static current" in script.DONT_USE
+    assert not hasattr(_load_script(CELLS / "frill_xor3_dcvspgb_1.py"), "DONT_USE")
 
 
 @pytest.mark.parametrize("suffix, old, new, message", [

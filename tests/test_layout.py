@@ -1,3 +1,6 @@
+import re
+import shutil
+
 import klayout.db as db
 import pytest
 
@@ -5,7 +8,7 @@ from conftest import CASES, edited_template
 from frill import layout, pcells, rules, tech
 from frill.layout import cdl
 
-LIBRARY = ["frill_inv_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4"]
+LIBRARY = ["frill_inv_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4", "frill_xor3_cpl_1"]
 
 
 def region(built, template, name):
@@ -132,3 +135,47 @@ def test_each_template_draws_with_its_own_pcells(tmp_path, template):
         built = layout.build("frill_fill_1", each)
         rails.append(region(built, each, "Metal1").merged().bbox().height() * built.dbu)
     assert rails == pytest.approx([4.62 + 0.28, 4.62 + 0.26, 4.62 + 0.28])
+
+
+def cpl_copy(tmp_path, widths):
+    """The CPL XOR3's script and schematic in tmp_path, with device widths set by name prefix."""
+    shutil.copy(layout.CELLS / "frill_xor3_cpl_1.py", tmp_path)
+    text = (layout.CELLS / "frill_xor3_cpl_1.cdl").read_text()
+    for prefix, width in widths.items():
+        text = re.sub(rf"^({prefix}\w* .* w=)[0-9.]+u", rf"\g<1>{width}u", text, flags=re.M)
+    (tmp_path / "frill_xor3_cpl_1.cdl").write_text(text)
+    return tmp_path
+
+
+def channel_widths(built, template):
+    # every gate of the cell runs along y, so a channel's width is its height
+    gates = region(built, template, "GatPoly") & region(built, template, "Activ")
+    return sorted(round(polygon.bbox().height() * built.dbu, 3) for polygon in gates.merged().each())
+
+
+def test_cpl_reads_its_widths_from_the_schematic(tmp_path, template):
+    # the inverter NMOS fold into three fingers each
+    folder = cpl_copy(tmp_path, {"MT": 1.48, "MN": 3.0, "MP": 0.5})
+    built = layout.build("frill_xor3_cpl_1", template, folder)
+    assert channel_widths(built, template) == [0.5] * 2 + [1.0] * 6 + [1.48] * 8
+    outline = region(built, template, "prBoundary.boundary").bbox()
+    assert outline.width() * built.dbu == pytest.approx(18 * template.site_width, rel=0, abs=1e-9)
+
+
+@pytest.mark.parametrize("widths, message", [
+    ({"MT": 1.52}, None),
+    ({"MT": 1.525}, "1.525 um wide do not fit under NW.d"),
+    ({"MT": 1.46}, None),
+    ({"MT": 1.455}, "the Q and QB pads come within Gat.b"),
+    ({"MN": 3.63}, None),
+    ({"MN": 3.635}, "take 4 fingers each"),
+    ({"MN": 2.43}, None),
+    ({"MN": 2.42}, "take 2 fingers each"),
+])
+def test_cpl_widths_at_the_limits_of_its_rows(tmp_path, template, widths, message):
+    folder = cpl_copy(tmp_path, widths)
+    if message is None:
+        layout.build("frill_xor3_cpl_1", template, folder)
+    else:
+        with pytest.raises(ValueError, match=message):
+            layout.build("frill_xor3_cpl_1", template, folder)

@@ -16,7 +16,7 @@ from frill.views import lef
 
 ROOT = rules.ROOT
 CELL_NAMES = ["frill_inv_1", "frill_buf_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4",
-              "frill_xor3_dcvspgb_1"]
+              "frill_xor3_dcvspgb_1", "frill_xor3_cpl_1"]
 
 
 @pytest.fixture(scope="module")

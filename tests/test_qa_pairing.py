@@ -960,8 +960,8 @@ def test_library_pairs(tmp_path, template):
     # the XOR3 is being rebalanced, so its verdicts are not asserted here
     assert {item["rule"] for item in found["findings"]} <= {"pair_load"}
     rows = pairs_of(found)
-    assert sorted(rows) == [("frill_xor3_dcvspgb_1", true, complement)
-                            for true, complement in template["dual_rail"]["frill_xor3_dcvspgb_1"]]
+    assert sorted(rows) == sorted((cell, true, complement) for cell, pairs in template["dual_rail"].items()
+                                  for true, complement in pairs)
     for row in rows.values():
         loads = row["true_F"], row["complement_F"]
         assert min(loads) > 0 and row["ratio"] == round(max(loads) / min(loads), 4)

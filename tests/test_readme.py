@@ -36,7 +36,7 @@ def readme_rows():
 def test_readme_cells_match_the_lef():
     rows = readme_rows()
     assert set(rows) == {"frill_inv_1", "frill_buf_1", "frill_tap_1", "frill_fill_1", "frill_fill_2", "frill_fill_4",
-                         "frill_xor3_dcvspgb_1"}
+                         "frill_xor3_dcvspgb_1", "frill_xor3_cpl_1"}
     for name, (width, height, area) in rows.items():
         assert lef_size(ROOT / "lef" / "frill.lef", name) == (width, height)
         assert area == pytest.approx(width * height, abs=1e-4)
@@ -60,3 +60,14 @@ def test_kit_xor3_figure():
     assert f"2 times {width:.2f} um by {height:.2f} um ({2 * width * height:.2f} um2)" in text
     ours = readme_rows()["frill_xor3_dcvspgb_1"][2]
     assert f"is {round(100 * (1 - ours / (2 * width * height)))}% smaller" in text
+
+
+def test_cpl_xor3_figures():
+    # the CPL XOR3 against the DCVSPGB XOR3 and two sg13g2_xor2_1, all from their LEF
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    width, height = lef_size(kit, "sg13g2_xor2_1")
+    rows = readme_rows()
+    cpl, dcvspgb = rows["frill_xor3_cpl_1"][2], rows["frill_xor3_dcvspgb_1"][2]
+    text = (ROOT / "README.md").read_text()
+    assert (f"{100 * (cpl / dcvspgb - 1):.1f}% larger than `frill_xor3_dcvspgb_1` and "
+            f"{100 * (cpl / (2 * width * height) - 1):.1f}% larger than two `sg13g2_xor2_1`") in text

@@ -157,6 +157,7 @@ Dual-rail pins are listed as true and complement pairs in `[profile.frill.dual_r
 | `frill_tap_1` | substrate and NWell ties | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_1`, `frill_fill_2`, `frill_fill_4` | filler | 0.48, 0.96, 1.92 by 4.62 | 2.2176, 4.4352, 8.8704 |
 | `frill_xor3_dcvspgb_1` | X = A ^ B ^ C, XB = !X | 5.28 by 4.62 | 24.3936 |
+| `frill_xor3_cpl_1` | X = A ^ B ^ C, XB = !X | 8.64 by 4.62 | 39.9168 |
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/frill.toml` (build/signoff/frill/report.json), and `tests/test_readme.py` holds this table to the committed LEF sizes.
 
@@ -165,6 +166,12 @@ The kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.44 um2). `frill_inv_1` is 19% 
 `frill_buf_1` is two `frill_inv_1` stages side by side, like the kit's `sg13g2_buf_1` (1.92 um by 3.78 um). In the parity block it drives the true rail of each input while `frill_inv_1` drives the complement rail, and `doc/datasheet.md` gives the skew between the two.
 
 `frill_xor3_dcvspgb_1` is the DCVSPG XOR3 with output inverters of the IBM comparison (Section 2). Its widths come from the sizing study in `doc/sizing.md` (`make sizing`, not run by CI). Its eight pass devices form one row whose diffusions are all shared, B is joined by a Metal1 line below the row, BB by a poly strap under that line and A and AB by poly above the row, the output inverters' NMOS sit in the bottom corners and every PMOS in a band under the VDD rail. The kit needs two `sg13g2_xor2_1` for the same function, 2 times 3.84 um by 3.78 um (29.03 um2), so the Frill cell is 16% smaller. The pins of C and AB share a Metal2 column, as do CB and A, so a router reaches one of each pair from below and the other from above.
+
+`frill_xor3_cpl_1` is the CPL gate of the same comparison (Figure 2(a) there): the same NMOS tree, then output inverters with a strong NMOS and a weak PMOS and no keeper. Its widths come from the CPL section of `doc/sizing.md`, and they make it the largest cell of the library. Each pass device is 1.5 um wide, as tall as an NMOS may reach under NW.d of the NWell, and each output NMOS is 3.6 um, folded into three fingers of 1.2 um. The schematic keeps one device per transistor, and LVS merges the fingers.
+
+The pass devices form one row of single fingers, with the diffusions P C PB CB P QB PB Q P under the gates BB B BB B A AB A AB. Each diffusion has its contacts only at the top or the bottom of its finger, so Metal1 runs across the row itself. PB joins its two bottom contacts at their own level, P has a level above it, QB one above P and Q runs at the top contacts. That is every level a 1.5 um finger holds, and the script stops with a message for pass devices outside 1.46 um to 1.52 um. Above the row BB and AB are poly straps, and B and A are Metal1 lines between pads on their gates. Q and QB run out of the row's right end to two poly pads in the gap before the inverters. Q's poly straps the tops of Q's three gates between the NMOS and the PMOS, QB's runs down and straps the bottoms of QB's gates under the NMOS, and the two PMOS sit on the middle gate columns. The cell is 8.64 um wide (18 sites), 63.6% larger than `frill_xor3_dcvspgb_1` and 37.5% larger than two `sg13g2_xor2_1`.
+
+Its Liberty marks it `dont_use`, so that synthesis never picks it, and a block places it by hand. Q and QB reach only VDD less a threshold, so the output inverters' PMOS are not fully off. The restoration deck reports them as `weak_high`, which is the cell's intended finding, and its ngspice check flags both.
 
 ## Pass inputs
 

@@ -12,6 +12,7 @@ Every figure below is read from the committed Liberty files, which `python -m fr
 | `frill_fill_2` | no logic | 0.96 by 4.62 | 4.4352 |
 | `frill_fill_4` | no logic | 1.92 by 4.62 | 8.8704 |
 | `frill_xor3_dcvspgb_1` | X = A ^ B ^ C, XB = !(A ^ B ^ C) | 5.28 by 4.62 | 24.3936 |
+| `frill_xor3_cpl_1` | X = A ^ B ^ C, XB = !(A ^ B ^ C) | 8.64 by 4.62 | 39.9168 |
 
 ## Input pairs
 
@@ -103,6 +104,36 @@ A cell with no logic: it has an area and no arc, capacitance or leakage figure.
 | CB to XB | 282.2 | 316.5 | 2.48 | 414.9 | 486.1 | 2.07 |
 
 Leakage, the mean of every legal input state: 115.9 pW at tt_1p20V_25C, 539.1 pW at ss_1p08V_125C.
+
+## frill_xor3_cpl_1
+
+![frill_xor3_cpl_1](img/frill_xor3_cpl_1.png)
+
+| Pin | Rising tt_1p20V_25C (fF) | Falling tt_1p20V_25C (fF) | Rising ss_1p08V_125C (fF) | Falling ss_1p08V_125C (fF) |
+| --- | --- | --- | --- | --- |
+| A | 4.07 | 3.99 | 3.93 | 3.85 |
+| AB | 4.00 | 3.92 | 3.86 | 3.78 |
+| B | 4.02 | 3.98 | 3.89 | 3.85 |
+| BB | 3.96 | 3.91 | 3.82 | 3.78 |
+| C | 13.72 | 13.66 | 13.14 | 13.07 |
+| CB | 13.71 | 14.44 | 13.12 | 13.89 |
+
+| Arc | Rise tt_1p20V_25C (ps) | Fall tt_1p20V_25C (ps) | Energy tt_1p20V_25C (fJ) | Rise ss_1p08V_125C (ps) | Fall ss_1p08V_125C (ps) | Energy ss_1p08V_125C (fJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to X | 208.5 | 332.6 | 9.69 | 315.5 | 556.3 | 6.89 |
+| AB to X | 208.5 | 332.6 | 9.69 | 315.5 | 556.3 | 6.89 |
+| B to X | 226.4 | 350.0 | 13.03 | 340.7 | 579.5 | 9.49 |
+| BB to X | 226.4 | 350.0 | 13.03 | 340.7 | 579.5 | 9.49 |
+| C to X | 254.7 | 259.9 | 5.03 | 361.9 | 495.8 | 3.47 |
+| CB to X | 254.7 | 259.9 | 5.03 | 361.9 | 495.8 | 3.47 |
+| A to XB | 190.3 | 330.1 | 9.69 | 290.9 | 553.8 | 6.89 |
+| AB to XB | 190.3 | 330.1 | 9.69 | 290.9 | 553.8 | 6.89 |
+| B to XB | 211.1 | 352.8 | 13.03 | 318.3 | 585.5 | 9.49 |
+| BB to XB | 211.1 | 352.8 | 13.03 | 318.3 | 585.5 | 9.49 |
+| C to XB | 243.8 | 259.4 | 5.03 | 343.6 | 499.2 | 3.47 |
+| CB to XB | 243.8 | 259.4 | 5.03 | 343.6 | 499.2 | 3.47 |
+
+Leakage, the mean of every legal input state: 5958.5 pW at tt_1p20V_25C, 11560.4 pW at ss_1p08V_125C.
 
 ## Pass inputs
 

@@ -51,24 +51,38 @@ The values below are read from `libs.tech/parasitics/itf/sg13g2_typ.itf` of the 
 | `frill_xor3_dcvspgb_1` | qb | signal | 67.7 | 15.1 | 4 | 539.5 | 1.701 | 0.918 |
 | `frill_xor3_dcvspgb_1` | VDD | supply | 0.0 | 28.8 | 4 | 71.2 | 2.208 | 0.157 |
 | `frill_xor3_dcvspgb_1` | VSS | supply | 0.0 | 23.5 | 2 | 36.6 | 2.127 | 0.078 |
+| `frill_xor3_cpl_1` | A | signal | 29.5 | 7.4 | 2 | 237.0 | 0.487 | 0.115 |
+| `frill_xor3_cpl_1` | AB | signal | 42.4 | 1.6 | 1 | 311.9 | 0.485 | 0.151 |
+| `frill_xor3_cpl_1` | B | signal | 29.5 | 7.4 | 2 | 237.0 | 0.511 | 0.121 |
+| `frill_xor3_cpl_1` | BB | signal | 46.3 | 1.8 | 1 | 339.4 | 0.479 | 0.162 |
+| `frill_xor3_cpl_1` | C | signal | 0.0 | 3.9 | 2 | 34.4 | 0.195 | 0.007 |
+| `frill_xor3_cpl_1` | CB | signal | 0.0 | 1.9 | 2 | 34.2 | 0.245 | 0.008 |
+| `frill_xor3_cpl_1` | X | signal | 0.0 | 26.8 | 7 | 121.9 | 0.635 | 0.077 |
+| `frill_xor3_cpl_1` | XB | signal | 0.0 | 27.1 | 7 | 122.0 | 0.699 | 0.085 |
+| `frill_xor3_cpl_1` | p | signal | 0.0 | 14.4 | 2 | 35.6 | 1.681 | 0.060 |
+| `frill_xor3_cpl_1` | pb | signal | 0.0 | 39.8 | 9 | 157.4 | 1.017 | 0.160 |
+| `frill_xor3_cpl_1` | q | signal | 48.3 | 7.1 | 2 | 370.9 | 0.879 | 0.326 |
+| `frill_xor3_cpl_1` | qb | signal | 74.9 | 16.8 | 3 | 575.0 | 1.700 | 0.977 |
+| `frill_xor3_cpl_1` | VDD | supply | 0.0 | 45.8 | 1 | 22.0 | 1.287 | 0.028 |
+| `frill_xor3_cpl_1` | VSS | supply | 0.0 | 61.9 | 9 | 159.8 | 3.386 | 0.541 |
 
 ## Worst net in simulation
 
-The signal net of greatest R*C is qb of `frill_xor3_dcvspgb_1` (0.918 ps). A copy of its extracted netlist cuts that net in two and puts 539.5 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own walk of every side state, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
+The signal net of greatest R*C is qb of `frill_xor3_cpl_1` (0.977 ps). A copy of its extracted netlist cuts that net in two and puts 575.0 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own walk of every side state, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
 
 | Input | Output | Edge | Without (ps) | With (ps) | Added (ps) | Added (%) | Limit (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A/AB | X | rise | 248.54 | 250.61 | 2.07 | 0.83 | 12.43 |
-| A/AB | X | fall | 294.61 | 296.93 | 2.32 | 0.79 | 14.73 |
-| A/AB | XB | rise | 268.10 | 268.77 | 0.67 | 0.25 | 13.40 |
-| A/AB | XB | fall | 302.19 | 303.74 | 1.55 | 0.51 | 15.11 |
-| B/BB | X | rise | 268.87 | 271.06 | 2.20 | 0.82 | 13.44 |
-| B/BB | X | fall | 313.55 | 315.87 | 2.32 | 0.74 | 15.68 |
-| B/BB | XB | rise | 285.78 | 286.46 | 0.68 | 0.24 | 14.29 |
-| B/BB | XB | fall | 324.22 | 325.86 | 1.64 | 0.51 | 16.21 |
-| C/CB | X | rise | 268.06 | 269.99 | 1.93 | 0.72 | 13.40 |
-| C/CB | X | fall | 303.86 | 305.63 | 1.78 | 0.58 | 15.19 |
-| C/CB | XB | rise | 282.20 | 282.44 | 0.24 | 0.08 | 14.11 |
-| C/CB | XB | fall | 316.53 | 317.98 | 1.46 | 0.46 | 15.83 |
+| A/AB | X | rise | 208.50 | 212.24 | 3.73 | 1.79 | 10.43 |
+| A/AB | X | fall | 332.65 | 341.89 | 9.24 | 2.78 | 16.63 |
+| A/AB | XB | rise | 190.34 | 190.32 | -0.02 | -0.01 | 9.52 |
+| A/AB | XB | fall | 330.05 | 330.18 | 0.13 | 0.04 | 16.50 |
+| B/BB | X | rise | 226.42 | 230.73 | 4.32 | 1.91 | 11.32 |
+| B/BB | X | fall | 349.99 | 359.19 | 9.20 | 2.63 | 17.50 |
+| B/BB | XB | rise | 211.07 | 211.02 | -0.05 | -0.02 | 10.55 |
+| B/BB | XB | fall | 352.76 | 352.95 | 0.19 | 0.05 | 17.64 |
+| C/CB | X | rise | 254.66 | 259.03 | 4.37 | 1.72 | 12.73 |
+| C/CB | X | fall | 259.86 | 269.85 | 9.99 | 3.84 | 12.99 |
+| C/CB | XB | rise | 243.79 | 243.77 | -0.02 | -0.01 | 12.19 |
+| C/CB | XB | fall | 259.42 | 259.37 | -0.05 | -0.02 | 12.97 |
 
-Result: PASS least margin on A/AB to X rise, 2.07 ps (0.8%) added against a limit of 12.43 ps.
+Result: PASS least margin on C/CB to X fall, 9.99 ps (3.8%) added against a limit of 12.99 ps.

@@ -3,18 +3,22 @@
 
 ## Template deck, profile frill
 
-`python -m frill.qa template --profile frill --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds build/block/parity9.gds --lef build/lef/frill.lef --report build/qa/frill` checked 8 cells and found 0 findings in 0 of them.
+`python -m frill.qa template --profile frill --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds build/gds/frill_xor3_cpl_1.gds build/block/parity9.gds --lef build/lef/frill.lef --report build/qa/frill` checked 9 cells and found 0 findings in 0 of them.
 
 `parity9` is a placed block: only tap_pitch was run on it, over the instances of 7 cells of the library.
 
 ## Pairing deck, profile frill
 
-`python -m frill.qa pairing --profile frill --lef build/lef/frill.lef --netlist build/extracted/frill_inv_1.spice build/extracted/frill_buf_1.spice build/extracted/frill_tap_1.spice build/extracted/frill_fill_1.spice build/extracted/frill_fill_2.spice build/extracted/frill_fill_4.spice build/extracted/frill_xor3_dcvspgb_1.spice --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds --measured build/qa/frill/pin_load.json --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
+`python -m frill.qa pairing --profile frill --lef build/lef/frill.lef --netlist build/extracted/frill_inv_1.spice build/extracted/frill_buf_1.spice build/extracted/frill_tap_1.spice build/extracted/frill_fill_1.spice build/extracted/frill_fill_2.spice build/extracted/frill_fill_4.spice build/extracted/frill_xor3_dcvspgb_1.spice build/extracted/frill_xor3_cpl_1.spice --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds build/gds/frill_xor3_cpl_1.gds --measured build/qa/frill/pin_load.json --report build/qa/frill` checked 8 cells and found 0 findings in 0 of them.
 
 Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 
 | Cell | Pair | Load (fF) | Ratio | ngspice load (fF) | ngspice ratio |
 | --- | --- | --- | --- | --- | --- |
+| `frill_xor3_cpl_1` | A/AB | 4.118 / 4.116 | 1.000 | 4.129 / 3.841 | 1.075 |
+| `frill_xor3_cpl_1` | B/BB | 4.099 / 4.066 | 1.008 | 4.045 / 3.883 | 1.042 |
+| `frill_xor3_cpl_1` | C/CB | 14.391 / 14.448 | 1.004 | 13.854 / 15.156 | 1.094 |
+| `frill_xor3_cpl_1` | X/XB | 3.648 / 3.713 | 1.018 | 3.593 / 3.663 | 1.019 |
 | `frill_xor3_dcvspgb_1` | A/AB | 1.602 / 1.583 | 1.012 | 1.596 / 1.522 | 1.049 |
 | `frill_xor3_dcvspgb_1` | B/BB | 1.668 / 1.742 | 1.044 | 1.658 / 1.691 | 1.020 |
 | `frill_xor3_dcvspgb_1` | C/CB | 7.346 / 7.357 | 1.002 | 6.780 / 6.953 | 1.025 |
@@ -22,13 +26,24 @@ Loads measured in ngspice were read from `build/qa/frill/pin_load.json`.
 
 ## Restoration deck, profile frill
 
-`python -m frill.qa restoration --profile frill --netlist build/qa/netlists/frill_inv_1.spice build/qa/netlists/frill_buf_1.spice build/qa/netlists/frill_tap_1.spice build/qa/netlists/frill_fill_1.spice build/qa/netlists/frill_fill_2.spice build/qa/netlists/frill_fill_4.spice build/qa/netlists/frill_xor3_dcvspgb_1.spice --report build/qa/frill` checked 7 cells and found 0 findings in 0 of them.
+`python -m frill.qa restoration --profile frill --netlist build/qa/netlists/frill_inv_1.spice build/qa/netlists/frill_buf_1.spice build/qa/netlists/frill_tap_1.spice build/qa/netlists/frill_fill_1.spice build/qa/netlists/frill_fill_2.spice build/qa/netlists/frill_fill_4.spice build/qa/netlists/frill_xor3_dcvspgb_1.spice build/qa/netlists/frill_xor3_cpl_1.spice --report build/qa/frill` checked 8 cells and found 2 findings in 1 of them.
 
-16 legal vectors were evaluated over 7 cells.
+24 legal vectors were evaluated over 8 cells.
 Every net that gates a device or is an output settled at a level in every vector and state.
+
+| Rule | Findings | Cells | Why it fires |
+| --- | --- | --- | --- |
+| weak_high | 2 | 1 | A net that is high only through an NMOS sits a threshold below VDD, so a PMOS that it gates stays partly on and leaks, and an output that it drives is slow and weak. |
+
+| Cell | Rule | Place (um) | Measured | Limit | Finding |
+| --- | --- | --- | --- | --- | --- |
+| `frill_xor3_cpl_1` | weak_high | 0, 0 | none | none | q is high only through an NMOS with A=1 AB=0 B=1 BB=0 C=1 CB=0, and it is a PMOS gate |
+| `frill_xor3_cpl_1` | weak_high | 0, 0 | none | none | qb is high only through an NMOS with A=1 AB=0 B=1 BB=0 C=0 CB=1, and it is a PMOS gate |
 
 | Cell | Net driven by an NMOS pass device | Restored by |
 | --- | --- | --- |
+| `frill_xor3_cpl_1` | p | none, it gates no PMOS and leaves the cell nowhere |
+| `frill_xor3_cpl_1` | pb | none, it gates no PMOS and leaves the cell nowhere |
 | `frill_xor3_dcvspgb_1` | p | none, it gates no PMOS and leaves the cell nowhere |
 | `frill_xor3_dcvspgb_1` | pb | none, it gates no PMOS and leaves the cell nowhere |
 | `frill_xor3_dcvspgb_1` | q | cross-coupled PMOS pair |
@@ -40,6 +55,8 @@ Every net that gates a device or is an output settled at a level in every vector
 
 | Cell | Net | Level | Vector | DC (nA) | 5 ns (nA) | Ratio | ngspice | Deck | Agrees | Supply at 5 ns (nA) | Greatest supply ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `frill_xor3_cpl_1` | q | high | A=0 AB=1 B=1 BB=0 C=0 CB=1 | 4.61 / 0.0186 | 621 / 0.0186 | 3.33e+04 | flagged | flagged | yes | 620 / 18.3 | 1.17e+03 (A=1 AB=0 B=1 BB=0 C=1 CB=0) |
+| `frill_xor3_cpl_1` | qb | high | A=0 AB=1 B=1 BB=0 C=1 CB=0 | 4.61 / 0.0186 | 642 / 0.0186 | 3.44e+04 | flagged | flagged | yes | 642 / 15 | 1.38e+03 (A=1 AB=0 B=0 BB=1 C=1 CB=0) |
 | `frill_xor3_dcvspgb_1` | q | high | A=0 AB=1 B=0 BB=1 C=1 CB=0 | 0.0341 / 0.0341 | 0.0323 / 0.0341 | 1 | clean | clean | yes | 5.54 / 5.52 | 15.5 (A=1 AB=0 B=1 BB=0 C=1 CB=0) |
 | `frill_xor3_dcvspgb_1` | qb | high | A=0 AB=1 B=0 BB=1 C=0 CB=1 | 0.0341 / 0.0341 | 0.0315 / 0.0341 | 1 | clean | clean | yes | 7.48 / 7.43 | 7.47 (A=1 AB=0 B=1 BB=0 C=0 CB=1) |
 
@@ -47,5 +64,7 @@ These candidates are not judged, so they count neither as agreeing with the deck
 
 | Cell | Net | Level | Deck | Reason |
 | --- | --- | --- | --- | --- |
+| `frill_xor3_cpl_1` | p | high | clean | it gates no device and is no output |
+| `frill_xor3_cpl_1` | pb | high | clean | it gates no device and is no output |
 | `frill_xor3_dcvspgb_1` | p | high | clean | it gates no device and is no output |
 | `frill_xor3_dcvspgb_1` | pb | high | clean | it gates no device and is no output |
