@@ -9,14 +9,15 @@ ROOT = rules.ROOT
 BENCH = """`timescale 1ns/1ps
 module bench;
   reg [8:0] d;
-  wire parity, parity_b;
+  wire parity, parity_b, parity_cpl, parity_cpl_b;
   integer v;
   parity9 dut (.d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]), .d4(d[4]), .d5(d[5]), .d6(d[6]), .d7(d[7]), .d8(d[8]),
-               .parity(parity), .parity_b(parity_b));
+               .parity(parity), .parity_b(parity_b), .parity_cpl(parity_cpl), .parity_cpl_b(parity_cpl_b));
   initial begin
     for (v = 0; v < 512; v = v + 1) begin
       d = v;
-      #10 $display("%0d %b %b %b%b%b %b%b%b", v, parity, parity_b, dut.x0, dut.x1, dut.x2, dut.xb0, dut.xb1, dut.xb2);
+      #10 $display("%0d %b %b %b%b%b %b%b%b %b %b %b%b%b %b%b%b", v, parity, parity_b, dut.x0, dut.x1, dut.x2,
+                   dut.xb0, dut.xb1, dut.xb2, parity_cpl, parity_cpl_b, dut.y0, dut.y1, dut.y2, dut.yb0, dut.yb1, dut.yb2);
     end
   end
 endmodule
@@ -37,9 +38,11 @@ def test_parity_over_every_input(tmp_path):
     lines = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout.split("\n")
     found = {int(line.split()[0]): line.split()[1:] for line in lines if line.strip()}
     assert sorted(found) == list(range(512))
-    for vector, (parity, parity_b, trees, trees_b) in found.items():
+    for vector, fields in found.items():
         bits = [vector >> bit & 1 for bit in range(9)]
         expected = [sum(bits[3 * tree:3 * tree + 3]) % 2 for tree in range(3)]
-        assert trees == "".join(map(str, expected)), vector
-        assert trees_b == "".join(str(1 - bit) for bit in expected), vector
-        assert (parity, parity_b) == (str(sum(bits) % 2), str(1 - sum(bits) % 2)), vector
+        # the DCVSPGB tree, then the CPL tree
+        for parity, parity_b, trees, trees_b in (fields[:4], fields[4:]):
+            assert trees == "".join(map(str, expected)), vector
+            assert trees_b == "".join(str(1 - bit) for bit in expected), vector
+            assert (parity, parity_b) == (str(sum(bits) % 2), str(1 - sum(bits) % 2)), vector

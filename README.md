@@ -205,7 +205,7 @@ X and XB of each copy feed C and CB of one more cell of the family, the heaviest
 
 ## Test block
 
-`block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The flow reads the technology LEF and then `lef/frill.lef`, and takes its tracks and its outer-track Via1 check from `flow/`. After routing, `antenna.tcl` runs `check_antennas` and fails the flow on any violation. It also fails unless every net that reaches a gate pin was judged, because a LEF without antenna data would otherwise pass with nothing judged. In `make PYTHON=build/venv/bin/python -j8 all` on 2026-12-22, on 8 cores, the log gave `antenna: 27 of 37 signal nets reach a gate pin, check_antennas judged 27 and found 0 violations`. The ten nets left out meet only diffusion. Eight of them reach the C and CB inputs of an XOR3 and two are the block's outputs. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs. In a `.ci/run` pinned to 2 cores on 2026-12-22, OpenROAD took 4.8 s and the whole `make block` 6 s, against a budget of 4 minutes.
+`block/parity9` is the hybrid 9-bit parity checker of the IBM comparison (Section 4): every input drives a first-level XOR3 as a pair, through `frill_buf_1` on the true rail and `frill_inv_1` on the complement rail, and a fourth XOR3 combines the three. A second tree of four `frill_xor3_cpl_1` computes the same parity from the same input pairs, and each tree's result leaves through `frill_buf_1` (`parity`, `parity_b`, `parity_cpl` and `parity_cpl_b`). The CPL cells are placed by hand in the netlist, because their Liberty marks them `dont_use`. `make block` places and routes it in OpenROAD (`block/parity9/flow.tcl`, one Tcl file per step, with every template number written from the rule table by `template.py`) and streams it to GDS in KLayout (`stream.py`). The flow places a full column of taps every 60 sites, a Metal1 follow-pin and Metal2 straps over the tap columns, fills the rows with the fill cells and routes on Metal2 to Metal4. The flow reads the technology LEF and then `lef/frill.lef`, and takes its tracks and its outer-track Via1 check from `flow/`. After routing, `antenna.tcl` runs `check_antennas` and fails the flow on any violation. It also fails unless every net that reaches a gate pin was judged, because a LEF without antenna data would otherwise pass with nothing judged. In `make block` on 2026-12-23, on 8 cores, the log gave `antenna: 33 of 47 signal nets reach a gate pin, check_antennas judged 33 and found 0 violations`. The fourteen nets left out meet only diffusion. Ten of them reach the C and CB inputs of an XOR3 and four are the block's outputs. `signoff run` holds the routed block to the kit's DRC and to LVS, and `tests/test_block.py` simulates its Verilog over all 512 inputs and checks both trees and all four outputs. In a `.ci/run` pinned to 2 cores on 2026-12-22, OpenROAD took 4.8 s and the whole `make block` 6 s, against a budget of 4 minutes.
 
 ## Layout of the repository
 

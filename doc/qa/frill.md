@@ -68,3 +68,12 @@ These candidates are not judged, so they count neither as agreeing with the deck
 | `frill_xor3_cpl_1` | pb | high | clean | it gates no device and is no output |
 | `frill_xor3_dcvspgb_1` | p | high | clean | it gates no device and is no output |
 | `frill_xor3_dcvspgb_1` | pb | high | clean | it gates no device and is no output |
+
+## Expected findings
+
+These findings are the intended result of a deck on the cell, as `[[profile.NAME.expected]]` of the rule table lists them, and not misses. `python -m frill.qa.listed` passes each one only where the deck finds it and ngspice flags its net with a DC current within 2% of the table's figure. The DC current is the one through the devices that the net gates, the greatest over the vectors that drive the net to its level.
+
+| Cell | Deck | Rule | Net | Deck finds it | ngspice | DC current (nA) | In the table (nA) | Measured by | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `frill_xor3_cpl_1` | restoration | weak_high | q | yes | flagged | 4.61 | 4.61 | make qa-frill on 2026-12-23 | The paper's CPL gate: q is pulled high through the NMOS pass tree alone and drives the PMOS of the XB inverter, which stays partly on. |
+| `frill_xor3_cpl_1` | restoration | weak_high | qb | yes | flagged | 4.61 | 4.61 | make qa-frill on 2026-12-23 | The paper's CPL gate: qb is pulled high through the NMOS pass tree alone and drives the PMOS of the X inverter, which stays partly on. |
