@@ -34,7 +34,7 @@ First review
      - A two-deep NMOS pass node reaches 0.51 V at ss, 1.08 V, -40 C, where a CPL output inverter sized at the Liberty corners may not switch.
      - medium
      - A cold bench runs every legal vector of the CPL and DPL cells and the CPL ring at that corner.
-     - Not built yet (``todo:cold_bench``).
+     - ``benches/cold_frill_xor3_dcvspgb_1.sp`` and ``benches/cold_frill_xor3_cpl_1.sp`` (``python -m benches.cold``) are ``[[bench]]`` rows of ``signoff run`` at ss, 1.08 V, -40 C with ``[[spec]]`` rows of 10%, and ``tests/test_cold.py`` checks their measurements on stand-in cells and the CPL tree level against a second, hand-written deck. The CPL sizing study (``python3 -m sizing --family cpl``, ``doc/sizing.md``) takes the cold corner as a legality condition. On 2026-12-23 the DCVSPGB cell came within 0.0044% of its rails there. The sized CPL cell (pass 1.5 um, inverter 3.6/0.4 um) missed: 5 ns after an edge its tree node sat at 0.52 to 0.53 V and X and XB ended 25% to 84% of VDD from their rails (``frill:spec:cold_frill_xor3_cpl_1_*`` in ``signoff/pending``), and no size of the sweep meets the bench when a CPL cell drives another. The CPL ring at this corner is not built (``todo:cold_bench``).
    * - R5
      - In the block the complement input of a first-level XOR3 arrives about 65 ps after the true one, and static timing follows the true rail alone.
      - medium
@@ -202,7 +202,7 @@ The plan was amended after the first landed decks showed two faults in it: the 5
      - The CPL XOR3 is the paper's gate and the deck must flag it. As a row of ``signoff/pending`` it could never clear, so no release could be cut while the cell exists.
      - medium
      - The finding goes in ``[profile.frill.expected]`` with its reason and measured figure, ``make qa`` fails when it is missing or when any other finding appears, the report and the datasheet give its static current, and the Liberty marks the cell ``dont_use``.
-     - Not built yet (``todo:frill_xor3_cpl_1``).
+     - ``[[profile.frill.expected]]`` in ``rules/template.toml`` lists q and qb of ``frill_xor3_cpl_1`` as ``weak_high`` at 4.61 nA, and ``python -m frill.qa.listed`` in ``make qa-frill`` passes them only where the deck finds them, ngspice flags them and the measured current is within 2% (4.609 nA on 2026-12-23), and fails on any other finding. ``tests/test_qa_listed.py`` holds the same rule on another cell, another pin, another rule on the same pin, and an expected finding that does not fire or that ngspice does not flag, to a failure, and ``tests/test_rules.py`` the table's form. The Liberty marks the cell ``dont_use`` from ``DONT_USE`` in its script, and ``doc/datasheet.md`` gives its static current beside ``frill_xor3_dcvspgb_1`` and two ``sg13g2_xor2_1``.
    * - T4
      - The budget allots 57 of 60 minutes on 2 cores, and a drive-2 XOR3 would add about 1,400 edge measurements with no line for the whole-path run.
      - medium

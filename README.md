@@ -151,7 +151,7 @@ The first line of every generated LEF and flow file names its generator and a di
 
 The extracted netlists carry Magic's wiring capacitance but no wiring resistance, because `signoff extract` with `parasitics = "rc"` fails on every tapless cell (`rc:extraction` in `signoff/pending`), so the library keeps `parasitics = "c"`. `python -m frill.rc`, which `make` runs as the target `rc`, stands in. KLayout joins each cell's GatPoly, Metal1 and diffusion through Cont, and every layout net is matched to its net of the extracted netlist. R is the net's GatPoly and Metal1 squares times the sheet resistance of the kit's typical interconnect file, plus every contact in series. Squares are counted rectangle by rectangle, long side over short side, which over-states any one path. C is the sum of the wiring capacitors on the net, without device capacitance.
 
-The signal net of greatest R*C is then cut in a copy of its cell's extracted netlist, with the resistor between the drivers (or an input pin) and the gates (or an output pin) and all of the net's wiring capacitance beyond it. Both netlists go through the characterisation's own transients at tt and the middle table point. The check fails if any arc gains more than 5% or 2 ps, the tolerance to which `signoff run` holds the Liberty, and such a miss would have to stand in `signoff/pending` as `rc:added_delay`. In the run that wrote the committed `doc/rc.md`, the worst net is qb of `frill_xor3_dcvspgb_1`, with 539.5 ohm and 1.701 fF (0.92 ps). It adds at most 2.32 ps to an arc, and the closest arc to its limit gains 2.07 ps (0.8%) against 12.43 ps. `tests/test_rc.py` compares the added delay with R times the far side's capacitance, the net's wiring plus the gates beyond it at the gate capacitance per um of `frill_inv_1`'s Liberty pin.
+The signal net of greatest R*C is then cut in a copy of its cell's extracted netlist, with the resistor between the drivers (or an input pin) and the gates (or an output pin) and all of the net's wiring capacitance beyond it. Both netlists go through the characterisation's own transients at tt and the middle table point. The check fails if any arc gains more than 5% or 2 ps, the tolerance to which `signoff run` holds the Liberty, and such a miss would have to stand in `signoff/pending` as `rc:added_delay`. In the run that wrote the committed `doc/rc.md` (`make update` on 2026-12-23), the worst net is qb of `frill_xor3_cpl_1`, with 575.0 ohm (0.977 ps). It adds at most 9.99 ps to an arc, on C/CB to X falling (3.8% against a limit of 12.99 ps), because qb gates the 3.6 um output NMOS, three fingers of 1.2 um, whose gate is strapped in poly below the devices. That is the least margin of any check on that cell. `tests/test_rc.py` compares the added delay with R times the far side's capacitance, the net's wiring plus the gates beyond it at the gate capacitance per um of `frill_inv_1`'s Liberty pin.
 
 ## Template
 
