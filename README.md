@@ -201,7 +201,7 @@ A two-deep NMOS pass node sits lowest at the cold end of the slow corner (ss, 1.
 | `buf` | `frill_buf_1` on the true rail and `frill_inv_1` on the complement | a first-level XOR3 of `parity9` |
 | `xor` | X and XB of three more cells of the same family, each switched on A by a `frill_buf_1` and `frill_inv_1` pair with B and C held low | the root XOR3 of `parity9` |
 
-X and XB of each copy feed C and CB of one more cell of the family, the heaviest load that `parity9` puts on an XOR3 output (the root itself drives `frill_buf_1`). For each copy and output the deck prints the worst distance from the right rail over the walk in % of VDD, and for each copy the lowest level of the tree node (q or qb) that should be high. It also prints the temperature and supply of the run. The `[[spec]]` rows hold every output within 10% of its rail, the share that signoff's logic check calls settled, and the temperature and supply to exactly -40 C and 1.08 V. They apply at `ss_1p08V_125C` only, with `at = {temp = -40, vdd = 1.08}`, and the tree levels are stretch rows. In `signoff sim signoff/frill.toml cold_frill_xor3_dcvspgb_1` on 2026-12-23, on the extracted netlists, every output of `frill_xor3_dcvspgb_1` came within 0.0044% of its rail and the keeper held the high tree node at 1.0799 V. `tests/test_cold.py` runs the deck's measurements on stand-in cells of known levels and compares the CPL tree level with a run of the lone cell from ideal sources.
+X and XB of each copy feed C and CB of one more cell of the family, the heaviest load that `parity9` puts on an XOR3 output (the root itself drives `frill_buf_1`). For each copy and output the deck prints the worst distance from the right rail over the walk in % of VDD, and for each copy the lowest level of the tree node (q or qb) that should be high. It also prints the temperature and supply of the run. The `[[spec]]` rows hold every output within 10% of its rail, the share that signoff's logic check calls settled, and the temperature and supply to exactly -40 C and 1.08 V. They apply at `ss_1p08V_125C` only, with `at = {temp = -40, vdd = 1.08}`, and the tree levels are stretch rows. In `signoff sim signoff/frill.toml cold_frill_xor3_dcvspgb_1` on 2026-12-23, on the extracted netlists, every output of `frill_xor3_dcvspgb_1` came within 0.0044% of its rail and the keeper held the high tree node at 1.0799 V. `signoff sim signoff/frill.toml cold_frill_xor3_cpl_1` on the same day gave the sized `frill_xor3_cpl_1` a high tree node of only 0.530 V 5 ns after an edge (0.520 V in the root copy), and X and XB ended 25.1% and 32.1% of VDD from their rails from the first-level drive and 84.3% and 36.6% from the root drive, against 10%. These are listed misses (`frill:spec:cold_frill_xor3_cpl_1_*`), the family's weakness at that corner, which the CPL section of `doc/sizing.md` found in every size it swept. `tests/test_cold.py` runs the deck's measurements on stand-in cells of known levels and compares the CPL tree level with a run of the lone cell from ideal sources.
 
 ## Test block
 
