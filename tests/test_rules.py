@@ -1,5 +1,6 @@
 import json
 import os
+import re
 
 import pytest
 
@@ -290,6 +291,10 @@ def test_expected_finding_twice_fails(tmp_path):
 
 
 def test_expected_table_must_be_an_array(tmp_path):
-    path = edited_template(tmp_path, KIT_PROFILE, '[profile.frill.expected]\ncell = "frill_inv_1"\n\n' + KIT_PROFILE)
+    # the committed entries go first, because TOML will not hold a table and an array of the same name
+    text = re.sub(r"(?ms)^\[\[profile\.frill\.expected\]\].*?\n\n", "", rules.DEFAULT.read_text())
+    assert not re.search(r"(?m)^\[\[profile\.frill\.expected\]\]", text)
+    path = tmp_path / "template.toml"
+    path.write_text(text.replace(KIT_PROFILE, '[profile.frill.expected]\ncell = "frill_inv_1"\n\n' + KIT_PROFILE))
     with pytest.raises(rules.RuleTableError, match="is not an array of tables"):
         rules.load(path)

@@ -5,7 +5,7 @@
 
 `python -m frill.qa template --profile frill --gds build/gds/frill_inv_1.gds build/gds/frill_buf_1.gds build/gds/frill_tap_1.gds build/gds/frill_fill_1.gds build/gds/frill_fill_2.gds build/gds/frill_fill_4.gds build/gds/frill_xor3_dcvspgb_1.gds build/gds/frill_xor3_cpl_1.gds build/block/parity9.gds --lef build/lef/frill.lef --report build/qa/frill` checked 9 cells and found 0 findings in 0 of them.
 
-`parity9` is a placed block: only tap_pitch was run on it, over the instances of 7 cells of the library.
+`parity9` is a placed block: only tap_pitch was run on it, over the instances of 8 cells of the library.
 
 ## Pairing deck, profile frill
 
