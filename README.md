@@ -29,18 +29,20 @@ On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Py
 
 `make` uses the venv that `.ci/run` made (`build/venv/bin/python`) where it exists, and `python3` otherwise. Set `PYTHON` to use another Python with the packages of `requirements.txt`, and `JOBS` to the number of ngspice runs at once (the core count by default).
 
-Each stage of `.ci/run` prints its time. On 2026-12-23 a clean clone of main, run with an empty HOME and pinned to two cores (`taskset -c 0,1 .ci/run`), took 7 min 42 s in all:
+Each stage of `.ci/run` prints its time. On 2026-12-23, after `frill_xor3_cpl_1` joined the library, a clean clone of main, run with an empty HOME and pinned to two cores (`taskset -c 0,1 bash .ci/run`), passed with these stage times, 776 s in all (13 min):
 
 | Stage | Time on 2 cores (s) | Plan's budget on 2 cores (s) |
 |---|---|---|
-| install (venv and pip, Debian packages already present) | 8 | 180 |
+| install (venv and pip, Debian packages already present) | 7 | 180 |
 | layout | 1 | 60 |
-| extraction | 3 | 60 |
-| characterisation, both corners | 173 | 1200 |
-| views and datasheet with the pass-input bench (15 s), QA decks with their ngspice checks (11 s) | 26 | 120 |
-| block flow and streaming | 4 | 240 |
-| pytest (663 tests) | 151 | 360 |
-| `signoff run`, with its four planted faults | 81 | 1080 |
+| extraction | 2 | 60 |
+| characterisation, both corners | 344 | 1200 |
+| views and datasheet with the pass-input bench (18 s), QA decks with their ngspice checks (9 s) | 27 | 120 |
+| block flow and streaming | 3 | 240 |
+| pytest (988 tests) | 245 | 360 |
+| `signoff run`, with its four planted faults and three benches | 147 | 1080 |
+
+Characterisation doubled from 173 s with the CPL cell, whose 24 edges a table point cost as much as the DCVSPGB cell's. Two more XOR3 families and the other cells of the plan would bring it to roughly 700 s.
 
 ## QA decks
 
