@@ -32,16 +32,21 @@ class ResultError(Exception):
     pass
 
 
+def written(path, error, missing):
+    """A written result of another run, as JSON; a missing or garbled file raises error."""
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError:
+        raise error(f"{path}: {missing}") from None
+    except ValueError as failure:
+        raise error(f"{path}: not JSON ({failure})") from None
+
+
 def read_bench(path, corners):
     """The written result of the bench pass_inputs (python -m benches.pass_inputs --result), with every figure
     that the section prints present and finite at every corner."""
     path = Path(path)
-    try:
-        found = json.loads(path.read_text())
-    except OSError:
-        raise BenchResultError(f"{path}: no result of the bench pass_inputs; run make doc") from None
-    except ValueError as error:
-        raise BenchResultError(f"{path}: not JSON ({error})") from None
+    found = written(path, BenchResultError, "no result of the bench pass_inputs; run make doc")
     kinds = {"bench": str, "run": str, "cell": str, "slew_ps": (int, float), "load_ff": (int, float),
              "limits": dict, "drivers": list, "rails": list, "corners": list, "arcs": list, "figures": dict}
     if not isinstance(found, dict) or found.get("bench") != "pass_inputs":
@@ -74,12 +79,7 @@ def read_restoration(path, names):
     """The written result of python -m frill.qa.restoration_spice, holding every cell of the datasheet, with the
     DC figures of every judged net present and finite."""
     path = Path(path)
-    try:
-        found = json.loads(path.read_text())
-    except OSError:
-        raise ResultError(f"{path}: no result of {RESTORATION_RUN}; run make qa-frill") from None
-    except ValueError as error:
-        raise ResultError(f"{path}: not JSON ({error})") from None
+    found = written(path, ResultError, f"no result of {RESTORATION_RUN}; run make qa-frill")
 
     def number(value):
         return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
