@@ -283,23 +283,28 @@ def recorded(text, corner, load):
     return [float(value) for value in match.groups()]
 
 
-def independent(tmp_path, kit, size, corner, load):
-    folder = tmp_path / f"check_{load}f"
+def check_deck(tmp_path, kit, deck, folder, corner, parameters, names):
+    """Figures of a hand-written check deck from tests/cases, run in plain ngspice with the given .params."""
+    folder = tmp_path / folder
     folder.mkdir()
-    shutil.copy(CASES / "sizing_check.sp", folder)
+    shutil.copy(CASES / deck, folder)
     shutil.copy(kit.init, folder)
-    (folder / "params.sp").write_text(
-        f".lib cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp:g}\n"
-        f".param supply={corner.vdd:g} wpass={size.width('pass')}n wkeep={size.width('keeper')}n "
-        f"wbn={size.width('buffer_n')}n wbp={size.width('buffer_p')}n load={load}f\n")
-    done = subprocess.run(["ngspice", "-b", "sizing_check.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / "params.sp").write_text(f".lib cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp:g}\n"
+                                      f".param supply={corner.vdd:g} {parameters}\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
-    names = ("x_rise", "xb_fall", "x_fall", "xb_rise", "charge_rise", "charge_fall")
     missing = [name for name in names if name not in found]
     assert not missing, f"the check deck measured no {missing[0]}"
     return {name: float(found[name]) for name in names}
+
+
+def independent(tmp_path, kit, size, corner, load):
+    return check_deck(tmp_path, kit, "sizing_check.sp", f"check_{load}f", corner,
+                      f"wpass={size.width('pass')}n wkeep={size.width('keeper')}n wbn={size.width('buffer_n')}n "
+                      f"wbp={size.width('buffer_p')}n load={load}f",
+                      ("x_rise", "xb_fall", "x_fall", "xb_rise", "charge_rise", "charge_fall"))
 
 
 def arc(result, rising_input, output):
@@ -652,22 +657,10 @@ def test_cold_output_that_stops_early_fails(tmp_path):
 # the cold figures against an independent deck
 
 def cold_check(tmp_path, kit, found, load):
-    folder = tmp_path / f"check_cpl_{load}f"
-    folder.mkdir()
-    shutil.copy(CASES / "sizing_check_cpl.sp", folder)
-    shutil.copy(kit.init, folder)
-    (folder / "params.sp").write_text(
-        f".lib cornerMOSlv.lib mos_{COLD.process}\n.temp {COLD.temp:g}\n"
-        f".param supply={COLD.vdd:g} wpass={found.width('pass')}n wn={found.width('inverter_n')}n "
-        f"wp={found.width('inverter_p')}n load={load}f\n")
-    done = subprocess.run(["ngspice", "-b", "sizing_check_cpl.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
-    names = ("x_c_high", "xb_c_high", "p_c_high", "q_c_high", "x_c_low", "xb_c_low", "pb_c_low", "qb_c_low")
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"the check deck measured no {missing[0]}"
-    return {name: float(figures[name]) for name in names}
+    return check_deck(tmp_path, kit, "sizing_check_cpl.sp", f"check_cpl_{load}f", COLD,
+                      f"wpass={found.width('pass')}n wn={found.width('inverter_n')}n "
+                      f"wp={found.width('inverter_p')}n load={load}f",
+                      ("x_c_high", "xb_c_high", "p_c_high", "q_c_high", "x_c_low", "xb_c_low", "pb_c_low", "qb_c_low"))
 
 
 # one size that switches at the cold corner and one that does not
