@@ -23,7 +23,7 @@ First review
    * - R2
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
-     - X and XB are loaded alike and measured in one transient, and one transient per input group, table point and corner walks every side state and both edges. A maximum step of 5 ps (or a tenth of the input ramp) is kept, because the tables hold signoff's 5% or 2 ps with it.
+     - X and XB are loaded alike, and one transient per input group, table point and corner holds a copy of the cell for each side state and edge, each from the DC point of the state before its edge. A maximum step of 5 ps (or a tenth of the input ramp) is kept, because the tables hold signoff's 5% or 2 ps with it.
      - ``make JOBS=2 char`` on 2026-12-22 (2 workers on an 8-core machine) took 281 s for both corners, 4.7 minutes against the 20-minute share on 2 cores, with 0.444 s of a worker for each edge of the extracted XOR3 and 0.265 s for the inverter. A whole ``.ci/run`` pinned to 2 cores (``taskset -c 0,1``) on the same day, after ``frill_buf_1`` was added, took 362 s for characterisation (0.544 s of a worker per XOR3 edge) and about 8 minutes in all. Each CI run prints the same figures. The ``arcs`` check of ``signoff run`` holds the tables to its own simulations.
    * - R3
      - The no-keeper XOR3 draws about 2 nA in DC against a few hundred pA of whole-cell leakage, a ratio inside the undecided band.
@@ -501,3 +501,21 @@ The pairing deck changed the plan's load of a pin: a pass input also carries the
      - Not covered. Named as a weakness.
 
 The deck's own cases had found three faults, each fixed: the agreement check compared a rounded ratio, wiring inside a pass tree counted twice (Q3), and a negative ngspice load gave band findings instead of stopping the deck. The tests of the pairing deck and of ``pin_load`` first compared farads with ``pytest.approx`` and its default absolute tolerance of 1e-12, which passes any two loads in fF; every comparison there now sets ``abs=0``, and every other test file was swept for the same trap (three more in ``tests/test_rc.py``, and those of the characterisation and restoration tests).
+
+Found after sign-off
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``frill_xor3_cpl_1`` arcs were taken about 5 ns after a previous edge, so from a settled cell B to XB rose in 208 ps against 160.5 ps in the table.
+     - high
+     - Every edge starts from its DC point.
+     - ``tests/test_liberty_settled.py``

@@ -39,18 +39,14 @@ def test_groups_follow_the_pairs(xor3, inverter):
     assert len(xor3.states()) == 8
 
 
-def test_walk_takes_each_side_state_and_edge_once(xor3):
+def test_each_side_state_gives_both_edges_once(xor3):
     point = Point(xor3.name, TT, ("B", "BB"), 0.02, 0.001)
     found = char.events(xor3, point)
-    measured = [(event.before, event.after) for event in found if event.measured]
-    assert len(measured) == len(set(measured)) == 8
-    sides = {(event.before[0], event.before[2]) for event in found if event.measured}
-    assert sides == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert len(found) == len({(event.before, event.after) for event in found}) == 8
+    assert {(event.before[0], event.before[2]) for event in found} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert sorted(event.after[1] for event in found) == [0] * 4 + [1] * 4
     for event in found:
-        assert sum(a != b for a, b in zip(event.before, event.after)) == 1
-    for first, second in zip(found, found[1:]):
-        assert first.after == second.before
-        assert second.start - first.start == pytest.approx(point.window, rel=1e-9, abs=0)
+        assert [a != b for a, b in zip(event.before, event.after)] == [False, True, False]
 
 
 class Waves:
@@ -72,31 +68,46 @@ class Waves:
     integral = spice.Waves.integral
 
 
-def inverter_waves(inverter, point, delay, slew, end_error=0.0, charges=None, held=0.0):
-    """Y crosses 50% delay after A's midpoint with a 20% to 80% slew. In the first nanosecond of an edge VDD
-    gives and VSS takes back charges[Y rises] (C), on top of a steady held (A) through both."""
-    vdd, ramp = TT.vdd, point.ramp * 1e-9
-    charges = charges or {True: (1e-13, 0.0), False: (1e-13, 0.0)}
-    a, y, supply, ground = [(0, 0.0)], [(0, vdd)], [(0, -held)], [(0, held)]
-    for event in char.events(inverter, point):
-        start = event.start * 1e-9
-        rising = event.after[0] == 1
-        a += [(start, vdd * (not rising)), (start + ramp, vdd * rising)]
-        mid = start + ramp / 2 + delay
-        full = slew / 0.6
-        low, high = (vdd, 0.0) if rising else (0.0, vdd)
-        y += [(mid - full / 2, low), (mid + full / 2, high)]
-        given, taken = charges[not rising]
-        for points, current in ((supply, -held - given / 1e-9), (ground, held + taken / 1e-9)):
-            points += [(start, points[-1][1]), (start + 1e-12, current), (start + 1e-9, current),
-                       (start + 1e-9 + 1e-12, points[0][1])]
-    stop = (char.events(inverter, point)[-1].start + point.window) * 1e-9
-    last = y[-1][1]
-    y.append((stop, last + end_error * vdd * (1 if last == 0 else -1)))
-    a.append((stop, a[-1][1]))
-    supply.append((stop, -held))
-    ground.append((stop, held))
-    return Waves({"v(a)": a, "v(y)": y, "i(vdd)": supply, "i(vss)": ground, "i(va)": [(0, 0.0), (stop, 0.0)]})
+START = char.HELD_NS * 1e-9
+
+
+def stop_of(point):
+    return (char.HELD_NS + point.window) * 1e-9
+
+
+def pulse(before, charge, after=None):
+    """A current held at before, then charge (C) spread over the edge's first nanosecond, then after."""
+    after = before if after is None else after
+    return [(0, before), (START, before), (START + 1e-12, after + charge / 1e-9), (START + 1e-9, after + charge / 1e-9),
+            (START + 1e-9 + 1e-12, after)]
+
+
+def cell_waves(cell, point, given, taken=None, delay=50e-12, slew=30e-12, end_error=0.0, held=(0.0, 0.0)):
+    """Outputs follow the function in every copy. In copy n, VDD gives given(n) of charge in the first
+    nanosecond plus C V for every output that rises, and VSS takes back taken(n) plus C V for every output
+    that falls, on top of a current that is held[0] (A) before the edge and held[1] after it."""
+    taken = taken or given
+    vdd, ramp, load, stop = TT.vdd, point.ramp * 1e-9, point.load * 1e-12, stop_of(point)
+    columns = {}
+    for copy, event in enumerate(char.events(cell, point)):
+        before, after = cell.values(event.before), cell.values(event.after)
+        for pin in cell.inputs:
+            levels = [(0, vdd * before[pin]), (START, vdd * before[pin]), (START + ramp, vdd * after[pin])]
+            columns[f"v({char.net(pin, copy)})"] = levels + [(stop, vdd * after[pin])]
+            columns[f"i(vin_{char.net(pin, copy)})"] = [(0, 0.0), (stop, 0.0)]
+        old, new = cell.evaluate(before), cell.evaluate(after)
+        middle, full = START + ramp / 2 + delay, slew / (char.UPPER - char.LOWER)
+        for output in cell.outputs:
+            end = vdd * new[output] + end_error * vdd * (1 if new[output] == 0 else -1)
+            levels = [(0, vdd * old[output])]
+            if old[output] != new[output]:
+                levels += [(middle - full / 2, vdd * old[output]), (middle + full / 2, vdd * new[output])]
+            columns[f"v({char.net(output, copy)})"] = levels + [(stop, end)]
+        rises = sum(new[output] > old[output] for output in cell.outputs)
+        falls = sum(new[output] < old[output] for output in cell.outputs)
+        columns[f"i(vsupply_{copy})"] = pulse(-held[0], -given(copy) - rises * load * vdd, -held[1]) + [(stop, -held[1])]
+        columns[f"i(vground_{copy})"] = pulse(held[0], taken(copy) + falls * load * vdd, held[1]) + [(stop, held[1])]
+    return Waves(columns)
 
 
 def test_measured_delay_slew_and_energy(inverter):
@@ -104,9 +115,11 @@ def test_measured_delay_slew_and_energy(inverter):
     # so 1.2 V times (7.8 + 1) / 2 fC less 2.88 fJ is 2.40 fJ. Y falling: VDD gives 0.5 fC and VSS takes
     # 4.8 + 0.5 fC, so 0.60 fJ. The 1 uA that both rails carry all along is leakage and comes off.
     point = Point(inverter.name, TT, ("A",), 0.06, 0.004)
-    load = point.load * 1e-12 * TT.vdd
-    charges = {True: (load + 3e-15, 1e-15), False: (0.5e-15, load + 0.5e-15)}
-    waves = inverter_waves(inverter, point, 50e-12, 30e-12, charges=charges, held=1e-6)
+    found = char.events(inverter, point)
+    extra = {True: (3e-15, 1e-15), False: (0.5e-15, 0.5e-15)}
+    y_rises = lambda copy: found[copy].after == (0,)
+    waves = cell_waves(inverter, point, lambda copy: extra[y_rises(copy)][0], lambda copy: extra[y_rises(copy)][1],
+                       held=(1e-6, 1e-6))
     edges = char.measure(inverter, point, waves)
     assert len(edges) == 2
     for edge in edges:
@@ -117,52 +130,25 @@ def test_measured_delay_slew_and_energy(inverter):
     assert energy[False] == pytest.approx(0.60, rel=1e-3, abs=0)
 
 
-def cell_waves(cell, point, given, taken=None, delay=50e-12, slew=30e-12):
-    """Outputs follow the function. In the event numbered n, VDD gives given(n) of charge for 1 ns plus C V
-    for every output that rises, and VSS takes back taken(n) plus C V for every output that falls."""
-    taken = taken or given
-    vdd, ramp, load = TT.vdd, point.ramp * 1e-9, point.load * 1e-12
-    found = char.events(cell, point)
-    first = cell.values(found[0].before)
-    levels = {pin: [(0, vdd * first[pin])] for pin in cell.inputs}
-    levels |= {output: [(0, vdd * value)] for output, value in cell.evaluate(first).items()}
-    supply, ground = [(0, 0.0)], [(0, 0.0)]
-    for number, event in enumerate(found):
-        start = event.start * 1e-9
-        before, after = cell.values(event.before), cell.values(event.after)
-        for pin in cell.inputs:
-            if before[pin] != after[pin]:
-                levels[pin] += [(start, vdd * before[pin]), (start + ramp, vdd * after[pin])]
-        old, new = cell.evaluate(before), cell.evaluate(after)
-        middle, full = start + ramp / 2 + delay, slew / (char.UPPER - char.LOWER)
-        for output in cell.outputs:
-            if old[output] != new[output]:
-                levels[output] += [(middle - full / 2, vdd * old[output]), (middle + full / 2, vdd * new[output])]
-        charges = (-given(number) - sum(new[output] > old[output] for output in cell.outputs) * load * vdd,
-                   taken(number) + sum(new[output] < old[output] for output in cell.outputs) * load * vdd)
-        for points, charge in zip((supply, ground), charges):
-            points += [(start, 0.0), (start + 1e-12, charge / 1e-9), (start + 1e-9, charge / 1e-9),
-                       (start + 1e-9 + 1e-12, 0.0)]
-    stop = (found[-1].start + point.window) * 1e-9
-    columns = {f"v({char.node(name)})": points + [(stop, points[-1][1])] for name, points in levels.items()}
-    columns["i(vdd)"] = supply + [(stop, 0.0)]
-    columns["i(vss)"] = ground + [(stop, 0.0)]
-    columns |= {f"i(v{char.node(pin)})": [(0, 0.0), (stop, 0.0)] for pin in cell.inputs}
-    return Waves(columns)
+@pytest.mark.parametrize("before, after", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_the_current_at_the_end_of_the_window_comes_off(inverter, before, after):
+    # Both rails carry one current before the edge and another after it. The current of the window's last
+    # fifth comes off over the whole window, so by hand only the 1 fC pulse each way is left: 1.2 fJ.
+    point = Point(inverter.name, TT, ("A",), 0.06, 0.004)
+    waves = cell_waves(inverter, point, lambda copy: 1e-15, held=(before, after))
+    for edge in char.measure(inverter, point, waves):
+        assert edge.energy == pytest.approx(TT.vdd * 1e-15, rel=2e-3, abs=0)
 
 
-def pulses(waves, found, charges, stop):
-    """Replace each input's current by the charge of charges(pin, event) in the first nanosecond of every
-    event, on top of a held current; both are (C, A) into the source, so negative where its driver gives."""
+def pulses(waves, cell, point, charges):
+    """Replace each input's current by charges(pin, event), a (C, A) pair: the charge of the edge's first
+    nanosecond on top of a held current, both into the source, so negative where its driver gives."""
+    stop = stop_of(point)
     for pin in charges:
-        current = [(0, 0.0)]
-        for event in found:
-            start = event.start * 1e-9
+        for copy, event in enumerate(char.events(cell, point)):
             charge, held = charges[pin](event)
-            current += [(start, held), (start + 1e-12, held + charge / 1e-9), (start + 1e-9, held + charge / 1e-9),
-                        (start + 1e-9 + 1e-12, held)]
-        waves.columns[f"i(v{pin.lower()})"] = [Waves.value(current + [(stop, current[-1][1])], time)
-                                               for time in waves.time]
+            current = pulse(held, charge) + [(stop, held)]
+            waves.columns[f"i(vin_{char.net(pin, copy)})"] = [Waves.value(current, time) for time in waves.time]
 
 
 def test_static_pass_inputs_count_with_the_rail_at_their_level(xor3):
@@ -170,44 +156,59 @@ def test_static_pass_inputs_count_with_the_rail_at_their_level(xor3):
     # held 1 uA, and the low one takes 3 fC over a held 0.5 uA. A and AB move 5 fC of their own, which is not
     # counted. By hand, 1.2 V times (1 + 2 + 1.5 + 3) / 2 fC is 4.50 fJ.
     point = Point(xor3.name, TT, ("A", "AB"), 0.06, 0.004)
-    waves = cell_waves(xor3, point, lambda number: 1e-15, lambda number: 1.5e-15)
-    found = char.events(xor3, point)
-    stop = (found[-1].start + point.window) * 1e-9
+    waves = cell_waves(xor3, point, lambda copy: 1e-15, lambda copy: 1.5e-15)
 
     def static(pin):
         def charges(event):
             return (-2e-15, -1e-6) if xor3.values(event.before)[pin] else (3e-15, 0.5e-6)
         return charges
     own = lambda event: (-5e-15, 0.0)
-    pulses(waves, found, {"C": static("C"), "CB": static("CB"), "A": own, "AB": own}, stop)
+    pulses(waves, xor3, point, {"C": static("C"), "CB": static("CB"), "A": own, "AB": own})
     edges = char.measure(xor3, point, waves)
     assert len(edges) == 8
     for edge in edges:
         assert edge.energy * 1e15 == pytest.approx(4.50, rel=1e-3, abs=0)
+        assert edge.charges == {"A": pytest.approx(5e-15, rel=1e-3), "AB": pytest.approx(5e-15, rel=1e-3)}
 
 
 @pytest.mark.parametrize("name, group", [("frill_inv_1", ("A",)), ("frill_xor3_dcvspgb_1", ("C", "CB"))])
 def test_half_the_load_comes_off_every_switching_output(name, group):
-    # the events differ, and VSS takes back other charge than VDD gives, so an edge cannot borrow another's
+    # the copies differ, and VSS takes back other charge than VDD gives, so an edge cannot borrow another's
     cell = char.describe(name, TEMPLATE, LEF)
     point = Point(name, TT, group, 0.06, 0.004)
-    given = lambda number: (number + 1) * 1e-15
-    taken = lambda number: (number + 3) * 0.5e-15
+    given = lambda copy: (copy + 1) * 1e-15
+    taken = lambda copy: (copy + 3) * 0.5e-15
     edges = char.measure(cell, point, cell_waves(cell, point, given, taken))
-    numbers = {event.start: number for number, event in enumerate(char.events(cell, point))}
-    for edge in edges:
-        number = numbers[edge.event.start]
-        hand = (given(number) + taken(number)) / 2 * TT.vdd
+    for copy, edge in enumerate(edges):
+        assert edge.event == char.events(cell, point)[copy]
+        hand = (given(copy) + taken(copy)) / 2 * TT.vdd
         assert edge.energy * 1e15 == pytest.approx(hand * 1e15, rel=1e-3, abs=0)
     # every output rises in some measured edges and falls in others, so X and XB come in both orders
     for output in cell.outputs:
         assert {edge.rising[output] for edge in edges} == {True, False}
 
 
+def test_deck_starts_each_copy_from_its_state_before_the_edge(xor3):
+    point = Point(xor3.name, TT, ("C", "CB"), 0.06, 0.004)
+    text, stop = char.deck(xor3, point, "cell.spice", "models.lib")
+    assert stop == pytest.approx((char.HELD_NS + point.window) * 1e-9, rel=1e-12)
+    assert ".ic" not in text and "uic" not in text
+    for copy, event in enumerate(char.events(xor3, point)):
+        before, after = xor3.values(event.before), xor3.values(event.after)
+        for pin in xor3.inputs:
+            line = next(line for line in text.splitlines() if line.startswith(f"vin_{char.net(pin, copy)} "))
+            level = f"{TT.vdd * before[pin]:g}"
+            if pin in point.group:
+                assert " ".join(line.split()[3:]).startswith(f"pwl(0n {level} {char.HELD_NS:g}n {level} ")
+                assert line.rstrip(")").split()[-1] == f"{TT.vdd * after[pin]:g}"
+            else:
+                assert line.split()[3:] == [level]
+
+
 @pytest.mark.parametrize("error, settled", [(0.019, True), (0.021, False)])
 def test_settle_limit(inverter, error, settled):
     point = Point(inverter.name, TT, ("A",), 0.06, 0.004)
-    waves = inverter_waves(inverter, point, 50e-12, 30e-12, end_error=error)
+    waves = cell_waves(inverter, point, lambda copy: 0.0, end_error=error)
     if settled:
         char.measure(inverter, point, waves)
     else:
@@ -217,7 +218,7 @@ def test_settle_limit(inverter, error, settled):
 
 def edge(inverter, rising_input, delay, slew, energy):
     after = (1,) if rising_input else (0,)
-    return Edge(Event(0, (1 - after[0],), after, True), {"Y": delay}, {"Y": slew}, {"Y": not rising_input},
+    return Edge(Event((1 - after[0],), after), {"Y": delay}, {"Y": slew}, {"Y": not rising_input},
                 energy, {"A": 1e-15})
 
 
@@ -244,7 +245,7 @@ def c_edges(xor3, c_rising, c_falling, cb_rising, cb_falling):
     for side in ((0, 0), (0, 1), (1, 0), (1, 1)):
         for bit in (1, 0):
             charges = {"C": c_rising, "CB": cb_falling} if bit else {"C": c_falling, "CB": cb_rising}
-            found.append(Edge(Event(0, side + (1 - bit,), side + (bit,), True), {}, {}, {}, 0.0, charges))
+            found.append(Edge(Event(side + (1 - bit,), side + (bit,)), {}, {}, {}, 0.0, charges))
     return found
 
 
@@ -268,7 +269,7 @@ def test_pin_capacitance_needs_both_edges(xor3):
 def test_sense_of_a_pair(xor3):
     # X = A ^ B ^ C is non-unate in A and in AB
     def made(before, after, x_rises):
-        return Edge(Event(0, before, after, True), {"X": 1e-10}, {"X": 1e-11}, {"X": x_rises}, 0.0, {})
+        return Edge(Event(before, after), {"X": 1e-10}, {"X": 1e-11}, {"X": x_rises}, 0.0, {})
     edges = [made((0, 0, 0), (1, 0, 0), True), made((0, 1, 0), (1, 1, 0), False)]
     assert char.sense_of(edges, "A", "X", xor3) == "non_unate"
     assert char.sense_of(edges[:1], "A", "X", xor3) == "positive_unate"

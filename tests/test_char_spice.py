@@ -118,34 +118,34 @@ def test_energy_convention_is_the_kits(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_xor3_c_capacitance_by_edge(tmp_path, corner):
-    # one instance per state of A and B, C rising at 1 ns and falling at 4 ns at the fastest slew and 1 fF
+    # one instance per state of A and B and per edge of C, each from its operating point, C switching at 1 ns
+    # at the fastest slew and 1 fF
     vdd, ramp = corner.vdd, 0.02 / 0.6
     order = ports("frill_xor3_dcvspgb_1")
     lines = header(f"frill_xor3_dcvspgb_1 charge of C at {corner.name}", corner, "frill_xor3_dcvspgb_1")
-    rising_c = f"pwl(0 0 1n 0 {1 + ramp:g}n {vdd:g} 4n {vdd:g} {4 + ramp:g}n 0)"
-    falling_c = f"pwl(0 {vdd:g} 1n {vdd:g} {1 + ramp:g}n 0 4n 0 {4 + ramp:g}n {vdd:g})"
-    measures = []
+    measures, names = [], []
     for state in range(4):
         a, b = state & 1, state >> 1
-        levels = {"a": a, "ab": 1 - a, "b": b, "bb": 1 - b}
-        lines += [f"v{pin}{state} {pin}{state} 0 {vdd * level:g}" for pin, level in levels.items()]
-        lines += [f"vc{state} c{state} 0 {rising_c}", f"vcb{state} cb{state} 0 {falling_c}",
-                  f"cx{state} x{state} 0 1f", f"cxb{state} xb{state} 0 1f"]
-        connect = {"VDD": "vdd", "VSS": "0"} | {port: f"{port.lower()}{state}" for port in order
-                                                 if port not in ("VDD", "VSS")}
-        lines.append(f"x{state} {' '.join(connect[port] for port in order)} frill_xor3_dcvspgb_1")
-        measures += [f"meas tran rise{state} integ i(vc{state}) from=1n to=4n",
-                     f"meas tran fall{state} integ i(vc{state}) from=4n to=7n"]
-    lines += [".control", "set num_threads=1", "tran 1p 7n 0 2p", *measures, ".endc", ".end", ""]
+        for edge, c in (("rise", 1), ("fall", 0)):
+            name = f"{edge}{state}"
+            names.append(name)
+            rail = lambda level: f"pwl(0 {vdd * (1 - level):g} 1n {vdd * (1 - level):g} {1 + ramp:g}n {vdd * level:g})"
+            levels = {"a": a, "ab": 1 - a, "b": b, "bb": 1 - b}
+            lines += [f"v{pin}{name} {pin}{name} 0 {vdd * level:g}" for pin, level in levels.items()]
+            lines += [f"vc{name} c{name} 0 {rail(c)}", f"vcb{name} cb{name} 0 {rail(1 - c)}",
+                      f"cx{name} x{name} 0 1f", f"cxb{name} xb{name} 0 1f"]
+            connect = {"VDD": "vdd", "VSS": "0"} | {port: f"{port.lower()}{name}" for port in order
+                                                     if port not in ("VDD", "VSS")}
+            lines.append(f"x{name} {' '.join(connect[port] for port in order)} frill_xor3_dcvspgb_1")
+            measures.append(f"meas tran {name} integ i(vc{name}) from=1n to=4n")
+    lines += [".control", "set num_threads=1", "tran 1p 4n 0 2p", *measures, ".endc", ".end", ""]
     found, log = measured(tmp_path / "xor3", "xor3", "\n".join(lines))
-    missing = [f"{edge}{state}" for edge in ("rise", "fall") for state in range(4) if f"{edge}{state}" not in found]
+    missing = [name for name in names if name not in found]
     assert not missing, f"no .meas result {missing}\n{log[-2000:]}"
 
-    # charge over swing, the mean over the four states. frill.char walks the states in turn, and after that
-    # history a rising C draws up to 3% less than from an operating point (4.06 against 4.18 fF with A high at
-    # tt), so we allow 5%, which still tells the rising edge (about 4.4 fF) from the falling one (about 8.9 fF).
+    # charge over swing, the mean over the four states; the rising edge (about 4.2 fF) is half the falling one
     rise = sum(abs(found[f"rise{state}"]) for state in range(4)) / 4 / vdd
     fall = sum(abs(found[f"fall{state}"]) for state in range(4)) / 4 / vdd
     pin = liberty.read(ROOT / "lib" / f"frill_{corner.name}.lib").find("cell", "frill_xor3_dcvspgb_1").find("pin", "C")
-    assert pin.number("rise_capacitance") * 1e3 == pytest.approx(rise * 1e15, rel=0.05, abs=0)
-    assert pin.number("fall_capacitance") * 1e3 == pytest.approx(fall * 1e15, rel=0.05, abs=0)
+    assert pin.number("rise_capacitance") * 1e3 == pytest.approx(rise * 1e15, rel=0.02, abs=0)
+    assert pin.number("fall_capacitance") * 1e3 == pytest.approx(fall * 1e15, rel=0.02, abs=0)

@@ -1,9 +1,10 @@
 """Characterisation on the netlists that `signoff extract` writes.
 
-One transient per input group, table point and corner walks the group through both edges in
-every state of the other inputs (Gray order, one side group changing at a time), with every
-output loaded alike. A dual-rail pair is one group: its rails switch together, and both get
-arcs. Delays and slews are the worst over side states, internal energy their mean.
+One transient per input group, table point and corner holds one copy of the cell for each edge of
+the group (rising and falling, in every state of the other inputs). Each copy starts from the DC
+point of the state before its edge, so every arc is that of an input that has been still, and
+every output is loaded alike. A dual-rail pair is one group: its rails switch together, and both
+get arcs. Delays and slews are the worst over side states, internal energy their mean.
 """
 
 import re
@@ -22,11 +23,13 @@ SLEWS = (0.02, 0.06, 0.16, 0.40, 1.00)
 LOADS = (0.001, 0.004, 0.012, 0.030, 0.075)
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 
-# each event's window: both ramps, then time to settle that grows with the load
+# the edge's window: both ramps, then time to settle that grows with the load
 SETTLE_NS = 1.5
 SETTLE_NS_PER_PF = 60.0
 SETTLED = 0.02  # of VDD, at the end of a window
 MAX_STEP_NS = 0.005
+# the DC point holds until the edge starts
+HELD_NS = 0.2
 
 
 class CharError(Exception):
@@ -85,10 +88,8 @@ class Point:
 
 @dataclass(frozen=True)
 class Event:
-    start: float       # ns
     before: tuple      # bits per group
     after: tuple
-    measured: bool     # an edge of the point's own group
 
 
 def gray(number):
@@ -96,25 +97,20 @@ def gray(number):
 
 
 def events(cell, point):
-    """Side states in Gray order; in each, the group rises and falls."""
+    """The group's rising and falling edge in each state of the other groups, in Gray order."""
     groups = cell.groups
     own = groups.index(point.group)
     sides = [index for index in range(len(groups)) if index != own]
-    found, state, start = [], [0] * len(groups), point.window
+    found = []
     for number in range(2 ** len(sides)):
         code = gray(number)
-        wanted = [code >> bit & 1 for bit in range(len(sides))]
-        for index, bit in zip(sides, wanted):
-            if state[index] != bit:
-                after = list(state)
-                after[index] = bit
-                found.append(Event(start, tuple(state), tuple(after), False))
-                state, start = after, start + point.window
+        state = [0] * len(groups)
+        for bit, index in enumerate(sides):
+            state[index] = code >> bit & 1
         for bit in (1, 0):
-            after = list(state)
-            after[own] = bit
-            found.append(Event(start, tuple(state), tuple(after), True))
-            state, start = after, start + point.window
+            before, after = list(state), list(state)
+            before[own], after[own] = 1 - bit, bit
+            found.append(Event(tuple(before), tuple(after)))
     return found
 
 
@@ -122,33 +118,43 @@ def node(pin):
     return pin.lower()
 
 
+def net(pin, copy):
+    return f"{node(pin)}_{copy}"
+
+
 def deck(cell, point, netlist_path, models):
+    """One copy of the cell per event, each held at its state before the edge from the DC point on."""
     vdd, ramp = point.corner.vdd, point.ramp
-    found = events(cell, point)
     lines = [f"* frill characterisation {point.name}", f".lib {models} mos_{point.corner.process}",
-             f".temp {point.corner.temp:g}", f".include {netlist_path}", "", f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
-    for pin in cell.inputs:
-        level = lambda bits: vdd * cell.values(bits)[pin]
-        points = [(0, level(found[0].before))]
-        for event in found:
-            if level(event.before) != level(event.after):
-                points += [(event.start, level(event.before)), (event.start + ramp, level(event.after))]
-        lines.append(f"v{node(pin)} {node(pin)} 0 {spice.pwl(points)}")
-    mapping = {port: node(port) for port in cell.inputs + cell.outputs}
-    mapping.update(VDD="vdd", VSS="vss")
-    lines.append(f"xdut {' '.join(mapping[port] for port in cell.ports)} {cell.name}")
-    for output in cell.outputs:
-        lines.append(f"c{node(output)} {node(output)} 0 {point.load:g}p")
-    stop = found[-1].start + point.window
+             f".temp {point.corner.temp:g}", f".include {netlist_path}", ""]
+    for copy, event in enumerate(events(cell, point)):
+        before, after = cell.values(event.before), cell.values(event.after)
+        lines += [f"vsupply_{copy} vdd_{copy} 0 {vdd:g}", f"vground_{copy} vss_{copy} 0 0"]
+        for pin in cell.inputs:
+            if before[pin] == after[pin]:
+                lines.append(f"vin_{net(pin, copy)} {net(pin, copy)} 0 {vdd * before[pin]:g}")
+            else:
+                points = [(0, vdd * before[pin]), (HELD_NS, vdd * before[pin]), (HELD_NS + ramp, vdd * after[pin])]
+                lines.append(f"vin_{net(pin, copy)} {net(pin, copy)} 0 {spice.pwl(points)}")
+        mapping = {port: net(port, copy) for port in cell.inputs + cell.outputs}
+        mapping.update(VDD=f"vdd_{copy}", VSS=f"vss_{copy}")
+        lines.append(f"xdut{copy} {' '.join(mapping[port] for port in cell.ports)} {cell.name}")
+        for output in cell.outputs:
+            lines.append(f"c{net(output, copy)} {net(output, copy)} 0 {point.load:g}p")
+    stop = HELD_NS + point.window
     step = min(MAX_STEP_NS, ramp / 10)
     lines += [".control", "set num_threads=1", f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(vectors(cell))}", ".endc", ".end", ""]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(vectors(cell, point))}",
+              ".endc", ".end", ""]
     return "\n".join(lines), stop * 1e-9
 
 
-def vectors(cell):
-    return ([f"v({node(pin)})" for pin in cell.inputs + cell.outputs] + ["i(vdd)", "i(vss)"]
-            + [f"i(v{node(pin)})" for pin in cell.inputs])
+def vectors(cell, point):
+    found = []
+    for copy in range(len(events(cell, point))):
+        found += [f"v({net(pin, copy)})" for pin in cell.inputs + cell.outputs]
+        found += [f"i(vsupply_{copy})", f"i(vground_{copy})"] + [f"i(vin_{net(pin, copy)})" for pin in cell.inputs]
+    return found
 
 
 @dataclass
@@ -157,44 +163,41 @@ class Edge:
     delays: dict       # output -> s, for outputs that switch
     slews: dict
     rising: dict       # output -> True for a rising output
-    energy: float      # J of internal energy for the whole event
+    energy: float      # J of internal energy
     charges: dict      # input pin -> C (magnitude)
 
 
 def measure(cell, point, waves):
     vdd = point.corner.vdd
+    start, stop = HELD_NS * 1e-9, (HELD_NS + point.window) * 1e-9
+    window = stop - start
     edges = []
-    for event in events(cell, point):
-        start, stop = event.start * 1e-9, (event.start + point.window) * 1e-9
+    for copy, event in enumerate(events(cell, point)):
+        named = f"run {point.name}, {when(cell, cell.values(event.before))} to {when(cell, cell.values(event.after))}"
         before, after = cell.evaluate(cell.values(event.before)), cell.evaluate(cell.values(event.after))
         for output in cell.outputs:
-            level = waves.at(f"v({node(output)})", stop)
+            level = waves.at(f"v({net(output, copy)})", stop)
             if abs(level - vdd * after[output]) > SETTLED * vdd:
-                raise CharError(f"run {point.name}: {output} ends at {level:.3f} V, not settled at "
-                                f"{event.start + point.window:.3f} ns")
-        if not event.measured:
-            continue
+                raise CharError(f"{named}: {output} ends at {level:.3f} V, not settled at {stop * 1e9:.3f} ns")
         lead = point.group[0]
         rising_input = cell.values(event.after)[lead] == 1
-        launch = waves.crossing(f"v({node(lead)})", MIDDLE * vdd, start, start + point.ramp * 1e-9 + 1e-12,
+        launch = waves.crossing(f"v({net(lead, copy)})", MIDDLE * vdd, start, start + point.ramp * 1e-9 + 1e-12,
                                 rising_input)
         if launch is None:
-            raise CharError(f"run {point.name}: input {lead} never crosses {MIDDLE * vdd:g} V at {event.start:.3f} ns")
+            raise CharError(f"{named}: input {lead} never crosses {MIDDLE * vdd:g} V")
         delays, slews, rising = {}, {}, {}
         for output in cell.outputs:
             if before[output] == after[output]:
                 continue
             up = after[output] == 1
-            marks = [waves.crossing(f"v({node(output)})", share * vdd, launch - point.ramp * 1e-9, stop, up)
+            marks = [waves.crossing(f"v({net(output, copy)})", share * vdd, launch - point.ramp * 1e-9, stop, up)
                      for share in (LOWER, MIDDLE, UPPER)]
             if None in marks:
-                raise CharError(f"run {point.name}: {output} does not cross its thresholds after {lead} at "
-                                f"{event.start:.3f} ns")
+                raise CharError(f"{named}: {output} does not cross its thresholds after {lead}")
             delays[output], slews[output], rising[output] = marks[1] - launch, abs(marks[2] - marks[0]), up
-        window = stop - start
 
         def moved(vector):
-            """Charge into a source over the window, less its settled current over the same time."""
+            """Charge into a source over the window, less its current at the window's end over the same time."""
             held = waves.integral(vector, stop - 0.2 * window, stop) / (0.2 * window)
             return waves.integral(vector, start, stop) - held * window
 
@@ -202,16 +205,16 @@ def measure(cell, point, waves):
         # less half the load's CV2 for each output that switches either way. A static input counts with
         # the rail at its level, because its driver gives or takes back the charge that the edge moves
         # through a pass tree.
-        given, taken = -moved("i(vdd)"), moved("i(vss)")
+        given, taken = -moved(f"i(vsupply_{copy})"), moved(f"i(vground_{copy})")
         for pin in cell.inputs:
             if pin in point.group:
                 continue
             if cell.values(event.before)[pin]:
-                given -= moved(f"i(v{node(pin)})")
+                given -= moved(f"i(vin_{net(pin, copy)})")
             else:
-                taken += moved(f"i(v{node(pin)})")
+                taken += moved(f"i(vin_{net(pin, copy)})")
         energy = vdd * (given + taken) / 2 - len(rising) * point.load * 1e-12 * vdd ** 2 / 2
-        charges = {pin: abs(waves.integral(f"i(v{node(pin)})", start, stop)) for pin in point.group}
+        charges = {pin: abs(waves.integral(f"i(vin_{net(pin, copy)})", start, stop)) for pin in point.group}
         edges.append(Edge(event, delays, slews, rising, energy, charges))
     return edges
 
@@ -224,7 +227,7 @@ def simulate(cell, point, kit, build, netlist_folder=EXTRACTED, netlist_path=Non
     text, stop = deck(cell, point, path, kit.ngspice / "models" / spice.MODELS)
     folder = spice.run(point.name, Path(build) / point.name, text, kit)
     try:
-        waves = spice.read_waves(point.name, folder / "waves.txt", vectors(cell), stop)
+        waves = spice.read_waves(point.name, folder / "waves.txt", vectors(cell, point), stop)
     except spice.SpiceError as error:
         raise CharError(str(error)) from None
     return measure(cell, point, waves)

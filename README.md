@@ -122,7 +122,7 @@ An unknown or missing key, an empty reason, a figure that is not a positive fini
 
 ## Characterisation
 
-`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner walks the input through both edges in every state of the other inputs, and a table holds the slowest of those states. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is counted as in the kit's own Liberty. It is the mean of the energy that VDD gives in the edge and the energy that VSS takes back, each beyond leakage, less half the load's CV2 for every output that switches, rising or falling. The switching input's own current is not counted, because it belongs to the load of the input's driver. A static input counts with the rail at its level, so a pass input held high (C or CB of the XOR3) adds to the VDD side and one held low to the VSS side, because an A or B edge moves charge through the tree between them while no arc of its own fires. Where X and XB switch together, each carries half of the event's energy. The convention was found by simulating the kit's `sg13g2_inv_1` (its `spice/sg13g2_stdcell.spice`) at 96.6 ps and 23.4 fF, a point of the kit's typical tables, under ten candidate conventions. Only the mean of VDD and VSS with half of CV2 off each edge, and an even split of a whole cycle's energy, which cannot be measured edge by edge, came within 10% of both of the kit's figures. The whole load CV2 off the rising edge, our earlier convention, gave +162% and -157%. `tests/test_char_spice.py` runs the kit's inverter through the same code at that point and holds it to the kit's figures within 10%. The run that the test makes gave 1.80 fJ rising and 1.70 fJ falling on 2026-12-23, against 1.71 and 1.75 fJ in the kit's Liberty. Over the kit's whole table the match holds within 10% at loads up to 39 fF at tt, and from 64.8 fF up our figures run above the kit's, by 11% at its middle point and up to 51% at 0.3 pF. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
+`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner holds a copy of the cell for each edge of the input, rising and falling in every state of the other inputs, and a table holds the slowest of those states. Each copy starts from the DC operating point of the state before its edge, as a cell does whose input has been still. This matters for `frill_xor3_cpl_1`, whose tree nodes go on rising through NMOS alone for microseconds after an edge, so an edge that closely follows another is faster than one from a settled cell. `tests/test_liberty_settled.py` runs every arc of that cell again at both corners, in decks of its own with `.meas` thresholds, each edge from the DC point of its side state, at 1000 ps and 20 ps with 1 fF and at the middle point (160 ps, 12 fF), and holds the tables to 5% or 2 ps either way. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, from the same runs, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is counted as in the kit's own Liberty. It is the mean of the energy that VDD gives in the edge and the energy that VSS takes back, each beyond leakage, less half the load's CV2 for every output that switches, rising or falling. The switching input's own current is not counted, because it belongs to the load of the input's driver. A static input counts with the rail at its level, so a pass input held high (C or CB of the XOR3) adds to the VDD side and one held low to the VSS side, because an A or B edge moves charge through the tree between them while no arc of its own fires. Where X and XB switch together, each carries half of the event's energy. The convention was found by simulating the kit's `sg13g2_inv_1` (its `spice/sg13g2_stdcell.spice`) at 96.6 ps and 23.4 fF, a point of the kit's typical tables, under ten candidate conventions. Only the mean of VDD and VSS with half of CV2 off each edge, and an even split of a whole cycle's energy, which cannot be measured edge by edge, came within 10% of both of the kit's figures. The whole load CV2 off the rising edge, our earlier convention, gave +162% and -157%. `tests/test_char_spice.py` runs the kit's inverter through the same code at that point and holds it to the kit's figures within 10%. The run that the test makes gave 1.80 fJ rising and 1.70 fJ falling on 2026-12-23, against 1.71 and 1.75 fJ in the kit's Liberty. Over the kit's whole table the match holds within 10% at loads up to 39 fF at tt, and from 64.8 fF up our figures run above the kit's, by 11% at its middle point and up to 51% at 0.3 pF. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
 
 ## Views
 
@@ -153,7 +153,7 @@ The first line of every generated LEF and flow file names its generator and a di
 
 The extracted netlists carry Magic's wiring capacitance but no wiring resistance, because `signoff extract` with `parasitics = "rc"` fails on every tapless cell (`rc:extraction` in `signoff/pending`), so the library keeps `parasitics = "c"`. `python -m frill.rc`, which `make` runs as the target `rc`, stands in. KLayout joins each cell's GatPoly, Metal1 and diffusion through Cont, and every layout net is matched to its net of the extracted netlist. R is the net's GatPoly and Metal1 squares times the sheet resistance of the kit's typical interconnect file, plus every contact in series. Squares are counted rectangle by rectangle, long side over short side, which over-states any one path. C is the sum of the wiring capacitors on the net, without device capacitance.
 
-The signal net of greatest R*C is then cut in a copy of its cell's extracted netlist, with the resistor between the drivers (or an input pin) and the gates (or an output pin) and all of the net's wiring capacitance beyond it. Both netlists go through the characterisation's own transients at tt and the middle table point. The check fails if any arc gains more than 5% or 2 ps, the tolerance to which `signoff run` holds the Liberty, and such a miss would have to stand in `signoff/pending` as `rc:added_delay`. In the run that wrote the committed `doc/rc.md` (`make update` on 2026-12-23), the worst net is qb of `frill_xor3_cpl_1`, with 575.0 ohm (0.977 ps). It adds at most 9.99 ps to an arc, on C/CB to X falling (3.8% against a limit of 12.99 ps), because qb gates the 3.6 um output NMOS, three fingers of 1.2 um, whose gate is strapped in poly below the devices. That is the least margin of any check on that cell. `tests/test_rc.py` compares the added delay with R times the far side's capacitance, the net's wiring plus the gates beyond it at the gate capacitance per um of `frill_inv_1`'s Liberty pin.
+The signal net of greatest R*C is then cut in a copy of its cell's extracted netlist, with the resistor between the drivers (or an input pin) and the gates (or an output pin) and all of the net's wiring capacitance beyond it. Both netlists go through the characterisation's own transients at tt and the middle table point. The check fails if any arc gains more than 5% or 2 ps, the tolerance to which `signoff run` holds the Liberty, and such a miss would have to stand in `signoff/pending` as `rc:added_delay`. In the run that wrote the committed `doc/rc.md` (`make update` on 2026-12-23), the worst net is qb of `frill_xor3_cpl_1`, with 575.0 ohm (0.977 ps). It adds at most 10.32 ps to an arc, on C/CB to X falling (3.9% against a limit of 13.35 ps), because qb gates the 3.6 um output NMOS, three fingers of 1.2 um, whose gate is strapped in poly below the devices. That is the least margin of any check on that cell. `tests/test_rc.py` compares the added delay with R times the far side's capacitance, the net's wiring plus the gates beyond it at the gate capacitance per um of `frill_inv_1`'s Liberty pin.
 
 ## Template
 

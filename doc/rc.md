@@ -68,21 +68,21 @@ The values below are read from `libs.tech/parasitics/itf/sg13g2_typ.itf` of the 
 
 ## Worst net in simulation
 
-The signal net of greatest R*C is qb of `frill_xor3_cpl_1` (0.977 ps). A copy of its extracted netlist cuts that net in two and puts 575.0 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own walk of every side state, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
+The signal net of greatest R*C is qb of `frill_xor3_cpl_1` (0.977 ps). A copy of its extracted netlist cuts that net in two and puts 575.0 ohm between the halves, with the sources and drains on the near side, and the gates and any output pin on the far side. Every wiring capacitor of the net is moved to the far side. Both netlists run in ngspice on the kit's models at tt_1p20V_25C (tt, 1.2 V, 25 C) through the characterisation's own transients, each edge in every side state from the DC point of the state before it, at the middle table point (input slew 160 ps, load 12 fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, 5% or 2 ps, whichever is larger, because the Liberty leaves wiring resistance out.
 
 | Input | Output | Edge | Without (ps) | With (ps) | Added (ps) | Added (%) | Limit (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | A/AB | X | rise | 208.50 | 212.24 | 3.73 | 1.79 | 10.43 |
-| A/AB | X | fall | 332.65 | 341.89 | 9.24 | 2.78 | 16.63 |
-| A/AB | XB | rise | 190.34 | 190.32 | -0.02 | -0.01 | 9.52 |
-| A/AB | XB | fall | 330.05 | 330.18 | 0.13 | 0.04 | 16.50 |
+| A/AB | X | fall | 332.62 | 341.86 | 9.24 | 2.78 | 16.63 |
+| A/AB | XB | rise | 206.03 | 206.01 | -0.02 | -0.01 | 10.30 |
+| A/AB | XB | fall | 329.77 | 329.92 | 0.16 | 0.05 | 16.49 |
 | B/BB | X | rise | 226.42 | 230.73 | 4.32 | 1.91 | 11.32 |
-| B/BB | X | fall | 349.99 | 359.19 | 9.20 | 2.63 | 17.50 |
-| B/BB | XB | rise | 211.07 | 211.02 | -0.05 | -0.02 | 10.55 |
-| B/BB | XB | fall | 352.76 | 352.95 | 0.19 | 0.05 | 17.64 |
-| C/CB | X | rise | 254.66 | 259.03 | 4.37 | 1.72 | 12.73 |
-| C/CB | X | fall | 259.86 | 269.85 | 9.99 | 3.84 | 12.99 |
-| C/CB | XB | rise | 243.79 | 243.77 | -0.02 | -0.01 | 12.19 |
-| C/CB | XB | fall | 259.42 | 259.37 | -0.05 | -0.02 | 12.97 |
+| B/BB | X | fall | 350.98 | 360.27 | 9.29 | 2.65 | 17.55 |
+| B/BB | XB | rise | 228.09 | 228.05 | -0.04 | -0.02 | 11.40 |
+| B/BB | XB | fall | 352.84 | 353.03 | 0.19 | 0.05 | 17.64 |
+| C/CB | X | rise | 254.68 | 259.05 | 4.37 | 1.72 | 12.73 |
+| C/CB | X | fall | 267.03 | 277.36 | 10.32 | 3.87 | 13.35 |
+| C/CB | XB | rise | 254.87 | 254.86 | -0.02 | -0.01 | 12.74 |
+| C/CB | XB | fall | 259.73 | 259.69 | -0.05 | -0.02 | 12.99 |
 
-Result: PASS least margin on C/CB to X fall, 9.99 ps (3.8%) added against a limit of 12.99 ps.
+Result: PASS least margin on C/CB to X fall, 10.32 ps (3.9%) added against a limit of 13.35 ps.
