@@ -421,7 +421,12 @@ def pass_inputs(result, corners):
     for driver, words in drivers.items():
         low, high = spread(driver, "pct")
         lines[-1] += (f" Driven by {words}, the A and B arcs move by {low:.1f}% to {high:.1f}% and the static rail "
-                      f"bounces by up to {bounce(driver):.1f}% of VDD.")
+                      f"bounces by up to {bounce(driver):.1f}% of VDD")
+        if driver == "buf":
+            lines[-1] += (f" with A and B on {result['slew_ps']:g} ps ramps. With A and B from `frill_buf_1` and "
+                          f"`frill_inv_1`, as in `parity9`, the static rail bounces by more than {bounce_limit}% of VDD.")
+        else:
+            lines[-1] += "."
     if len(meets) < len(drivers):
         lines[-1] += (" When a block is timed, the added delay below must be budgeted on the A and B arcs of every "
                       "XOR3 whose C and CB come from a cell.")
@@ -443,7 +448,7 @@ def pass_inputs(result, corners):
             cells_text = [f"{values[f'ideal_{key}_ps', corner]:.1f}"]
             cells_text += [f"{values[f'{driver}_{key}_{unit}', corner]:.1f}" for driver in drivers for unit in ("ps", "pct")]
             lines.append(f"| {pin.upper()} to {output.upper()} {edge} | " + " | ".join(cells_text) + " |")
-    lines += ["", "| Driver of C and CB | " + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
+    lines += ["", f"| Driver of C and CB (A and B on {result['slew_ps']:g} ps ramps) | " + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
                                                       for rail in rails) + " |",
               "| --- |" + " --- |" * (len(corners) * len(rails))]
     for driver, words in drivers.items():

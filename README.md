@@ -122,7 +122,7 @@ An unknown or missing key, an empty reason, a figure that is not a positive fini
 
 ## Characterisation
 
-`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner holds a copy of the cell for each edge of the input, rising and falling in every state of the other inputs, and a table holds the slowest of those states. Each copy starts from the DC operating point of the state before its edge, as a cell does whose input has been still. This matters for `frill_xor3_cpl_1`, whose tree nodes go on rising through NMOS alone for microseconds after an edge, so an edge that closely follows another is faster than one from a settled cell. `tests/test_liberty_settled.py` runs every arc of that cell again at both corners, in decks of its own with `.meas` thresholds, each edge from the DC point of its side state, at 1000 ps and 20 ps with 1 fF and at the middle point (160 ps, 12 fF), and holds the tables to 5% or 2 ps either way. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, from the same runs, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is counted as in the kit's own Liberty. It is the mean of the energy that VDD gives in the edge and the energy that VSS takes back, each beyond leakage, less half the load's CV2 for every output that switches, rising or falling. The switching input's own current is not counted, because it belongs to the load of the input's driver. A static input counts with the rail at its level, so a pass input held high (C or CB of the XOR3) adds to the VDD side and one held low to the VSS side, because an A or B edge moves charge through the tree between them while no arc of its own fires. Where X and XB switch together, each carries half of the event's energy. The convention was found by simulating the kit's `sg13g2_inv_1` (its `spice/sg13g2_stdcell.spice`) at 96.6 ps and 23.4 fF, a point of the kit's typical tables, under ten candidate conventions. Only the mean of VDD and VSS with half of CV2 off each edge, and an even split of a whole cycle's energy, which cannot be measured edge by edge, came within 10% of both of the kit's figures. The whole load CV2 off the rising edge, our earlier convention, gave +162% and -157%. `tests/test_char_spice.py` runs the kit's inverter through the same code at that point and holds it to the kit's figures within 10%. The run that the test makes gave 1.80 fJ rising and 1.70 fJ falling on 2026-12-23, against 1.71 and 1.75 fJ in the kit's Liberty. Over the kit's whole table the match holds within 10% at loads up to 39 fF at tt, and from 64.8 fF up our figures run above the kit's, by 11% at its middle point and up to 51% at 0.3 pF. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
+`python -m frill.char` writes `lib/frill_tt_1p20V_25C.lib` and `lib/frill_ss_1p08V_125C.lib`, the two corners of the locked limits. Tables are 5 input slews by 5 output loads, with 50% delay thresholds, 20% to 80% slew thresholds and a straight input ramp. One ngspice run per input, table point and corner holds a copy of the cell for each edge of the input, rising and falling in every state of the other inputs, and a table holds the slowest of those states. Each copy starts from the DC operating point of the state before its edge, as a cell does whose input has been still. This matters for `frill_xor3_cpl_1`, whose tree nodes go on rising through NMOS alone for microseconds after an edge, so an edge that closely follows another is faster than one from a settled cell. `tests/test_liberty_settled.py` runs every arc of that cell again at both corners, in decks of its own with `.meas` thresholds, each edge from the DC point of its side state, at 1000 ps and 20 ps with 1 fF and at the middle point (160 ps, 12 fF), and holds the tables to 5% or 2 ps either way. The rails of a dual-rail pair switch together, and the complement rail gets arcs of its own, so static timing follows whichever rail of a pair arrives later. Pin capacitance is charge over swing at the fastest slew and the lightest load, from the same runs, given for the pin's own rising and falling edges (`rise_capacitance`, `fall_capacitance`) and as their mean (`capacitance`). Leakage is given for every legal input state. Internal energy is counted as in the kit's own Liberty. It is the mean of the energy that VDD gives in the edge's window and the energy that VSS takes back, each less the current still flowing in the last fifth of the edge's window, taken over the whole window. That current is close to the leakage for every cell but `frill_xor3_cpl_1`. There q and qb are still below VDD, so the PMOS that they gate still draw the current that the datasheet gives under the cell's static current (5 ns after the edge), and its energy leaves that current out. Half the load's CV2 comes off for every output that switches, rising or falling. The switching input's own current is not counted, because it belongs to the load of the input's driver. A static input counts with the rail at its level, so a pass input held high (C or CB of the XOR3) adds to the VDD side and one held low to the VSS side, because an A or B edge moves charge through the tree between them while no arc of its own fires. Where X and XB switch together, each carries half of the event's energy. The convention was found by simulating the kit's `sg13g2_inv_1` (its `spice/sg13g2_stdcell.spice`) at 96.6 ps and 23.4 fF, a point of the kit's typical tables, under ten candidate conventions. Only the mean of VDD and VSS with half of CV2 off each edge, and an even split of a whole cycle's energy, which cannot be measured edge by edge, came within 10% of both of the kit's figures. The whole load CV2 off the rising edge, our earlier convention, gave +162% and -157%. `tests/test_char_spice.py` runs the kit's inverter through the same code at that point and holds it to the kit's figures within 10%. The run that the test makes gave 1.80 fJ rising and 1.70 fJ falling on 2026-12-23, against 1.71 and 1.75 fJ in the kit's Liberty. Over the kit's whole table the match holds within 10% at loads up to 39 fF at tt, and from 64.8 fF up our figures run above the kit's, by 11% at its middle point and up to 51% at 0.3 pF. The first comment of each file names the ngspice version, the kit's model file and section, and a digest of the cell scripts and schematics, the rule table, the locked limits and the frill modules that made it. Every run is single-threaded in its own folder under `build/char/`.
 
 ## Views
 
@@ -192,7 +192,7 @@ Its Liberty marks it `dont_use`, so that synthesis never picks it, and a block p
 
 C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so the cell that drives them supplies the current that moves the internal nodes. The Liberty and signoff's own re-simulation drive them from ideal sources, and static timing cannot see the difference, because the net on C does not switch. `benches/pass_inputs.sp` measures it. It is a `[[bench]]` of `signoff/frill.toml`, run by `signoff run` at both corners, with three copies of the cell on the same A, AB, B and BB ramps at the Liberty's middle table point (160 ps input slew, 12 fF on X and XB), each with C low and with C high. The first copy takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1`, as at the root of `parity9`, and the third from `frill_buf_1` and `frill_inv_1`. For every arc from A, AB, B and BB to X and XB, rising and falling, the deck prints the added delay in ps and as a share of the ideal delay, the worst over side states, and the bounce of the static C and CB rails.
 
-The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. The XOR3-driven copy misses both, and the buffer-driven copy, which is how every first-level XOR3 of `parity9` is driven, misses the 5% on every arc, so each of those rows is listed in `signoff/pending` with its figures. The delays in ps are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
+The `[[spec]]` rows hold both driven copies to 5% per arc, the tolerance of signoff's `arcs` check, and to a bounce of 10% of VDD, which its `logic` check calls settled. The XOR3-driven copy misses both, and the buffer-driven copy, which is how every first-level XOR3 of `parity9` is driven, misses the 5% on every arc, so each of those rows is listed in `signoff/pending` with its figures. Its bounce meets 10% only with A and B on the bench's 160 ps ramps. With A and B from `frill_buf_1` and `frill_inv_1`, as in `parity9`, it fails. The delays in ps are stretch rows for the datasheet. `python -m benches.pass_inputs` writes the deck, and `make doc` runs `signoff sim signoff/frill.toml pass_inputs` and puts its figures in the Pass inputs section of `doc/datasheet.md`. `tests/test_pass_inputs.py` runs the deck's measurements on stand-in cells of known delay.
 
 ## Cold corner
 

@@ -179,7 +179,7 @@ Leakage is the mean over the eight input states. For the kit's pair it is each c
 
 C and CB of `frill_xor3_dcvspgb_1` feed its pass tree, so they carry the current that moves the internal nodes, and the cell that drives them sets how fast A and B get through. The Liberty and static timing take C and CB from ideal sources. A real driver adds delay to every A and B arc that neither of them holds, because the net that drives C does not switch. An arc may move by at most 5% of its ideal delay, the tolerance to which signoff holds the Liberty arcs to ngspice, and a static C or CB must stay within 10% of its rail, which signoff's logic check calls settled.
 
-No cell of the library meets this. Driven by another `frill_xor3_dcvspgb_1`, the A and B arcs move by 13.8% to 30.2% and the static rail bounces by up to 14.1% of VDD. Driven by `frill_buf_1` on C and `frill_inv_1` on CB, the A and B arcs move by 5.3% to 11.2% and the static rail bounces by up to 5.7% of VDD. When a block is timed, the added delay below must be budgeted on the A and B arcs of every XOR3 whose C and CB come from a cell.
+No cell of the library meets this. Driven by another `frill_xor3_dcvspgb_1`, the A and B arcs move by 13.8% to 30.2% and the static rail bounces by up to 14.1% of VDD. Driven by `frill_buf_1` on C and `frill_inv_1` on CB, the A and B arcs move by 5.3% to 11.2% and the static rail bounces by up to 5.7% of VDD with A and B on 160 ps ramps. With A and B from `frill_buf_1` and `frill_inv_1`, as in `parity9`, the static rail bounces by more than 10% of VDD. When a block is timed, the added delay below must be budgeted on the A and B arcs of every XOR3 whose C and CB come from a cell.
 
 The figures come from `signoff sim signoff/frill.toml pass_inputs`, which `make doc` runs on the extracted netlists at both corners (`benches/pass_inputs.sp`). Three copies of the cell see the same A, AB, B and BB ramps at the middle table point (160 ps, 12 fF on X and XB), each with C low and with C high. The first takes C and CB from ideal sources, the second from the X and XB of another `frill_xor3_dcvspgb_1` (as at the root of `parity9`) and the third from `frill_buf_1` and `frill_inv_1`. In each side state the added delay is the driven copy's delay less the ideal copy's. The tables give the largest added delay over the side states, the largest change of either sign as a share of the ideal delay, and the ideal delay of the slowest side state, which `tests/test_pass_inputs.py` holds within 2.5% of the Liberty.
 
@@ -221,7 +221,7 @@ The figures come from `signoff sim signoff/frill.toml pass_inputs`, which `make 
 | BB to XB rise | 425.9 | 126.1 | 29.6 | 46.9 | 11.0 |
 | BB to XB fall | 493.5 | 102.4 | 20.7 | 37.9 | 7.7 |
 
-| Driver of C and CB | C bounce tt_1p20V_25C (%) | CB bounce tt_1p20V_25C (%) | C bounce ss_1p08V_125C (%) | CB bounce ss_1p08V_125C (%) |
+| Driver of C and CB (A and B on 160 ps ramps) | C bounce tt_1p20V_25C (%) | CB bounce tt_1p20V_25C (%) | C bounce ss_1p08V_125C (%) | CB bounce ss_1p08V_125C (%) |
 | --- | --- | --- | --- | --- |
 | Another `frill_xor3_dcvspgb_1` | 11.8 | 11.7 | 14.1 | 13.7 |
 | `frill_buf_1` on C and `frill_inv_1` on CB | 5.4 | 5.4 | 5.7 | 5.5 |
