@@ -519,3 +519,78 @@ Found after sign-off
      - high
      - Every edge starts from its DC point.
      - ``tests/test_liberty_settled.py``
+
+Review of the settled-start characterisation
+--------------------------------------------
+
+Fixing L1 changed the characteriser of the plan: one transient per input group, table point and corner now holds a copy of the cell for each edge of the group in every side state, each held at its state before the edge from the DC point, in place of one walk through every side state. A reviewer with no part in it was given the requirements and the changed plan, and nothing of the project's code. It built stand-in cells of its own (a CPL and a keeper XOR3 on one NMOS tree, an unbuffered DPL XOR2, a CPL majority carry, the kit's tie cells) and ran them in ngspice 45 at tt and ss. Stand-in figures show a mechanism and its size, not the library's own numbers. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The energy baseline, the current of the window's last fifth, takes off the crowbar current that a CPL tree node below VDD leaves in the output PMOS. On the stand-in this gave 7.4 fJ where the window less DC leakage gives 11.4 fJ, and negative energy at 13 of 25 ss points.
+     - high
+     - No change. Taking the DC current before the edge instead was tried on ``frill_xor3_cpl_1``, and the ``arcs`` check of ``signoff run`` then failed its ss energy (21.74 fJ against 14.89 to 15.31 fJ, past the factor of 1.35). The README says that the CPL cell's energy leaves that current out.
+     - ``test_internal_energy_is_never_negative`` on both Liberty files, and the ``arcs`` check, which in the clean-clone ``.ci/run`` of 2026-12-23 held the CPL cell's energy at 18.97 fJ against its 15.28 fJ (ss).
+   * - G2
+     - The window (both ramps, 1.5 ns and 60 ns/pF) is too short for the stand-in's slow CPL fall, which ended 25 to 145 mV off its rail at 11 of 25 ss points.
+     - high
+     - Any output more than 2% of VDD off its rail at the end of the window stops characterisation, so a short window cannot pass.
+     - ``test_settle_limit``. Every point of both corners settled in the ``make char`` of the same run.
+   * - G3
+     - An unbuffered DPL output is charged from its input pins, so its energy goes negative (-54 fJ at 80 fF) and its pin capacitance depends on the load.
+     - high if a DPL output is unbuffered
+     - To be settled when ``frill_xor3_dpl_1`` is drawn. The choice of output stage is recorded with the reason of its pending row.
+     - ``todo:frill_xor3_dpl_1``.
+   * - G4
+     - A pass input's charge is taken over the window, while a CPL tree goes on drawing charge through it for microseconds (stand-in C rise 6.05 fF in the window, 8.14 fF settled), and a keeper's fight makes a DCVSPGB pass input's falling charge twice its rising one.
+     - medium
+     - No change. The Liberty gives rising and falling capacitance apart, and the window is the one that signoff's capacitance check accepts.
+     - ``test_xor3_c_capacitance_by_edge`` against a deck of its own (2%), and the ``arcs`` check (factor of 1.35). Named as a weakness for the CPL cell.
+   * - G5
+     - In a majority carry two of four side states leave the output still, and their energy belongs to no table.
+     - medium
+     - A table takes only the edges in which its output switches that way, and the energy of an edge that moves no output is not written (no hidden power).
+     - ``test_an_edge_that_moves_no_output_is_in_no_table``. Hidden power is listed with ``todo:frill_maj3_dcvspgb_1``.
+   * - G6
+     - The plan did not say how leakage is taken, and a fifth of a keeper XOR3's leakage power at ss leaves through its pass inputs.
+     - medium
+     - Leakage is every source's DC power, inputs included, in every legal input state, from one DC run per cell and corner.
+     - ``test_leakage_needs_every_current`` and the leakage items of the ``arcs`` check.
+   * - G7
+     - A tie cell has no input group, so no transient would run for it.
+     - medium
+     - To be settled when the tie cells are drawn.
+     - ``todo:frill_tiehi`` and ``todo:frill_tielo``.
+   * - G8
+     - An edge soon after another: on the stand-in the slowest CPL arc came up to 3.6% later than from DC and the fastest up to 48% earlier, so a minimum delay from these tables would be optimistic.
+     - medium for hold, low for setup
+     - No change. The tables hold the slowest side state from a settled cell, and the library has no sequential cell and gives no minimum delay.
+     - ``tests/test_liberty_settled.py`` for the settled start. Named as a weakness.
+   * - G9
+     - A copy whose DC point is not the state before its edge would be timed from the wrong start.
+     - low
+     - Every output must lie within 2% of VDD of its level before the edge when the edge starts, or characterisation stops.
+     - ``test_start_limit``, one step either side of the limit.
+   * - G10
+     - Eight copies per transient cost time and memory (on the stand-in about 0.27 s of a worker per edge and 33 MB per transient).
+     - low
+     - No change.
+     - The clean-clone ``.ci/run`` of 2026-12-23 on two cores: 564 s of characterisation for 2,600 edges, within the 20-minute share.
+   * - G11
+     - Substrate capacitance tied to a global node would join the copies and hide charge from VSS.
+     - low
+     - No change.
+     - Read in the extracted netlists of the four logic cells, whose capacitors end on ports and internal nets only. The fill cells tie an untied substrate to node 0, and get no arc.
+   * - G12
+     - The plan's text left the ramp, the step and the side state of pin capacitance open.
+     - low
+     - A straight rail-to-rail ramp of slew over 0.6 starts at 0.2 ns, the step is at most 5 ps or a tenth of the ramp, pin capacitance is the mean over side states, and delay and slew are each the worst over side states on their own.
+     - ``test_deck_starts_each_copy_from_its_state_before_the_edge`` and ``test_pin_capacitance_by_edge``.

@@ -216,6 +216,22 @@ def test_settle_limit(inverter, error, settled):
             char.measure(inverter, point, waves)
 
 
+@pytest.mark.parametrize("error, started", [(0.019, True), (0.021, False)])
+def test_start_limit(xor3, error, started):
+    # the DC point must give every output the level of the state before the edge
+    point = Point(xor3.name, TT, ("A", "AB"), 0.06, 0.004)
+    waves = cell_waves(xor3, point, lambda copy: 0.0)
+    vector = f"v({char.net('XB', 3)})"
+    shift = error * TT.vdd * (1 if waves.columns[vector][0] == 0 else -1)
+    waves.columns[vector] = [value + shift if time <= START else value
+                             for time, value in zip(waves.time, waves.columns[vector])]
+    if started:
+        char.measure(xor3, point, waves)
+    else:
+        with pytest.raises(char.CharError, match="XB starts at .* not at its level before the edge"):
+            char.measure(xor3, point, waves)
+
+
 def edge(inverter, rising_input, delay, slew, energy):
     after = (1,) if rising_input else (0,)
     return Edge(Event((1 - after[0],), after), {"Y": delay}, {"Y": slew}, {"Y": not rising_input},
@@ -237,6 +253,15 @@ def test_tables_take_the_worst_delay_and_slew_and_the_mean_energy(inverter, orde
     assert arc.tables["rise_power"][0][0] == pytest.approx(3e-3, rel=1e-9, abs=0)
     assert arc.tables["fall_power"][0][0] == pytest.approx(-1e-3, rel=1e-9, abs=0)
     assert arc.tables["cell_fall"][0][0] == pytest.approx(0.090, rel=1e-9, abs=0)
+
+
+def test_an_edge_that_moves_no_output_is_in_no_table(inverter):
+    still = Edge(Event((0,), (1,)), {}, {}, {}, 50e-15, {"A": 1e-15})
+    grid = {(slew, load): [edge(inverter, False, 100e-12, 40e-12, 2e-15), edge(inverter, True, 90e-12, 20e-12, 1e-15),
+                           still] for slew in char.SLEWS for load in char.LOADS}
+    arc, = char.tabulate(inverter, ("A",), grid)
+    assert arc.tables["rise_power"][0][0] == pytest.approx(2e-3, rel=1e-9, abs=0)
+    assert arc.tables["fall_power"][0][0] == pytest.approx(1e-3, rel=1e-9, abs=0)
 
 
 def c_edges(xor3, c_rising, c_falling, cb_rising, cb_falling):

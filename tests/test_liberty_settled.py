@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -198,10 +199,13 @@ def test_tables_match_settled_edges(tmp_path, corner):
     cell = library.find("cell", CELL)
     trees = functions(cell)
     kit = spice.kit(KIT, [corner])
+    # the three points run side by side, each ngspice single-threaded in its own folder
+    with ThreadPoolExecutor(max_workers=min(len(POINTS), os.cpu_count() or 1)) as pool:
+        runs = [pool.submit(simulate, kit, tmp_path / f"s{round(slew * 1000):04d}_l{round(load * 1e4):04d}",
+                            corner, slew, load, trees) for slew, load in POINTS]
+        found = [run.result() for run in runs]
     misses = []
-    for slew, load in POINTS:
-        folder = tmp_path / f"s{round(slew * 1000):04d}_l{round(load * 1e4):04d}"
-        worst = simulate(kit, folder, corner, slew, load, trees)
+    for (slew, load), worst in zip(POINTS, found):
         for related in INPUTS:
             for output in OUTPUTS:
                 for kind in KINDS:

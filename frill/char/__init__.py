@@ -176,6 +176,9 @@ def measure(cell, point, waves):
         named = f"run {point.name}, {when(cell, cell.values(event.before))} to {when(cell, cell.values(event.after))}"
         before, after = cell.evaluate(cell.values(event.before)), cell.evaluate(cell.values(event.after))
         for output in cell.outputs:
+            level = waves.at(f"v({net(output, copy)})", start)
+            if abs(level - vdd * before[output]) > SETTLED * vdd:
+                raise CharError(f"{named}: {output} starts at {level:.3f} V, not at its level before the edge")
             level = waves.at(f"v({net(output, copy)})", stop)
             if abs(level - vdd * after[output]) > SETTLED * vdd:
                 raise CharError(f"{named}: {output} ends at {level:.3f} V, not settled at {stop * 1e9:.3f} ns")
