@@ -24,7 +24,7 @@ First review
      - Each XOR3 input must be measured in four side states and two edges. With X and XB swept apart the library needs about 9,400 transients, about 52 minutes on 2 cores.
      - high
      - X and XB are loaded alike, and one transient per input group, table point and corner holds a copy of the cell for each side state and edge, each from the DC point of the state before its edge. A maximum step of 5 ps (or a tenth of the input ramp) is kept, because the tables hold signoff's 5% or 2 ps with it.
-     - ``make JOBS=2 char`` on 2026-12-22 (2 workers on an 8-core machine) took 281 s for both corners, 4.7 minutes against the 20-minute share on 2 cores, with 0.444 s of a worker for each edge of the extracted XOR3 and 0.265 s for the inverter. A whole ``.ci/run`` pinned to 2 cores (``taskset -c 0,1``) on the same day, after ``frill_buf_1`` was added, took 362 s for characterisation (0.544 s of a worker per XOR3 edge) and about 8 minutes in all. Each CI run prints the same figures. The ``arcs`` check of ``signoff run`` holds the tables to its own simulations.
+     - ``make JOBS=2 char`` on 2026-12-22 (2 workers on an 8-core machine) took 281 s for both corners, 4.7 minutes against the 20-minute share on 2 cores, with 0.444 s of a worker for each edge of the extracted XOR3 and 0.265 s for the inverter. A whole ``.ci/run`` pinned to 2 cores (``taskset -c 0,1``) on the same day, after ``frill_buf_1`` was added, took 362 s for characterisation (0.544 s of a worker per XOR3 edge) and about 8 minutes in all. Since every edge starts from a settled cell (L1), the clean-clone ``.ci/run`` of 2026-12-23 on two cores took 464 s for characterisation, 0.356 s of a worker per edge of the DCVSPGB XOR3 and 0.376 s of the CPL XOR3. Each CI run prints the same figures. The ``arcs`` check of ``signoff run`` holds the tables to its own simulations.
    * - R3
      - The no-keeper XOR3 draws about 2 nA in DC against a few hundred pA of whole-cell leakage, a ratio inside the undecided band.
      - high
@@ -583,7 +583,7 @@ Fixing L1 changed the characteriser of the plan: one transient per input group, 
      - Eight copies per transient cost time and memory (on the stand-in about 0.27 s of a worker per edge and 33 MB per transient).
      - low
      - No change.
-     - The clean-clone ``.ci/run`` of 2026-12-23 on two cores: 564 s of characterisation for 2,600 edges, within the 20-minute share.
+     - The clean-clone ``.ci/run`` of 2026-12-23 on two cores: 464 s of characterisation for 2,600 edges, within the 20-minute share.
    * - G11
      - Substrate capacitance tied to a global node would join the copies and hide charge from VSS.
      - low

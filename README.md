@@ -29,20 +29,20 @@ On a fresh machine, `.ci/run` installs what is missing (Debian packages and a Py
 
 `make` uses the venv that `.ci/run` made (`build/venv/bin/python`) where it exists, and `python3` otherwise. Set `PYTHON` to use another Python with the packages of `requirements.txt`, and `JOBS` to the number of ngspice runs at once (the core count by default).
 
-Each stage of `.ci/run` prints its time. On 2026-12-23, after `frill_xor3_cpl_1` joined the library, a clean clone of main, run with an empty HOME and pinned to two cores (`taskset -c 0,1 bash .ci/run`), passed with these stage times, 776 s in all (13 min):
+Each stage of `.ci/run` prints its time. On 2026-12-23, after characterisation started every edge from a settled cell, a clean clone of main, run with an empty HOME and pinned to two cores (`taskset -c 0,1 bash .ci/run`), passed with these stage times, 1198 s in all (20 min):
 
 | Stage | Time on 2 cores (s) | Plan's budget on 2 cores (s) |
 |---|---|---|
-| install (venv and pip, Debian packages already present) | 7 | 180 |
-| layout | 1 | 60 |
-| extraction | 2 | 60 |
-| characterisation, both corners | 344 | 1200 |
-| views and datasheet with the pass-input bench (18 s), QA decks with their ngspice checks (9 s) | 27 | 120 |
-| block flow and streaming | 3 | 240 |
-| pytest (988 tests) | 245 | 360 |
-| `signoff run`, with its four planted faults and three benches | 147 | 1080 |
+| install (venv and pip, Debian packages already present) | 14 | 180 |
+| layout | 2 | 60 |
+| extraction | 3 | 60 |
+| characterisation, both corners | 464 | 1200 |
+| views and datasheet with the pass-input bench, QA decks with their ngspice checks | 50 | 120 |
+| block flow and streaming | 9 | 240 |
+| pytest (1000 tests) | 437 | 360 |
+| `signoff run`, with its four planted faults and three benches | 219 | 1080 |
 
-Characterisation doubled from 173 s with the CPL cell, whose 24 edges a table point cost as much as the DCVSPGB cell's. Two more XOR3 families and the other cells of the plan would bring it to roughly 700 s.
+Pytest runs over its share of the plan, which stands in `signoff/pending` as `ci:pytest_budget`. Characterisation took 0.356 s of a worker for each edge of `frill_xor3_dcvspgb_1` and 0.376 s for `frill_xor3_cpl_1` in that run, so the plan's whole library of about 4,700 edges would take roughly 850 s.
 
 ## QA decks
 
