@@ -633,9 +633,9 @@ def report(rows, bare, chosen, from_pin, arcs, kit, corner, outcome, version):
               f"A copy of its extracted netlist cuts that net in two and puts {chosen.ohms:.1f} ohm between the "
               f"halves, with {side[from_pin]}. Every wiring capacitor of the net is moved to the far side. Both "
               f"netlists run in ngspice on the kit's models at {corner.name} ({corner.process}, {corner.vdd:g} V, "
-              f"{corner.temp:g} C) through the characterisation's own transients, each edge in every side state from "
-              f"the DC point of the state before it, at the middle table point (input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF), and each delay is the slowest side "
-              f"state's. The limit is the tolerance of the arcs check of `signoff run`, {TOLERANCE_SHARE * 100:g}% or "
+              f"{corner.temp:g} C) through the characterisation's own transients, each edge in every side state "
+              f"from the DC point of the state before it, at the middle table point (input slew {slew * 1e3:g} ps, "
+              f"load {load * 1e3:g} fF), and each delay is the slowest side state's. The limit is the tolerance of the arcs check of `signoff run`, {TOLERANCE_SHARE * 100:g}% or "
               f"{TOLERANCE_PS:g} ps, whichever is larger, because the Liberty leaves wiring resistance out.", "",
               "| Input | Output | Edge | Without (ps) | With (ps) | Added (ps) | Added (%) | Limit (ps) |",
               "| --- | --- | --- | --- | --- | --- | --- | --- |"]

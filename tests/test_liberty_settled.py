@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from frill import liberty, logic, rules, spice
+from test_char_spice import ports
 
 ROOT = rules.ROOT
 CELL = "frill_xor3_cpl_1"
@@ -29,15 +30,6 @@ EDGE_NS = 0.2
 SETTLE_NS = 3.0
 MAX_STEP_NS = 0.005
 BAND = 0.10   # of VDD, at both ends of the run
-
-
-def ports():
-    assert NETLIST.is_file(), f"{NETLIST}: no extracted netlist; run make first"
-    for line in NETLIST.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", CELL]:
-            return words[2:]
-    raise AssertionError(f"{NETLIST}: no .subckt {CELL}")
 
 
 def levels(bits):
@@ -72,7 +64,7 @@ def deck(kit, corner, slew, load, trees):
     settled = EDGE_NS + ramp + SETTLE_NS
     step = min(MAX_STEP_NS, ramp / 10)
     models = kit.ngspice / "models" / spice.MODELS
-    order = ports()
+    order = ports(CELL)
     lines = [f"* {CELL} edges from settled states at {corner.name}, {slew:g} ns, {load * 1e3:g} fF",
              f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", f".include {NETLIST}"]
     measures, timing, rails = [], {}, {}

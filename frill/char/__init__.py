@@ -92,21 +92,16 @@ class Event:
     after: tuple
 
 
-def gray(number):
-    return number ^ number >> 1
-
-
 def events(cell, point):
-    """The group's rising and falling edge in each state of the other groups, in Gray order."""
+    """The group's rising and falling edge in each state of the other groups."""
     groups = cell.groups
     own = groups.index(point.group)
     sides = [index for index in range(len(groups)) if index != own]
     found = []
     for number in range(2 ** len(sides)):
-        code = gray(number)
         state = [0] * len(groups)
         for bit, index in enumerate(sides):
-            state[index] = code >> bit & 1
+            state[index] = number >> bit & 1
         for bit in (1, 0):
             before, after = list(state), list(state)
             before[own], after[own] = 1 - bit, bit

@@ -448,8 +448,9 @@ def pass_inputs(result, corners):
             cells_text = [f"{values[f'ideal_{key}_ps', corner]:.1f}"]
             cells_text += [f"{values[f'{driver}_{key}_{unit}', corner]:.1f}" for driver in drivers for unit in ("ps", "pct")]
             lines.append(f"| {pin.upper()} to {output.upper()} {edge} | " + " | ".join(cells_text) + " |")
-    lines += ["", f"| Driver of C and CB (A and B on {result['slew_ps']:g} ps ramps) | " + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
-                                                      for rail in rails) + " |",
+    heading = f"| Driver of C and CB (A and B on {result['slew_ps']:g} ps ramps) | "
+    lines += ["", heading + " | ".join(f"{rail.upper()} bounce {corner} (%)" for corner in corners
+                                       for rail in rails) + " |",
               "| --- |" + " --- |" * (len(corners) * len(rails))]
     for driver, words in drivers.items():
         lines.append(f"| {words[0].upper() + words[1:]} | " + " | ".join(
